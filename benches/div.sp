@@ -1,0 +1,136 @@
+* robgear divider chain testbench (div2_tspc into div5to10)
+
+.include ../circuits/div2_tspc.spice
+.include ../circuits/div5to10.spice
+
+.option method=trap
+
+Vsup vdd 0 {vdd}
+Vdiv vdiv 0 {vdd}
+
+* input clock, through a full-swing inverter like vco_buf
+Vclk clksrc 0 pulse(0 {vdd} 0 40p 40p 460p 1n)
+Rclk clksrc clkin 100
+XMip ck clkin vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMin ck clkin 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* reset, released a quarter cycle after an input rise (CK of div2_tspc low)
+Vrst rstsrc 0 pulse(0 {vdd} 2.25n 40p 40p 1u 2u)
+Rrst rstsrc rstb 200
+
+* divide code
+Vm0 m0src 0 dc 0
+Vm1 m1src 0 dc {vdd}
+Vm2 m2src 0 dc 0
+Vm3 m3src 0 dc {vdd}
+Rm0 m0src m0 200
+Rm1 m1src m1 200
+Rm2 m2src m2 200
+Rm3 m3src m3 200
+
+Xdiv2 vdiv 0 ck rstb q qb div2_tspc
+Xdiv5 vdiv 0 q m0 m1 m2 m3 rstb fb div5to10
+
+* loads: a clock input of div5to10 on QB, the PFD on FB
+Cload_qb qb 0 8f
+Cload_fb fb 0 10f
+
+.control
+set num_threads=1
+let vd = @vsup[dc]
+let vth = vd/2
+set errors = 0
+set fmax = 0
+set delay = 0
+set power = 0
+set first = 0
+
+* case = 10*M + input index (0: 1.0 GHz, 1: 1.5 GHz, 2: 2.2 GHz)
+foreach case 50 60 70 80 90 100 51 52
+  let mcode = floor($case/10)
+  let findex = $case - 10*mcode
+  let fin = 1e9 + (findex eq 1)*0.5e9 + (findex eq 2)*1.2e9
+  let period = 1/fin
+  let b3 = floor(mcode/8)
+  let b2 = floor((mcode - 8*b3)/4)
+  let b1 = floor((mcode - 8*b3 - 4*b2)/2)
+  let b0 = mcode - 8*b3 - 4*b2 - 2*b1
+  let v0 = b0*vd
+  let v1 = b1*vd
+  let v2 = b2*vd
+  let v3 = b3*vd
+  alter @vm0[dc] = $&v0
+  alter @vm1[dc] = $&v1
+  alter @vm2[dc] = $&v2
+  alter @vm3[dc] = $&v3
+  let width = period/2 - 40e-12
+  alter @vclk[pulse] = [ 0 $&vd 0 40e-12 40e-12 $&width $&period ]
+  let trst = floor(2e-9/period)*period + period/4
+  alter @vrst[pulse] = [ 0 $&vd $&trst 40e-12 40e-12 1e-6 2e-6 ]
+
+* reset, the first FB edge, then two FB periods
+  let tstop = trst + 2*period*(4 + 2*mcode)
+  let tstep = period/50
+  tran $&tstep $&tstop 0 $&tstep
+  linearize v(ck) v(q) v(fb) i(vdiv)
+
+* rising edges on the uniform grid
+  let npoints = length(time)
+  let late = time[1,npoints-1]
+  let fbhigh = v(fb) gt vth
+  let qhigh = v(q) gt vth
+  let ckhigh = v(ck) gt vth
+  let fbrise = fbhigh[1,npoints-1]*(1 - fbhigh[0,npoints-2])
+  let qrise = qhigh[1,npoints-1]*(1 - qhigh[0,npoints-2])
+  let ckrise = ckhigh[1,npoints-1]*(1 - ckhigh[0,npoints-2])
+  let fbtimes = late*fbrise + (1 - fbrise)
+  let tfb1 = vecmin(fbtimes)
+  let tfb2 = vecmin(fbtimes + (fbtimes le tfb1))
+  let tfb3 = vecmin(fbtimes + (fbtimes le tfb2))
+  let ratio1 = (tfb2 - tfb1)/period
+  let ratio2 = (tfb3 - tfb2)/period
+  let good = (abs(ratio1 - 2*mcode) lt 0.5)*(abs(ratio2 - 2*mcode) lt 0.5)
+  let qcount = mean(qrise*(late gt trst)*(late le tfb1))*length(qrise)
+  echo "M $&mcode, $&fin Hz: FB periods of $&ratio1 and $&ratio2 input cycles, first FB on Q edge $&qcount"
+
+* M = 5..10 at 1.0 GHz set the errors, M = 5 the highest good input
+  let errors = $errors + (findex eq 0)*(1 - good)
+  set errors = "$&errors"
+  let fmax = (findex eq 0)*good + (findex gt 0)*($fmax + good*(fin/1e9 - $fmax)*($fmax gt 0)*(fin/1e9 - $fmax lt 0.8))
+  set fmax = "$&fmax"
+  if $case eq 100
+    set first = "$&qcount"
+
+* the Q and CK edges that launched FB edge 2, crossings interpolated
+    let qtimes = late*qrise*(late lt tfb2)
+    let tq = vecmax(qtimes)
+    let ckmark = ckrise*(late lt tq)
+    let cklast = ckmark*(late*ckmark ge vecmax(late*ckmark))
+    let fblast = fbrise*(late eq tfb2)
+    let step = late[1] - late[0]
+    let ckbefore = v(ck)[0,npoints-2]
+    let ckafter = v(ck)[1,npoints-1]
+    let fbbefore = v(fb)[0,npoints-2]
+    let fbafter = v(fb)[1,npoints-1]
+    let ckshift = (ckafter - vth)/(ckafter - ckbefore + 1 - cklast)*step
+    let fbshift = (fbafter - vth)/(fbafter - fbbefore + 1 - fblast)*step
+    let tck = mean(cklast*(late - ckshift))*length(late)
+    let tfb = mean(fblast*(late - fbshift))*length(late)
+    let delay = (tfb - tck)*1e12
+    set delay = "$&delay"
+
+* supply over two FB periods
+    let window = (time ge tfb1)*(time lt tfb3)
+    let power = -mean(i(vdiv)*window)/mean(window)*vd*1e6
+    set power = "$&power"
+  end
+  destroy all
+end
+
+echo "div_errors = $errors"
+echo "delay_ps = $delay"
+echo "fmax_ok_ghz = $fmax"
+echo "power_uw = $power"
+echo "first_fb_ck = $first"
+.endc
+.end

@@ -1,0 +1,60 @@
+# robgear
+
+robgear is a 0.5 to 1.0 GHz clock multiplier for the transmit side of a 2 Gb/s
+serial link on IHP SG13G2. It multiplies a 50 MHz reference by N = 10 to 20 (in
+steps of 2) with an integer-N charge-pump PLL around a banded three-stage ring
+oscillator, and feeds a half-rate serializer through a duty-cycle corrector. A
+lock-status indicator built from transistors watches the PFD's UP and DN pulses
+and shifts the loop between a narrow gear (0.6 MHz, for low jitter and spur) and a
+wide gear (2.4 MHz, for fast acquisition) at the same phase margin. Every analog
+block is a hand-written SPICE subcircuit on the kit's 1.2 V devices, rppd
+resistors and MIM capacitors.
+
+```
+ REF 50M -> pfd + aligner --UP/DN--> cp_main -----+--> VCTRL --> vco (3-stage ring,
+              ^   |HOLD              cp_wide x15 -+    lf        5-bit band legs)
+              |   +--UP,DN--> lsi --GEAR--> cp_wide, lf (R/4)        |
+              |                  \--ACQ, VA                       vco_buf
+              |                                                      |
+              +---- FB ---- div5to10 <---- div2_tspc <---------------+--> dcc --> clkbuf --> CLK_SER
+   bias: constant-gm with start-up, VHOLD follower, window taps; vwin flags VCTRL outside 0.40-0.75 V
+```
+
+The loop runs at N x 50 MHz with N = 2M. The divide code M (5 to 10) also scales
+both pumps, so the loop gain stays the same over N. The wide gear adds a second
+pump of fifteen times the main current and shunts the zero resistor to a quarter,
+which moves every loop frequency up by four. The circuits are in `circuits/`, one
+block a file, with `circuits/robgear.spice` as the top level.
+
+## Results
+
+Figures from `signoff sim signoff/robgear.toml BENCH --corner tt` on the
+schematics (no block is drawn yet), at the typical corner (tt, 1.2 V, 27 C).
+
+RESULTS_TABLE
+
+The loop bench uses the specification's two-run form, because a whole
+transistor run to settling would take several hours a corner (see
+`doc/loop_runtime.rst`). Its settling runs simulate the PFD, both pumps, the
+filter, the indicator, the window comparators and the bias on transistors, with
+the ring and the dividers replaced by a behavioural oscillator fitted to the ring's
+tuning curve, which the same bench measures on the transistor ring at that corner
+just before. Its locked run is the whole transistor deck for ten reference cycles,
+started in lock.
+
+What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+
+## Tools
+
+The project needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
+NumPy, Matplotlib and pytest, and the `signoff` command. `signoff` is the project's
+sign-off: only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
+that every check that failed is on the pending list.
+
+## Use
+
+    make loop     # the loop at the typical corner, with its lock transient in doc/
+    make test     # unit tests, then signoff run on every configuration in signoff/
+
+`make osc` runs the oscillator bench at the typical corner and writes its tuning
+curves to `doc/`. `make loop-corners` runs the loop at the slow and fast corners.
