@@ -54,7 +54,6 @@ RKICK kick_s kick 100
 .option method=trap
 .control
 set num_threads=1
-set rndseed=1
 tran 0.2n 3.5u 0 2n
 
 * steady state before the first disturbance

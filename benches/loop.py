@@ -24,10 +24,10 @@ LOCK_CYCLES = 50
 
 # settling run: 1 ns phase step from the lock point
 SETTLE_US = 6.0
-# gear run: large phase and frequency error from the narrow gear
+# gear run: the search's release, VCTRL at VHOLD, with a large phase error in the
+# narrow gear
 GEAR_US = 10.0
-GEAR_STEP_NS = 6.0
-GEAR_VCTRL_OFFSET = -0.08
+GEAR_STEP_NS = 8.0
 # locked run: ten reference cycles on the whole transistor deck
 LOCKED_CYCLES = 10
 LOCKED_OFFSET_PS = 300.0
@@ -387,7 +387,7 @@ def main():
     jobs = RUNNING
     jobs |= {
         "settle": run_ngspice(settings, "settle", settling_deck(settings, "settle", curve, vctrl, STEP_NS, SETTLE_US)),
-        "gear": run_ngspice(settings, "gear", settling_deck(settings, "gear", curve, vctrl + GEAR_VCTRL_OFFSET,
+        "gear": run_ngspice(settings, "gear", settling_deck(settings, "gear", curve, VHOLD,
                                                               GEAR_STEP_NS, GEAR_US)),
         "chain": run_ngspice(settings, "chain", chain_deck(settings, "chain", band, vctrl, RSTB_NS, 60, None)),
     }

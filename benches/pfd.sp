@@ -31,11 +31,9 @@ Cdn dn 0 25f
 Cdnb dnb 0 25f
 
 .option method=trap
-.option seed=1
 
 .control
 set num_threads=1
-set rndseed=1
 
 * zero phase error, third reference edge
 tran 2p 45n 0 20p

@@ -75,7 +75,7 @@ xlf vdd 0 vctrl gear gearb hold vhold lf
 
 .control
 set num_threads=1
-let nominal = 13.3e-6
+let nominal = 7.5e-6
 
 * narrow gear, UP on: cp_main source current and cp_wide leakage
 dc vctl 0.2 1.0 0.005

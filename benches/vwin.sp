@@ -29,7 +29,6 @@ XGHP hib hi vddw vddw sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 .option method=trap
 .control
 set num_threads=1
-set rndseed=1
 tran 1n 41u 0 5n
 
 meas tran vsup avg v(vddw) from=0.5u to=1u

@@ -1,18 +1,20 @@
 * robgear wide-gear charge pump, 15 x cp_main, switched by GEAR
 .subckt cp_wide VDD VSS UP UPB DN DNB M0 M1 M2 M3 IB_CP GEAR GEARB VCTRL
 
-* PMOS bias, 10 uA while GEAR is high
-* 16 fingers against cp_main's 15, because this drain sits far above the diode's.
+* PMOS bias, 7.2 uA while GEAR is high
+* 23 of cp_main's 40 diode fingers. This drain sits far above the diode's, so
+* the branch carries about 25 % more than the finger ratio.
 * IB_CP is cp_main's diode node, and we only tap its gate voltage here. A second
 * diode on the same pin would take half of the 10 uA from cp_main.
-XMnbias BIAS_TAIL IB_CP VSS VSS sg13_lv_nmos w=16u l=2u ng=16 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMnbias BIAS_TAIL IB_CP VSS VSS sg13_lv_nmos w=23u l=4u ng=23 as=7.82p ad=7.82p ps=46.68u pd=46.68u
 XMnben VBPW GEAR BIAS_TAIL VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMpbd VBPW VBPW VDD VDD sg13_lv_pmos w=4u l=0.4u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMpbpark VBPW GEAR VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* NMOS bias, 10 uA
-* 0.4 um length on the bias and the legs keeps the 200 uA legs small
-XMpbn VBNW VBPW VDD VDD sg13_lv_pmos w=4u l=0.4u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* NMOS bias, 7.2 uA
+* 0.4 um length on the bias and the legs keeps the 112.5 uA legs small. The
+* 3.8 um mirror evens out the sink and source currents.
+XMpbn VBNW VBPW VDD VDD sg13_lv_pmos w=3.8u l=0.4u ng=2 as=1.292p ad=1.292p ps=8.28u pd=8.28u
 XMnbd VBNW VBNW VSS VSS sg13_lv_nmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMnbpark VBNW GEARB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -53,9 +55,8 @@ XMngp3 VBPW M3 GP3 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 XMpgp3 VBPW M3B GP3 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpoff3 GP3 M3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* sink legs, 1 2 4 8 units of 20 uA
-* A unit is 1.5x (sink) or 1.56x (source) its diode, not 2x, because the legs run
-* at a higher drain-source voltage than the diodes.
+* sink legs, 1 2 4 8 units of 11.25 uA
+* A unit is 1.5x (sink) or 1.56x (source) its diode's width.
 XMnsk0 SINK GN0 VSS VSS sg13_lv_nmos w=3u l=0.4u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMnsk1 SINK GN1 VSS VSS sg13_lv_nmos w=6u l=0.4u ng=4 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMnsk2 SINK GN2 VSS VSS sg13_lv_nmos w=12u l=0.4u ng=8 as=4.08p ad=4.08p ps=24.68u pd=24.68u
@@ -88,7 +89,7 @@ XMndumd VSS DN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 XMnspark SOURCE GEARB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpspark SINK GEAR VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* output switches, 0.13 V (NMOS) and 0.23 V (PMOS) drop at 200 uA
+* output switches, 0.08 V (NMOS) and 0.16 V (PMOS) drop at 112.5 uA
 XMpup VCTRL UPGATE SOURCE VDD sg13_lv_pmos w=10u l=0.2u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMndn VCTRL DNGATE SINK VSS sg13_lv_nmos w=5u l=0.2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 

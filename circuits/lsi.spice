@@ -68,6 +68,7 @@ XTGN SEL VDD GBIN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XTGP SEL VSS GBIN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XKA GIN GBIN VDD VSS lsi_keeper
 XKB GBIN GIN VDD VSS lsi_keeper
+* 3/1.5 um drivers, about 40 fF of gate and wire each
 XMPG GEAR GIN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMNG GEAR GIN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMPB GEARB GBIN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u

@@ -78,8 +78,9 @@ First round
      - At 1.14 V and 125 C the cascode pump has no room above about 0.73 V, so the
        0.35 to 0.85 V window the plan first assumed is not there.
      - medium
-     - Window 0.40 to 0.75 V, Kvco about 150 MHz/V, unit pump current 1.33 uA, and
-       the wide pump without cascode.
+     - Window 0.40 to 0.75 V and the wide pump without cascode. The plan's Kvco of
+       about 150 MHz/V with a 1.33 uA pump unit became 267 MHz/V on the ring, so
+       the unit is 0.75 uA for the same loop gain.
      - pump bench, rows ``pump_window_low`` and ``pump_window_high`` at every
        corner.
    * - R8
@@ -116,7 +117,8 @@ Second round
      - A loop run that starts in the narrow gear with a 1 ns step never enters the
        wide gear, so a wide pump wired with UP and DN swapped passes every row.
      - high
-     - The loop bench has a second settling run from a 6 ns, 1.2 % error in the
+     - The loop bench has a second settling run that starts as the search
+       releases the loop, with VCTRL at VHOLD and an 8 ns phase error, in the
        narrow gear. GEAR must go wide by itself, the error must shrink there, and
        the loop must come back to narrow and lock.
      - rows ``loop_gear_returns``, ``loop_gear_shrinks`` and ``loop_gear_lock`` at
