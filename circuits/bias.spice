@@ -36,14 +36,14 @@ XRD3 VREF VWLO VSS rppd w=0.5u l=24u b=0
 XRD4 VWLO VSS VSS rppd w=0.5u l=192u b=0
 
 * VHOLD follower
-* PMOS pair for the 0.45 V input. The 110 uA tail slews 30 pF at 3.6 V/us, and
-* 1/gm of the wide pair gives about 1.2 kOhm at the output.
-XMT TAIL VPB VDD VDD sg13_lv_pmos w=48u l=1u ng=6 as=16.32p ad=16.32p ps=96.68u pd=96.68u
+* PMOS pair for the 0.45 V input. The 180 uA tail slews 30 pF at 6 V/us, so the
+* held filter settles in 0.2 us at the slow corner.
+XMT TAIL VPB VDD VDD sg13_lv_pmos w=80u l=1u ng=10 as=27.2p ad=27.2p ps=160.68u pd=160.68u
 XMA NA VREF TAIL VDD sg13_lv_pmos w=40u l=0.25u ng=8 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XMB VHOLD VHOLD TAIL VDD sg13_lv_pmos w=40u l=0.25u ng=8 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-* mirror gate sits near 0.45 V, so the systematic offset stays under 1 mV
-XMC NA NA VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMD VHOLD NA VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* mirror gate sits near the 0.45 V output, so the systematic offset stays small
+XMC NA NA VSS VSS sg13_lv_nmos w=12u l=1u ng=3 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMD VHOLD NA VSS VSS sg13_lv_nmos w=12u l=1u ng=3 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * wire loads
 Cw_IB_CP IB_CP VSS 30f

@@ -22,29 +22,29 @@ ngspice thread a run, schematics):
    * - settle
      - bias, PFD, both pumps, filter, indicator, window comparators
      - 6 us
-     - SETTLE_CPU s
+     - 711 s
    * - gear
      - the same
      - 10 us
-     - GEAR_CPU s
+     - 1062 s
    * - chain
      - the whole PLL from the top level, reference held
      - 60 ns
-     - CHAIN_CPU s
+     - 146 s
    * - locked
      - the whole PLL from the top level
-     - LOCKED_NS ns
-     - LOCKED_CPU s
+     - 218 ns
+     - 514 s
 
 The settling runs and the locked run go side by side, so the bench takes about
-BENCH_MINUTES minutes of wall time a corner on a machine with three free cores.
+20 minutes of wall time a corner on a machine with three free cores.
 
 The full run
 ------------
 
-The locked run gives the cost of the whole transistor deck, about RATE s of CPU
+The locked run gives the cost of the whole transistor deck, about 2.4 s of CPU
 for each nanosecond simulated at 1 GHz. A settling run of 6 us on the whole deck
-would therefore take about FULL_HOURS hours a corner, far over the 30 minutes that
+would therefore take about four hours a corner, far over the 30 minutes that
 the specification allows before the two-run form serves in its place. This is an
 extrapolation from the locked run, not a measured full run. The full run is still
 to be made as a recorded make target (``full_loop_run`` in ``signoff/pending``).
