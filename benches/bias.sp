@@ -105,10 +105,9 @@ let settle_us = vecmax(ss)*1e6
 * peak itself is the output's inductive rise and says nothing about damping.
 meas tran v0 avg v(vhold0) from=2.3u to=2.5u
 meas tran vdip avg v(vhold0) from=2.9u to=3.0u
-meas tran vpeak max v(vhold0) from=3.0u to=3.5u
-let tpeak = 3.5u
-meas tran tpeak when v(vhold0)=vpeak cross=1 from=3.0u to=3.5u
-meas tran vvalley min v(vhold0) from=$&tpeak to=3.5u
+* The peak is over within 0.1 us of the release, so the undershoot is looked
+* for after that. Finding the peak's own time failed once the peak was gone.
+meas tran vvalley min v(vhold0) from=3.1u to=3.5u
 let ring_pct = 100*(v0 - vvalley)/(v0 - vdip)
 
 let ib_min_ua = ibmin*1e6

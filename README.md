@@ -46,11 +46,11 @@ schematics (no block is drawn yet), at the typical corner (tt, 1.2 V, 27 C).
 | cp_main | UP / DN current at M = 10 | 7.50 / 7.49 uA | | pump |
 | cp_main | compliance window (sweep 0.2 to 1.0 V) | 0.20 to 1.00 V | 0.40 to 0.75 V | pump |
 | cp_wide | current at M = 10 / leakage when off | 114 uA / 0.004 nA | <= 1 nA | pump |
-| lf, bias | VCTRL under HOLD, REF and FB 10 % apart / settling | 0.7 uV / 0.18 us | <= 5 mV / <= 0.2 us | hold |
+| lf, bias | VCTRL under HOLD, REF and FB 10 % apart / settling | 0.8 uV / 0.13 us | <= 5 mV / <= 0.2 us | hold |
 | lsi | duty threshold / attack / decay | 5.4 % / 0.26 us / 1.39 us | 3-7.5 % / <= 0.3 us / <= 3 us | lsi |
 | pfd | least UP, DN pulse / output skew | 189 ps / 5.7 ps | 120-300 ps / <= 10 ps | pfd |
 | div5to10 | wrong ratios over M = 5..10 | 0 | 0 | div |
-| bias | start-up from the supply ramp | 0.19 us | <= 1 us | bias |
+| bias | start-up from the supply ramp | 0.23 us | <= 1 us | bias |
 
 The osc rows also hold at -40 and 125 C with 1.14 and 1.26 V at tt, and over five
 mismatch samples (least overlap 41 %). The slow and fast corners run in CI, and

@@ -5,3 +5,6 @@ to within 5 mV of VHOLD, against the 0.2 us that the lock-time budget gives the
 hold. The follower slews the 30 pF of C1 and C2 with its tail current, which was
 110 uA. The tail is now 180 uA with the NMOS mirror widened to match, and the hold
 settles in 0.192 us at slow and 0.135 us at fast, for about 85 uW more.
+With the faster follower the bias bench lost its release peak on the unloaded
+output, and its measure of the peak's time found nothing, which voided the run. The
+undershoot is now looked for from 0.1 us after the release on.
