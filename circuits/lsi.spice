@@ -23,8 +23,9 @@ XMPU VSS OR SRC VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 * 0.5 uA leak, one unit of the bias mirror
 XMNS VA IB_LSI VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* C_A, 1 pF
-XCA VA VSS cap_cmim w=25.8u l=25.8u
+* C_A, 0.5 pF
+* The attack must beat the narrow loop at the fast corner, where Kvco is highest.
+XCA VA VSS cap_cmim w=18.3u l=18.3u
 
 * clear
 XMNC VA CLR VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -33,12 +33,12 @@ schematics (no block is drawn yet), at the typical corner (tt, 1.2 V, 27 C).
 
 | block | figure | tt | limit | bench |
 |---|---|---|---|---|
-| loop | lock error, last 50 reference cycles | 0.50 ppm | <= 100 ppm | loop, settling run |
+| loop | lock error, last 50 reference cycles | 0.47 ppm | <= 100 ppm | loop, settling run |
 | loop | static phase error at the PFD | 15.8 ps | <= 200 ps | loop, settling run |
 | loop | divided minus reference edges in ten cycles | 0 | 0 | loop, locked run |
 | loop | sign of the pumps' correction | +1 | +1 | loop, locked run |
-| loop | supply power at 1.0 GHz, locked | 2.44 mW | <= 18 mW | loop, locked run |
-| loop | gear cycle from the search's release (wide, then narrow) | wide for 1.54 us, then locked at 0.07 ppm | returns, <= 100 ppm | loop, gear run |
+| loop | supply power at 1.0 GHz, locked | 2.52 mW | <= 18 mW | loop, locked run |
+| loop | gear cycle from the search's release (wide, then narrow) | wide for 0.92 us, then locked at 0.15 ppm | returns, <= 100 ppm | loop, gear run |
 | vco | lowest band at 0.40 V / highest band at 0.75 V | 0.195 / 1.68 GHz | <= 0.5 / >= 1.0 GHz | osc |
 | vco | least overlap of adjacent bands | 48.5 % | >= 10 % | osc |
 | vco | least reach above VHOLD | 1.74 steps | >= 1.1 steps | osc |
@@ -47,13 +47,16 @@ schematics (no block is drawn yet), at the typical corner (tt, 1.2 V, 27 C).
 | cp_main | compliance window (sweep 0.2 to 1.0 V) | 0.20 to 1.00 V | 0.40 to 0.75 V | pump |
 | cp_wide | current at M = 10 / leakage when off | 114 uA / 0.004 nA | <= 1 nA | pump |
 | lf, bias | VCTRL under HOLD, REF and FB 10 % apart / settling | 0.8 uV / 0.13 us | <= 5 mV / <= 0.2 us | hold |
-| lsi | duty threshold / attack / decay | 5.4 % / 0.26 us / 1.39 us | 3-7.5 % / <= 0.3 us / <= 3 us | lsi |
+| lsi | duty threshold / attack / decay | 5.6 % / 0.13 us / 0.73 us | 3-7.5 % / <= 0.3 us / <= 3 us | lsi |
 | pfd | least UP, DN pulse / output skew | 189 ps / 5.7 ps | 120-300 ps / <= 10 ps | pfd |
 | div5to10 | wrong ratios over M = 5..10 | 0 | 0 | div |
 | bias | start-up from the supply ramp | 0.23 us | <= 1 us | bias |
 
 The osc rows also hold at -40 and 125 C with 1.14 and 1.26 V at tt, and over five
-mismatch samples (least overlap 41 %). The slow and fast corners run in CI, and
+mismatch samples (least overlap 41 %). The loop bench met every one of its rows at
+the slow and fast corners too (`signoff sim signoff/robgear.toml loop --corner
+slow`, and fast): lock within 0.8 ppm, static phase error 24 ps (slow) and 12 ps
+(fast), and a full gear cycle at both. CI runs every bench at every corner, and
 what misses there is listed in `signoff/pending`.
 
 ![lock transient](doc/lock_transient_tt.png)

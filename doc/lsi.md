@@ -1,12 +1,12 @@
 # lsi: lock-status indicator
 
-The indicator integrates the PFD's activity on C_A (1 pF, cap_cmim) and lets a
+The indicator integrates the PFD's activity on C_A (0.5 pF, cap_cmim) and lets a
 Schmitt trigger decide the gear. A NOR of UP and DN, and its inverse, steer a 10 uA
 PMOS source onto VA while either pulse is high, and a 0.5 uA NMOS leak discharges
 C_A all the time. Both currents are mirrored from the 10 uA at IB_LSI through one
 NMOS diode of twenty 0.5 uA units, so VA climbs when the OR duty exceeds 1/20
 (1 ns at 50 MHz) and falls below it at every corner. In lock the PFD gives UP and
-DN pulses of about 200 ps, a duty near 1 %, and VA decays at about 0.45 V/us.
+DN pulses of about 200 ps, a duty near 1 %, and VA decays at about 0.9 V/us.
 
 When VA passes V_H (about 0.74 VDD) the Schmitt output ACQ goes high and the gear
 goes wide. ACQ also enables a PMOS clamp that holds VA a little above V_H, so the
@@ -60,21 +60,22 @@ carry gate loads of about 30 fF.
 
 ## Results
 
-Schematic, bias block in the bench, run with `benches/lsi.sp`.
+Schematic, bias block in the bench, from `signoff sim signoff/robgear.toml lsi
+--corner CORNER` with C_A at 0.5 pF.
 
 | figure | tt (1.2 V, 27 C) | slow (ss, 1.14 V, 125 C) | fast (ff, 1.26 V, -40 C) |
 |---|---|---|---|
 | IB_LSI (uA) | 9.96 | 11.26 | 9.54 |
-| threshold_pct | 5.40 | 5.55 | 5.29 |
+| threshold_pct | 5.60 | 5.71 | 5.45 |
 | vh_v | 0.890 | 0.843 | 0.940 |
 | vl_v | 0.336 | 0.323 | 0.356 |
-| attack_us | 0.259 | 0.253 | 0.248 |
-| clamp_v | 1.016 | 0.918 | 1.096 |
-| decay_us | 1.39 | 1.17 | 1.38 |
+| attack_us | 0.134 | 0.133 | 0.129 |
+| clamp_v | 1.013 | 0.915 | 1.092 |
+| decay_us | 0.73 | 0.61 | 0.73 |
 | power_uw | 25.9 | 26.6 | 27.3 |
 | force_ok, clear_ok | 1, 1 | 1, 1 | 1, 1 |
 | gear_skew_ps | 5.2 | 2.0 | 4.6 |
 
-The threshold sits about 0.4 points above 5 % because the leak rises with VA
+The threshold sits about half a point above 5 % because the leak rises with VA
 (DIBL of the 4 um device, about 7 % across the window) while the diode sits at
 0.33 V. The lock duty of 1 % and the acquisition duty of 40 % are both far from it.
