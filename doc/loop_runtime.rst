@@ -58,3 +58,10 @@ about 20 ms of CPU with the kit's PSP models. The settling runs drop the ring an
 the dividers, about 330 devices, for a d_osc oscillator that reads the ring's
 tuning curve measured by the same bench at the same corner, and the steps then
 follow only the 50 MHz reference edges.
+
+In CI
+-----
+
+A whole ``.ci/run`` on a clean clone, on 8 cores, took about 35 minutes of wall
+time, of which the ``signoff run`` spec check took 1925 s. The loop bench at the
+three corners sets that time, since its gear runs are the longest single runs.
