@@ -56,7 +56,8 @@ XMpgp3 VBPW M3B GP3 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 XMpoff3 GP3 M3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * sink legs, 1 2 4 8 units of 11.25 uA
-* A unit is 1.5x (sink) or 1.56x (source) its diode's width.
+* A unit is 1.5x (sink) or 1.56x (source) its diode's width, not 2x, because the
+* legs run at a higher drain-source voltage than the diodes.
 XMnsk0 SINK GN0 VSS VSS sg13_lv_nmos w=3u l=0.4u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMnsk1 SINK GN1 VSS VSS sg13_lv_nmos w=6u l=0.4u ng=4 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMnsk2 SINK GN2 VSS VSS sg13_lv_nmos w=12u l=0.4u ng=8 as=4.08p ad=4.08p ps=24.68u pd=24.68u
