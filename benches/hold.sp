@@ -20,21 +20,15 @@ Rfb fb_src fb_in 50
 xrx_ref fix 0 ref_in ref hold_rx
 xrx_fb fix 0 fb_in fb hold_rx
 
-* logic inputs behind 1 kOhm: M = 10, HOLD and CLR asserted, gear not forced
+* logic inputs behind 1 kOhm: HOLD and CLR asserted, gear not forced
 Vhold hold_src 0 {vdd}
 Rhold hold_src hold 1k
 Vclr clr_src 0 {vdd}
 Rclr clr_src clr 1k
-Vm0 m0 0 0
-Vm1 m1_src 0 {vdd}
-Rm1 m1_src m1 1k
-Vm2 m2 0 0
-Vm3 m3_src 0 {vdd}
-Rm3 m3_src m3 1k
 Vfrc frc 0 0
 Vfrcv frcv 0 0
 
-xcore vdd 0 ref fb hold m0 m1 m2 m3 clr frc frcv vctrl gear gearb acq va lo hi
+xcore vdd 0 ref fb hold clr frc frcv vctrl gear gearb acq va lo hi
 + ib_vco ib_dcc robgear_core
 XMld_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMld_dcc ib_dcc ib_dcc 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u

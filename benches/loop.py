@@ -220,7 +220,7 @@ def settling_deck(settings, name, curve, vctrl, late_ns, stop_us):
         behav = behav.replace(key, value)
     vdd = settings["vdd"]
     return deck_head(settings, f"loop bench: {name} run, behavioural ring and dividers") + behav + f"""
-{logic_sources(settings, m_bits() | {"hold": 0, "frc": 0, "frcv": 0})}
+{logic_sources(settings, {"hold": 0, "frc": 0, "frcv": 0})}
 Vfix fix 0 {vdd}
 * reference: 100 ps edges behind 50 ohm
 Vref ref_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
@@ -230,7 +230,7 @@ xrx_fb fix 0 fb_raw fb rx
 * CLR empties the indicator's capacitor until the loop starts
 Vclr clr_src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 Rclr clr_src clr 1k
-xcore vdd 0 ref fb hold m0 m1 m2 m3 clr frc frcv vctrl gear gearb acq va lo hi
+xcore vdd 0 ref fb hold clr frc frcv vctrl gear gearb acq va lo hi
 + ib_vco ib_dcc robgear_core
 * the ring's and corrector's bias inputs, as their own diodes
 XMld_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u

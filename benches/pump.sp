@@ -51,13 +51,7 @@ Rgearbi gearbi_src gearbi 100
 xdrv_gear vdd 0 geari gear pump_drv
 xdrv_gearb vdd 0 gearbi gearb pump_drv
 
-* M = 10, HOLD low
-Vm0 m0 0 0
-Vm1 m1_src 0 {vdd}
-Rm1 m1_src m1 1k
-Vm2 m2 0 0
-Vm3 m3_src 0 {vdd}
-Rm3 m3_src m3 1k
+* HOLD low
 Vhold hold 0 0
 
 * VCTRL, each pump behind its own 0 V meter
@@ -66,8 +60,8 @@ Vctl vctl_src 0 0.6
 Rctl vctl_src vctrl 1m
 Vmain vctrl vctrl_main 0
 Vwide vctrl vctrl_wide 0
-xcp_main vdd 0 up upb dn dnb m0 m1 m2 m3 ib_cp vctrl_main cp_main
-xcp_wide vdd 0 up upb dn dnb m0 m1 m2 m3 ib_cp gear gearb vctrl_wide cp_wide
+xcp_main vdd 0 up upb dn dnb ib_cp vctrl_main cp_main
+xcp_wide vdd 0 up upb dn dnb ib_cp gear gearb vctrl_wide cp_wide
 xlf vdd 0 vctrl gear gearb hold vhold lf
 
 .ic v(vctrl)=0.6 v(xlf.n1)=0.6
