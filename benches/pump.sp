@@ -1,12 +1,20 @@
-* robgear pump bench: cp_main and cp_wide currents, compliance window, ripple
+* robgear pump bench: pump currents, window, wide ratio and leakage, reference spur with the ring's Kvco
 .include ../circuits/bias.spice
 .include ../circuits/cp_main.spice
 .include ../circuits/cp_wide.spice
 .include ../circuits/lf.spice
+.include ../circuits/vco.spice
+.include ../circuits/vco_buf.spice
 
+.csparam vddc = {vdd}
+
+* supplies
+* The ring's supply stays at 0 V until its own runs, so it can not start
+* oscillating during the pump runs.
 Vdd vdd 0 {vdd}
+Vdd_vco vdd_vco 0 0
 
-* switch drivers: one inverter behind the source impedance, 50 ps edges
+* switch drivers: one inverter behind the source impedance
 .subckt pump_drv VDD VSS IN OUT
 XMn OUT IN VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMp OUT IN VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
@@ -15,16 +23,15 @@ XMp OUT IN VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3
 * bias, the unused outputs into their consumers' diodes
 xbias vdd 0 ib_cp ib_lsi ib_vco ib_dcc ib_win vhold vwlo vwhi bias
 XMld_lsi ib_lsi ib_lsi 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMld_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMld_dcc ib_dcc ib_dcc 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMld_win ib_win ib_win 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* UP and DN together for 200 ps at 50 MHz, as in lock
-* The sources are inverted because each driver inverts. Their dc values set the
-* static states of the sweeps.
-Vupi upi_src 0 dc 0 pulse({vdd} 0 5n 40p 40p 160p 20n)
+* UP and DN pulses at 50 MHz, 200 ps at half swing
+* Each driver inverts, so the sources are inverted. Their dc values set the
+* static states of the sweeps, and DN's pulse is retimed before the spur run.
+Vupi upi_src 0 dc {vdd} pulse({vdd} 0 5n 40p 40p 160p 20n)
 Rupi upi_src upi 100
-Vupbi upbi_src 0 dc {vdd} pulse(0 {vdd} 5n 40p 40p 160p 20n)
+Vupbi upbi_src 0 dc 0 pulse(0 {vdd} 5n 40p 40p 160p 20n)
 Rupbi upbi_src upbi 100
 Vdni dni_src 0 dc {vdd} pulse({vdd} 0 5n 40p 40p 160p 20n)
 Rdni dni_src dni 100
@@ -41,17 +48,16 @@ Cw_upb upb 0 4f
 Cw_dn dn 0 6f
 Cw_dnb dnb 0 4f
 
-* gear
-* Narrow for the first two sweeps and in the transient until 92 ns, where cp_wide
-* is enabled between two pump pulses to catch any charge it puts on VCTRL.
-Vgeari geari_src 0 dc {vdd} pulse({vdd} 0 92n 40p 40p 1u 2u)
+* gear, narrow until 190 ns
+* cp_wide is enabled between two pulses after the spur window, to catch any
+* charge that it puts on VCTRL.
+Vgeari geari_src 0 dc {vdd} pulse({vdd} 0 190n 40p 40p 1u 2u)
 Rgeari geari_src geari 100
-Vgearbi gearbi_src 0 dc 0 pulse(0 {vdd} 92n 40p 40p 1u 2u)
+Vgearbi gearbi_src 0 dc 0 pulse(0 {vdd} 190n 40p 40p 1u 2u)
 Rgearbi gearbi_src gearbi 100
 xdrv_gear vdd 0 geari gear pump_drv
 xdrv_gearb vdd 0 gearbi gearb pump_drv
 
-* HOLD low
 Vhold hold 0 0
 
 * VCTRL, each pump behind its own 0 V meter
@@ -64,142 +70,219 @@ xcp_main vdd 0 up upb dn dnb ib_cp vctrl_main cp_main
 xcp_wide vdd 0 up upb dn dnb ib_cp gear gearb vctrl_wide cp_wide
 xlf vdd 0 vctrl gear gearb hold vhold lf
 
+* ring for Kvco, on its own control node
+Vring vring_src 0 0.45
+Rring vring_src vring 1k
+Vb0 b0_src 0 0
+Vb1 b1_src 0 0
+Vb2 b2_src 0 0
+Vb3 b3_src 0 0
+Vb4 b4_src 0 0
+Rb0 b0_src b0 100
+Rb1 b1_src b1 100
+Rb2 b2_src b2 100
+Rb3 b3_src b3 100
+Rb4 b4_src b4 100
+xvco vdd_vco 0 vring b0 b1 b2 b3 b4 ib_vco p1 p2 p3 vco
+xvco_buf vdd 0 p3 out vco_buf
+
+* the buffer's next stage, two inverter inputs
+XMload_p1 load1 out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMload_n1 load1 out 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMload_p2 load2 out vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMload_n2 load2 out 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Cw_out out 0 5f
+
+* start-up kick
+* The ring rests at its balanced dc point, so a 100 ps pulse into P1 starts it.
+Ikick 0 p1 pulse(0 100u 10p 20p 20p 100p 1)
+
 .ic v(vctrl)=0.6 v(xlf.n1)=0.6
 .option method=trap
 
 .control
 set num_threads=1
-let nominal = 7.5e-6
+set wr_singlescale
+set wr_vecnames
+set vsup = "$&vddc"
 
-* narrow gear, UP on: cp_main source current and cp_wide leakage
-dc vctl 0.2 1.0 0.005
-let supply = v(vdd)
-let vsup = supply[0]
-set vsup = "$&vsup"
+* the ring search's state, made here in the const plot, which destroy keeps
+let vhalf = vddc/2
+let band = 0
+let trial = 0
+let code = 0
+let run = 0
+let vrun = 0.45
+let vlock = 0.6
+let f45 = 0
+let f75 = 0
+let fring = 0
+let k = 0
+let bit = 0
+let vbit = 0
+let kvco_v = vector(2)
+let kvco_f = vector(2)
+
+* sweeps, narrow gear: UP on, then DN on
+alter vupi dc=0
+alter vupbi dc=$vsup
+dc vctl 0.1 1.1 0.01
 let iup = -i(vmain)
-let leak_up = abs(i(vwide))
-let lf_leak = abs(i(vctl) + i(vmain) + i(vwide))
-
-* narrow gear, DN on
+let ileak = -i(vwide)
 alter vupi dc=$vsup
 alter vupbi dc=0
 alter vdni dc=0
 alter vdnbi dc=$vsup
-dc vctl 0.2 1.0 0.005
+dc vctl 0.1 1.1 0.01
 let idn = i(vmain)
-let leak_dn = abs(i(vwide))
+let ileak = -i(vwide)
 
-* wide gear, DN on then UP on
+* sweeps, wide gear: DN on, then UP on
 alter vgeari dc=0
 alter vgearbi dc=$vsup
-dc vctl 0.2 1.0 0.005
+dc vctl 0.1 1.1 0.01
 let iwdn = i(vwide)
-alter vupi dc=0
-alter vupbi dc=$vsup
 alter vdni dc=$vsup
 alter vdnbi dc=0
-dc vctl 0.2 1.0 0.005
+alter vupi dc=0
+alter vupbi dc=$vsup
+dc vctl 0.1 1.1 0.01
 let iwup = -i(vwide)
 
-* figures at 0.6 V (point 80) and over the 0.40 to 0.75 V window (points 40 to 110)
-let vc = 0.2 + 0.005*vector(161)
-let up = dc1.iup
-let dn = dc2.idn
-let wup = dc4.iwup
-let wdn = dc3.iwdn
-let i_up_ua = up[80]*1e6
-let i_dn_ua = dn[80]*1e6
-let wide_up_ua = wup[80]*1e6
-let wide_dn_ua = wdn[80]*1e6
-let wide_i_ua = (wide_up_ua + wide_dn_ua)/2
-let mismatch = abs(up - dn)/nominal*100
-let mismatch_max_pct = vecmax(mismatch[40,110])
-let leak = dc1.leak_up
-let leak2 = dc2.leak_dn
-let leak_up_max = vecmax(leak[40,110])
-let leak_dn_max = vecmax(leak2[40,110])
-let wide_leak_na = leak_up_max*1e9
-if leak_dn_max gt leak_up_max
-  let wide_leak_na = leak_dn_max*1e9
-end
-let lfleak = dc1.lf_leak
-let lf_leak_na = vecmax(lfleak[40,110])*1e9
+* one table, currents in A, each positive in its own direction
+let main_up = dc1.iup
+let main_dn = dc2.idn
+let wide_up = iwup
+let wide_dn = dc3.iwdn
+let leak_up = dc1.ileak
+let leak_dn = dc2.ileak
+wrdata pump_sweep.txt main_up main_dn wide_up wide_dn leak_up leak_dn
 
-* window, walking out from 0.6 V while both currents stay within 10 % of their
-* 0.6 V values and the mismatch stays under 5 % of nominal
-let ok = (abs(up - up[80]) lt 0.1*up[80]) & (abs(dn - dn[80]) lt 0.1*dn[80]) & (mismatch lt 5)
-let k = 80
-while k gt 0
-  if ok[k - 1] eq 0
-    break
-  end
-  let k = k - 1
-end
-let window_lo_v = vc[k]
-let k = 80
-while k lt 160
-  if ok[k + 1] eq 0
-    break
-  end
-  let k = k + 1
-end
-let window_hi_v = vc[k]
-
-* wide pump window, 10 % of its 0.6 V values
-let okw = (abs(wup - wup[80]) lt 0.1*wup[80]) & (abs(wdn - wdn[80]) lt 0.1*wdn[80])
-let k = 80
-while k gt 0
-  if okw[k - 1] eq 0
-    break
-  end
-  let k = k - 1
-end
-let wide_lo_v = vc[k]
-let k = 80
-while k lt 160
-  if okw[k + 1] eq 0
-    break
-  end
-  let k = k + 1
-end
-let wide_hi_v = vc[k]
-
-echo "i_up_ua = $&i_up_ua"
-echo "i_dn_ua = $&i_dn_ua"
-echo "window_lo_v = $&window_lo_v"
-echo "window_hi_v = $&window_hi_v"
-echo "mismatch_max_pct = $&mismatch_max_pct"
-echo "wide_i_ua = $&wide_i_ua"
-echo "wide_up_ua = $&wide_up_ua"
-echo "wide_dn_ua = $&wide_dn_ua"
-echo "wide_lo_v = $&wide_lo_v"
-echo "wide_hi_v = $&wide_hi_v"
-echo "wide_leak_na = $&wide_leak_na"
-echo "lf_leak_na = $&lf_leak_na"
-
-* transient, VCTRL left on the filter
+* back to the narrow gear and the lock pulses
+alter vupi dc=$vsup
+alter vupbi dc=0
 alter vgeari dc=$vsup
 alter vgearbi dc=0
-alter rctl resistance=1e15
-tran 2p 100n 0 10p
-let vc_max = -1
-let vc_min = 0
-let q_main = 0
+
+* DN pulse for zero net charge at 0.6 V (point 50)
+* PFD pulses end together, so the longer DN pulse starts earlier.
+let i_up = main_up[50]
+let i_dn = main_dn[50]
+let t_dn = 200e-12*i_up/i_dn
+let pw_dn = t_dn - 40e-12
+let td_dn = 5e-9 - (t_dn - 200e-12)
+alter @vdni[pulse] = [ $vsup 0 $&td_dn 40p 40p $&pw_dn 20n ]
+alter @vdnbi[pulse] = [ 0 $vsup $&td_dn 40p 40p $&pw_dn 20n ]
+let dn_pulse_ps = t_dn*1e12
+echo "dn_pulse_ps = $&dn_pulse_ps"
+
+* spur run on the filter, from VCTRL = 0.6 V
+* Five cycles settle the ripple, the table keeps the next four (100 to 180 ns)
+* and GEAR rises at 190 ns, before the pulse at 205 ns.
+alter rctl resistance=1e12
+tran 0.5n 204n 95n
+wrdata pump_ripple.txt v(vctrl)
 let q_kick = 0
-meas tran vc_max max v(vctrl) from=65n to=85n
-meas tran vc_min min v(vctrl) from=65n to=85n
-meas tran q_main integ i(vmain) from=65n to=85n
-meas tran q_kick integ i(vwide) from=91n to=100n
-let ripple_mv = -1
-let qnet_fc = 0
-let gear_kick_fc = 0
-if vc_max gt 0
-  let ripple_mv = (vc_max - vc_min)*1e3
-  let qnet_fc = -q_main*1e15
-  let gear_kick_fc = -q_kick*1e15
-end
-echo "ripple_mv = $&ripple_mv"
-echo "qnet_fc = $&qnet_fc"
+meas tran q_kick integ i(vwide) from=188n to=204n
+let gear_kick_fc = -q_kick*1e15
 echo "gear_kick_fc = $&gear_kick_fc"
+destroy all
+
+* ring runs: pump pulses stopped, ring powered
+alter @vupi[pulse] = [ $vsup $vsup 0 40p 40p 1n 2n ]
+alter @vupbi[pulse] = [ 0 0 0 40p 40p 1n 2n ]
+alter @vdni[pulse] = [ $vsup $vsup 0 40p 40p 1n 2n ]
+alter @vdnbi[pulse] = [ 0 0 0 40p 40p 1n 2n ]
+alter @vgeari[pulse] = [ $vsup $vsup 0 40p 40p 1n 2n ]
+alter @vgearbi[pulse] = [ 0 0 0 40p 40p 1n 2n ]
+alter vdd_vco dc=$vsup
+
+* runs 0-4 search the band as the logic does: the fastest band still at or
+* below 1.0 GHz with VCTRL at VHOLD (0.45 V). Runs 5 and 6 take that band at
+* 0.45 V (skipped when the search measured it) and 0.75 V, which gives the lock
+* point, and runs 7 and 8 sit 50 mV either side of it for Kvco.
+while run lt 9
+  if run = 5
+    if f45 gt 0
+      let run = 6
+    end
+  end
+  let vrun = 0.45
+  let code = band
+  if run lt 5
+    let trial = band + 2^(4 - run)
+    let code = trial
+  end
+  if run = 6
+    let vrun = 0.75
+  end
+  if run = 7
+    let vrun = vlock - 0.05
+  end
+  if run = 8
+    let vrun = vlock + 0.05
+  end
+  let k = 0
+  while k lt 5
+    let bit = floor(code/2^k) - 2*floor(code/2^(k+1))
+    let vbit = bit*vddc
+    alter vb$&k dc = $&vbit
+    let k = k + 1
+  end
+  alter vring dc = $&vrun
+
+  * 9 ns holds five rising edges down to about 0.65 GHz. A slower band fails
+  * the measure, which the search takes as slow.
+  tran 20p 9n 0 20p
+  let t_ring1 = -1
+  let t_ring2 = -1
+  meas tran t_ring1 when v(out)=$&vhalf rise=2
+  meas tran t_ring2 when v(out)=$&vhalf rise=5
+  let fring = 0
+  if t_ring1 gt 0 & t_ring2 gt t_ring1
+    let fring = 3/(t_ring2 - t_ring1)
+  end
+  destroy all
+  echo "ring run $&run band $&code vctrl $&vrun f $&fring"
+
+  if run lt 5
+    if fring le 1e9
+      let band = trial
+      let f45 = fring
+    end
+  end
+  if run = 5
+    let f45 = fring
+  end
+  if run = 6
+    let f75 = fring
+    let vlock = 0.6
+    if f75 gt f45 & f45 gt 0
+      let vlock = 0.45 + 0.30*(1e9 - f45)/(f75 - f45)
+    end
+    if vlock lt 0.45
+      let vlock = 0.45
+    end
+    if vlock gt 0.70
+      let vlock = 0.70
+    end
+  end
+  if run gt 6
+    let kvco_v[run - 7] = vrun
+    let kvco_f[run - 7] = fring
+  end
+  let run = run + 1
+end
+
+* the two Kvco points, VCTRL in V and f in Hz (0 where the ring did not run)
+let va = kvco_v[0]
+let vb = kvco_v[1]
+let fa = kvco_f[0]
+let fb = kvco_f[1]
+echo "# vctrl_v f_hz" > pump_kvco.txt
+echo "$&va $&fa" >> pump_kvco.txt
+echo "$&vb $&fb" >> pump_kvco.txt
+echo "ring_band = $&band"
+echo "ring_lock_v = $&vlock"
 .endc
 .end

@@ -13,8 +13,8 @@ XC12 N1 VSS cap_cmim w=68.25u l=68.25u
 XC13 N1 VSS cap_cmim w=68.25u l=68.25u
 XC14 N1 VSS cap_cmim w=68.25u l=68.25u
 
-* C2 = 1.9 pF
-XC2 VCTRL VSS cap_cmim w=35.5u l=35.5u
+* C2 = 0.95 pF
+XC2 VCTRL VSS cap_cmim w=25.1u l=25.1u
 
 * wide gear: R/3 less the gate's on-resistance across R
 * The gate is about 0.8 kOhm at tt (0.6 to 1.2 kOhm over corners at 0.6 V), so the
