@@ -1,7 +1,7 @@
 * bias testbench: start-up, output currents, taps, VHOLD settling, power
 .include ../circuits/bias.spice
 
-* supply ramps from 0 V in 100 ns
+* supply ramps from 0 V in 100 ns, so every node starts at 0 V
 VDD vdd 0 PWL(0 0 100n {vdd})
 XB vdd 0 ib_cp ib_lsi ib_vco ib_dcc ib_win vhold vwlo vwhi bias
 
@@ -16,6 +16,25 @@ VP4 ib_dcc d4 0
 XL4 d4 d4 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 VP5 ib_win d5 0
 XL5 d5 d5 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* zero-current start
+* From any supply ramp the core gets going by itself, because its loop gain is
+* above 1 in weak inversion, so that start says nothing about the start-up
+* device. This copy starts with the supply up and the core held at VPB = VDD,
+* VNB = 0 V, the state that the start-up device exists to leave.
+VDD2 vdd2 0 {vdd}
+XB2 vdd2 0 zq1 zq2 zq3 zq4 zq5 nc2_hold nc2_wlo nc2_whi bias
+.ic v(xb2.vpb)={vdd} v(xb2.vnb)=0
+VQ1 zq1 z1 0
+XZ1 z1 z1 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+VQ2 zq2 z2 0
+XZ2 z2 z2 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+VQ3 zq3 z3 0
+XZ3 z3 z3 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+VQ4 zq4 z4 0
+XZ4 z4 z4 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+VQ5 zq5 z5 0
+XZ5 z5 z5 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * comparator gates on the taps
 XG1 0 vwlo 0 0 sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -67,28 +86,33 @@ meas tran vl avg v(vwlo) from=1.3u to=1.5u
 meas tran vw avg v(vwhi) from=1.3u to=1.5u
 let psup = -v(vdd)*i(VDD)
 meas tran pw avg psup from=1.3u to=1.5u
-compose ibs values $&i1 $&i2 $&i3 $&i4 $&i5
-let ibmin = vecmin(ibs)
-let ibmax = vecmax(ibs)
+let ibmin = min(min(min(i1, i2), min(i3, i4)), i5)
+let ibmax = max(max(max(i1, i2), max(i3, i4)), i5)
 
-* start-up: last entry into the 5 % band of every output
-let e1 = abs(i(VP1)/i1 - 1)
-let e2 = abs(i(VP2)/i2 - 1)
-let e3 = abs(i(VP3)/i3 - 1)
-let e4 = abs(i(VP4)/i4 - 1)
-let e5 = abs(i(VP5)/i5 - 1)
-let t1 = 99u
-let t2 = 99u
-let t3 = 99u
-let t4 = 99u
-let t5 = 99u
-meas tran t1 when e1=0.05 fall=last from=0 to=1.5u
-meas tran t2 when e2=0.05 fall=last from=0 to=1.5u
-meas tran t3 when e3=0.05 fall=last from=0 to=1.5u
-meas tran t4 when e4=0.05 fall=last from=0 to=1.5u
-meas tran t5 when e5=0.05 fall=last from=0 to=1.5u
-compose ts values $&t1 $&t2 $&t3 $&t4 $&t5
-let tstart = vecmax(ts) - 100n
+* start-up from 0 V with the ramp and from the zero-current state
+* The time is the last sample at which any output is more than 5 % from its
+* settled value, counted from the end of the ramp for XB and from 0 for XB2.
+* A settled value under half the nominal 10 uA means the bias never started.
+meas tran j1 avg i(VQ1) from=1.3u to=1.5u
+meas tran j2 avg i(VQ2) from=1.3u to=1.5u
+meas tran j3 avg i(VQ3) from=1.3u to=1.5u
+meas tran j4 avg i(VQ4) from=1.3u to=1.5u
+meas tran j5 avg i(VQ5) from=1.3u to=1.5u
+let start_min = min(min(min(j1, j2), min(j3, j4)), min(j5, ibmin))
+let early = time le 1.5u
+let off_ramp = (abs(i(VP1) - i1) gt 0.05*i1) + (abs(i(VP2) - i2) gt 0.05*i2)
+let off_ramp = off_ramp + (abs(i(VP3) - i3) gt 0.05*i3) + (abs(i(VP4) - i4) gt 0.05*i4)
+let off_ramp = off_ramp + (abs(i(VP5) - i5) gt 0.05*i5)
+let off_zero = (abs(i(VQ1) - j1) gt 0.05*j1) + (abs(i(VQ2) - j2) gt 0.05*j2)
+let off_zero = off_zero + (abs(i(VQ3) - j3) gt 0.05*j3) + (abs(i(VQ4) - j4) gt 0.05*j4)
+let off_zero = off_zero + (abs(i(VQ5) - j5) gt 0.05*j5)
+let t_ramp = vecmax(time*early*(off_ramp gt 0)) - 100n
+let t_zero = vecmax(time*early*(off_zero gt 0))
+let tstart = max(max(t_ramp, t_zero), 0)
+let started = start_min ge 5u
+if started = 0
+  let tstart = 99u
+end
 
 * VHOLD settling after the hold switch closes on 0.75 V, then on 0.30 V
 let dv = abs(v(cf) - vh)
@@ -98,8 +122,7 @@ meas tran s1 when dv=0.005 fall=last from=2.0u to=2.5u
 meas tran s2 when dv=0.005 fall=last from=3.0u to=3.5u
 let s1 = s1 - 2.0u
 let s2 = s2 - 3.0u
-compose ss values $&s1 $&s2
-let settle_us = vecmax(ss)*1e6
+let settle_us = max(s1, s2)*1e6
 
 * unloaded follower: undershoot after the release peak, in % of the dip. The
 * peak itself is the output's inductive rise and says nothing about damping.
@@ -113,6 +136,9 @@ let ring_pct = 100*(v0 - vvalley)/(v0 - vdip)
 let ib_min_ua = ibmin*1e6
 let ib_max_ua = ibmax*1e6
 let startup_us = tstart*1e6
+let ramp_start_us = t_ramp*1e6
+let zero_start_us = t_zero*1e6
+let start_min_ua = start_min*1e6
 let power_uw = pw*1e6
 echo "ib_min_ua = $&ib_min_ua"
 echo "ib_max_ua = $&ib_max_ua"
@@ -120,6 +146,9 @@ echo "vhold_v = $&vh"
 echo "vwlo_v = $&vl"
 echo "vwhi_v = $&vw"
 echo "startup_us = $&startup_us"
+echo "ramp_start_us = $&ramp_start_us"
+echo "zero_start_us = $&zero_start_us"
+echo "start_min_ua = $&start_min_ua"
 echo "vhold_settle_us = $&settle_us"
 echo "vhold_0pf_ring_pct = $&ring_pct"
 echo "power_uw = $&power_uw"

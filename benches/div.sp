@@ -40,16 +40,24 @@ set num_threads=1
 let vd = @vsup[dc]
 let vth = vd/2
 set errors = 0
-set fmax = 0
 set delay = 0
 set power = 0
 set first = 0
 
-* case = 10*M + input index (0: 1.0 GHz, 1: 1.5 GHz, 2: 2.2 GHz)
-foreach case 50 60 70 80 90 100 51 52
-  let mcode = floor($case/10)
-  let findex = $case - 10*mcode
-  let fin = 1e9 + (findex eq 1)*0.5e9 + (findex eq 2)*1.2e9
+* jobs 5 to 10: M = 5..10 at 1.0 GHz
+* jobs 21 to 26: bisection of the highest input frequency with M = 5, from the
+* bracket 1.0 to 5.0 GHz down to 63 MHz. fmax is the highest frequency seen to
+* divide correctly, or 0 if none did.
+set f_good = 0
+set f_lo = 1e9
+set f_hi = 5e9
+foreach job 5 6 7 8 9 10 21 22 23 24 25 26
+  let mcode = 5
+  let fin = ($f_lo + $f_hi)/2
+  if $job lt 20
+    let mcode = $job
+    let fin = 1e9
+  end
   let period = 1/fin
   let b3 = floor(mcode/8)
   let b2 = floor((mcode - 8*b3)/4)
@@ -93,12 +101,22 @@ foreach case 50 60 70 80 90 100 51 52
   let qcount = mean(qrise*(late gt trst)*(late le tfb1))*length(qrise)
   echo "M $&mcode, $&fin Hz: FB periods of $&ratio1 and $&ratio2 input cycles, first FB on Q edge $&qcount"
 
-* M = 5..10 at 1.0 GHz set the errors, M = 5 the highest good input
-  let errors = $errors + (findex eq 0)*(1 - good)
-  set errors = "$&errors"
-  let fmax = (findex eq 0)*good + (findex gt 0)*($fmax + good*(fin/1e9 - $fmax)*($fmax gt 0)*(fin/1e9 - $fmax lt 0.8))
-  set fmax = "$&fmax"
-  if $case eq 100
+  if $job lt 20
+    let errors = $errors + 1 - good
+    set errors = "$&errors"
+  end
+  if ($job eq 5) & (good eq 1)
+    set f_good = 1e9
+  end
+  if $job gt 20
+    if good eq 1
+      set f_lo = "$&fin"
+      set f_good = "$&fin"
+    else
+      set f_hi = "$&fin"
+    end
+  end
+  if $job eq 10
     set first = "$&qcount"
 
 * the Q and CK edges that launched FB edge 2, crossings interpolated
@@ -129,7 +147,8 @@ end
 
 echo "div_errors = $errors"
 echo "delay_ps = $delay"
-echo "fmax_ok_ghz = $fmax"
+let fmax_ghz = $f_good/1e9
+echo "fmax_ghz = $&fmax_ghz"
 echo "power_uw = $power"
 echo "first_fb_ck = $first"
 .endc

@@ -5,6 +5,12 @@
 .param period=20n
 .param edge=40p
 
+* The deck holds two circuits. search = 0 is the main run with three indicator
+* instances, search = 1 the threshold search with one. The search reruns its
+* circuit eight times, and with the other instances left out each rerun costs
+* about a quarter as much.
+.param search=0
+
 * PFD-like output stage
 .subckt lsi_tb_drive IN OUT VDD VSS
 XMP OUT IN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -23,14 +29,24 @@ XMP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends lsi_tb_logic_load
 
+* a bias output that no indicator takes in this circuit
+.subckt lsi_tb_idle_leg D VSS
+XMN D D VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends lsi_tb_idle_leg
+
 * supplies and bias
-VDD vdd 0 {vdd}
-VDDA vdda 0 {vdd}
 * The five 10 uA legs of one bias block are equal mirrors, so every indicator
 * instance takes one of them.
-XB vdd 0 ibt1 iba_leg ibt2 ibs ibf vhold vwlo vwhi bias
-VIBA iba_leg iba 0
+VDD vdd 0 {vdd}
+XB vdd 0 ibt iba_leg ibx ibs ibf vhold vwlo vwhi bias
 VLOW low 0 0
+XIX ibx 0 lsi_tb_idle_leg
+
+.if (search == 0)
+
+XIT ibt 0 lsi_tb_idle_leg
+VDDA vdda 0 {vdd}
+VIBA iba_leg iba 0
 
 * attack, clamp and decay
 * 24 UP pulses of 8 ns fill C_A up to the clamp, then 200 ps UP and DN pulses stand
@@ -47,17 +63,6 @@ XLA1 gear_a vdd 0 lsi_tb_gate_load
 XLA2 gearb_a vdd 0 lsi_tb_gate_load
 XLA3 acq_a vdd 0 lsi_tb_logic_load
 
-* threshold, two OR duties either side of 5 %
-VUT1 upt1 0 pulse({vdd} 0 10n {edge} {edge} 0.56n {period})
-VUT2 upt2 0 pulse({vdd} 0 10n {edge} {edge} 1.36n {period})
-RUT1 upt1 upt1_g 100
-RUT2 upt2 upt2_g 100
-XUT1 upt1_g up_t1 vdd 0 lsi_tb_drive
-XUT2 upt2_g up_t2 vdd 0 lsi_tb_drive
-XT1 vdd 0 up_t1 low ibt1 low low low gear_t1 gearb_t1 va_t1 acq_t1 lsi
-XT2 vdd 0 up_t2 low ibt2 low low low gear_t2 gearb_t2 va_t2 acq_t2 lsi
-.ic v(va_t1)=0.6 v(va_t2)=0.6
-
 * Schmitt window, VA ramped through 1 kOhm
 VRS ramp 0 pwl(0 0 2u {vdd} 4u 0)
 RRS ramp va_s 1k
@@ -65,7 +70,8 @@ XS vdd 0 low low ibs low low low gear_s gearb_s va_s acq_s lsi
 
 * force and clear
 * FRC forces GEAR high while ACQ is 0, then low while ACQ is 1; CLR follows.
-VUF upf 0 pulse({vdd} 0 400n {edge} {edge} 7.96n {period})
+* The 60 UP pulses run from 400 ns past the last check at 1.5 us.
+VUF upf 0 pulse({vdd} 0 400n {edge} {edge} 7.96n {period} 60)
 RUF upf upf_g 100
 XUF upf_g up_f vdd 0 lsi_tb_drive
 VFRC frc_s 0 pwl(0 0 200n 0 {200n+edge} {vdd} 1100n {vdd} {1100n+edge} 0)
@@ -78,6 +84,23 @@ XF vdd 0 up_f low ibf clr_f frc_f frcv_f gear_f gearb_f va_f acq_f lsi
 XLF1 gear_f vdd 0 lsi_tb_gate_load
 XLF2 gearb_f vdd 0 lsi_tb_gate_load
 
+.else
+
+XIA iba_leg 0 lsi_tb_idle_leg
+XIS ibs 0 lsi_tb_idle_leg
+XIF ibf 0 lsi_tb_idle_leg
+
+* threshold: UP pulses of one width, VA started at 0.6 V
+VUT upt 0 pulse({vdd} 0 10n {edge} {edge} 1n {period})
+RUT upt upt_g 100
+XUT upt_g up_t vdd 0 lsi_tb_drive
+XT vdd 0 up_t low ibt low low low gear_t gearb_t va_t acq_t lsi
+XLT1 gear_t vdd 0 lsi_tb_gate_load
+XLT2 gearb_t vdd 0 lsi_tb_gate_load
+.ic v(va_t)=0.6
+
+.endif
+
 .control
 set num_threads=1
 option method=trap
@@ -85,29 +108,6 @@ tran 0.5n 4u
 let vsup = v(vdd)[0]
 let half = vsup/2
 let period = 20n
-
-* threshold: VA slopes sampled just ahead of a pulse, widths at the UP pin
-meas tran va1a find v(va_t1) at=209n
-meas tran va1b find v(va_t1) at=1009n
-meas tran va2a find v(va_t2) at=209n
-meas tran va2b find v(va_t2) at=1009n
-let w1 = 0
-let w2 = 0
-meas tran w1 trig v(up_t1) val=half rise=5 targ v(up_t1) val=half fall=5
-meas tran w2 trig v(up_t2) val=half rise=5 targ v(up_t2) val=half fall=5
-let s1 = (va1b - va1a)/0.8
-let s2 = (va2b - va2a)/0.8
-let d1 = 100*w1/period
-let d2 = 100*w2/period
-let threshold_pct = 99
-if (s1 < 0) & (s2 > 0)
-  let threshold_pct = d1 + (d2 - d1)*(-s1)/(s2 - s1)
-end
-echo "duty1_pct = $&d1"
-echo "duty2_pct = $&d2"
-echo "slope1_v_per_us = $&s1"
-echo "slope2_v_per_us = $&s2"
-echo "threshold_pct = $&threshold_pct"
 
 * Schmitt window
 let vh_v = 0
@@ -149,6 +149,19 @@ echo "decay_us = $&decay_us"
 echo "power_uw = $&power_uw"
 
 * force and clear
+* Each level starts at mid-supply, which fails every test below if its
+* measure finds nothing.
+let g1 = half
+let b1 = half
+let a1 = half
+let g2 = half
+let b2 = half
+let a2 = half
+let g3 = half
+let a3 = half
+let v4 = half
+let g4 = half
+let a4 = half
 meas tran g1 find v(gear_f) at=350n
 meas tran b1 find v(gearb_f) at=350n
 meas tran a1 find v(acq_f) at=350n
@@ -161,7 +174,7 @@ meas tran v4 find v(va_f) at=1500n
 meas tran g4 find v(gear_f) at=1500n
 meas tran a4 find v(acq_f) at=1500n
 let force_ok = 0
-if (g1 > 0.9*vsup) & (b1 < 0.1*vsup) & (a1 < 0.1*vsup) & (g2 < 0.1*vsup) & (b2 > 0.9*vsup) & (a2 > 0.9*vsup) & (g3 > 0.9*vsup)
+if (g1 > 0.9*vsup) & (b1 < 0.1*vsup) & (a1 < 0.1*vsup) & (g2 < 0.1*vsup) & (b2 > 0.9*vsup) & (a2 > 0.9*vsup) & (g3 > 0.9*vsup) & (a3 > 0.9*vsup)
   let force_ok = 1
 end
 let clear_ok = 0
@@ -185,6 +198,56 @@ if abs(tr2 - tf2) > abs(tr1 - tf1)
   let skew_ps = 1e12*abs(tr2 - tf2)
 end
 echo "gear_skew_ps = $&skew_ps"
+set vsup = "$&vsup"
+
+* threshold search
+* Bisection on the source pulse width between 0.1 and 4 ns (0.5 to 20 % duty).
+* Each step samples VA just ahead of pulses 5 and 25 and takes the sign of its
+* slope. The figure is interpolated between the last steps either side of zero
+* slope, using the duty measured at the UP pin. Without a step on one side
+* the search end is printed, which fails the row.
+alterparam search=1
+reset
+set width_lo = 0.1e-9
+set width_hi = 4e-9
+set duty_lo = 0.5
+set duty_hi = 20
+set slope_lo = 0
+set slope_hi = 0
+foreach step 1 2 3 4 5 6 7 8
+  let width = ($width_lo + $width_hi)/2
+  set width = "$&width"
+  alter @vut[pulse] = [ $vsup 0 10e-9 40e-12 40e-12 $width 20e-9 ]
+  tran 0.5n 0.52u
+  let half = $vsup/2
+  let va_start = 0
+  let va_end = 0
+  let wup = 0
+  meas tran va_start find v(va_t) at=89n
+  meas tran va_end find v(va_t) at=489n
+  meas tran wup trig v(up_t) val=half rise=5 targ v(up_t) val=half fall=5
+  let slope = (va_end - va_start)/0.4
+  let duty = 100*wup/20e-9
+  if slope gt 0
+    set width_hi = $width
+    set duty_hi = "$&duty"
+    set slope_hi = "$&slope"
+  else
+    set width_lo = $width
+    set duty_lo = "$&duty"
+    set slope_lo = "$&slope"
+  end
+  echo "threshold step $step: duty $&duty %, VA slope $&slope V/us"
+  destroy all
+end
+let threshold_pct = $duty_lo
+if $slope_hi eq 0
+  let threshold_pct = $duty_hi
+end
+if ($slope_lo lt 0) & ($slope_hi gt 0)
+  let threshold_pct = $duty_lo + ($duty_hi - $duty_lo)*(-$slope_lo)/($slope_hi - $slope_lo)
+end
+echo "threshold_pct = $&threshold_pct"
 .endc
 
 .end

@@ -24,11 +24,19 @@ Xdhold holdin hold vbench bench_driver
 
 Xdut vpfd 0 ref fb hold up upb dn dnb pfd
 
-* charge-pump switch gates
-Cup up 0 25f
-Cupb upb 0 25f
-Cdn dn 0 25f
-Cdnb dnb 0 25f
+* next stage: the switch gates of cp_main and cp_wide and the lsi inputs, plus wire
+.subckt bench_gate g rail wp=1u wn=1u
+XMp rail g rail rail sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMn 0 g 0 0 sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+.ends bench_gate
+Xlup up vbench bench_gate wp=5u wn=1.5u
+Xlupb upb vbench bench_gate wp=3u wn=1u
+Xldn dn vbench bench_gate wp=4u wn=2u
+Xldnb dnb vbench bench_gate wp=2u wn=1.5u
+Cw_up up 0 6f
+Cw_upb upb 0 4f
+Cw_dn dn 0 6f
+Cw_dnb dnb 0 4f
 
 .option method=trap
 
@@ -59,15 +67,17 @@ meas tran dnbf when v(dnb)=$&half fall=3
 meas tran dnbr when v(dnb)=$&half rise=3
 meas tran ivdd avg i(vpfd) from=1.9n to=41.9n
 if upr > 0 & upf > 0 & dnr > 0 & dnf > 0 & upbr > 0 & upbf > 0 & dnbr > 0 & dnbf > 0
-  let min_pulse = (upf - upr)/1e-12
+  let up_pulse = (upf - upr)/1e-12
   let dn_pulse = (dnf - dnr)/1e-12
   let pulse_match = abs((upf - upr) - (dnf - dnr))/1e-12
   let skew = abs(upr - upbf)
   let skew = max(skew, abs(upf - upbr))
   let skew = max(skew, abs(dnr - dnbf))
   let skew = max(skew, abs(dnf - dnbr))/1e-12
-  echo "min_pulse_ps = $&min_pulse"
-  echo "dn_pulse_ps = $&dn_pulse"
+* UP and DN go out under one name, so the row holds the narrower of the two to
+* its lower bound and the wider to its upper bound
+  echo "min_pulse_ps = $&up_pulse"
+  echo "min_pulse_ps = $&dn_pulse"
   echo "pulse_match_ps = $&pulse_match"
   echo "skew_ps = $&skew"
 end
@@ -94,58 +104,24 @@ if edges_found = 4
   echo "edge_ps = $&edge_ps"
 end
 
-* FB 300 ps late: UP wider by 300 ps
-alterparam dfb=300p
-reset
-tran 2p 45n 0 20p
-let half = v(vpfd)[0]/2
-let upr = -1
-let upf = -1
-let dnr = -1
-let dnf = -1
-meas tran upr when v(up)=$&half rise=3
-meas tran upf when v(up)=$&half fall=3
-meas tran dnr when v(dn)=$&half rise=3
-meas tran dnf when v(dn)=$&half fall=3
-if upr > 0 & upf > 0 & dnr > 0 & dnf > 0
-  let gain = ((upf - upr) - (dnf - dnr))/1e-12
-  echo "gain_ps = $&gain"
-end
-
-* FB 300 ps early: DN wider by 300 ps
-alterparam dfb=-300p
-reset
-tran 2p 45n 0 20p
-let half = v(vpfd)[0]/2
-let upr = -1
-let upf = -1
-let dnr = -1
-let dnf = -1
-meas tran upr when v(up)=$&half rise=3
-meas tran upf when v(up)=$&half fall=3
-meas tran dnr when v(dn)=$&half rise=3
-meas tran dnf when v(dn)=$&half fall=3
-if upr > 0 & upf > 0 & dnr > 0 & dnf > 0
-  let gain_neg = ((upf - upr) - (dnf - dnr))/1e-12
-  echo "gain_neg_ps = $&gain_neg"
-end
-
-* FB 20 ps late: gain close to zero error
-alterparam dfb=20p
-reset
-tran 2p 45n 0 20p
-let half = v(vpfd)[0]/2
-let upr = -1
-let upf = -1
-let dnr = -1
-let dnf = -1
-meas tran upr when v(up)=$&half rise=3
-meas tran upf when v(up)=$&half fall=3
-meas tran dnr when v(dn)=$&half rise=3
-meas tran dnf when v(dn)=$&half fall=3
-if upr > 0 & upf > 0 & dnr > 0 & dnf > 0
-  let gain_small = ((upf - upr) - (dnf - dnr))/1e-12
-  echo "gain_20ps_ps = $&gain_small"
+* gain: UP minus DN over the FB delay, large and small, both signs
+foreach offset 300p -300p 20p -20p
+  alterparam dfb=$offset
+  reset
+  tran 2p 45n 0 20p
+  let half = v(vpfd)[0]/2
+  let upr = -1
+  let upf = -1
+  let dnr = -1
+  let dnf = -1
+  meas tran upr when v(up)=$&half rise=3
+  meas tran upf when v(up)=$&half fall=3
+  meas tran dnr when v(dn)=$&half rise=3
+  meas tran dnf when v(dn)=$&half fall=3
+  if upr > 0 & upf > 0 & dnr > 0 & dnf > 0
+    let gain = ((upf - upr) - (dnf - dnr))/$offset
+    echo "gain = $&gain"
+  end
 end
 
 * REF 10 percent fast: UP pulses grow edge by edge

@@ -15,8 +15,12 @@ XL3 ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XL4 ib_dcc ib_dcc 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCH vhold 0 cap_cmim w=141u l=141u
 
-* VCTRL ramps 0.2 -> 1.0 -> 0.2 V at 40 mV/us behind the loop filter's C2
-VRAMP vramp 0 PWL(0 0.2 1u 0.2 21u 1.0 41u 0.2)
+* VCTRL ramps 0.2 -> 1.0 -> 0.2 V behind the loop filter's C2, at 5 mV/us
+* through 0.36-0.44 V and 0.69-0.81 V and at 0.2 V/us elsewhere
+* The comparators take about 50 ns to decide, which at 5 mV/us moves a trip
+* point by a quarter of a millivolt.
+VRAMP vramp 0 PWL(0 0.2 1u 0.2 1.8u 0.36 17.8u 0.44 19.05u 0.69 43.05u 0.81 44u 1.0
++ 44.95u 0.81 68.95u 0.69 70.2u 0.44 86.2u 0.36 87u 0.2)
 RRAMP vramp vctrl 1k
 XC2 vctrl 0 cap_cmim w=50u l=50u
 
@@ -29,52 +33,55 @@ XGHP hib hi vddw vddw sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 .option method=trap
 .control
 set num_threads=1
-tran 1n 41u 0 5n
+tran 1n 87u 0 10n
 
 meas tran vsup avg v(vddw) from=0.5u to=1u
 let half = vsup/2
 meas tran vl avg v(vwlo) from=0.5u to=1u
 meas tran vw avg v(vwhi) from=0.5u to=1u
 
-* VCTRL at each output edge
-let tlr = -1
-let tlf = -1
-let thr = -1
-let thf = -1
-meas tran tlr when v(lo)=$&half fall=1 from=1u to=21u
-meas tran tlf when v(lo)=$&half rise=1 from=21u to=41u
-meas tran thr when v(hi)=$&half rise=1 from=1u to=21u
-meas tran thf when v(hi)=$&half fall=1 from=21u to=41u
-let lo_trip_rise_v = -1
-let lo_trip_fall_v = -1
-let hi_trip_rise_v = -1
-let hi_trip_fall_v = -1
-if tlr > 0
-  meas tran lo_trip_rise_v find v(vctrl) at=$&tlr
+* VCTRL at each output edge: LO asserts on the way down, HI on the way up
+let tlo_off = -1
+let tlo_on = -1
+let thi_on = -1
+let thi_off = -1
+meas tran tlo_off when v(lo)=$&half fall=1 from=1u to=44u
+meas tran tlo_on when v(lo)=$&half rise=1 from=44u to=87u
+meas tran thi_on when v(hi)=$&half rise=1 from=1u to=44u
+meas tran thi_off when v(hi)=$&half fall=1 from=44u to=87u
+let lo_release = -1
+let lo_assert = -1
+let hi_assert = -1
+let hi_release = -1
+if tlo_off > 0
+  meas tran lo_release find v(vctrl) at=$&tlo_off
 end
-if tlf > 0
-  meas tran lo_trip_fall_v find v(vctrl) at=$&tlf
+if tlo_on > 0
+  meas tran lo_assert find v(vctrl) at=$&tlo_on
 end
-if thr > 0
-  meas tran hi_trip_rise_v find v(vctrl) at=$&thr
+if thi_on > 0
+  meas tran hi_assert find v(vctrl) at=$&thi_on
 end
-if thf > 0
-  meas tran hi_trip_fall_v find v(vctrl) at=$&thf
+if thi_off > 0
+  meas tran hi_release find v(vctrl) at=$&thi_off
 end
-let lo_trip_v = (lo_trip_rise_v + lo_trip_fall_v)/2
-let hi_trip_v = (hi_trip_rise_v + hi_trip_fall_v)/2
+let lo_hyst_mv = (lo_release - lo_assert)*1e3
+let hi_hyst_mv = (hi_assert - hi_release)*1e3
 
 * comparator power over the whole ramp
 let pvw = -v(vddw)*i(VDDW)
-meas tran pw avg pvw from=1u to=41u
+meas tran pw avg pvw from=1u to=87u
 let power_uw = pw*1e6
 
-echo "lo_trip_rise_v = $&lo_trip_rise_v"
-echo "lo_trip_fall_v = $&lo_trip_fall_v"
-echo "hi_trip_rise_v = $&hi_trip_rise_v"
-echo "hi_trip_fall_v = $&hi_trip_fall_v"
-echo "lo_trip_v = $&lo_trip_v"
-echo "hi_trip_v = $&hi_trip_v"
+* both edges of each flag under one name, so each row holds both
+echo "trip_low_v = $&lo_assert"
+echo "trip_low_v = $&lo_release"
+echo "trip_high_v = $&hi_assert"
+echo "trip_high_v = $&hi_release"
+echo "lo_assert_v = $&lo_assert"
+echo "hi_assert_v = $&hi_assert"
+echo "lo_hyst_mv = $&lo_hyst_mv"
+echo "hi_hyst_mv = $&hi_hyst_mv"
 echo "vwlo_v = $&vl"
 echo "vwhi_v = $&vw"
 echo "power_uw = $&power_uw"
