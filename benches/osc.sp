@@ -1,4 +1,4 @@
-* robgear osc bench: vco tuning curves over every band and the VCTRL window
+* robgear osc bench: vco tuning table over every band and the VCTRL window
 
 .include ../circuits/bias.spice
 .include ../circuits/vco.spice
@@ -21,6 +21,7 @@ Rib_win ib_win 0 50k
 * loop filter node
 Vctrl vctrl_src 0 0.45
 Rctrl vctrl_src vctrl 1k
+Cctrl vctrl 0 0.95p
 
 * band code
 Vb0 b0_src 0 0
@@ -45,173 +46,151 @@ XMload_n2 load2 out 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 Cw_out out 0 5f
 
 * start-up kick
-* The ring rests at its balanced DC point, so a 100 ps pulse into P1 starts
-* it within a cycle.
-Ikick 0 p1 pulse(0 100u 10p 20p 20p 100p 1)
+* The ring rests at its balanced DC point. Pulling P1 low starts it at once,
+* and from its second rising edge on the period is within 0.05 % of its final
+* value.
+Ikick p1 0 pulse(0 2m 10p 20p 20p 150p 1)
 
 .control
 set num_threads=1
 option noinit
-let vpoints = vector(3)
-let vpoints[0] = 0.40
-let vpoints[1] = 0.45
-let vpoints[2] = 0.75
-let f40 = vector(32)*0
-let f45 = vector(32)*0
-let f75 = vector(32)*0
-let fprev = vector(3)*0
-let nfail = 0
-* made here, in the const plot, so that destroying each run's plot keeps them
-let fguess = 0
-let fmeas = 0
-let tstop = 0
-let tmax = 0
 let vhalf = vddc/2
 
-* every band at the window ends and at VHOLD
+* VCTRL points: the window ends and VHOLD at every band, then a finer sweep
+* up to 1.1 V at the two bands the search keeps for 0.5 and 1.0 GHz
+let window = vector(3)
+let window[0] = 0.40
+let window[1] = 0.45
+let window[2] = 0.75
+compose sweep values 0.50 0.60 0.70 0.90 1.10
+let f45 = vector(32)*0
+let fprev = vector(3)*0 + 0.3e9
+
+* values kept in the const plot across the runs
+let fguess = 0
+let fmeas = 0
+let pmeas = 0
+let tries = 0
+let stretch = 1
 let band = 0
-while band lt 32
-  let k = 0
-  while k lt 5
-    let bit = floor(band/2^k) - 2*floor(band/2^(k+1))
-    let vbit = bit*vddc
-    alter vb$&k dc = $&vbit
-    let k = k + 1
+let vc = 0
+
+echo "# band vctrl_v freq_hz power_w" > osc_tuning.txt
+
+let pass = 0
+let lockband = vector(2)*0 - 1
+while pass lt 2
+  let npoints = 3
+  let nbands = 32
+  if pass = 1
+    let npoints = length(sweep)
+    let nbands = 2
+    if lockband[1] = lockband[0]
+      let nbands = 1
+    end
   end
-  let j = 0
-  while j lt 3
-    let vc = vpoints[j]
-    alter vctrl dc = $&vc
-    let fguess = fprev[j]
-    if band = 0
-      * Band 0 has no neighbour to go by, so an 80 ns probe counts the rising
-      * edges first. A measure that finds nothing would void the run.
-      tran 50p 80n 0 50p
-      let high = v(out) gt $&vhalf
-      let n = length(high)
-      let change = high[1,n-1] - high[0,n-2]
-      let rising = change gt 0
-      let nrise = mean(rising)*length(rising)
-      let fguess = 0.8*(nrise - 1)/80e-9
-      if nrise lt 4
-        let fguess = 20e6
+  let ib = 0
+  while ib lt nbands
+    let band = ib
+    if pass = 1
+      let band = lockband[ib]
+    end
+    let k = 0
+    while k lt 5
+      let bit = floor(band/2^k) - 2*floor(band/2^(k+1))
+      let vbit = bit*vddc
+      alter vb$&k dc = $&vbit
+      let k = k + 1
+    end
+    let j = 0
+    while j lt npoints
+      if pass = 0
+        let vc = window[j]
+        let fguess = fprev[j]
+      else
+        let vc = sweep[j]
+        if j = 0
+          let fguess = f45[band]
+        end
       end
-      destroy all
-    end
+      alter vctrl dc = $&vc
 
-    * nine cycles at the expected frequency, 60 steps a cycle
-    let tstop = 9/fguess
-    let tmax = 1/(60*fguess)
-    tran $&tmax $&tstop 0 $&tmax
-    let t1 = -1
-    let t2 = -1
-    let fmeas = 0
-    meas tran t1 when v(out)=$&vhalf rise=3
-    meas tran t2 when v(out)=$&vhalf rise=7
-    if t1 gt 0 & t2 gt t1
-      let fmeas = 4/(t2 - t1)
+      * Rising edges of the buffer output at 50 steps to the guessed cycle.
+      * The first edge after the kick ends a period that is still about 0.5 %
+      * long, so the count starts at the second. A ring slower than the guess
+      * gets a longer run, and one much faster than the guess is run again
+      * with finer steps.
+      let fmeas = 0
+      let stretch = 1
+      let tries = 0
+      while tries lt 4
+        let tstop = 4.0*stretch/fguess
+        let tmax = 1/(50*fguess)
+        tran $&tmax $&tstop 0 $&tmax
+        let n = length(time)
+        let v0 = v(out)[0,n-2]
+        let v1 = v(out)[1,n-1]
+        let t0 = time[0,n-2]
+        let t1 = time[1,n-1]
+        let tc = t0 + (vhalf - v0)*(t1 - t0)/(v1 - v0 + 1e-12)
+        let rise = (v0 lt vhalf)*(v1 ge vhalf)
+        let kick = vecmin(tc*rise + (1 - rise))
+        let rise = rise*(t0 gt kick + 0.5/fguess)
+        let nrise = mean(rise)*length(rise)
+        let tries = tries + 1
+        if nrise ge 3
+          let first = vecmin(tc*rise + (1 - rise))
+          let last = vecmax(tc*rise)
+          let fmeas = (nrise - 1)/(last - first)
+          let i0 = i(vdd_vco)[0,n-2]
+          let i1 = i(vdd_vco)[1,n-1]
+          let inside = (t0 ge first)*(t1 le last)
+          let charge = mean(0.5*(i0 + i1)*(t1 - t0)*inside)*length(inside)
+          let pmeas = -vddc*charge/(last - first)
+          if fmeas lt 1.25*fguess
+            let tries = 4
+          else
+            let fguess = fmeas
+            let stretch = 1
+            let fmeas = 0
+          end
+        else
+          let stretch = 1.5*stretch
+        end
+        destroy all
+      end
+
+      echo "$&band $&vc $&fmeas $&pmeas" >> osc_tuning.txt
+      if fmeas gt 0
+        let fguess = 0.95*fmeas
+        if pass = 0
+          let fprev[j] = fmeas
+          if j = 1
+            let f45[band] = fmeas
+          end
+        end
+      end
+      let j = j + 1
     end
-    destroy all
-    if fmeas = 0
-      let nfail = nfail + 1
-    end
-    if j = 0
-      let f40[band] = fmeas
-    end
-    if j = 1
-      let f45[band] = fmeas
-    end
-    if j = 2
-      let f75[band] = fmeas
-    end
-    if fmeas gt 0
-      let fprev[j] = fmeas
-    end
-    let j = j + 1
+    let ib = ib + 1
   end
-  let band = band + 1
-end
 
-* tuning table, one line a band, frequencies in Hz
-echo "# band f_0v40_hz f_0v45_hz f_0v75_hz" > osc_tuning.txt
-let band = 0
-while band lt 32
-  let fa = f40[band]
-  let fb = f45[band]
-  let fc = f75[band]
-  echo "$&band $&fa $&fb $&fc" >> osc_tuning.txt
-  let band = band + 1
-end
-
-* overlap and reach over adjacent bands
-let overlap = 1e3
-let reach = 1e3
-let band = 0
-while band lt 31
-  let span = f75[band] - f40[band]
-  let ovl = 100*(f75[band] - f40[band+1])/span
-  let step = f45[band+1] - f45[band]
-  let rch = (f75[band] - f45[band])/step
-  if ovl lt overlap
-    let overlap = ovl
+  * bands kept by the one-sided search at VHOLD for 0.5 and 1.0 GHz
+  if pass = 0
+    let b = 0
+    let lockband[0] = 0
+    let lockband[1] = 0
+    while b lt 32
+      if f45[b] gt 0 & f45[b] le 0.5e9
+        let lockband[0] = b
+      end
+      if f45[b] gt 0 & f45[b] le 1.0e9
+        let lockband[1] = b
+      end
+      let b = b + 1
+    end
   end
-  if rch lt reach
-    let reach = rch
-  end
-  let band = band + 1
-end
-
-* band nearest 1 GHz at the window centre
-let best = 0
-let dbest = 1e12
-let band = 0
-while band lt 32
-  let d = abs((f45[band] + f75[band])/2 - 1e9)
-  if d lt dbest
-    let dbest = d
-    let best = band
-  end
-  let band = band + 1
-end
-let kvco = (f75[best] - f45[best])/0.30/1e6
-
-* vco power there at VCTRL = 0.6 V
-let k = 0
-while k lt 5
-  let bit = floor(best/2^k) - 2*floor(best/2^(k+1))
-  let vbit = bit*vddc
-  alter vb$&k dc = $&vbit
-  let k = k + 1
-end
-alter vctrl dc = 0.6
-let fguess = f45[best]
-let tstop = 9/fguess
-let tmax = 1/(60*fguess)
-tran $&tmax $&tstop 0 $&tmax
-let t1 = -1
-let t2 = -1
-meas tran t1 when v(out)=$&vhalf rise=3
-meas tran t2 when v(out)=$&vhalf rise=7
-let power = 0
-if t1 gt 0 & t2 gt t1
-  meas tran ivco avg i(vdd_vco) from=$&t1 to=$&t2
-  let power = -ivco*vddc*1e3
-else
-  let nfail = nfail + 1
-end
-
-let flow = f40[0]/1e9
-let fhigh = f75[31]/1e9
-echo "vco_band_at_1ghz $&best, failed points $&nfail"
-if nfail gt 0
-  echo "osc: $&nfail operating points did not oscillate, figures withheld"
-else
-  echo "f_low_ghz = $&flow"
-  echo "f_high_ghz = $&fhigh"
-  echo "overlap_min_pct = $&overlap"
-  echo "reach_steps_min = $&reach"
-  echo "kvco_mhz_per_v = $&kvco"
-  echo "power_mw = $&power"
+  let pass = pass + 1
 end
 .endc
 

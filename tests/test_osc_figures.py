@@ -1,0 +1,184 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import osc_figures  # noqa: E402
+
+SWEEP = (0.50, 0.60, 0.70, 0.90, 1.10)
+
+
+def curve(band, vctrl):
+    """A ring whose frequency is 0.4 GHz x 1.04^band x (1 + 0.3 (VCTRL - 0.4))."""
+    return 0.4e9 * 1.04 ** band * (1 + 0.3 * (vctrl - 0.40))
+
+
+def power(band, vctrl):
+    return 1e-3 * (1 + band / 10) * (1 + vctrl)
+
+
+def rows(law=curve, swept=None):
+    """Table rows: every band at the window ends and VHOLD, the kept bands swept."""
+    table = {band: {v: law(band, v) for v in (0.40, 0.45, 0.75)} for band in range(32)}
+    if swept is None:
+        swept = []
+        for target in (0.5e9, 1.0e9):
+            kept = max([b for b in range(32) if table[b][0.45] <= target], default=0)
+            swept.append(kept)
+    for band in swept:
+        for v in SWEEP:
+            table[band][v] = law(band, v)
+    return [f"{band} {v:.2f} {f:.9e} {power(band, v):.6e}"
+            for band in sorted(table) for v, f in sorted(table[band].items())]
+
+
+def write(tmp_path, lines):
+    path = tmp_path / "osc_tuning.txt"
+    path.write_text("# band vctrl_v freq_hz power_w\n" + "".join(f"{line}\n" for line in lines))
+    return path
+
+
+def test_known_curves(tmp_path):
+    values, problems = osc_figures.figures(osc_figures.read_table(write(tmp_path, rows())))
+    assert problems == []
+    assert values["f_low_ghz"] == pytest.approx(0.4)
+    assert values["f_high_ghz"] == pytest.approx(0.4 * 1.04 ** 31 * 1.105)
+    # span 0.105 of f(0.40), step 0.04: overlap (1.105 - 1.04) / 0.105
+    assert values["overlap_min_pct"] == pytest.approx(100 * 0.065 / 0.105)
+    # reach (1.105 - 1.015) / (1.015 x 0.04) in steps
+    assert values["reach_steps_min"] == pytest.approx(0.09 / (1.015 * 0.04))
+    # 0.4 x 1.04^b x 1.015 <= 0.5 up to band 5, <= 1.0 up to band 22
+    assert (values["band_lo"], values["band_hi"]) == (5, 22)
+    kvco_lo = 0.4e9 * 1.04 ** 5 * 0.3
+    kvco_hi = 0.4e9 * 1.04 ** 22 * 0.3
+    assert values["kvco_lo_mhz_per_v"] == pytest.approx(kvco_lo / 1e6, rel=1e-6)
+    assert values["kvco_hi_mhz_per_v"] == pytest.approx(kvco_hi / 1e6, rel=1e-6)
+    assert values["gain_ratio"] == pytest.approx(2 * kvco_lo / kvco_hi, rel=1e-6)
+    v_hi = 0.40 + (1.0e9 / (0.4e9 * 1.04 ** 22) - 1) / 0.3
+    assert values["vctrl_hi_v"] == pytest.approx(v_hi, rel=1e-6)
+    assert values["power_mw"] == pytest.approx(1e3 * power(22, v_hi), rel=1e-3)
+
+
+def test_kvco_is_the_local_slope():
+    # f = 1 GHz x (1 + (V - 0.4)^2): slope 2 (V - 0.4) GHz/V at the crossing
+    curves = {0: {v: (1e9 * (1 + (v - 0.4) ** 2), 1e-3) for v in (0.4, 0.45, 0.5, 0.6, 0.7, 0.8)}}
+    vctrl, slope, _ = osc_figures.lock_point(curves, 0, 1e9 * (1 + 0.2 ** 2))
+    assert vctrl == pytest.approx(0.6, abs=2e-3)
+    assert slope == pytest.approx(2 * 0.2 * 1e9, rel=0.02)
+
+
+def test_gain_ratio_doubles_with_the_low_band_slope(tmp_path):
+    def steeper_low(band, v):
+        tune = 0.6 if band < 10 else 0.3
+        return 0.4e9 * 1.04 ** band * (1 + tune * (v - 0.40))
+    values, _ = osc_figures.figures(osc_figures.read_table(write(tmp_path, rows(steeper_low))))
+    kvco_lo = 0.4e9 * 1.04 ** values["band_lo"] * 0.6
+    kvco_hi = 0.4e9 * 1.04 ** values["band_hi"] * 0.3
+    assert values["gain_ratio"] == pytest.approx(2 * kvco_lo / kvco_hi, rel=1e-6)
+    assert values["gain_ratio"] > 1.5
+
+
+@pytest.mark.parametrize("bad,other", [(3, 20), (20, 3)])
+def test_overlap_picks_the_worst_pair_in_either_order(tmp_path, bad, other):
+    def law(band, v):
+        f = curve(band, v)
+        if band == bad + 1:
+            f *= 1.03      # this band starts above the one below it: overlap cut
+        if band == other + 1:
+            f *= 1.01
+        return f
+    values, _ = osc_figures.figures(osc_figures.read_table(write(tmp_path, rows(law))))
+    # band bad: span 0.105, band bad + 1 starts 1.04 x 1.03 above f(bad, 0.40)
+    assert values["overlap_min_pct"] == pytest.approx(100 * (1.105 - 1.04 * 1.03) / 0.105)
+
+
+@pytest.mark.parametrize("tight,loose", [(8, 15), (15, 8)])
+def test_reach_picks_the_worst_used_band_in_either_order(tmp_path, tight, loose):
+    def law(band, v):
+        f = curve(band, v)
+        if band == tight and v == 0.75:
+            f = curve(band, 0.45) * (1 + 1.2 * 0.04)    # 1.2 steps of 4 % above VHOLD
+        if band == loose and v == 0.75:
+            f = curve(band, 0.45) * (1 + 1.5 * 0.04)
+        return f
+    values, _ = osc_figures.figures(osc_figures.read_table(write(tmp_path, rows(law))))
+    assert values["reach_steps_min"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_reach_ignores_bands_the_search_never_keeps(tmp_path):
+    def law(band, v):
+        f = curve(band, v)
+        if band == 30 and v == 0.75:
+            f = curve(band, 0.45) * 1.01    # band 30 sits far above 1 GHz at VHOLD
+        return f
+    curves = osc_figures.read_table(write(tmp_path, rows(law)))
+    assert 30 not in osc_figures.bands_used(curves)
+    assert osc_figures.reach_min(curves) == pytest.approx(0.09 / (1.015 * 0.04))
+
+
+def test_bands_used_and_kept():
+    curves = {b: {v: (curve(b, v), 1e-3) for v in (0.40, 0.45, 0.75)} for b in range(32)}
+    # f(b, 0.45) = 0.406 x 1.04^b GHz: below 1 GHz up to band 22, band 0 kept
+    # only while band 1 is above 0.5 GHz, which it is not, so bands 5 to 22 are used
+    used = osc_figures.bands_used(curves)
+    assert used == list(range(5, 23))
+    assert osc_figures.kept_band(curves, 0.5e9) == 5
+    assert osc_figures.kept_band(curves, 1.0e9) == 22
+    # nothing at or below the target: the search keeps band 0
+    assert osc_figures.kept_band(curves, 0.1e9) == 0
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(osc_figures.TableError):
+        osc_figures.read_table(tmp_path / "osc_tuning.txt")
+
+
+def test_main_fails_without_a_table(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert osc_figures.main() == 1
+
+
+@pytest.mark.parametrize("damage", [
+    lambda lines: lines[:-1],                                           # a point short
+    lambda lines: [line for line in lines if not line.startswith("7 0.45")],  # VHOLD point of band 7 gone
+    lambda lines: lines + ["5 0.4 x 1e-3"],                             # garbled number
+    lambda lines: lines + ["5 0.42 1e9"],                               # a column short
+    lambda lines: [l if not l.startswith("9 0.40") else "9 0.40 0 1e-3" for l in lines],  # did not oscillate
+    lambda lines: lines + [lines[3]],                                   # repeated point
+    lambda lines: lines + ["32 0.40 1e9 1e-3"],                         # band out of range
+    lambda lines: lines + ["4 0.43 nan 1e-3"],                          # not finite
+])
+def test_damaged_table_fails(tmp_path, damage):
+    path = write(tmp_path, damage(rows()))
+    with pytest.raises(osc_figures.TableError):
+        osc_figures.figures(osc_figures.read_table(path))
+
+
+def test_kept_band_without_sweep_fails(tmp_path, monkeypatch):
+    path = write(tmp_path, rows(swept=[2, 3]))
+    values, problems = osc_figures.figures(osc_figures.read_table(path))
+    assert problems and "gain_ratio" not in values and "kvco_lo_mhz_per_v" not in values
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert osc_figures.main() == 1
+
+
+def test_target_out_of_reach_fails():
+    curves = {0: {v: (0.4e9 * (1 + 0.1 * v), 1e-3) for v in (0.4, 0.45, 0.5, 0.6, 0.7, 0.75)}}
+    with pytest.raises(osc_figures.TableError):
+        osc_figures.lock_point(curves, 0, 1.0e9)
+    assert math.isfinite(osc_figures.lock_point(curves, 0, 0.42e9)[1])
+
+
+def test_bands_out_of_order_fail_but_keep_the_range(tmp_path, monkeypatch):
+    def law(band, v):
+        f = curve(band, v)
+        return f * 0.9 if band >= 16 else f    # MSB leg drawn at half size
+    path = write(tmp_path, rows(law))
+    values, problems = osc_figures.figures(osc_figures.read_table(path))
+    assert any("not in order" in problem for problem in problems)
+    assert "reach_steps_min" not in values
+    assert values["f_high_ghz"] == pytest.approx(0.9 * curve(31, 0.75) / 1e9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert osc_figures.main() == 1

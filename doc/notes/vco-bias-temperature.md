@@ -10,3 +10,7 @@ near 48 %, removed the one-unit base leg in favour of a small fixed floor device
 raised the unit leg current from 20 to 24 uA. The cost is a Kvco of about 270 MHz/V
 at 1 GHz, tt, which the loop design must take from the osc bench rather than from
 the 150 MHz/V of the first plan.
+
+This applied to the first cut. The redesigned vco takes the unit current from
+a mix of the constant-gm input and a Vth/R current, and its Kvco follows the
+band current (see the note on the unit-current spread).

@@ -7,3 +7,7 @@ guessed cycles held only six real ones, and signoff voids a run on any failed
 measure that other figures use. Band 0 is now found by an 80 ns probe that counts
 rising edges with vector operations (no measure), and every later band starts from
 its neighbour's frequency, which is always lower, so no measure can miss.
+
+The redesigned deck keeps the rule of no measure that can fail. It has no probe:
+the first point starts from a guess of 0.3 GHz and is run again at its measured
+frequency, and every later point starts from its lower neighbour.
