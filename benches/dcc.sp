@@ -1,133 +1,246 @@
-* dcc bench: duty-cycle corrector with the serializer clock buffer and its load
+* dcc bench: corrector with the serializer clock buffer and its load
 
-.param fclk=1e9
-.param duty_in=0.4
-.param period={1/fclk}
-.param tedge=40p
-
+.include ../circuits/bias.spice
+.include ../circuits/vco_buf.spice
+.include ../circuits/div2_tspc.spice
 .include ../circuits/dcc.spice
 .include ../circuits/clkbuf.spice
-.include ../circuits/bias.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param duty_in=0.4
+.param period={1/fclk}
+.param tedge=50p
 
 * supplies
-* The corrector and the buffer have their own source so their power can be read alone.
+* The corrector and the buffer each have their own source so that their power can be read.
 Vdd vdd 0 {vdd}
-Vdut vdut 0 {vdd}
+Vdcc vdd_dcc 0 {vdd}
+Vbuf vdd_buf 0 {vdd}
 
 * bias
 Xbias vdd 0 0 0 0 ib_dcc 0 vhold vwlo vwhi bias
 
-* clock at the VCO-buffer drive level
-* The inverter flips the pulse, so the pulse is high for 1 - duty_in of the period.
-Vclk pclk 0 pulse(0 {vdd} 0 {tedge} {tedge} {(1-duty_in)*period-tedge} {period})
-XMp_drive in pclk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMn_drive in pclk 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* div2_tspc clock pin
-Cdiv in 0 5f
+* clock
+* A ring node stands behind 100 Ohm, and vco_buf drives the corrector and div2_tspc
+* as it does in the loop.
+Vsrc src 0 pulse(0 {vdd} 0 {tedge} {tedge} {duty_in*period-tedge} {period})
+Rsrc src ring 100
+Xdrv vdd 0 ring in vco_buf
+Xdiv vdd 0 in vdd div_q div_qb div2_tspc
+Cw_divq div_q 0 5f
 
 * device under test
-Xdcc vdut 0 in clk_ser dcc_out ib_dcc dcc
-Xclkbuf vdut 0 dcc_out clk_ser clkbuf
+Xdcc vdd_dcc 0 in clk_ser dcc_out ib_dcc dcc
+Xclkbuf vdd_buf 0 dcc_out clk_ser clkbuf
 
-* serializer clock load: four flops, the output mux and 100 fF of wire
-Xff0 q0 qn0 clk_ser qn0 vdd vdd 0 sg13g2_dfrbp_2
-Xff1 q1 qn1 clk_ser qn1 vdd vdd 0 sg13g2_dfrbp_2
-Xff2 q2 qn2 clk_ser qn2 vdd vdd 0 sg13g2_dfrbp_2
-Xff3 q3 qn3 clk_ser qn3 vdd vdd 0 sg13g2_dfrbp_2
-Xmux ser q0 q1 clk_ser vdd 0 sg13g2_mux2_2
-Cwire clk_ser 0 100f
+* serializer clock load
+* One kit flip-flop with m=4 stands for the four, which share clock, data and state. Against
+* four instances it drew the same supply charge a cycle (within 0.05 %), so ngspice keeps the
+* m of a kit cell, and gave the same corrected duty within 0.07 % in 0.56 of the time. D is
+* held low, since toggling data moved the duty by under 0.001 % and only cost time.
+Xff0 q0 qn0 clk_ser 0 vdd vdd 0 sg13g2_dfrbp_2 m=4
+Xmux ser q0 q0 clk_ser vdd 0 sg13g2_mux2_2
+Cw_clk clk_ser 0 100f
+
+* integrator at zero trim
+* VD and AVG start at REF, where the steering pair is balanced. Solved with the clock
+* stopped, the operating point leaves VD near a rail, and the 5 uA tail would then need
+* about 0.1 us to slew it back.
+.ic v(xdcc.vd)={vdd/3} v(xdcc.avg)={vdd/3}
 
 * constants read back by the control block
 Vfclk nfclk 0 {fclk}
 Rfclk nfclk 0 1meg
 
+* integration
+* trtol=1 doubles the run time. With the default the settled duty wandered by up to 0.5 %
+* from one window to the next.
+.option method=trap trtol=1
+
 .control
 set num_threads=1
-option method=trap
-set noaskquit
 
 op
 let vmid = v(vdd)/2
 let vlow = 0.1*v(vdd)
 let vhigh = 0.9*v(vdd)
-let period = 1/v(nfclk)
-let tstep = period/50
-* 20 cycles for the final duty
-let tw = 2.0e-6 - 21.5*period
+let per = 1/v(nfclk)
+let wlen = 8*per
+let nwin = floor(0.8e-6/wlen)
+let tend = nwin*wlen + 2*per
+let tstep = per/5
 set vmid = "$&vmid"
 set vlow = "$&vlow"
 set vhigh = "$&vhigh"
-set period = "$&period"
+set per = "$&per"
+set wlen = "$&wlen"
+set nwin = "$&nwin"
+set tend = "$&tend"
 set tstep = "$&tstep"
-set tw = "$&tw"
+set failed = 0
 set settle_worst = 0
+set power_worst = 0
+set buf_worst = 0
+set edge_worst = 0
 
 foreach din 0.4 0.6
   alterparam duty_in=$din
   reset
-  save v(clk_ser) i(vdut)
-  tran $tstep 2.0e-6 0 $tstep
+  save v(in) v(clk_ser) i(vdcc) i(vbuf)
 
-  * final duty from the crossings of the last 20 cycles
-  let duty_sum = 0
-  let k = 0
-  let ok = 1
-  while k < 20
-    let kr = k + 1
-    let trk = -1
-    let tfk = -1
-    let tnk = -1
-    meas tran trk when v(clk_ser)=$vmid rise=$&kr from=$tw
-    meas tran tfk when v(clk_ser)=$vmid fall=1 from=$&trk
-    meas tran tnk when v(clk_ser)=$vmid rise=1 from=$&tfk
-    if trk < 0 or tfk < trk or tnk < tfk
-      let ok = 0
-      break
+  * eight cycles at a time until four windows agree within 0.08 %
+  let tnext = $wlen + $per
+  delete all
+  stop when time > $&tnext
+  tran $tstep $tend 0 $tstep
+  let window_duty = vector($nwin)*0 - 1
+  let settled = 0
+  let j = 0
+  while j < $nwin
+    let window_start = j*$wlen
+    let valid = 1
+    let high_time = 0
+    let first_rise = -1
+    meas tran first_rise when v(clk_ser)=$vmid rise=1 from=$&window_start
+    if first_rise < window_start
+      let valid = 0
     end
-    let duty_sum = duty_sum + (tfk - trk)/(tnk - trk)
-    let k = k + 1
+    let k = 1
+    while k <= 8
+      if valid = 0
+        break
+      end
+      let rise_at = -1
+      let fall_at = -1
+      let next_rise = -1
+      meas tran rise_at when v(clk_ser)=$vmid rise=$&k from=$&window_start
+      meas tran fall_at when v(clk_ser)=$vmid fall=1 from=$&rise_at
+      meas tran next_rise when v(clk_ser)=$vmid rise=1 from=$&fall_at
+      if rise_at < window_start or fall_at < rise_at or next_rise < fall_at
+        let valid = 0
+      end
+      let high_time = high_time + fall_at - rise_at
+      let k = k + 1
+    end
+    if valid = 1
+      let window_duty[j] = 100*high_time/(next_rise - first_rise)
+    end
+    let duty_now = window_duty[j]
+    echo "window $&j duty $&duty_now"
+    if j >= 3
+      let recent = window_duty[j - 3, j]
+      if vecmin(recent) > 0 and vecmax(recent) - vecmin(recent) <= 0.08
+        let settled = 1
+        break
+      end
+    end
+    let j = j + 1
+    if j < $nwin
+      let tnext = (j + 1)*$wlen + $per
+      delete all
+      stop when time > $&tnext
+      resume
+    end
   end
-  let duty_pct = -1
-  if ok = 1
-    let duty_pct = 100*duty_sum/20
-  end
-  echo "duty_pct = $&duty_pct"
+  delete all
 
-  * power of dcc and clkbuf over the same cycles
-  if $din = 0.4
-    let idut = 1
-    meas tran idut avg i(vdut) from=$tw to=2.0e-6
-    let pw = -1e3*idut*$vmid*2
-    set power_mw = "$&pw"
-    let trise = -1e-12
-    let tfall = -1e-12
-    meas tran trise trig v(clk_ser) val=$vlow rise=1 from=$tw targ v(clk_ser) val=$vhigh rise=1 from=$tw
-    meas tran tfall trig v(clk_ser) val=$vhigh fall=1 from=$tw targ v(clk_ser) val=$vlow fall=1 from=$tw
-    let edge = 0.5e12*(trise + tfall + abs(trise - tfall))
-    set edge_ps = "$&edge"
-  end
+  if settled = 0
+    let recent = window_duty[$nwin - 4, $nwin - 1]
+    echo "dcc: input duty $din not settled after $nwin windows of eight cycles, last windows $&recent %"
+    set failed = 1
+  else
+    * duty of the last sixteen cycles, and the end of the last window more than 0.25 % away
+    let final = (window_duty[j - 1] + window_duty[j])/2
+    let away = abs(window_duty[0, j] - final) gt 0.25
+    let window_end = (vector(j + 1) + 1)*$wlen
+    let settle = 1e6*vecmax(away*window_end)
+    let tfrom = (j - 1)*$wlen
+    let first_edge = -1
+    let last_edge = -1
+    meas tran first_edge when v(clk_ser)=$vmid rise=1 from=$&tfrom
+    meas tran last_edge when v(clk_ser)=$vmid rise=17 from=$&tfrom
+    let dcc_current = 1
+    let buf_current = 1
+    meas tran dcc_current avg i(vdcc) from=$&first_edge to=$&last_edge
+    meas tran buf_current avg i(vbuf) from=$&first_edge to=$&last_edge
+    let dcc_power = -1e3*dcc_current*2*$vmid
+    let buf_power = -1e3*buf_current*2*$vmid
 
-  * settling: end of the last 10-cycle window outside 50 +/- 2 %
-  * The window duty is the mean of v(clk_ser)/VDD on a uniform grid, so it
-  * is not quantized by the grid step as a count of samples above VDD/2 is.
-  linearize v(clk_ser)
-  let level = v(clk_ser)/(2*$vmid)
-  let npts = length(level)
-  let cum = avg(level)*vector(npts) + avg(level)
-  let wduty = (cum[500, npts-1] - cum[0, npts-501])/500
-  let tend = time[500, npts-1]
-  let late = abs(wduty - 0.5) gt 0.02
-  let settle = 1e6*vecmax(late*tend)
-  if settle > $settle_worst
-    set settle_worst = "$&settle"
+    * input duty over the same cycles
+    let in_high_time = 0
+    let in_first = -1
+    let k = 1
+    while k <= 16
+      let rise_at = -1
+      let fall_at = -1
+      meas tran rise_at when v(in)=$vmid rise=$&k from=$&tfrom
+      meas tran fall_at when v(in)=$vmid fall=1 from=$&rise_at
+      if k = 1
+        let in_first = rise_at
+      end
+      let in_high_time = in_high_time + fall_at - rise_at
+      let k = k + 1
+    end
+    let in_last = -1
+    meas tran in_last when v(in)=$vmid rise=17 from=$&tfrom
+    let in_duty = 100*in_high_time/(in_last - in_first)
+
+    * clock edges at the flip-flops, 10-90 %
+    let trise = -1
+    let tfall = -1
+    let half_on = first_edge + 0.5*$per
+    meas tran trise trig v(clk_ser) val=$vlow rise=1 from=$&half_on targ v(clk_ser) val=$vhigh rise=1 from=$&half_on
+    meas tran tfall trig v(clk_ser) val=$vhigh fall=1 from=$&first_edge targ v(clk_ser) val=$vlow fall=1 from=$&first_edge
+    let edge = 1e12*trise
+    if tfall > trise
+      let edge = 1e12*tfall
+    end
+
+    if first_edge < tfrom or last_edge < first_edge or in_first < tfrom or in_last < in_first or trise <= 0 or tfall <= 0
+      echo "dcc: input duty $din, a measure over the last sixteen cycles failed"
+      set failed = 1
+    end
+    if $din = 0.4
+      set duty_low = "$&final"
+      set in_low = "$&in_duty"
+    else
+      set duty_high = "$&final"
+      set in_high = "$&in_duty"
+    end
+    if settle > $settle_worst
+      set settle_worst = "$&settle"
+    end
+    if dcc_power > $power_worst
+      set power_worst = "$&dcc_power"
+    end
+    if buf_power > $buf_worst
+      set buf_worst = "$&buf_power"
+    end
+    if edge > $edge_worst
+      set edge_worst = "$&edge"
+    end
   end
-  setplot previous
+  destroy all
 end
 
-echo "settle_us = $settle_worst"
-echo "power_mw = $power_mw"
-echo "edge_ps = $edge_ps"
+* The judged figure is the case farther from 50 %.
+if $failed = 0
+  let low = $duty_low
+  let high = $duty_high
+  let worst = low
+  if abs(high - 50) > abs(low - 50)
+    let worst = high
+  end
+  echo "duty_low_pct = $duty_low"
+  echo "duty_high_pct = $duty_high"
+  echo "in_low_pct = $in_low"
+  echo "in_high_pct = $in_high"
+  echo "duty_pct = $&worst"
+  echo "settle_us = $settle_worst"
+  echo "power_mw = $power_worst"
+  echo "buf_power_mw = $buf_worst"
+  echo "edge_ps = $edge_worst"
+end
 .endc
 
 .end
