@@ -22,21 +22,37 @@ signoff:
 
 # main job: the loop at the typical corner, with its lock transient
 loop:
-	$(SIGNOFF) sim signoff/robgear.toml loop --corner tt
-	cp $(SIM).loop/spec/loop/tt/lock_transient.png doc/lock_transient_tt.png
+	@mkdir -p build; $(call loop_run,tt,build/loop_tt.log,doc/lock_transient_tt.png); exit $$status
 
-# tuning curves at the typical corner
+# tuning curves at the typical corner (benches/osc_figures.py draws them)
 osc:
-	$(SIGNOFF) sim signoff/robgear.toml osc --corner tt
-	cp $(SIM).osc/spec/osc/tt/tuning_curves.png doc/tuning_curves_tt.png
+	$(SIGNOFF) sim signoff/robgear.toml osc --corner tt --samples 0 --at temp=27 --at vdd=1.2
+	cp $(SIM).osc/spec/osc/tt_temp_27.0_vdd_1.2/tuning_curves.png doc/tuning_curves_tt.png
 
-# the loop at the slow and fast corners (longer; results go to doc/runs/)
+# the loop at the slow and fast corners; logs and plots are kept in doc/runs/
 loop-corners:
-	mkdir -p doc/runs
+	@mkdir -p doc/runs; worst=0; \
 	for corner in slow fast; do \
-	  $(SIGNOFF) sim signoff/robgear.toml loop --corner $$corner > doc/runs/loop_$$corner.txt 2>&1; \
-	  echo "exit $$?" >> doc/runs/loop_$$corner.txt; \
-	done
+	  $(call loop_run,$$corner,doc/runs/loop_$$corner.txt,doc/runs/lock_transient_$$corner.png); \
+	  [ $$status -eq 0 ] || worst=$$status; \
+	done; exit $$worst
+
+# One loop bench run, in its own folder: signoff's rows go to the screen and to the
+# log, followed by every figure the bench printed, the lock transient is copied, and
+# the rows that have no figure yet are named. signoff sim exits 1 while any row has
+# no figure, so its status is kept until the end.
+define loop_run
+{ $(SIGNOFF) sim signoff/robgear.toml loop --corner $(1) --out $(SIM).loop_$(1); \
+  echo $$? > $(2).status; } 2>&1 | tee $(2); \
+status=$$(cat $(2).status); rm -f $(2).status; \
+bench=$(SIM).loop_$(1)/spec/loop/$(1); \
+if [ -f $$bench/command.log ]; then echo "== the bench's own output" >> $(2); cat $$bench/command.log >> $(2); fi; \
+if [ -f $$bench/lock_transient.png ]; then cp $$bench/lock_transient.png $(3); echo "loop $(1): lock transient in $(3)"; \
+else echo "loop $(1): no lock transient was drawn"; status=1; fi; \
+rows=$$(sed -n 's/^row \([a-z0-9_]*\), not measured.*/\1/p' $(2) | tr '\n' ' '); \
+if [ -n "$$rows" ]; then echo "loop $(1): not measured yet, so failed: $$rows"; fi; \
+echo "loop $(1): signoff sim exit $$status" | tee -a $(2)
+endef
 
 clean:
 	rm -rf build

@@ -99,6 +99,22 @@ def static_phase_error(reference, divided, period, cycles=50):
     return float(np.mean(np.abs(errors[-cycles:])))
 
 
+def count_window(reference, cycles, period):
+    """A counting window of `cycles` periods centred on the reference edges.
+
+    It opens half a period before the first reference edge, so each end lies half a
+    period from the nearest edge and a divided clock a few % off gains or loses an edge.
+    """
+    reference = np.asarray(reference, dtype=float)
+    if len(reference) < cycles:
+        raise WaveError(f"{len(reference)} reference edges, need {cycles}")
+    steps = np.diff(reference[:cycles])
+    if cycles > 1 and np.any(np.abs(steps - period) > 0.01 * period):
+        raise WaveError("reference edges are not one period apart")
+    start = reference[0] - period / 2
+    return start, start + cycles * period
+
+
 def count_error(reference, divided, start, stop):
     """Divided edges minus reference edges inside [start, stop)."""
     if not stop > start:
@@ -109,17 +125,139 @@ def count_error(reference, divided, start, stop):
     return inside(divided) - inside(reference)
 
 
-def correction_sign(phase_offset, charge, floor):
-    """+1 when the pump charge opposes the phase offset, -1 when it helps it.
+def net_charge(time, vctrl, n1, start, stop, c_vctrl, c_n1):
+    """Charge that left the pumps between start and stop, from both filter nodes.
 
-    A late divided clock (positive offset) needs charge into the control node.
-    A charge under `floor` in size is no answer, so it raises.
+    Every coulomb that the pumps deliver ends on the filter's shunt capacitor (at VCTRL)
+    or its series capacitor (at n1), so the change of their charge is the net pump charge.
     """
-    if phase_offset == 0:
-        raise WaveError("a zero phase offset has no correction to judge")
-    if not math.isfinite(charge) or abs(charge) < floor:
-        raise WaveError(f"net charge {charge:.3g} is under the floor {floor:.3g}")
-    return 1 if (charge > 0) == (phase_offset > 0) else -1
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveError(f"charge window {start:.4g}..{stop:.4g} s lies outside the run")
+    if not (c_vctrl > 0 and c_n1 > 0):
+        raise WaveError("filter capacitances must be positive")
+    at = lambda wave, when: float(np.interp(when, time, wave))
+    return c_n1 * (at(n1, stop) - at(n1, start)) + c_vctrl * (at(vctrl, stop) - at(vctrl, start))
+
+
+def correction_sign(runs, floor):
+    """+1 when every run's net pump charge opposes its own phase offset.
+
+    runs holds (phase_offset, charge) pairs, and at least one offset of each sign: a late
+    divided clock (positive offset) needs charge into the control node, an early one
+    charge out of it. A run whose charge helps its offset gives -1, one whose charge is
+    under `floor` in size gives 0, and the worst run sets the answer.
+    """
+    runs = list(runs)
+    offsets = [offset for offset, _ in runs]
+    if not any(offset > 0 for offset in offsets) or not any(offset < 0 for offset in offsets):
+        raise WaveError("the runs need phase offsets of both signs")
+    signs = []
+    for offset, charge in runs:
+        if not math.isfinite(charge):
+            raise WaveError(f"net charge {charge} is not finite")
+        if abs(charge) < floor:
+            signs.append(0)
+        else:
+            signs.append(1 if (charge > 0) == (offset > 0) else -1)
+    return min(signs)
+
+
+def fit_error_pct(divided, time, vctrl, curve, ndiv, start, stop):
+    """Divided clock's mean frequency against the tuning curve's at the same control.
+
+    curve holds (VCTRL, ring frequency) points. The expected frequency is the curve's
+    value along the run's own VCTRL, averaged over the span between the first and last
+    divided edges in [start, stop), divided by ndiv. Positive means the divided clock is
+    faster than the fit.
+    """
+    divided = np.asarray(divided, dtype=float)
+    inside = divided[(divided >= start) & (divided < stop)]
+    if len(inside) < 3:
+        raise WaveError(f"{len(inside)} divided edges in the window, need 3")
+    volts, freqs = np.asarray(curve, dtype=float).T
+    if len(volts) < 2 or np.any(np.diff(volts) <= 0):
+        raise WaveError("tuning curve must rise in VCTRL")
+    time = np.asarray(time, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if vctrl.min() < volts[0] or vctrl.max() > volts[-1]:
+        raise WaveError(f"VCTRL {vctrl.min():.3f}..{vctrl.max():.3f} V leaves the tuning curve")
+    span = (time >= inside[0]) & (time <= inside[-1])
+    grid = np.concatenate(([inside[0]], time[span], [inside[-1]]))
+    expected = np.interp(np.interp(grid, time, vctrl), volts, freqs)
+    cycles_expected = np.trapezoid(expected, grid) / ndiv
+    return ((len(inside) - 1) / cycles_expected - 1.0) * 100
+
+
+def window_mean(time, value, first, last):
+    """Time average of a waveform over [first, last], linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= first < last <= time[-1]:
+        raise WaveError(f"window {first:.4g}..{last:.4g} s lies outside the run")
+    grid = np.concatenate(([first], time[(time > first) & (time < last)], [last]))
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (last - first))
+
+
+def mean_power(time, current, vdd, start, stop):
+    """Mean supply power over [start, stop) from the supply source's branch current.
+
+    ngspice gives a source's current flowing into its positive node, so a supply that
+    delivers power reads negative.
+    """
+    return -window_mean(time, current, start, stop) * vdd
+
+
+def latency(causes, effects):
+    """For each effect edge, the time since the latest cause edge before it."""
+    causes = np.sort(np.asarray(causes, dtype=float))
+    effects = np.asarray(effects, dtype=float)
+    if len(effects) == 0:
+        raise WaveError("no edges to time")
+    index = np.searchsorted(causes, effects) - 1
+    if np.any(index < 0):
+        raise WaveError("an edge has no earlier edge to time it from")
+    return effects - causes[index]
+
+
+def duty(rising, falling):
+    """High time over period, averaged over the whole cycles between rising edges."""
+    rising = np.asarray(rising, dtype=float)
+    falling = np.asarray(falling, dtype=float)
+    if len(rising) < 2:
+        raise WaveError("need two rising edges for a duty cycle")
+    shares = []
+    for first, second in zip(rising[:-1], rising[1:]):
+        fall = falling[(falling > first) & (falling < second)]
+        if len(fall) != 1:
+            raise WaveError("a cycle without exactly one falling edge")
+        shares.append((fall[0] - first) / (second - first))
+    return float(np.mean(shares))
+
+
+def settle_time(divided, period, cycles, limit_ppm):
+    """Earliest divided edge after which every `cycles`-long span stays within limit_ppm.
+
+    Returns None when the last span is still outside the limit.
+    """
+    divided = np.asarray(divided, dtype=float)
+    if len(divided) < cycles + 1:
+        raise WaveError(f"{len(divided)} divided edges, need {cycles + 1}")
+    spans = divided[cycles:] - divided[:-cycles]
+    errors = np.abs(cycles * period / spans - 1.0) * 1e6
+    outside = np.nonzero(errors > limit_ppm)[0]
+    if len(outside) == 0:
+        return float(divided[0])
+    if outside[-1] == len(errors) - 1:
+        return None
+    return float(divided[outside[-1] + 1])
+
+
+def mean_shift(time, value, start, stop, span):
+    """How far the mean over the last `span` of [start, stop] lies from the first's."""
+    # the tolerance lets a window of exactly two spans pass its own rounding
+    if not (span > 0 and start + 2 * span <= stop + 1e-9 * span):
+        raise WaveError("the two spans do not fit in the window")
+    return abs(window_mean(time, value, stop - span, stop) - window_mean(time, value, start, start + span))
 
 
 def transitions(time, logic, level):

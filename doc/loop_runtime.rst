@@ -1,67 +1,219 @@
 Loop run time
 =============
 
-A whole transistor run of the loop to settling costs too much for CI, so the loop
-bench uses the two-run form at every corner. This page records what each run
-costs and why.
+A whole transistor run of the loop to settling would take hours a corner, so the
+loop bench (``benches/loop.py``) uses the specification's two-run form at every
+corner. Its settling runs put the PFD, both pumps, the filter, the indicator, the
+window comparators and the bias on transistors, around a behavioural ring and
+divider (``benches/vco_div_behav.spice``) fitted to the transistor ring's tuning
+curve and to the dividers' delay, both measured by the same bench at the same
+corner. Its locked runs are ten reference cycles of the whole transistor deck,
+started in lock. Every run prints a provenance line (``run NAME: ...``) that says
+what was transistor and what was behavioural, the fit, the delay, the band, N and
+the corner.
 
-Measured runs
--------------
+The runs
+--------
 
-CPU seconds of each run of the loop bench at tt, from the bench's own
-``*_cpu_s`` figures (``signoff sim signoff/robgear.toml loop --corner tt``, one
-ngspice thread a run, schematics):
+CPU seconds of each ngspice run of the loop bench, from the bench's own
+``*_cpu_s`` figures (user and system time of each process, one thread each). They
+come from ``make loop`` and ``make loop-corners`` on a fresh clone, which run
+``signoff sim signoff/robgear.toml loop`` at tt, slow and fast on the schematics
+(the redesigned ring, whose Kvco follows f_out, and the corrector that settles from
+zero trim), on a machine whose eight cores were shared with other runs.
 
 .. list-table::
    :header-rows: 1
 
    * - run
-     - what is on transistors
-     - simulated time
-     - CPU
-   * - settle
-     - bias, PFD, both pumps, filter, indicator, window comparators
-     - 6 us
-     - 711 s
-   * - gear
-     - the same
-     - 10 us
-     - 1062 s
+     - what it is
+     - simulated at tt
+     - tt
+     - slow
+     - fast
+   * - search, tuning
+     - the ring alone: the logic's band search at VHOLD, then nine points from
+       0.30 to 1.10 V, for 1.0 GHz (N = 20) and 0.5 GHz (N = 10)
+     - 10 and 2 short runs
+     - 65 s
+     - 68 s
+     - 67 s
+   * - filter
+     - one AC point of the filter alone, for its two capacitances
+     -
+     - under 1 s
+     - under 1 s
+     - under 1 s
    * - chain
-     - the whole PLL from the top level, reference held
-     - 60 ns
-     - 146 s
-   * - locked
-     - the whole PLL from the top level
-     - 218 ns
-     - 514 s
+     - whole deck with REF held until one late edge: divider delay, the ring's duty,
+       the first FB edge and the reference receiver's lag
+     - 20 ns
+     - 31 s
+     - 29 s
+     - 31 s
+   * - corrector
+     - bias, vco_buf, div2_tspc, dcc, clkbuf and the serializer load, fed at the
+       ring's rate and duty, for the locked runs' preset
+     - 150 ns
+     - 84 s
+     - 70 s
+     - 91 s
+   * - locked_p300, locked_m300
+     - whole deck, reference 300 ps ahead of and behind the first FB edge
+     - 204 ns each
+     - 329 and 327 s
+     - 306 and 303 s
+     - 417 and 411 s
+   * - settle_n20
+     - behavioural ring at 1.0 GHz, 1 ns phase step in the narrow gear
+     - 180 cycles (3.6 us)
+     - 295 s
+     - 303 s
+     - 292 s
+   * - settle_n10
+     - the same at 0.5 GHz in the band the search keeps for it
+     - 180 cycles (3.6 us)
+     - 272 s
+     - 238 s (144 cycles)
+     - 293 s
+   * - gear
+     - behavioural ring at 1.0 GHz, released at VHOLD with 8 ns of phase error
+     - 150 cycles (3.0 us)
+     - 255 s
+     - 307 s
+     - 252 s
+   * - whole bench
+     -
+     -
+     - 1659 s (28 min)
+     - 1623 s (27 min)
+     - 1853 s (31 min)
 
-The settling runs and the locked run go side by side, so the bench takes about
-20 minutes of wall time a corner on a machine with three free cores.
+The bench keeps at most three ngspice processes running. On the fresh clone ``make
+loop`` took 11.5 minutes of wall time, and ``make loop-corners`` took 11 minutes at
+slow and 13 at fast (its fast leg ran again on its own, with the same recipe, after
+a rounding fix in the bench's measurement code).
 
-The full run
-------------
+How long each run is
+--------------------
 
-The locked run gives the cost of the whole transistor deck, about 2.4 s of CPU
-for each nanosecond simulated at 1 GHz. A settling run of 6 us on the whole deck
-would therefore take about four hours a corner, far over the 30 minutes that
-the specification allows before the two-run form serves in its place. This is an
-extrapolation from the locked run, not a measured full run. The full run is still
-to be made as a recorded make target (``full_loop_run`` in ``signoff/pending``).
+A settling run stops once its last 50 reference cycles, which the lock and phase
+rows read, lie in the settled loop. After the 1 ns step the narrow loop overshoots
+by about 200 ps and then returns with the time constant of the filter's zero, so
+the 50-cycle frequency error stays above 100 ppm for a while: 1.32 us at tt, 0.67 us
+at slow and 1.36 us at fast for the 1.0 GHz run. Each run prints that time
+(``settled_n20_us``, ``settled_n10_us``), and 180 cycles leave at least 1.1 us of
+settled loop before the last 50 cycles begin. The 0.5 GHz run gets the same 180
+cycles scaled down by its loop gain (Kvco / N, from the two tuning curves) against
+the 1.0 GHz run's, but never fewer than 100, because a hotter loop settles sooner.
+With the present ring the two gains are within 25 % of each other and both runs get
+180 cycles; with the interim ring, whose N = 10 loop had 3.1 times the gain, the 0.5
+GHz run got 100. The interim ring needed more, though: its 1.0 GHz run at slow only
+settled at 2.56 us and read 99 ppm after 180 cycles.
+
+The gear run has no fixed length, because the time spent in the wide gear depends
+on the corner. Two behavioural monitors in the bench watch GEAR, and ngspice's stop
+condition ends the run 90 reference cycles after GEAR last returns narrow, so its
+last 50 cycles begin 0.8 us after the return. The run is capped at 400 cycles, and
+a gear that never returns fails its rows there.
+
+The locked runs are the ten reference cycles that the specification asks for,
+behind a start of about 13 ns: RSTB is released at 10 ns so that the first FB edge
+comes more than half a reference period into the run. Counting, charge and power
+all use one window that begins half a reference period before the first reference
+edge and lasts ten periods.
 
 What sets the cost
 ------------------
 
-The whole deck holds about 680 MOSFETs, 260 of them in the programmable divider. At
-1 GHz every ring edge needs steps of a few picoseconds, and each time point costs
-about 20 ms of CPU with the kit's PSP models. The settling runs drop the ring and
-the dividers, about 330 devices, for a d_osc oscillator that reads the ring's
-tuning curve measured by the same bench at the same corner, and the steps then
-follow only the 50 MHz reference edges.
+The whole deck holds 636 MOSFETs of our own and 148 more in the
+serializer's load cells. At 1 GHz every ring period needs steps of a few tens of
+picoseconds, and each time point costs about 50 ms of CPU with the kit's PSP models,
+so the whole deck costs about 1.6 s a nanosecond. Two choices keep that down without
+changing the answer:
+
+- KLU as the linear solver. It gives the same time points and iterations as the
+  default solver and cuts the CPU time by about 7 %.
+- A largest step of 30 ps (33 a ring period) in the whole deck and in the ring's
+  tuning runs, where the kit notes ask for 50 a period. Against 20 ps it cuts the
+  locked runs by about 20 %. The ring runs 0.06 % slower at 30 ps, and because the
+  tuning runs use the same step the lock point moves with it (0.5610 to 0.5639 V
+  with the interim ring at tt) and the locked runs stay centred.
+
+Locked runs at tt with each choice of step, with the interim ring (``signoff sim
+signoff/robgear.toml loop --corner tt``, schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - largest step
+     - count
+     - sign
+     - net charge, +300 / -300 ps
+     - FB fit
+     - power
+   * - 20 ps in both
+     - 0
+     - +1
+     - 16.8 / -12.7 fC
+     - -0.009 %
+     - 3.076 mW
+   * - 30 ps, tuning at 20 ps
+     - 0
+     - +1
+     - 19.8 / -9.4 fC
+     - -0.080 %
+     - 3.079 mW
+   * - 30 ps in both (the bench)
+     - 0
+     - +1
+     - 16.2 / -13.3 fC
+     - -0.002 %
+     - 3.080 mW
+
+The middle row shows why both decks share the step: a 0.07 % offset between the fit
+and the whole deck already adds 3 fC of the same sign to both runs.
+
+The settling runs cost about 1.5 s a reference cycle. About 40 % of that is the
+behavioural divider and not the transistor core: d_osc queues its next edge at
+every analog call, and the extra breakpoints and rejected steps follow it (see the
+note on the behavioural divider's cost). A smoother stand-in without events would
+save most of that but lets a divided edge slip inside a step that lands on a
+reference breakpoint, so the bench keeps d_osc.
+
+Against the 25 CPU minutes a corner that the plan's CI budget gives the loop, the
+bench costs 27 to 31 minutes a corner on this machine (28 at tt). The two locked runs
+are 40 % of it and are fixed by the specification's ten cycles, and the settling runs
+are as short as their last 50 cycles allow, so the budget is not met.
+
+Power after the corrector has settled
+-------------------------------------
+
+The locked runs start from the DC operating point, where the duty-cycle corrector's
+integrator sits far from its working point. Rather than run the whole deck until it
+settles, the bench runs the corrector alone first, with its own load, fed at the
+ring's rate and the duty that the chain run measured, and started with its averaging
+node at VDD/3 (its value at 50 % duty) so that the integrator starts near balance.
+That run lasts 150 ns, and the means of its capacitor nodes move by about 1 mV over
+its last 15 ns (``corrector_drift_mv``). The locked runs preset those nodes to the
+means that run ends with, and the bench prints how far they move over the ten
+cycles (``corrector_move_p300_mv`` and ``corrector_move_m300_mv``, 5.5 to 6 mV at
+tt). The power figure is the larger of the two runs' means over the count window;
+the two agree within 0.2 %.
+
+The full run
+------------
+
+The whole deck costs about 1.6 CPU seconds a nanosecond. A settling run of 3.6 us on
+it would take about 1.6 hours a corner, far over the 30 minutes that the
+specification allows before the two-run form serves in its place. This is an
+extrapolation from the locked runs, not a measured full run; the full run stays a
+recorded make target still to be made (``full_loop_run`` in ``signoff/pending``).
 
 In CI
 -----
 
-A whole ``.ci/run`` on a clean clone, on 8 cores, took about 35 minutes of wall
-time, of which the ``signoff run`` spec check took 1925 s. The loop bench at the
-three corners sets that time, since its gear runs are the longest single runs.
+The last whole ``.ci/run`` on a clean clone, on 8 cores, took about 35 minutes of
+wall time, of which the ``signoff run`` spec check took 1925 s. That run had the
+first loop bench, whose gear runs were then the longest single runs; the bench
+described here has not been through CI yet.

@@ -5,7 +5,6 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import loop  # noqa: E402
 import waves  # noqa: E402
 
 PERIOD = 20e-9
@@ -96,17 +95,142 @@ def test_count_error_rejects_an_empty_window():
         waves.count_error([0.0], [0.0], 1.0, 1.0)
 
 
-@pytest.mark.parametrize("offset, charge, sign", [(300.0, 40e-15, 1), (300.0, -40e-15, -1),
-                                                  (-300.0, -40e-15, 1), (-300.0, 40e-15, -1)])
-def test_correction_sign(offset, charge, sign):
-    assert waves.correction_sign(offset, charge, floor=5e-15) == sign
+def test_count_window_is_centred_on_the_reference_edges():
+    reference = 13e-9 + np.arange(10) * PERIOD
+    start, stop = waves.count_window(reference, 10, PERIOD)
+    assert start == pytest.approx(3e-9, abs=1e-15) and stop == pytest.approx(203e-9, abs=1e-15)
 
 
-def test_correction_sign_refuses_a_charge_in_the_noise():
+@pytest.mark.parametrize("share, count", [(0.03, 0), (-0.03, 0), (0.06, -1), (-0.06, 1)])
+def test_count_window_catches_a_ring_a_few_percent_off(share, count):
+    # a slow ring (positive share) loses its tenth edge, a fast one gains an eleventh
+    reference = 13e-9 + np.arange(10) * PERIOD
+    divided = 13.3e-9 + np.arange(12) * PERIOD * (1 + share)
+    start, stop = waves.count_window(reference, 10, PERIOD)
+    assert waves.count_error(reference, divided, start, stop) == count
+
+
+def test_count_window_needs_every_reference_edge():
     with pytest.raises(waves.WaveError):
-        waves.correction_sign(300.0, 1e-15, floor=5e-15)
+        waves.count_window(np.arange(9) * PERIOD, 10, PERIOD)
     with pytest.raises(waves.WaveError):
-        waves.correction_sign(0.0, 40e-15, floor=5e-15)
+        waves.count_window(np.arange(10) * PERIOD * 1.1, 10, PERIOD)
+
+
+def test_net_charge_adds_both_capacitors():
+    time = np.linspace(0, 200e-9, 2001)
+    vctrl = 0.6 + 1e-3 * time / 200e-9
+    n1 = 0.6 + 2e-3 * time / 200e-9
+    # 1 pF x 1 mV + 28 pF x 2 mV
+    charge = waves.net_charge(time, vctrl, n1, 0.0, 200e-9, 1e-12, 28e-12)
+    assert charge == pytest.approx(57e-15, rel=1e-9)
+    assert waves.net_charge(time, vctrl[::-1], n1[::-1], 0.0, 200e-9, 1e-12, 28e-12) == pytest.approx(-57e-15)
+
+
+def test_net_charge_refuses_a_window_outside_the_run():
+    time = np.linspace(0, 100e-9, 11)
+    with pytest.raises(waves.WaveError):
+        waves.net_charge(time, time, time, 10e-9, 150e-9, 1e-12, 28e-12)
+    with pytest.raises(waves.WaveError):
+        waves.net_charge(time, time, time, 10e-9, 50e-9, 0.0, 28e-12)
+
+
+@pytest.mark.parametrize("runs, sign", [
+    ([(300.0, 20e-15), (-300.0, -20e-15)], 1),     # each opposes its own offset
+    ([(300.0, -20e-15), (-300.0, 20e-15)], -1),    # both help their offsets
+    ([(300.0, 20e-15), (-300.0, 20e-15)], -1),     # one-sided: a dead DN side or an UP leak
+    ([(300.0, -20e-15), (-300.0, -20e-15)], -1),   # one-sided the other way
+    ([(300.0, 20e-15), (-300.0, -1e-15)], 0),      # one run under the floor
+    ([(-300.0, -1e-15), (300.0, 20e-15)], 0),      # the same in the other order
+])
+def test_correction_sign(runs, sign):
+    assert waves.correction_sign(runs, floor=5e-15) == sign
+
+
+def test_correction_sign_needs_offsets_of_both_signs():
+    with pytest.raises(waves.WaveError):
+        waves.correction_sign([(300.0, 20e-15), (300.0, 20e-15)], floor=5e-15)
+    with pytest.raises(waves.WaveError):
+        waves.correction_sign([(300.0, 20e-15), (-300.0, float("nan"))], floor=5e-15)
+
+
+# ---- tuning fit, power, delay and duty ---------------------------------------
+
+CURVE = [(0.3, 0.90e9), (0.6, 1.00e9), (0.9, 1.10e9)]
+
+
+def test_fit_error_is_zero_on_the_curve_and_follows_vctrl():
+    time = np.linspace(0, 200e-9, 2001)
+    vctrl = 0.45 + 0.30 * time / 200e-9      # ring sweeps 0.95 to 1.05 GHz, 50 MHz at N = 20 on average
+    phase = (0.95e9 * time + 0.5 * (0.10e9 / 200e-9) * time ** 2) / 20
+    divided = np.interp(np.arange(1, 10), phase, time)
+    assert waves.fit_error_pct(divided, time, vctrl, CURVE, 20, 0.0, 200e-9) == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("share", [0.01, -0.01])
+def test_fit_error_has_the_size_and_sign_of_a_ring_off_the_curve(share):
+    time = np.linspace(0, 200e-9, 2001)
+    vctrl = np.full_like(time, 0.6)
+    divided = 5e-9 + np.arange(10) * PERIOD / (1 + share)
+    assert waves.fit_error_pct(divided, time, vctrl, CURVE, 20, 0.0, 200e-9) == pytest.approx(100 * share, rel=1e-6)
+
+
+def test_fit_error_refuses_vctrl_off_the_curve_and_too_few_edges():
+    time = np.linspace(0, 200e-9, 2001)
+    with pytest.raises(waves.WaveError):
+        waves.fit_error_pct(5e-9 + np.arange(10) * PERIOD, time, np.full_like(time, 1.0), CURVE, 20, 0, 200e-9)
+    with pytest.raises(waves.WaveError):
+        waves.fit_error_pct([5e-9, 25e-9], time, np.full_like(time, 0.6), CURVE, 20, 0, 200e-9)
+
+
+def test_mean_power_from_the_supply_current():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.where(time < 50e-9, -2e-3, -4e-3)    # the supply delivers, so ngspice reads negative
+    assert waves.mean_power(time, current, 1.2, 0.0, 100e-9) == pytest.approx(3.6e-3, rel=1e-3)
+    assert waves.mean_power(time, current, 1.2, 50e-9, 100e-9) == pytest.approx(4.8e-3, rel=1e-3)
+    with pytest.raises(waves.WaveError):
+        waves.mean_power(time, current, 1.2, 50e-9, 150e-9)
+
+
+def test_window_mean_and_shift():
+    time = np.linspace(0, 100e-9, 1001)
+    ramp = time / 100e-9
+    assert waves.window_mean(time, ramp, 0.0, 50e-9) == pytest.approx(0.25)
+    # a rising ramp and a falling one shift by the same amount
+    assert waves.mean_shift(time, ramp, 0.0, 100e-9, 10e-9) == pytest.approx(0.9)
+    assert waves.mean_shift(time, 1 - ramp, 0.0, 100e-9, 10e-9) == pytest.approx(0.9)
+    with pytest.raises(waves.WaveError):
+        waves.mean_shift(time, ramp, 0.0, 100e-9, 60e-9)
+    with pytest.raises(waves.WaveError):
+        waves.window_mean(time, ramp, 50e-9, 150e-9)
+
+
+def test_latency_takes_the_latest_earlier_edge():
+    causes = [0.0, 1e-9, 2e-9, 3e-9]
+    assert np.allclose(waves.latency(causes, [2.4e-9, 3.7e-9]), [0.4e-9, 0.7e-9])
+    with pytest.raises(waves.WaveError):
+        waves.latency([1e-9], [0.5e-9])
+
+
+def test_duty_from_rising_and_falling_edges():
+    rising = np.arange(6) * 1e-9
+    assert waves.duty(rising, rising + 0.6e-9) == pytest.approx(0.6)
+    # falling edges a period early give the complement, not the same answer
+    assert waves.duty(rising, rising[1:] - 0.6e-9) == pytest.approx(0.4)
+    with pytest.raises(waves.WaveError):
+        waves.duty(rising, rising[:2] + 0.6e-9)
+
+
+def test_settle_time_finds_the_last_window_outside_the_limit():
+    # 200 ppm fast for 100 cycles, then on frequency
+    periods = np.concatenate((np.full(100, PERIOD / (1 + 200e-6)), np.full(150, PERIOD)))
+    divided = np.concatenate(([0.0], np.cumsum(periods)))
+    settled = waves.settle_time(divided, PERIOD, 50, 100.0)
+    # a window holding 25 fast cycles is at 99.995 ppm, one with 26 at 104 ppm
+    assert settled == pytest.approx(divided[75], abs=1e-12)
+    assert waves.settle_time(divided[:120], PERIOD, 50, 100.0) is None
+    with pytest.raises(waves.WaveError):
+        waves.settle_time(divided[:40], PERIOD, 50, 100.0)
 
 
 # ---- logic transitions and worst picks ---------------------------------
@@ -161,28 +285,3 @@ def test_read_wrdata_missing_file(tmp_path):
 def test_read_wrdata_garbled(tmp_path, text):
     with pytest.raises(waves.WaveError):
         waves.read_wrdata(write(tmp_path, text), ["a"])
-
-
-# ---- loop bench helpers ----------------------------------------------------
-
-def test_lock_point_interpolates_the_curve():
-    curve = [(0.40, 0.95e9), (0.50, 0.99e9), (0.60, 1.03e9)]
-    assert loop.lock_point(curve) == pytest.approx(0.525, abs=1e-6)
-
-
-def test_lock_point_refuses_a_band_that_misses_the_target():
-    with pytest.raises(loop.BenchError):
-        loop.lock_point([(0.40, 0.80e9), (0.60, 0.90e9)])
-    with pytest.raises(loop.BenchError):
-        loop.lock_point([(0.40, 1.05e9), (0.60, 0.95e9)])
-
-
-def test_loop_bench_needs_signoff(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    with pytest.raises(loop.BenchError, match="not run by signoff"):
-        loop.environment()
-
-
-def test_codes_are_binary_lsb_first():
-    assert loop.band_bits(19) == {"b0": 1, "b1": 1, "b2": 0, "b3": 0, "b4": 1}
-    assert loop.m_bits() == {"m0": 0, "m1": 1, "m2": 0, "m3": 1}
