@@ -53,9 +53,11 @@ Vfclk nfclk 0 {fclk}
 Rfclk nfclk 0 1meg
 
 * integration
-* trtol=1 doubles the run time. With the default the settled duty wandered by up to 0.5 %
-* from one window to the next.
-.option method=trap trtol=1
+* The step is held to 20 ps at both rates, which keeps the window duty as steady
+* as trtol=1 did at about half the cost. With a 200 ps limit and the default trtol
+* the settled duty wandered by up to 0.5 % from one window to the next, and with a
+* 40 ps limit by 0.3 %.
+.option method=trap klu
 
 .control
 set num_threads=1
@@ -68,7 +70,7 @@ let per = 1/v(nfclk)
 let wlen = 8*per
 let nwin = floor(0.8e-6/wlen)
 let tend = nwin*wlen + 2*per
-let tstep = per/5
+let tstep = 20p
 set vmid = "$&vmid"
 set vlow = "$&vlow"
 set vhigh = "$&vhigh"

@@ -3,7 +3,7 @@
 .include ../circuits/div2_tspc.spice
 .include ../circuits/div5to10.spice
 
-.option method=trap
+.option method=trap klu
 
 Vsup vdd 0 {vdd}
 Vdiv vdiv 0 {vdd}
@@ -77,8 +77,21 @@ foreach job 5 6 7 8 9 10 21 22 23 24 25 26
   alter @vrst[pulse] = [ 0 $&vd $&trst 40e-12 40e-12 1e-6 2e-6 ]
 
 * reset, the first FB edge, then two FB periods
+* Only the M = 10 run times edges, so it alone keeps 50 steps a cycle. The other
+* code runs only count FB edges, so they take 10 steps a cycle and trtol=50, which
+* left every count unchanged and saved about a third of their time. The search
+* runs keep the default trtol, since their verdict rests on the chain's timing
+* near its limit, and are held to at least 20 steps a cycle.
   let tstop = trst + 2*period*(4 + 2*mcode)
   let tstep = period/50
+  option trtol=7
+  if $job lt 10
+    let tstep = period/10
+    option trtol=50
+  end
+  if $job gt 20
+    let tstep = period/20
+  end
   tran $&tstep $&tstop 0 $&tstep
   linearize v(ck) v(q) v(fb) i(vdiv)
 

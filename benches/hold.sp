@@ -38,15 +38,20 @@ XMld_dcc ib_dcc ib_dcc 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=
 .option method=trap
 
 .control
-tran 5p 2u 0 200p
+* The held state is steady from about 0.2 us on, so the run ends at 1 us and the
+* hold figures come from its second half, two and a half REF/FB beats. The source
+* edges set the step, and a 1 ns limit between them moved no figure at tt.
+tran 5p 1u 0 1n
+
 * judged against the settled VHOLD, since the follower itself is dragged at first
-meas tran vhold_v avg v(xcore.vhold) from=1u to=2u
+meas tran vhold_v avg v(xcore.vhold) from=0.5u to=1u
 let dev = abs(v(vctrl) - vhold_v)
-meas tran vctrl_dev max dev from=1u to=2u
+meas tran vctrl_dev max dev from=0.5u to=1u
 meas tran settle when dev=5m fall=last
-meas tran up_max max v(xcore.up) from=0.1u to=2u
-meas tran dn_max max v(xcore.dn) from=0.1u to=2u
-meas tran va_max max v(va) from=1u to=2u
+meas tran up_max max v(xcore.up) from=0.1u to=1u
+meas tran dn_max max v(xcore.dn) from=0.1u to=1u
+meas tran va_max max v(va) from=0.5u to=1u
+
 let vctrl_dev_mv = vctrl_dev*1e3
 let settle_us = settle*1e6
 let updn_max_v = max(up_max, dn_max)

@@ -5,10 +5,10 @@
 .param period=20n
 .param edge=40p
 
-* The deck holds two circuits. search = 0 is the main run with three indicator
-* instances, search = 1 the threshold search with one. The search reruns its
-* circuit eight times, and with the other instances left out each rerun costs
-* about a quarter as much.
+* The deck holds three circuits, each with the bias block and only the indicators
+* that its run measures. search = 0 is the main run with the attack and force
+* instances, search = 1 the threshold search, which reruns its one instance eight
+* times, and search = 2 the Schmitt window with its 4 us ramp.
 .param search=0
 
 * PFD-like output stage
@@ -63,11 +63,6 @@ XLA1 gear_a vdd 0 lsi_tb_gate_load
 XLA2 gearb_a vdd 0 lsi_tb_gate_load
 XLA3 acq_a vdd 0 lsi_tb_logic_load
 
-* Schmitt window, VA ramped through 1 kOhm
-VRS ramp 0 pwl(0 0 2u {vdd} 4u 0)
-RRS ramp va_s 1k
-XS vdd 0 low low ibs low low low gear_s gearb_s va_s acq_s lsi
-
 * force and clear
 * FRC forces GEAR high while ACQ is 0, then low while ACQ is 1; CLR follows.
 * The 60 UP pulses run from 400 ns past the last check at 1.5 us.
@@ -83,8 +78,9 @@ RCLR clr_s clr_f 100
 XF vdd 0 up_f low ibf clr_f frc_f frcv_f gear_f gearb_f va_f acq_f lsi
 XLF1 gear_f vdd 0 lsi_tb_gate_load
 XLF2 gearb_f vdd 0 lsi_tb_gate_load
+XIS ibs 0 lsi_tb_idle_leg
 
-.else
+.elseif (search == 1)
 
 XIA iba_leg 0 lsi_tb_idle_leg
 XIS ibs 0 lsi_tb_idle_leg
@@ -99,23 +95,33 @@ XLT1 gear_t vdd 0 lsi_tb_gate_load
 XLT2 gearb_t vdd 0 lsi_tb_gate_load
 .ic v(va_t)=0.6
 
+.else
+
+XIT ibt 0 lsi_tb_idle_leg
+XIA iba_leg 0 lsi_tb_idle_leg
+XIF ibf 0 lsi_tb_idle_leg
+
+* Schmitt window, VA ramped through 1 kOhm
+VRS ramp 0 pwl(0 0 2u {vdd} 4u 0)
+RRS ramp va_s 1k
+XS vdd 0 low low ibs low low low gear_s gearb_s va_s acq_s lsi
+
 .endif
 
 .control
 set num_threads=1
 option method=trap
-tran 0.5n 4u
-let vsup = v(vdd)[0]
+
+* The main run ends at 2 us once GEAR_A has fallen, and otherwise goes on to 4 us,
+* so a decay up to the row's limit is still seen. The source breakpoints set the
+* step on the edges, and between them a 2 ns limit moves no figure.
+let vsup = @vdd[dc]
 let half = vsup/2
 let period = 20n
-
-* Schmitt window
-let vh_v = 0
-let vl_v = 0
-meas tran vh_v find v(va_s) when v(acq_s)=half rise=1
-meas tran vl_v find v(va_s) when v(acq_s)=half fall=1
-echo "vh_v = $&vh_v"
-echo "vl_v = $&vl_v"
+stop when time > 2u when v(gear_a) < $&half
+tran 0.5n 4u 0 2n
+let tend = time[length(time) - 1]
+let tlock = tend - 0.2u
 
 * attack, clamp, decay
 let attack_us = 99
@@ -136,11 +142,11 @@ let wlock = 0
 meas tran wlock trig v(up_a) val=half rise=40 targ v(up_a) val=half fall=40
 let wlock_ps = wlock*1e12
 let ib = 0
-meas tran ib avg i(VIBA) from=3.5u to=4u
+meas tran ib avg i(VIBA) from=$&tlock to=$&tend
 let ib_ua = ib*1e6
 echo "ib_lsi_ua = $&ib_ua"
 let ilock = 0
-meas tran ilock avg i(VDDA) from=3.5u to=4u
+meas tran ilock avg i(VDDA) from=$&tlock to=$&tend
 let power_uw = -ilock*vsup*1e6
 echo "attack_us = $&attack_us"
 echo "clamp_v = $&clamp_v"
@@ -199,10 +205,25 @@ if abs(tr2 - tf2) > abs(tr1 - tf1)
 end
 echo "gear_skew_ps = $&skew_ps"
 set vsup = "$&vsup"
+delete all
+destroy all
+
+* Schmitt window
+alterparam search=2
+reset
+tran 0.5n 4u 0 2n
+let half = $vsup/2
+let vh_v = 0
+let vl_v = 0
+meas tran vh_v find v(va_s) when v(acq_s)=half rise=1
+meas tran vl_v find v(va_s) when v(acq_s)=half fall=1
+echo "vh_v = $&vh_v"
+echo "vl_v = $&vl_v"
+destroy all
 
 * threshold search
 * Bisection on the source pulse width between 0.1 and 4 ns (0.5 to 20 % duty).
-* Each step samples VA just ahead of pulses 5 and 25 and takes the sign of its
+* Each step samples VA just ahead of pulses 5 and 15 and takes the sign of its
 * slope. The figure is interpolated between the last steps either side of zero
 * slope, using the duty measured at the UP pin. Without a step on one side
 * the search end is printed, which fails the row.
@@ -218,15 +239,15 @@ foreach step 1 2 3 4 5 6 7 8
   let width = ($width_lo + $width_hi)/2
   set width = "$&width"
   alter @vut[pulse] = [ $vsup 0 10e-9 40e-12 40e-12 $width 20e-9 ]
-  tran 0.5n 0.52u
+  tran 0.5n 0.3u 0 2n
   let half = $vsup/2
   let va_start = 0
   let va_end = 0
   let wup = 0
   meas tran va_start find v(va_t) at=89n
-  meas tran va_end find v(va_t) at=489n
+  meas tran va_end find v(va_t) at=289n
   meas tran wup trig v(up_t) val=half rise=5 targ v(up_t) val=half fall=5
-  let slope = (va_end - va_start)/0.4
+  let slope = (va_end - va_start)/0.2
   let duty = 100*wup/20e-9
   if slope gt 0
     set width_hi = $width

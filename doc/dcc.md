@@ -66,8 +66,11 @@ is stopped, VD would start near a rail. The transient stops every eight cycles, 
 bench measures the duty of that window from the crossings of CLK_SER at VDD/2. A case has
 settled when four windows in a row agree within 0.08 %, and its duty is the mean of the
 last two (16 cycles). A case that has not settled by 0.8 us prints no duty, so both rows
-fail. The deck sets trtol=1. With the default, the settled duty wandered by up to 0.5 %
-from one window to the next and sat 0.3 % away from a tight-tolerance run.
+fail. The step is held to 20 ps at both rates, at the default trtol, and the deck uses
+the KLU solver. With a 200 ps limit the settled duty wandered by up to 0.5 % from one
+window to the next. With 20 ps the windows follow a trtol=1 run to within 0.08 % at
+about half its cost. The 10-90 % edge_ps reads 2 to 9 ps higher than it did at trtol=1,
+because the fast edges at CLK_SER get fewer steps.
 
 | figure | meaning |
 |---|---|
@@ -82,36 +85,51 @@ from one window to the next and sat 0.3 % away from a tight-tolerance run.
 ## Results
 
 Schematic, from `signoff sim signoff/robgear.toml dcc --corner CORNER --at fclk=F
---samples 0 -j 1`, one run for each corner and rate. CPU is user plus system time of
-that command.
+--samples 0 -j 1` at slow and fast, and with `--samples 2` at tt, which adds the first
+two mismatch samples. CPU is user plus system time of that command, divided by three
+for the tt runs.
 
 | figure | tt (1.2 V, 27 C) | slow (ss, 1.14 V, 125 C) | fast (ff, 1.26 V, -40 C) |
 |---|---|---|---|
-| duty_pct at 1.0 GHz (%) | 50.42 | 50.56 | 50.20 |
-| duty_pct at 0.5 GHz (%) | 50.48 | 50.75 | 50.32 |
-| duty_low_pct at 1.0 GHz (%) | 50.22 | 50.38 | 50.07 |
-| duty_low_pct at 0.5 GHz (%) | 50.14 | 50.24 | 50.04 |
-| in_low_pct at 1.0 GHz (%) | 40.47 | 40.47 | 40.21 |
-| in_high_pct at 1.0 GHz (%) | 60.48 | 60.45 | 60.18 |
+| duty_pct at 1.0 GHz (%) | 50.36 | 50.55 | 50.22 |
+| duty_pct at 0.5 GHz (%) | 50.43 | 50.75 | 50.29 |
+| duty_low_pct at 1.0 GHz (%) | 50.24 | 50.34 | 50.01 |
+| duty_low_pct at 0.5 GHz (%) | 50.12 | 50.20 | 50.05 |
+| in_low_pct at 1.0 GHz (%) | 40.35 | 40.45 | 40.20 |
+| in_high_pct at 1.0 GHz (%) | 60.53 | 60.45 | 60.11 |
 | settle_us at 1.0 GHz | 0.056 | 0.080 | 0.048 |
 | settle_us at 0.5 GHz | 0.080 | 0.112 | 0.048 |
 | power_mw at 1.0 GHz | 0.137 | 0.126 | 0.156 |
-| buf_power_mw at 1.0 GHz | 0.479 | 0.421 | 0.547 |
-| edge_ps at 1.0 GHz | 50.5 | 71.8 | 36.6 |
-| CPU of the 1.0 GHz run (s) | 139 | 129 | 146 |
-| CPU of the 0.5 GHz run (s) | 145 | 161 | 130 |
+| buf_power_mw at 1.0 GHz | 0.480 | 0.419 | 0.547 |
+| edge_ps at 1.0 GHz | 56.5 | 73.5 | 43.9 |
+| CPU of the 1.0 GHz run (s) | 71 | 67 | 60 |
+| CPU of the 0.5 GHz run (s) | 93 | 80 | 59 |
 
-Under mismatch (`signoff sim signoff/robgear.toml dcc --corner tt --samples 10 --at
-fclk=F -j 2`, seeds 1 to 10, schematic) every sample holds the row.
+Against the earlier deck at trtol=1, duty_pct moved by 0.07 % or less at every corner
+and rate, and settle_us did not move. edge_ps reads 2 to 9 ps higher, for the reason
+given under Testbench.
+
+Under mismatch, the ten samples at each rate were run with the earlier deck
+(`signoff sim signoff/robgear.toml dcc --corner tt --samples 10 --at fclk=F -j 2`,
+seeds 1 to 10, schematic), and every sample held the row.
 
 | rate | duty_pct over the 10 samples (%) | CPU of the 11 runs, nominal included (s) |
 |---|---|---|
 | 1.0 GHz | 49.83 to 50.65 | 1520 |
 | 0.5 GHz | 49.76 to 50.73 | 1614 |
 
-The crossings of supply and temperature that the corners do not cover were run once, with
-the same bench in a scratch copy of the configuration (schematic, 1043 CPU seconds for
-the eight runs).
+With the present deck samples 1 and 2 were run again at both rates.
+
+| rate | sample | duty_pct, earlier deck (%) | duty_pct, present deck (%) |
+|---|---|---|---|
+| 1.0 GHz | 1 | 50.49 | 50.45 |
+| 1.0 GHz | 2 | 50.65 | 50.60 |
+| 0.5 GHz | 1 | 50.60 | 50.55 |
+| 0.5 GHz | 2 | 50.73 | 50.67 |
+
+The crossings of supply and temperature that the corners do not cover were run once
+with the earlier deck, in a scratch copy of the configuration (schematic, 1043 CPU
+seconds for the eight runs).
 
 | crossing | duty_pct at 1.0 GHz (%) | duty_pct at 0.5 GHz (%) | settle_us, worse rate |
 |---|---|---|---|
@@ -125,12 +143,11 @@ the top. Nothing here comes from an extracted layout, since the corrector is not
 
 ## Run time
 
-A CI run of the configuration makes 26 runs of this bench (three corners and ten samples,
-each at two rates). From the figures above they cost about 3700 CPU seconds, about
-62 minutes, against a share of about 20 in the plan's "Benches and figures". A cycle at trtol=1 costs about 0.7 CPU
-seconds at 1.0 GHz and 0.9 s at 0.5 GHz, and a run needs 140 to 230 cycles for the two
-inputs. The step count is set by the integration error control on the ramps, slicer and
-clock-tree edges, so a longer maximum step saves nothing, and the flip-flops' data
-activity changed the time by 3 to 15 %. The first cut's run of 2 x 2 us took 35 CPU
-minutes for one corner and one rate at the default tolerance (the design review's
-"Review of the first loop", D6).
+A CI run of the configuration makes 26 runs of this bench (three corners and ten
+samples, each at two rates). With the run times above they come to about 2070 CPU
+seconds, about 35 minutes, against a share of about 20 in the plan's "Benches and
+figures". At trtol=1 they cost about 3700 CPU seconds. A run needs 140 to 230 cycles for
+the two inputs, and the 20 ps step limit now sets most of the steps. At 0.5 GHz the
+limit also holds through the flat half of each cycle, so that rate costs more a run. The
+first cut's run of 2 x 2 us took 35 CPU minutes for one corner and one rate at the
+default tolerance (the design review's "Review of the first loop", D6).

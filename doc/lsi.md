@@ -42,18 +42,24 @@ few picoseconds.
 
 ## Testbench
 
-`benches/lsi.sp` runs five instances fed from one bias block in a 4 us transient.
-UP and DN come from pulse sources behind transistor inverters, and GEAR and GEARB
-carry gate loads of about 30 fF.
+`benches/lsi.sp` feeds every indicator instance from one bias block, whose five
+10 uA legs are equal mirrors. UP and DN come from pulse sources behind transistor
+inverters, and GEAR and GEARB carry gate loads of about 30 fF. The deck holds three
+circuits, and each run simulates only the instances that it measures. The main run
+carries the attack instance and the force instance. It stops at 2 us once GEAR of the
+attack instance has fallen, or otherwise runs on to 4 us, so that a decay up to the
+row's 3 us is still seen. The Schmitt instance has a 4 us run of its own, and the
+threshold search reruns a single instance for 0.3 us at each of its eight steps.
+Every run limits the step to 2 ns and leaves the edges to the pulse breakpoints.
 
 | figure | how it is measured |
 |---|---|
-| threshold_pct | VA slope at OR duties of 3 % and 7 %, both started at VA = 0.6 V, interpolated to zero slope |
+| threshold_pct | UP width bisected over 0.5 to 20 % duty in eight steps, each started at VA = 0.6 V with VA's slope taken between pulses 5 and 15, then interpolated to zero slope on the duty measured at UP |
 | vh_v, vl_v | VA ramped through 1 kOhm from 0 to VDD and back over 4 us, read at the ACQ edges |
 | attack_us | 8 ns UP pulses at 50 MHz from VA = 0 to GEAR rising |
 | clamp_v | mean VA over the last 100 ns of the 8 ns pulses |
 | decay_us | from the switch to 200 ps UP and DN pulses to GEAR falling |
-| power_uw | mean supply power in lock, bias current excluded |
+| power_uw | mean supply power over the last 0.2 us of the main run, in lock, bias current excluded |
 | force_ok | GEAR follows FRCV while FRC = 1 and ACQ keeps following VA |
 | clear_ok | CLR takes VA under 50 mV with 8 ns pulses still running |
 | gear_skew_ps | GEAR against GEARB at the half-supply crossing |
@@ -61,21 +67,26 @@ carry gate loads of about 30 fF.
 ## Results
 
 Schematic, bias block in the bench, from `signoff sim signoff/robgear.toml lsi
---corner CORNER` with C_A at 0.5 pF.
+--corner CORNER` with C_A at 0.5 pF. CPU is user plus system time of that command.
 
 | figure | tt (1.2 V, 27 C) | slow (ss, 1.14 V, 125 C) | fast (ff, 1.26 V, -40 C) |
 |---|---|---|---|
 | IB_LSI (uA) | 9.96 | 11.26 | 9.54 |
-| threshold_pct | 5.60 | 5.71 | 5.45 |
-| vh_v | 0.890 | 0.843 | 0.940 |
-| vl_v | 0.336 | 0.323 | 0.356 |
-| attack_us | 0.134 | 0.133 | 0.129 |
+| threshold_pct | 5.28 | 5.45 | 5.14 |
+| vh_v | 0.889 | 0.843 | 0.940 |
+| vl_v | 0.337 | 0.324 | 0.356 |
+| attack_us | 0.133 | 0.132 | 0.127 |
 | clamp_v | 1.013 | 0.915 | 1.092 |
-| decay_us | 0.73 | 0.61 | 0.73 |
+| decay_us | 0.75 | 0.62 | 0.73 |
 | power_uw | 25.9 | 26.6 | 27.3 |
 | force_ok, clear_ok | 1, 1 | 1, 1 | 1, 1 |
 | gear_skew_ps | 5.2 | 2.0 | 4.6 |
+| CPU of the run (s) | 54 | 37 | 38 |
 
-The threshold sits about half a point above 5 % because the leak rises with VA
+Against the earlier single 4 us run, the threshold moved by 0.003 points or less, the
+attack by under 1.5 ns and the decay by up to 20 ns, about one lock-pulse period, at
+any corner. That run cost 108 to 126 CPU seconds a corner.
+
+The threshold sits a few tenths of a point above 5 % because the leak rises with VA
 (DIBL of the 4 um device, about 7 % across the window) while the diode sits at
 0.33 V. The lock duty of 1 % and the acquisition duty of 40 % are both far from it.
