@@ -39,14 +39,15 @@ XRD3 VREF VWLO VSS rppd w=0.5u l=24u b=0
 XRD4 VWLO VSS VSS rppd w=0.5u l=192u b=0
 
 * VHOLD follower
-* PMOS pair for the 0.45 V input. The 180 uA tail slews 30 pF at 6 V/us, so the
-* held filter settles in 0.2 us at the slow corner.
-XMT TAIL VPB VDD VDD sg13_lv_pmos w=80u l=1u ng=10 as=27.2p ad=27.2p ps=160.68u pd=160.68u
-XMA NA VREF TAIL VDD sg13_lv_pmos w=40u l=0.25u ng=8 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XMB VHOLD VHOLD TAIL VDD sg13_lv_pmos w=40u l=0.25u ng=8 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+* PMOS pair for the 0.45 V input. The tail (about 290 uA at tt) is sized for
+* ss, -40 C, 1.14 V, where the bias current is least: the held 30 pF still
+* settles in 0.18 us there.
+XMT TAIL VPB VDD VDD sg13_lv_pmos w=128u l=1u ng=16 as=43.52p ad=43.52p ps=256.68u pd=256.68u
+XMA NA VREF TAIL VDD sg13_lv_pmos w=65u l=0.25u ng=13 as=22.1p ad=22.1p ps=130.68u pd=130.68u
+XMB VHOLD VHOLD TAIL VDD sg13_lv_pmos w=65u l=0.25u ng=13 as=22.1p ad=22.1p ps=130.68u pd=130.68u
 * mirror gate sits near the 0.45 V output, so the systematic offset stays small
-XMC NA NA VSS VSS sg13_lv_nmos w=12u l=1u ng=3 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMD VHOLD NA VSS VSS sg13_lv_nmos w=12u l=1u ng=3 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMC NA NA VSS VSS sg13_lv_nmos w=20u l=1u ng=5 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMD VHOLD NA VSS VSS sg13_lv_nmos w=20u l=1u ng=5 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * wire loads
 Cw_IB_CP IB_CP VSS 30f
