@@ -46,24 +46,46 @@ XMload_n2 load2 out 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 Cw_out out 0 5f
 
 * start-up kick
-* The ring rests at its balanced DC point. Pulling P1 low starts it at once,
-* and from its second rising edge on the period is within 0.05 % of its final
-* value.
+* The ring rests at its balanced DC point, and pulling P1 low starts it at once.
 Ikick p1 0 pulse(0 2m 10p 20p 20p 150p 1)
+
+* NSUM start-up tie
+* Starting the ring puts a charge on NSUM, and the sum diode takes several
+* cycles to remove it, halving it about once a cycle, while the period
+* follows NSUM at about 0.4 % a mV. In steady oscillation NSUM averages its DC
+* value to within 0.02 mV, so for the first half cycle NSUM is tied through
+* 10 Ohm to that value, held on Cnref since the DC point. The tie is then
+* ramped out over a whole cycle, because a quick release starts a settling
+* of its own. It carries no current at DC and none during the count.
+Rnref xvco.nsum nref 1meg
+Cnref nref 0 1m
+Btie xvco.nsum 0 i = v(tie)*(v(xvco.nsum) - v(nref))
+Vtie tie 0 pwl(0 0.1 1n 0.1 3n 0)
 
 .control
 set num_threads=1
 option noinit
 let vhalf = vddc/2
+let hold = 0
+let wlo = 0
+let whi = 0
+
+* window ends and VHOLD as the bias block gives them at this supply, to 0.1 mV
+op
+let hold = floor(1e4*v(vhold) + 0.5)/1e4
+let wlo = floor(1e4*v(vwlo) + 0.5)/1e4
+let whi = floor(1e4*v(vwhi) + 0.5)/1e4
+destroy all
 
 * VCTRL points: the window ends and VHOLD at every band, then a finer sweep
 * up to 1.1 V at the two bands the search keeps for 0.5 and 1.0 GHz
 let window = vector(3)
-let window[0] = 0.40
-let window[1] = 0.45
-let window[2] = 0.75
+let window[0] = wlo
+let window[1] = hold
+let window[2] = whi
 compose sweep values 0.50 0.60 0.70 0.90 1.10
-let f45 = vector(32)*0
+let fhold = vector(32)*0
+let flow = vector(32)*0
 let fprev = vector(3)*0 + 0.3e9
 
 * values kept in the const plot across the runs
@@ -74,8 +96,15 @@ let tries = 0
 let stretch = 1
 let band = 0
 let vc = 0
+let periods = 0
+let span = 0
+let skip = 0
 
-echo "# band vctrl_v freq_hz power_w" > osc_tuning.txt
+echo "# window ends and VHOLD from the bias block at this supply" > osc_tuning.txt
+echo "vwlo_v $&wlo" >> osc_tuning.txt
+echo "vhold_v $&hold" >> osc_tuning.txt
+echo "vwhi_v $&whi" >> osc_tuning.txt
+echo "# band vctrl_v freq_hz power_w" >> osc_tuning.txt
 
 let pass = 0
 let lockband = vector(2)*0 - 1
@@ -104,44 +133,83 @@ while pass lt 2
     end
     let j = 0
     while j lt npoints
+      let skip = 0
       if pass = 0
         let vc = window[j]
         let fguess = fprev[j]
+
+        * No figure reads VHOLD on a band that is above 1.0 GHz already at
+        * the window bottom, nor on the band above it, so those points are
+        * left out.
+        if j = 1 & flow[band] ge 1e9
+          if band = 0
+            let skip = 1
+          else
+            if flow[band - 1] ge 1e9
+              let skip = 1
+            end
+          end
+        end
       else
         let vc = sweep[j]
         if j = 0
-          let fguess = f45[band]
+          let fguess = fhold[band]
         end
       end
       alter vctrl dc = $&vc
 
-      * Rising edges of the buffer output at 50 steps to the guessed cycle.
-      * The first edge after the kick ends a period that is still about 0.5 %
-      * long, so the count starts at the second. A ring slower than the guess
-      * gets a longer run, and one much faster than the guess is run again
-      * with finer steps.
+      * Crossings of VDD/2 by P1, P2 and P3, rising and falling, from 1.7 to
+      * 3.2 guessed cycles, at 50 steps to the guessed cycle. Each of the six
+      * sequences with two crossings or more gives whole periods, and their
+      * sum over their time spans is the frequency, which averages out the
+      * step grid. A ring slower than the guess gets a longer run, and one
+      * much faster than the guess is run again with finer steps.
       let fmeas = 0
       let stretch = 1
       let tries = 0
+      if skip = 1
+        let tries = 4
+      end
       while tries lt 4
-        let tstop = 4.0*stretch/fguess
+        let tstop = 3.2*stretch/fguess
         let tmax = 1/(50*fguess)
+        let tcount = 1.7/fguess
+        let tie1 = 0.5/fguess
+        let tie2 = 1.5/fguess
+        alter @vtie[pwl] = [ 0 0.1 $&tie1 0.1 $&tie2 0 ]
         tran $&tmax $&tstop 0 $&tmax
         let n = length(time)
-        let v0 = v(out)[0,n-2]
-        let v1 = v(out)[1,n-1]
         let t0 = time[0,n-2]
         let t1 = time[1,n-1]
-        let tc = t0 + (vhalf - v0)*(t1 - t0)/(v1 - v0 + 1e-12)
-        let rise = (v0 lt vhalf)*(v1 ge vhalf)
-        let kick = vecmin(tc*rise + (1 - rise))
-        let rise = rise*(t0 gt kick + 0.5/fguess)
-        let nrise = mean(rise)*length(rise)
+        let periods = 0
+        let span = 0
+        let first = 0
+        let last = 0
+        foreach node p1 p2 p3
+          let v0 = v($node)[0,n-2]
+          let v1 = v($node)[1,n-1]
+          let tc = t0 + (vhalf - v0)*(t1 - t0)/(v1 - v0 + 1e-15)
+          let late = tc ge tcount
+          let up = (v0 lt vhalf)*(v1 ge vhalf)*late
+          let down = (v0 ge vhalf)*(v1 lt vhalf)*late
+          let nup = mean(up)*length(up)
+          let ndown = mean(down)*length(down)
+          if nup ge 2
+            let periods = periods + nup - 1
+            let span = span + vecmax(tc*up) - vecmin(tc*up + (1 - up))
+            if first = 0
+              let first = vecmin(tc*up + (1 - up))
+              let last = vecmax(tc*up)
+            end
+          end
+          if ndown ge 2
+            let periods = periods + ndown - 1
+            let span = span + vecmax(tc*down) - vecmin(tc*down + (1 - down))
+          end
+        end
         let tries = tries + 1
-        if nrise ge 3
-          let first = vecmin(tc*rise + (1 - rise))
-          let last = vecmax(tc*rise)
-          let fmeas = (nrise - 1)/(last - first)
+        if periods ge 2 & first gt 0
+          let fmeas = periods/span
           let i0 = i(vdd_vco)[0,n-2]
           let i1 = i(vdd_vco)[1,n-1]
           let inside = (t0 ge first)*(t1 le last)
@@ -160,13 +228,18 @@ while pass lt 2
         destroy all
       end
 
-      echo "$&band $&vc $&fmeas $&pmeas" >> osc_tuning.txt
+      if skip = 0
+        echo "$&band $&vc $&fmeas $&pmeas" >> osc_tuning.txt
+      end
       if fmeas gt 0
-        let fguess = 0.95*fmeas
+        let fguess = fmeas
         if pass = 0
           let fprev[j] = fmeas
+          if j = 0
+            let flow[band] = fmeas
+          end
           if j = 1
-            let f45[band] = fmeas
+            let fhold[band] = fmeas
           end
         end
       end
@@ -181,10 +254,10 @@ while pass lt 2
     let lockband[0] = 0
     let lockband[1] = 0
     while b lt 32
-      if f45[b] gt 0 & f45[b] le 0.5e9
+      if fhold[b] gt 0 & fhold[b] le 0.5e9
         let lockband[0] = b
       end
-      if f45[b] gt 0 & f45[b] le 1.0e9
+      if fhold[b] gt 0 & fhold[b] le 1.0e9
         let lockband[1] = b
       end
       let b = b + 1

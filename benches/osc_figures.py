@@ -5,28 +5,56 @@ import math
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
+
+import numpy
 
 TABLE = "osc_tuning.txt"
 PLOT = "tuning_curves.png"
 BANDS = 32
-WINDOW = (0.40, 0.75)
-VHOLD = 0.45
 TARGETS = (0.5e9, 1.0e9)
+# bias block levels written at the head of the table, lowest first
+LEVELS = ("vwlo_v", "vhold_v", "vwhi_v")
+PLAUSIBLE = (0.2, 1.0)
 
 
 class TableError(ValueError):
     """A tuning table that is missing, garbled or short of points."""
 
 
+class Window(NamedTuple):
+    """VCTRL window ends and VHOLD as the bias block gives them at the run's supply."""
+
+    low: float
+    hold: float
+    high: float
+
+
 def read_table(path):
-    """Tuning curves as {band: {vctrl: (freq_hz, power_w)}}."""
+    """Tuning curves as {band: {vctrl: (freq_hz, power_w)}}, and the Window.
+
+    Every band needs points at both window ends. The VHOLD point may be left
+    out only where no figure can use it: on a band that runs at 1.0 GHz or
+    more at the window bottom, when the band below it does too (or it is band 0)."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no tuning table (did the osc deck run to the end?)")
     curves = {}
+    levels = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("#"):
+            continue
+        if words[0] in LEVELS:
+            if words[0] in levels or len(words) != 2:
+                raise TableError(f"{path}:{number}: expected one line '{words[0]} VALUE', got {line!r}")
+            try:
+                value = round(float(words[1]), 4)
+            except ValueError:
+                raise TableError(f"{path}:{number}: {words[0]} is not a number: {line!r}") from None
+            if not PLAUSIBLE[0] < value < PLAUSIBLE[1]:
+                raise TableError(f"{path}:{number}: {words[0]} {value} V is not a bias level")
+            levels[words[0]] = value
             continue
         if len(words) != 4:
             raise TableError(f"{path}:{number}: expected band, VCTRL, frequency and power, got {line!r}")
@@ -46,20 +74,37 @@ def read_table(path):
         if key in points:
             raise TableError(f"{path}:{number}: band {int(band)} at {vctrl:.2f} V appears twice")
         points[key] = (freq, power)
+    missing = [name for name in LEVELS if name not in levels]
+    if missing:
+        raise TableError(f"{path}: no {' or '.join(missing)} line")
+    window = Window(*(levels[name] for name in LEVELS))
+    if not window.low < window.hold < window.high:
+        raise TableError(f"{path}: VWLO, VHOLD and VWHI are not in order: {window}")
     for band in range(BANDS):
-        for vctrl in (WINDOW[0], VHOLD, WINDOW[1]):
+        for vctrl in (window.low, window.high):
             if vctrl not in curves.get(band, {}):
-                raise TableError(f"{path}: band {band} has no point at {vctrl:.2f} V")
-    return curves
+                raise TableError(f"{path}: band {band} has no point at {vctrl:.4f} V")
+    for band in range(BANDS):
+        if window.hold not in curves[band]:
+            fast = [b for b in (band - 1, band) if b >= 0]
+            if any(curves[b][window.low][0] < TARGETS[1] for b in fast):
+                raise TableError(f"{path}: band {band} has no point at VHOLD ({window.hold} V)")
+    return curves, window
 
 
 def freq(curves, band, vctrl):
     return curves[band][vctrl][0]
 
 
-def overlap_pct(curves):
+def held(curves, band, vhold):
+    """Frequency at VHOLD, or None where the table leaves the point out (above 1.0 GHz)."""
+    point = curves[band].get(vhold)
+    return None if point is None else point[0]
+
+
+def overlap_pct(curves, window):
     """Least overlap of adjacent bands over the window, in % of the lower band's span."""
-    low, high = WINDOW
+    low, high = window.low, window.high
     worst = math.inf
     for band in range(BANDS - 1):
         span = freq(curves, band, high) - freq(curves, band, low)
@@ -70,40 +115,54 @@ def overlap_pct(curves):
     return worst
 
 
-def bands_used(curves, targets=TARGETS):
+def bands_used(curves, vhold, targets=TARGETS):
     """Bands the one-sided search can keep for a target between the two targets."""
     used = []
     for band in range(BANDS):
-        below_top = freq(curves, band, VHOLD) < targets[1]
-        above_bottom = band == BANDS - 1 or freq(curves, band + 1, VHOLD) > targets[0]
+        here = held(curves, band, vhold)
+        above = held(curves, band + 1, vhold) if band < BANDS - 1 else None
+        below_top = here is not None and here < targets[1]
+        above_bottom = band == BANDS - 1 or above is None or above > targets[0]
         if below_top and above_bottom:
             used.append(band)
     return used
 
 
-def reach_steps(curves, band):
+def reach_steps(curves, band, window):
     """Tuning from VHOLD to the window top, in steps to the next band at VHOLD."""
+    vhold = window.hold
     upper, lower = (band + 1, band) if band < BANDS - 1 else (band, band - 1)
-    step = freq(curves, upper, VHOLD) - freq(curves, lower, VHOLD)
-    if step <= 0:
+    high, low = held(curves, upper, vhold), held(curves, lower, vhold)
+    if high is None or low is None:
+        raise TableError(f"bands {lower} and {upper} are not both measured at VHOLD")
+    if high <= low:
         raise TableError(f"bands {lower} and {upper} are not in order at VHOLD")
-    return (freq(curves, band, WINDOW[1]) - freq(curves, band, VHOLD)) / step
+    return (freq(curves, band, window.high) - held(curves, band, vhold)) / (high - low)
 
 
-def reach_min(curves):
-    used = bands_used(curves)
+def reach_min(curves, window):
+    used = bands_used(curves, window.hold)
     if not used:
         raise TableError("no band is kept for any target from 0.5 to 1.0 GHz")
-    return min(reach_steps(curves, band) for band in used)
+    return min(reach_steps(curves, band, window) for band in used)
 
 
-def kept_band(curves, target):
+def kept_band(curves, target, vhold):
     """The fastest band still at or below the target at VHOLD (band 0 if none)."""
     kept = 0
     for band in range(BANDS):
-        if freq(curves, band, VHOLD) <= target:
+        here = held(curves, band, vhold)
+        if here is not None and here <= target:
             kept = band
     return kept
+
+
+def parabola_slope(volts, freqs, at):
+    """Slope at one voltage of the least-squares parabola through the points."""
+    if len(set(volts)) < 3:
+        raise TableError("a slope needs three distinct points")
+    # centred on the lock point, the linear coefficient is the slope there
+    return float(numpy.polyfit(numpy.asarray(volts) - at, freqs, 2)[1])
 
 
 def lock_point(curves, band, target):
@@ -123,32 +182,35 @@ def lock_point(curves, band, target):
     where = (target - freqs[seg]) / (freqs[seg + 1] - freqs[seg])
     vctrl = volts[seg] + where * (volts[seg + 1] - volts[seg])
     power = powers[seg] + where * (powers[seg + 1] - powers[seg])
-    # slope of the parabola through the three points nearest the lock point
-    near = sorted(range(len(volts)), key=lambda i: abs(volts[i] - vctrl))[:3]
-    near.sort()
-    (x0, x1, x2), (y0, y1, y2) = [volts[i] for i in near], [freqs[i] for i in near]
-    slope = (y0 * (2 * vctrl - x1 - x2) / ((x0 - x1) * (x0 - x2))
-             + y1 * (2 * vctrl - x0 - x2) / ((x1 - x0) * (x1 - x2))
-             + y2 * (2 * vctrl - x0 - x1) / ((x2 - x0) * (x2 - x1)))
+    # Slope of the least-squares parabola through the five points nearest the
+    # lock point. Three points 0.1 V apart turn the 0.05 % scatter of a single
+    # frequency into about 5 % of Kvco.
+    near = sorted(range(len(volts)), key=lambda i: abs(volts[i] - vctrl))[:5]
+    slope = parabola_slope([volts[i] for i in near], [freqs[i] for i in near], vctrl)
     if slope <= 0:
         raise TableError(f"band {band} has no positive Kvco at {vctrl:.3f} V")
     return vctrl, slope, power
 
 
-def figures(curves):
+def figures(curves, window):
     """Judged figures, and the reasons for any that could not be measured."""
+    vhold = window.hold
     values = {
-        "f_low_ghz": freq(curves, 0, WINDOW[0]) / 1e9,
-        "f_high_ghz": freq(curves, BANDS - 1, WINDOW[1]) / 1e9,
+        "f_low_ghz": freq(curves, 0, window.low) / 1e9,
+        "f_high_ghz": freq(curves, BANDS - 1, window.high) / 1e9,
+        "vwlo_v": window.low,
+        "vhold_v": vhold,
+        "vwhi_v": window.high,
     }
     problems = []
-    for name, judge in (("overlap_min_pct", overlap_pct), ("reach_steps_min", reach_min)):
+    for name, judge in (("overlap_min_pct", lambda: overlap_pct(curves, window)),
+                        ("reach_steps_min", lambda: reach_min(curves, window))):
         try:
-            values[name] = judge(curves)
+            values[name] = judge()
         except TableError as error:
             problems.append(f"{error}, so {name} is not measured")
-    low_band = kept_band(curves, TARGETS[0])
-    high_band = kept_band(curves, TARGETS[1])
+    low_band = kept_band(curves, TARGETS[0], vhold)
+    high_band = kept_band(curves, TARGETS[1], vhold)
     values["band_lo"] = low_band
     values["band_hi"] = high_band
     try:
@@ -168,21 +230,23 @@ def figures(curves):
     return values, problems
 
 
-def plot(curves, path):
+def plot(curves, window, path):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(7, 5))
-    axes.axvspan(*WINDOW, color="0.92", label="VCTRL window")
+    axes.axvspan(window.low, window.high, color="0.92",
+                 label=f"VCTRL window {window.low:.3f} to {window.high:.3f} V")
+    axes.axvline(window.hold, color="0.5", linestyle="--", linewidth=1, label=f"VHOLD {window.hold:.4f} V")
     colours = plt.cm.viridis
     for band in range(BANDS):
         points = sorted(curves[band].items())
         axes.plot([v for v, _ in points], [f / 1e9 for _, (f, _) in points], marker=".",
                   linewidth=1, color=colours(band / (BANDS - 1)))
     for band in (0, BANDS - 1):
-        axes.annotate(f"band {band}", (WINDOW[1], freq(curves, band, WINDOW[1]) / 1e9),
+        axes.annotate(f"band {band}", (window.high, freq(curves, band, window.high) / 1e9),
                       xytext=(4, 0), textcoords="offset points", va="center", fontsize=8)
     for target in TARGETS:
         axes.axhline(target / 1e9, color="0.4", linestyle=":", linewidth=1)
@@ -201,14 +265,14 @@ def plot(curves, path):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        curves = read_table(folder / TABLE)
-        values, problems = figures(curves)
+        curves, window = read_table(folder / TABLE)
+        values, problems = figures(curves, window)
     except TableError as error:
         print(f"osc_figures: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
-    plot(curves, folder / PLOT)
+    plot(curves, window, folder / PLOT)
     for problem in problems:
         print(f"osc_figures: {problem}", file=sys.stderr)
     return 1 if problems else 0

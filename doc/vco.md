@@ -4,22 +4,26 @@ The surprising trade-off in this ring is between range and loop gain. The plan
 takes the band current from the constant-gm bias, so that Kvco / f_out and the
 pump current would follow each other over corners and leave a loop gain set by
 resistor ratios. But IB_VCO moves about 2:1 between ss, -40 C, 1.14 V and ff,
-125 C, 1.26 V, and 32 binary bands over a 0.35 V window cannot cover 0.5 to
-1.25 GHz with that spread on top. We therefore mix a Vth/R current into the unit
+125 C, 1.26 V, and 32 bands over the VCTRL window cannot cover 0.5 to 1.25 GHz
+with that spread on top. We therefore mix a Vth/R current into the unit
 reference, which holds the frequency at a given code within about 1.2:1 over all
-corners and ends, and accept that Kvco / f_out at 1.0 GHz now reads 0.26/V at
-slow and 0.37/V at fast against 0.35/V at tt. If the pump follows the bias
-block's constant-gm current (7.3 to 15.1 uA where it is 10.0 uA at tt, read from
-the bias block at the corners and ends), the product of pump current and Kvco at
-1.0 GHz is 0.83 of tt at slow and 1.01 at fast, but 0.56 at ss, -40 C, 1.14 V and
-1.52 at ff, 125 C, 1.26 V. The model has to carry that spread.
+corners and ends, and accept that Kvco / f_out at 1.0 GHz reads 0.24/V at slow
+and 0.37/V at fast.
+
+The second pass kept the ring's tails and reworked what feeds NSUM. Every leg
+and the reference diode are degenerated with rppd, the sum diode has nine times
+the gate area, the fine mirror runs at half the gain and the leg filter's
+resistor is twice as long. That brought the bias path from 4.5 to 2.7 ps at
+slow, but at tt and fast it still reads 3.1 ps against its 3 ps row. The top
+band gained its margin from the two upper band bits, which carry more than
+binary weight, and from a unit current that leans more to the constant-gm part.
 
 ## Ports
 
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V |
-| VCTRL | in | loop filter voltage, window 0.40 to 0.75 V, gate of the fine-path NMOS |
+| VCTRL | in | loop filter voltage, gate of the fine-path NMOS; window from VWLO to VWHI of the bias block (0.40 to 0.775 V at 1.2 V) |
 | B0..B4 | in | band code, B4 the MSB, higher code is faster |
 | IB_VCO | in | 10 uA from the bias block's constant-gm mirror, into an NMOS diode |
 | P1, P2, P3 | out | ring nodes 120 degrees apart; vco_buf takes P3 |
@@ -29,136 +33,195 @@ the bias block at the corners and ends), the product of pump current and Kvco at
 ### Ring
 
 Three inverters are starved on the NMOS side only (the note on ring start-up
-explains why the pull-ups stay unstarved). Each tail (XMT, 244 um / 1 um) mirrors
-NSUM at a gain of one from the sum diode XMD. The pull-up is 60 um / 0.26 um. It
-sets where the next stage trips, so it is sized for the worst low-band swing
-(a ring node still falls to 0.42 V at band 0, ff, 125 C, 1.26 V) rather than for speed.
-Most of the node capacitance is the NMOS gate (96 um / 0.26 um), which keeps the
-tuning gain d ln f / d ln I near 0.6 to 0.7 over most of the range.
+explains why the pull-ups stay unstarved). Each tail (XMT, 244 um / 1 um) is
+driven from NSUM. Most of the node capacitance is the NMOS gate (96 um / 0.26
+um). The pull-up (48 um / 0.26 um) sets where the next stage trips, so it is
+sized for the low-band swing: a ring node at band 0 falls to about 0.2 V at ff,
+125 C, 1.26 V. A wider pull-up does not help the top band, because its gate load
+grows as fast as its drive.
+
+The tail spends most of the cycle in triode, and its size sets how far the ring
+is current-starved. A smaller tail widens the ratio of top to bottom frequency
+but flattens the top band at ss and 125 C (see the note on tail size and range),
+so the tails stay at 244 um.
 
 ### How Kvco tracks f_out
 
 Every band bit switches two PMOS legs through one switch: a band leg on the
 filtered gate PF and a fine leg on NF, the gate of the fine-path diode. The fine
-path is an NMOS (40 um / 1 um) over 1.8 kOhm of rppd, driven by VCTRL. So the sum
-current is
+path is an NMOS (80 um / 1 um) over 880 Ohm of rppd, driven by VCTRL, into a
+24-unit diode. So the sum current is
 
-    I_NSUM = (b + 5) I_unit + (b + 7.5) I_fine(VCTRL)
+    I_NSUM = w_b I_unit + (w_f + 7.5) I_fine(VCTRL)
 
-and Kvco / f_out is the ring's d ln f / d ln I times the fine share's slope,
-nearly the same at every band. The extra 2.5 fine units of the floor widen the
-low bands, where the ring's own gain is lowest. At tt the 1.0 GHz lock point
-(band 19, 0.47 V) has Kvco = 351 MHz/V and the 0.5 GHz lock point (band 2, 0.52 V)
-154 MHz/V, a gain ratio of 0.88.
+where w_b counts the band units switched on (4.8 for the floor) and w_f the fine
+units, nearly in proportion. Kvco / f_out is then the ring's d ln f / d ln I
+times the fine share's slope, nearly the same at every band. The 7.5 fine units
+of the floor, against 4.8 band units, widen the low bands, where the ring's own
+gain is lowest.
+
+The sum diode is three 732 um / 1 um devices in series, which have the W/L of
+one tail and nine times its gate area. The stack's body effect raises the tails'
+current by under 1 %, and its gate capacitance slows NSUM's settling after a
+disturbance to about a factor of two a cycle.
 
 ### Band plan
 
-The unit current (51 uA a unit at tt) comes from PR, which sums the constant-gm
-input (49 uA through XMI1) and a Vth/R current (XMG1's weak-inversion Vgs across
-XRG, 50 uA). The first rises with temperature and the second falls, and
-the mix was chosen on the full corner grid. Band 0 at 0.40 V and band 31 at
-0.75 V then sit near 0.41 and 1.40 GHz at tt. Adjacent bands overlap by at least
-14 % of a band's span at every corner and end, and the search's band reaches at
-least 1.19 steps above VHOLD.
+The unit current (55 uA a unit at tt) comes from PR, which sums about 60 uA of
+the constant-gm input through XMI1 and 42 uA of Vth/R current (XMG1's
+weak-inversion Vgs across XRG). The first rises with temperature and the second
+falls. The mix leans to the constant-gm part so that band 31 at ss and 125 C
+runs as fast as at -40 C, and band 0 at ff runs no faster hot than cold.
 
-The legs are 1 um long, so their flicker is low, and their gates are filtered by
-400 kOhm and 59 pF of cap_cmim (corner 6.8 kHz). The filter cannot go down to
-1 kHz: thin-oxide gate leakage through a MOhm resistor would shift PF by tens of
-mV at ff and 125 C (see the note on filter leakage). A transmission gate shorts
-the filter resistor for the first 2.6 to 3.1 us after power-up. At ss, -40 C the
-leg current is within 1 % of its final value 2 us after a 0.5 us supply ramp,
-with VCTRL at 0 V, and the ring runs from 1.1 us.
+The band legs are built from fingers of 1.5 um / 1 um. The weights in fingers
+are 53 for the floor and 10, 21, 43, 90 and 190 for B0 to B4, against 11, 22,
+44, 88 and 176 for binary. B0 is one finger short so that band 0 overlaps band 1
+at ss with low resistors. B3 and B4 carry extra current, which gives band 31
+about 6 % more band current than the first pass and costs overlap only at the
+steps to bands 8 and 16 (33 and 31 % at slow, 125 C, 1.14 V, where the other
+middle bands overlap by 45 to 80 %). The fine legs follow the same weights in
+fingers of their own.
 
-Headroom is tightest at ss, -40 C, 1.14 V, band 31, 0.75 V: NSUM is 0.52 V, the
-switches drop 0.21 V and the legs keep 0.41 V against a VDSAT of 0.21 V.
+Headroom is tightest at ss, -40 C, 1.14 V, band 31 at the window top: NSUM is
+0.52 V, the switches drop 0.21 V and the legs keep 0.31 V against a VDSAT of
+0.21 V.
 
 ### Noise
 
-The ring's own devices are large: tails of 244 um2 and pull-ups at twice the
-minimum length. The bias path is long-channel and filtered, but its unfiltered
-parts (the legs' own channel noise, the sum diode XMD and the fine diode XFM2)
-still dominate it, mostly through flicker. Two runs of
-`signoff sim signoff/robgear.toml vco_noise --corner slow` (schematic, lock at
-band 22 and 0.46 V) give:
+Every leg, the reference diode XMR and the fine diode XFM2 have their own rppd
+in the source (2 kOhm for 11 band fingers, 0.1 V at tt), and the small mirrors
+XMG3 and XMT1 are degenerated to match so that the Vth/R loop and the start-up
+timer keep their currents. The fine diode has twice the units at half the mirror
+gain. The legs' gates are filtered by 800 kOhm and 59 pF of cap_cmim (corner 3.4
+kHz). Thin-oxide gate leakage through the resistor puts PF 5.3 mV above PR at
+ff, 125 C, 1.26 V with band 31 on, about 2 % of leg current. A transmission gate
+shorts the filter resistor at power-up. A scratch deck with a 0.5 us supply
+ramp, band 31 and VCTRL at 0 V opened the gate after 3.10 us at ss, -40 C, 1.14
+V (2.98 us on the first pass), and PF was within 0.2 mV of PR from then on. At
+ff and 125 C PF drifts up to its leakage offset after the gate opens, with the
+filter's 47 us time constant (0.6 mV by 8 us, on an earlier version of this ring
+with half the degeneration). Only the corner that is slowest to open was run on
+the final ring.
 
-| figure | filter 200 kOhm, 29 pF | filter 400 kOhm, 59 pF |
-|---|---|---|
-| ring, white and flicker (row at most 8 ps) | 6.53 ps | 6.53 ps |
-| bias and fine path (row at most 3 ps) | 5.70 ps | 4.51 ps |
-| filter resistor XRF | 3.42 ps | 1.35 ps |
-| sum diode XMD | 2.59 ps | 2.59 ps |
-| 16-unit band leg XML5 | 2.12 ps | 2.13 ps |
-| fine diode XFM2 | 1.52 ps | 1.53 ps |
-| L(1 MHz), all sources | -95.9 dBc/Hz | -96.0 dBc/Hz |
+Three runs of `signoff sim signoff/robgear.toml vco_noise --corner slow,tt,fast`
+(schematic, the band kept for 1.0 GHz at 0.45 V) give:
 
-The bias row is still missed. The next step is source degeneration of the legs
-and the fine mirror (about 0.1 V of rppd, which the legs' 0.2 V of headroom at
-ss, -40 C allows) and a sum diode and tails of twice the width and length, which
-cuts their flicker by 6 dB but loads NSUM with about 36 pF, so the ring's
-tuning curves and the fine path's pole must then be checked again.
+| figure | tt | slow | fast |
+|---|---|---|---|
+| band, VCTRL (V) | 16, 0.474 | 18, 0.495 | 15, 0.498 |
+| ring, white and flicker (row at most 8 ps) | 6.12 ps | 7.01 ps | 5.18 ps |
+| bias and fine path (row at most 3 ps) | 3.14 ps | 2.74 ps | 3.12 ps |
+| sum diodes XMD, XMD2 and XMD3 together | 1.98 ps | 1.66 ps | 2.02 ps |
+| largest leg | XML5, 1.51 ps | XML5, 1.31 ps | XML4, 1.05 ps |
+| filter resistor XRF | 0.67 ps | 0.50 ps | 0.74 ps |
+| fine diode XFM2 | 0.73 ps | 0.68 ps | 0.71 ps |
+| L(1 MHz), all sources | -97.1 dBc/Hz | -96.4 dBc/Hz | -98.1 dBc/Hz |
+
+The bias row is met at slow and missed by 5 % at tt and 4 % at fast. The note on
+the bias-path noise of the second pass gives the cause and what is left.
 
 ### Power
 
-At tt and 1.0 GHz the block draws 4.24 mW: 1.83 mW in the leg, reference and
-fine branches and 2.41 mW in the ring. At 1.26 V and 125 C it reaches 5.5 mW.
+At tt and 1.0 GHz the block draws 3.96 mW (the first pass drew 4.24 mW). Over
+the corners and ends it draws 3.41 to 5.30 mW at the 1.0 GHz lock point. The
+plan allows the ring and its bias about 4 to 5 mW, and more than that is spent
+only at ff, 125 C, 1.26 V. Degeneration adds no current. The fine path draws
+twice its former current (0.10 to 0.37 mA over the window at tt), and the
+heavier upper bits and the mix add current at the top bands, which the top band
+needs at ss and 1.14 V.
 
 ## Results
 
 From `signoff sim signoff/robgear.toml osc --corner tt,slow,fast` and, for the
-plain tt point, `signoff sim signoff/robgear.toml osc --corner tt --samples 0 --at
-temp=27 --at vdd=1.2`, on the schematic (wire-load estimates, no layout). Each
-column is the corner at its own temperature and supply. Kvco and the power are
-read at the lock points of the bands that the one-sided search keeps for 0.5 and
-1.0 GHz.
+plain tt point, `signoff sim signoff/robgear.toml osc --corner tt --samples 0
+--at temp=27 --at vdd=1.2`, on the schematic (wire-load estimates, no layout).
+Each column is the corner at its own temperature and supply. Kvco and the power
+are read at the lock points of the bands that the one-sided search keeps for 0.5
+and 1.0 GHz.
 
 | figure | tt (27 C, 1.2 V) | slow (125 C, 1.14 V) | fast (-40 C, 1.26 V) |
 |---|---|---|---|
-| f_low_ghz (band 0, 0.40 V) | 0.411 | 0.375 | 0.466 |
-| f_high_ghz (band 31, 0.75 V) | 1.398 | 1.232 | 1.548 |
-| overlap_min_pct | 24.5 | 15.8 | 31.9 |
-| reach_steps_min | 1.47 | 1.44 | 1.26 |
-| band kept for 0.5 / 1.0 GHz | 2 / 19 | 3 / 22 | 0 / 16 |
-| kvco_lo_mhz_per_v (0.5 GHz) | 154 | 153 | 189 |
-| kvco_hi_mhz_per_v (1.0 GHz) | 351 | 257 | 371 |
-| gain_ratio | 0.88 | 1.19 | 1.02 |
-| power_mw (1.0 GHz) | 4.24 | 3.78 | 4.96 |
+| VWLO, VHOLD, VWHI (V) | 0.400, 0.450, 0.775 | 0.380, 0.431, 0.736 | 0.420, 0.470, 0.814 |
+| f_low_ghz (band 0 at VWLO) | 0.428 | 0.390 | 0.493 |
+| f_high_ghz (band 31 at VWHI) | 1.485 | 1.264 | 1.668 |
+| overlap_min_pct | 33.0 | 17.6 | 40.5 |
+| reach_steps_min | 1.56 | 1.24 | 1.46 |
+| band kept for 0.5 / 1.0 GHz | 2 / 16 | 3 / 18 | 0 / 15 |
+| kvco_lo_mhz_per_v (0.5 GHz) | 142 | 150 | 175 |
+| kvco_hi_mhz_per_v (1.0 GHz) | 322 | 237 | 374 |
+| gain_ratio | 0.88 | 1.27 | 0.94 |
+| power_mw (1.0 GHz) | 3.96 | 3.66 | 4.57 |
 
 Over the temperature and supply ends of the three corners the worst figures are
-f_low 0.466 GHz (fast, -40 C, 1.26 V), f_high 1.232 GHz (slow, 125 C, 1.14 V),
-overlap 14.2 % (slow, 125 C, 1.26 V), reach 1.19 steps (tt, -40 C, 1.26 V) and a
-gain ratio from 0.84 (fast, 125 C, 1.26 V) to 1.19 (slow, 125 C, 1.14 V). Kvco at
-1.0 GHz ranges from 257 to 392 MHz/V over the ends and at 0.5 GHz from 137 to
-189 MHz/V. Five mismatch samples at each corner keep the overlap at 12.4 % or
-more. In those samples the gain ratio reaches 1.21 at slow, which no row judges.
+f_low 0.493 GHz (fast, -40 C, 1.26 V), f_high 1.264 GHz (slow, 125 C, 1.14 V),
+overlap 17.6 % (slow, 125 C, 1.14 V), reach 1.22 steps (tt, 125 C, 1.26 V) and a
+gain ratio from 0.72 (slow, -40 C, 1.26 V) to 1.27 (slow, 125 C, 1.14 V). Kvco
+at 1.0 GHz ranges from 237 to 374 MHz/V over the ends and at 0.5 GHz from 103 to
+175 MHz/V. Five mismatch samples at each corner keep the overlap at 15.3 % or
+more and f_high at 1.259 GHz or more. In those samples the gain ratio reaches
+1.29 at slow.
 
-At the resistor and capacitor crossings (ff with wcs, ss with bcs, run once with
-the scratch copy of the deck) the figures stay inside the rows except at ss with
-bcs, 125 C, 1.14 V, where the overlap falls to 9.0 % (band 0) and the gain ratio
-reaches 1.22. More fine floor would fix the overlap there but push the slow
-corner's gain ratio over 1.2, so this case is listed rather than mended.
+The four crossings of the design review were run as well. The first two are ends
+of the corner runs. The resistor and capacitor crossings ran once from a scratch
+copy of the corner's deck with the res, cap and hbt libraries swapped.
 
-One project row is not met on this schematic: `osc_f_high_margin`, at 1.232 GHz
-against 1.25 at slow and 1.14 V (both temperature ends), where the pull-up limits
-the top band. The bias-path noise row (`vco_noise_bias`) is also open at 4.5 ps.
+| crossing | f_low_ghz | f_high_ghz | overlap_min_pct | reach_steps_min | gain_ratio |
+|---|---|---|---|---|---|
+| ss, wcs, -40 C, 1.14 V | 0.425 | 1.268 | 32.6 | 1.53 | 1.04 |
+| ff, bcs, 125 C, 1.14 V | 0.418 | 1.571 | 21.8 | 1.29 | 0.94 |
+| ff with res and cap at wcs, -40 C, 1.26 V | 0.446 | 1.465 | 44.8 | 1.63 | 0.89 |
+| ss with res and cap at bcs, 125 C, 1.14 V | 0.436 | 1.341 | 9.6 | 0.99 | 1.32 |
+
+The crossing of ss with bcs is still outside the rows' bounds: the overlap of
+band 0 is 9.6 % (9.0 % on the first pass), the reach of band 1 0.99 steps and
+the gain ratio 1.32. Lower resistors raise the constant-gm part of the unit
+current as 1/R^2 but the fine current only as 1/R, so the band steps grow
+against the fine span. Making B0 one finger lighter gave band 0 7 points more
+overlap at slow. At ss with bcs the fourth attempt read 11.0 %, and doubling the
+degeneration in the fifth took 1.4 points of that back.
+
+One osc row is not met on this schematic: `osc_gain_ratio`, from 0.72 at slow,
+-40 C, 1.26 V (0.79 at tt, 125 C, 1.26 V) to 1.27 at slow, 125 C, 1.14 V. At
+slow the ring's own gain d ln f / d ln I is lowest at band 0 and cold, and falls
+again near the top of its range when hot, so Kvco / f_out at the two lock points
+moves in opposite directions between the two ends. The band kept for 0.5 GHz
+also moves its lock point by up to 0.2 V between samples and ends, and Kvco
+along one band changes by about 10 % over that span. A change of the fine floor
+shifts the whole span of the ratio, and the span (1.77:1) is wider than the
+row's 1.5:1.
 
 ## Testbench
 
 `benches/osc.sp` runs the bias block, the vco, vco_buf and two inverter loads,
-with VCTRL through 1 kOhm and 0.95 pF. For every band it measures the frequency
-and the vco supply power at 0.40, 0.45 and 0.75 V, then sweeps the two bands that
-the search keeps for 0.5 and 1.0 GHz at 0.50, 0.60, 0.70, 0.90 and 1.10 V for the
-loop's fit. Each point is a separate transient from the DC point: a 2 mA, 150 ps
-pull on P1 starts the ring, and the frequency comes from the rising edges of the
-buffer output from the second edge on, at 50 steps to the guessed cycle. The
-deck writes `osc_tuning.txt`, and `benches/osc_figures.py` turns it into every
-judged figure and `tuning_curves.png`. A run takes about 90 CPU seconds on a loaded machine.
+with VCTRL through 1 kOhm and 0.95 pF. It first reads VWLO, VHOLD and VWHI from
+the bias block's operating point at the run's supply and writes them at the head
+of the table. For every band it measures the frequency and the vco supply power
+at VWLO, VHOLD and VWHI, then sweeps the two bands that the search keeps for 0.5
+and 1.0 GHz at 0.50, 0.60, 0.70, 0.90 and 1.10 V for the loop's fit. The VHOLD
+point is left out where no figure reads it (a band above 1.0 GHz at VWLO whose
+lower neighbour is too).
+
+Each point is a separate transient from the DC point. A 2 mA, 150 ps pull on P1
+starts the ring, and NSUM is tied to its DC value for half a cycle and released
+over the next. The frequency comes from the VDD/2 crossings of P1, P2 and P3,
+rising and falling, from 1.7 to 3.2 guessed cycles at 50 steps to the guessed
+cycle. Against untied runs of 60 cycles at the same step it agrees to within
+0.04 % up to band 22 and 0.06 % at band 31 (see the note on the NSUM tie). The
+deck writes `osc_tuning.txt`, and
+`benches/osc_figures.py` turns it into every judged figure and
+`tuning_curves.png`. The 27 runs of the corners, their ends and the mismatch
+samples took 1633 s of CPU, 60 s a run, and the plain tt point alone 54 s.
 
 | figure | meaning |
 |---|---|
-| f_low_ghz, f_high_ghz | band 0 at 0.40 V and band 31 at 0.75 V |
-| overlap_min_pct | least of f(b, 0.75) - f(b+1, 0.40) over f(b, 0.75) - f(b, 0.40) |
-| reach_steps_min | least of f(b, 0.75) - f(b, 0.45) over f(b+1, 0.45) - f(b, 0.45), over the bands with f(b, 0.45) below 1.0 GHz and f(b+1, 0.45) above 0.5 GHz |
-| band_lo, band_hi | the fastest band at or below 0.5 and 1.0 GHz at 0.45 V (band 0 if none) |
-| kvco_lo_mhz_per_v, kvco_hi_mhz_per_v | slope at the crossing of 0.5 and 1.0 GHz on those bands, from a parabola through the three nearest points |
+| f_low_ghz, f_high_ghz | band 0 at VWLO and band 31 at VWHI |
+| vwlo_v, vhold_v, vwhi_v | the bias block's levels at the run's supply, to 0.1 mV |
+| overlap_min_pct | least of f(b, VWHI) - f(b+1, VWLO) over f(b, VWHI) - f(b, VWLO) |
+| reach_steps_min | least of f(b, VWHI) - f(b, VHOLD) over f(b+1, VHOLD) - f(b, VHOLD), over the bands with f(b, VHOLD) below 1.0 GHz and f(b+1, VHOLD) above 0.5 GHz |
+| band_lo, band_hi | the fastest band at or below 0.5 and 1.0 GHz at VHOLD (band 0 if none) |
+| kvco_lo_mhz_per_v, kvco_hi_mhz_per_v | slope at the crossing of 0.5 and 1.0 GHz on those bands, from a parabola through the five nearest points |
 | gain_ratio | 2 x kvco_lo / kvco_hi |
 | power_mw | vco supply power at the 1.0 GHz lock point |
+
+Since the window ends follow the supply, "the window top" of the f_high rows is
+VWHI: 0.736 V at 1.14 V and 0.814 V at 1.26 V.

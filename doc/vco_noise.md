@@ -143,33 +143,32 @@ loop) and `vco_noise_devices.txt` (each device's jitter by route, largest first)
 
 ## Results
 
-From `signoff sim signoff/robgear.toml vco_noise --corner CORNER` on the schematic of
-the first-cut ring (wire-load estimates, no layout).
+From `signoff sim signoff/robgear.toml vco_noise --corner slow,tt,fast` on the
+schematic of the second-pass ring (wire-load estimates, no layout).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| band, VCTRL (V) | 12, 0.560 | 17, 0.598 | 8, 0.468 |
-| df/dV(NSUM) (MHz/mV) | 6.92 | 4.46 | 9.06 |
-| q_max (fC) | 333 | 346 | 294 |
-| Gamma rms, dc | 1.44, -0.58 | 1.20, -0.44 | 1.69, -0.68 |
-| kick linearity (%) | 0.5 | 0.1 | 0.7 |
-| L(100 kHz), L(1 MHz) (dBc/Hz) | -55.2, -86.0 | -57.3, -88.1 | -54.4, -85.0 |
-| ring white (ps) | 3.65 | 3.17 | 4.37 |
-| ring flicker (ps) | 8.32 | 8.29 | 8.22 |
-| bias path (ps) | 28.7 | 21.9 | 32.1 |
-| ring, row at most 8 (ps) | 9.09 | 8.88 | 9.32 |
-| bias and fine path, row at most 3 (ps) | 28.7 | 21.9 | 32.1 |
-| total (ps) | 30.1 | 23.7 | 33.4 |
-| bias block, in no row (ps) | 4.87 | 3.64 | 5.12 |
+| band, VCTRL (V) | 16, 0.474 | 18, 0.495 | 15, 0.498 |
+| df/dV(NSUM) (MHz/mV) | 6.58 | 4.20 | 8.41 |
+| q_max (fC) | 675 | 619 | 754 |
+| Gamma rms, dc | 2.13, -0.42 | 2.25, -0.21 | 2.08, -0.62 |
+| kick linearity (%) | 0.4 | 0.7 | 1.6 |
+| L(100 kHz), L(1 MHz) (dBc/Hz) | -70.1, -97.1 | -69.3, -96.4 | -71.3, -98.1 |
+| ring white (ps) | 3.49 | 4.01 | 3.07 |
+| ring flicker (ps) | 5.02 | 5.74 | 4.17 |
+| bias path (ps) | 2.88 | 2.49 | 2.88 |
+| fine path (ps) | 1.23 | 1.14 | 1.21 |
+| ring, row at most 8 (ps) | 6.12 | 7.01 | 5.18 |
+| bias and fine path, row at most 3 (ps) | 3.14 | 2.74 | 3.12 |
+| total (ps) | 6.88 | 7.53 | 6.05 |
+| bias block, in no row (ps) | 0.52 | 0.43 | 0.56 |
 
-The first-cut ring misses both rows at every corner. Its bias path is about 90 % of the
-variance, and at slow the largest shares are the 16-unit band leg XML5 (40 %), the
-sum diode XMD (29 %), the reference diode XMR (11 %) and the fine-path diode XMF (8 %).
-Its bias path at 1 MHz reads -88.9 dBc/Hz at slow, in line with the second `.noise`
-run of finding D2 in the design review's "Review of the first loop" (-88.8 dBc/Hz), and
-those four shares are close to the ones listed there. In the ring the tails' flicker
-and the pull-ups set the figure.
+The ring row is met at every corner. The bias row is met at slow and missed by
+5 % at tt and 4 % at fast. At fast the largest parts are the three sum diodes
+XMD3, XMD2 and XMD (1.33, 1.17 and 0.97 ps), the B3 leg XML4 (1.05 ps), the
+floor leg XML0 (0.80 ps) and the filter resistor XRF (0.74 ps). At tt and slow
+the B4 leg XML5 leads (1.51 and 1.31 ps), because the bands kept for 1.0 GHz
+there (16 and 18) have B4 on.
 
-One `signoff sim` of the bench took 118 s of CPU at tt, 118 s at slow and 152 s at
-fast (user and system time of ngspice and the post script). The run folder holds
-about 30 MB, mostly the headers of the `.noise` files.
+The three runs took 379 s of CPU together, about 126 s each (user and system
+time of ngspice and the post script).
