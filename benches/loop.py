@@ -215,12 +215,17 @@ XMp2 OUT mid VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.6
 
 
 def logic_sources(settings, levels):
-    """Static logic inputs as sources behind 1 kOhm, as the logic's drivers."""
+    """Static logic inputs as sources behind 1 kOhm and 20 fF, as the logic's drivers.
+
+    Without the wire's capacitance the gear run at fast stopped on a time step too
+    small at the HOLD input, which then had only gate charge on it.
+    """
     lines = []
     for name, level in levels.items():
         volts = settings["vdd"] if level else 0.0
         lines.append(f"V{name} {name}_src 0 {volts}")
         lines.append(f"R{name} {name}_src {name} 1k")
+        lines.append(f"Cw_{name} {name} 0 20f")
     return "\n".join(lines)
 
 

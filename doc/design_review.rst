@@ -26,9 +26,9 @@ First round
        at N = 20 the loop needs about 0.9 V, outside the pump's compliance, and
        retries end in a calibration failure.
      - high
-     - Hold at VHOLD = 0.45 V near the window bottom, band step at most 0.8 of the
-       window's tuning above VHOLD, reach at least 1.1 steps. The retry takes the
-       neighbouring band.
+     - Hold at VHOLD near the window bottom (0.375 of VDD, 0.45 V at 1.2 V),
+       band step at most 0.8 of the window's tuning above VHOLD, reach at least
+       1.1 steps. The retry takes the neighbouring band.
      - osc bench, row ``osc_reach`` at every corner. The model case with the
        target 0.9 step above a band comes with the model.
    * - R2
@@ -44,8 +44,9 @@ First round
      - Counting 16 reference cycles cannot see an error under 6 %, so a railed or
        drifted loop still reads as locked.
      - high
-     - The vwin comparators flag VCTRL outside 0.40 to 0.75 V. Lock needs the
-       narrow gear for 2 us and VCTRL inside the window.
+     - The vwin comparators flag VCTRL outside the window (0.40 to 0.775 V at
+       1.2 V, taps that are fractions of VDD). Lock needs the narrow gear for
+       2 us and VCTRL inside the window.
      - vwin bench (trip points). The cocotb cases (railed 0.2 % off, temperature
        drift, unreachable band) come with the logic.
    * - R4
@@ -54,8 +55,8 @@ First round
      - high
      - The legs' bias gate is RC-filtered far below the loop bandwidth, with a
        start-up bypass, and the bias path gets its own jitter line.
-     - The filter is in circuits/vco.spice. The noise bench of the bias path and
-       the model's jitter by source come with the model.
+     - vco_noise bench, rows ``vco_noise_bias`` and ``vco_noise_ring`` at every
+       corner. The model's jitter by source comes with the model.
    * - R5
      - Jitter was budgeted at the typical corner, but at the slow corner with the
        loop gain at 0.6 of nominal it misses unless the ring's flicker corner is
@@ -78,9 +79,9 @@ First round
      - At 1.14 V and 125 C the cascode pump has no room above about 0.73 V, so the
        0.35 to 0.85 V window the plan first assumed is not there.
      - medium
-     - Window 0.40 to 0.75 V and the wide pump without cascode. The plan's Kvco of
-       about 150 MHz/V with a 1.33 uA pump unit became 267 MHz/V on the ring, so
-       the unit is 0.75 uA for the same loop gain.
+     - Window 0.40 V up. Since the review of the first loop (D5, D7) both
+       pumps are cascoded with a bias that fits at ss, -40 C, 1.14 V, the main
+       pump is a fixed 6 uA and the wide pump fifteen of its units.
      - pump bench, rows ``pump_window_low`` and ``pump_window_high`` at every
        corner.
    * - R8
@@ -150,3 +151,128 @@ Second round
        failure only if VCTRL then settles below the window. An N = 10 case at the
        fast corner goes into the logic bench.
      - Not built yet (logic); listed in ``signoff/pending``.
+
+Review of the first loop
+------------------------
+
+The first loop, once it locked at every corner, was reviewed from its netlists,
+benches, run logs and one full CI run. Its findings D1 to D7 are about the circuits,
+and V1 to V8 about benches whose figures could not fail. The table gives the fix
+that was made and what now covers it. Figures quoted here come from the schematic
+benches named, at the corners given in ``doc/crossings.rst`` and the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Finding
+     - Fix
+     - Covered by
+   * - D1
+     - Kvco at 0.5 GHz was 1.5 to 1.8 times that at 1.0 GHz and the pumps
+       followed M, so the N = 10 loop ran 1.6 times hot and its wide gear fell to
+       40 to 47 deg.
+     - The fine legs are switched with the band legs, so Kvco follows f_out, and
+       both pumps are fixed (6 uA and 15 units), no longer scaled by M. C2 is
+       0.95 pF (C1/C2 about 30).
+     - osc row ``osc_gain_ratio`` (Kvco/f_out at the N = 10 band over that at
+       the N = 20 band, 0.8 to 1.2) at every corner and end; loop row
+       ``loop_lock_n10``. The ratio spans 0.84 to 0.94 over the fast corner's
+       ends, 0.79 to 1.08 over tt's and 0.72 to 1.27 over slow's, so the row
+       stays unmet after
+       three recorded attempts and is listed in ``signoff/pending``. The
+       model's phase margin, bandwidth and loop-gain ratio rows come with the
+       model.
+   * - D2
+     - The ring's bias path alone gave 28 to 34 ps of jitter at slow.
+     - Leg bias filter at 3.4 kHz, every leg and mirror degenerated with rppd,
+       a sum diode of three long devices in series, half the fine-mirror gain,
+       and more current in the ring (``doc/vco.md``). The bias path now gives
+       2.7 ps at slow, but 3.1 ps at tt and fast.
+     - vco_noise bench (.noise at the cycle's bias points and the ring's ISF
+       from charge kicks), rows ``vco_noise_bias`` (3 ps) and ``vco_noise_ring``
+       (8 ps) at every corner. ``vco_noise_bias`` stays unmet after three
+       recorded attempts and is listed in ``signoff/pending``.
+   * - D3
+     - Band 31 reached only 1.04 GHz at ss, -40 C, 1.14 V.
+     - Wider switches, lower NSUM, a temperature-flat unit current and upper
+       band bits heavier than binary. Band 31 now reaches 1.264 GHz at the
+       window top at slow, 125 C, 1.14 V.
+     - osc row ``osc_f_high_margin`` (1.25 GHz on the schematic) at every corner
+       and end, and the osc crossings in ``doc/crossings.rst``.
+   * - D4
+     - The wide gear drove VCTRL to about 1.07 V, out of the wide pump's
+       compliance and the behavioural ring's fit.
+     - The pump bench sweeps 0.1 to 1.1 V, the behavioural ring is fitted up to
+       1.1 V, and the gear run's peak VCTRL is judged.
+     - loop row ``loop_gear_peak`` at every corner; pump rows
+       ``pump_window_high``. The logic ignoring HI while GEAR is wide comes with
+       the logic.
+   * - D5
+     - The wide pump's 15 times was a product of drain voltages (13.6 to 17.0).
+     - cp_wide is cascoded like cp_main, so both pumps' legs see the same drain
+       voltage.
+     - pump row ``pump_wide_ratio`` (14.25 to 15.75, UP and DN each) at every
+       corner and both temperature ends.
+   * - D6
+     - The dcc bench took 35 CPU minutes for one case and named a machine path.
+     - Each run stops once the duty has settled, both frequencies and both
+       input duties are run, and the kit is reached through ``$PDK_ROOT``.
+     - rows ``dcc_duty`` at every corner and ``dcc_duty_mismatch`` over 10
+       samples.
+   * - D7
+     - At ss, -40 C, 1.14 V the main pump's UP current was 0.0003 uA.
+     - A PMOS bias and cascode stack that fits in one threshold and two
+       saturation voltages, and a temperature-compensated 6 uA.
+     - pump rows ``pump_current``, ``pump_match``, ``pump_window_low``,
+       ``pump_window_high`` and ``wide_pump_leakage`` at -40 and 125 C at every
+       corner.
+   * - V1
+     - The locked run could not tell a right loop from a near-right one.
+     - Locked runs at +300 and -300 ps side by side, the count window centred on
+       the FB edges, the FB frequency compared with the behavioural ring's, and
+       power read after the corrector has settled.
+     - loop rows ``loop_correction``, ``loop_count``, ``loop_fb_fit`` (0.5 %)
+       and ``power`` at every corner.
+   * - V2
+     - vwin trip points, lsi force and clear, the gear changes, div fmax and pfd
+       gain were printed and cited but judged by no row.
+     - A row for each.
+     - rows ``vwin_trip_low``, ``vwin_trip_high``, ``vwin_hold_margin``,
+       ``lsi_force``, ``lsi_clear``, ``loop_gear_changes``, ``div_fmax`` and
+       ``pfd_gain`` at every corner.
+   * - V3
+     - pfd_min_pulse judged UP only and its band had no reason.
+     - The least of UP and DN is held to both bounds, with the DN switch's
+       full-gain width as the reason, and 150 ps at slow.
+     - rows ``pfd_min_pulse`` and ``pfd_min_pulse_slow``.
+   * - V4
+     - The judged measurement code had no tests.
+     - Known-answer tests with both orders of unequal values and a garbled
+       input.
+     - ``tests/`` (gear, locked and settling figures, osc overlap and reach,
+       pump window and spur, noise integration, dcc and bias readers), run
+       first by ``make test``.
+   * - V5
+     - bias_startup passed with the start-up device removed.
+     - The bench starts from the zero-current state as well as from the supply
+       ramp and judges against the nominal current.
+     - row ``bias_startup``, and the planted fault ``bias_no_startup``
+       (``tests/faults/``) that signoff applies to a copy and that row must
+       fail.
+   * - V6
+     - Loop figures did not name their run, the stand-in divider had 1 ps of
+       delay, and the README quoted corner results that no file recorded.
+     - One provenance line a run, the divider delay measured on the transistor
+       dividers at that corner, and results quoted only from recorded runs.
+     - loop bench output and the README's results table.
+   * - V7
+     - Pump match was a share of a fixed 7.5 uA and the window was the sweep's
+       ends.
+     - Match over the measured current, sweep 0.1 to 1.1 V.
+     - rows ``pump_match``, ``pump_window_low`` and ``pump_window_high``.
+   * - V8
+     - lsi_threshold could only fall between two fixed duties.
+     - The duty at which VA's slope changes sign is bisected to under 0.1 %.
+     - row ``lsi_threshold``.

@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+"""Write README's results table from the values of one signoff run."""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+BEGIN = "<!-- results table: written by doc/results.py from a CI run; edit the generator -->"
+END = "<!-- end of results table -->"
+CORNERS = ("tt", "slow", "fast")
+
+# the loop bench's runs, by row
+LOOP_RUNS = {
+    "loop_lock_tt": "settling",
+    "loop_lock": "settling",
+    "static_phase_error": "settling",
+    "loop_lock_n10": "settling, N = 10",
+    "loop_gear_returns": "gear",
+    "loop_gear_shrinks": "gear",
+    "loop_gear_lock": "gear",
+    "loop_gear_changes": "gear",
+    "loop_gear_peak": "gear",
+    "loop_count": "locked",
+    "loop_correction": "locked",
+    "loop_fb_fit": "locked",
+    "power": "locked",
+}
+
+
+def rows_of(config):
+    """Every [[spec]] row of a configuration and the files that it includes."""
+    data = tomllib.loads(Path(config).read_text())
+    rows = list(data.get("spec", []))
+    include = data.get("include")
+    if include:
+        rows = rows_of(include) + rows
+    return rows
+
+
+def read_values(path):
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise SystemExit(f"results: {path} is not a signoff values table")
+        for line in reader:
+            if line["value"] in ("", None):
+                continue
+            try:
+                value = float(line["value"])
+            except ValueError:
+                raise SystemExit(f"results: {path}: value {line['value']!r} of {line['row']} is not a number")
+            corner = line["where"].split()[0]
+            values.setdefault(line["row"], {}).setdefault(corner, []).append(value)
+            values[line["row"]]["netlist"] = line.get("netlist") or ""
+    return values
+
+
+def worst(row, numbers):
+    """The value nearest to failing: least for a lower bound, greatest for an upper one."""
+    if "min" in row and "max" not in row:
+        return min(numbers)
+    if "max" in row and "min" not in row:
+        return max(numbers)
+    return None
+
+
+def cell(row, numbers):
+    if not numbers:
+        return ""
+    pick = worst(row, numbers)
+    if pick is not None or len(numbers) == 1:
+        return f"{pick if pick is not None else numbers[0]:.4g}"
+    return f"{min(numbers):.4g} to {max(numbers):.4g}"
+
+
+def limit(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g} {unit}".strip()
+    if "min" in row:
+        return f">= {row['min']:g} {unit}".strip()
+    return f"<= {row['max']:g} {unit}".strip()
+
+
+def table(config, values):
+    lines = [
+        "| row | tt | slow | fast | limit | bench, run | netlist |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row in rows_of(config):
+        if row.get("stretch") or row["name"] not in values:
+            continue
+        measured = values[row["name"]]
+        bench = row["figure"].split(".")[0]
+        run = LOOP_RUNS.get(row["name"]) if bench == "loop" else None
+        where = f"{bench}, {run}" if run else bench
+        if row.get("samples"):
+            where += f", {row['samples']} mismatch samples"
+        cells = [cell(row, measured.get(corner, [])) for corner in CORNERS]
+        lines.append(f"| {row['name']} | {' | '.join(cells)} | {limit(row)} | {where} | "
+                     f"{measured['netlist']} |")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("values", help="spec/values.csv of a signoff run")
+    parser.add_argument("--config", default="signoff/robgear.toml")
+    parser.add_argument("--readme", default="README.md")
+    args = parser.parse_args()
+
+    values = read_values(args.values)
+    text = Path(args.readme).read_text()
+    if BEGIN not in text or END not in text:
+        raise SystemExit(f"results: {args.readme} has no results table markers")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    body = "\n".join([BEGIN] + table(args.config, values) + [END])
+    Path(args.readme).write_text(head + body + tail)
+    print(f"results: {len(values)} rows written to {args.readme}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

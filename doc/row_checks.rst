@@ -1,0 +1,139 @@
+Rows tried on broken copies
+===========================
+
+Project rows are tried on a scratch copy of the tree with one plausible slip, to
+show that they can fail. The rows that have not been tried yet are named after
+the table, and ``signoff/pending`` lists them. The table gives the slip, the row it was aimed at
+and what the run gave. Each run was one ``signoff sim`` of the row's bench at the
+corner named, on the schematic. A slip that the row did not catch is listed as such;
+the row stays, and the slip is left to the rows that did catch it. Each run was
+made on the circuits of its time: the osc and noise slips on the ring's first
+pass, the loop slips on the loop as it stood before the ring's second pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - row
+     - slip in the scratch copy
+     - what the run gave
+   * - ``pump_current``
+     - cp_main's master mirror with 24 fingers in place of its own count
+     - 9.45 uA at tt against 4.5 to 8 uA: missed
+   * - ``pump_match``
+     - cp_main's DN leg 4.5 um wide
+     - 14 % at tt against 5 %: missed
+   * - ``pump_wide_ratio``
+     - cp_wide with 14 units in place of 15
+     - 14.11 at tt against 14.25 to 15.75: missed
+   * - ``vco_noise_bias``
+     - the ring's leg filter capacitor removed (first-pass ring)
+     - 86.5 ps at slow against 3 ps: missed
+   * - ``vco_noise_ring``
+     - the stage tails' length halved (first-pass ring)
+     - 9.69 ps at slow against 8 ps: missed
+   * - ``osc_reach``, ``osc_gain_ratio``
+     - the ring's top band leg halved (first-pass ring)
+     - both missed at tt; ``osc_f_high_margin`` still met, so that slip is
+       left to these two rows
+   * - ``osc_gain_ratio``
+     - every fine leg cut to the floor's size (first-pass ring)
+     - 2.27 at tt against 0.8 to 1.2: missed
+   * - (none)
+     - the stage tails 2 um long (first-pass ring)
+     - every osc row met at tt: not caught by the osc rows; the noise row
+       above catches a tail change in the other direction
+   * - ``vwin_hold_margin``
+     - the tap resistor between VREF and VWLO 2 um long
+     - 5.6 mV at tt against 20 mV: missed
+   * - ``vwin_trip_low``
+     - the tap resistor under VWLO 100 um long in place of 192 um
+     - 0.241 V at tt against 0.30 to 0.43 V: missed (``vwin_trip_high`` too,
+       0.685 V)
+   * - ``vwin_trip_high``
+     - the tap resistor above VWHI 260 um long in place of 204 um
+     - 0.703 V at tt against 0.725 to 0.85 V: missed
+   * - ``pump_wide_ratio``
+     - cp_wide's sink enable driven from GEARB in place of GEAR
+     - the wide DN current fell to nothing, ratio 5e-6 at tt: missed.
+       ``wide_pump_leakage`` read 0.0022 nA, met, because the DN switch's
+       own gating still holds the output off in the narrow gear
+   * - ``lsi_threshold``
+     - the indicator's leak device twice as wide, in the same copy as the
+       next slip
+     - 10.2 % at tt against 3 to 7.5 %: missed
+   * - ``lsi_force``
+     - the force multiplexer's select taken from FRC's complement
+     - 0 at tt: missed
+   * - ``lsi_clear``
+     - the clear device on the source node instead of VA
+     - 0 at tt: missed
+   * - ``pfd_gain``
+     - the UP and DN aligners fed from each other's flip-flop
+     - -1.17 at tt against 0.8 to 1.25: missed
+   * - ``pfd_min_pulse``
+     - the reset path's clear inverter a tenth of its width
+     - 506 ps at slow against 120 to 300 ps: missed, and ``pfd_gain`` 2.32
+   * - ``pfd_skew``, ``pfd_min_pulse``, ``pfd_gain``
+     - DN and DNB swapped at the aligner's outputs
+     - skew 11.3 ps, least pulse -182 ps and gain -18.9 at tt: all missed
+   * - ``pfd_min_pulse`` and the other pfd rows
+     - the phase splitter's inverter a third of its width
+     - the bench's edge measures found nothing at slow, so every pfd row was
+       reported as not measured, which fails
+   * - (none)
+     - the window comparator's upper hysteresis device ten times wider
+     - with the fixed taps of the time, trip points 0.397 to 0.400 V and
+       0.728 to 0.750 V at tt, which the present ``vwin_trip_low`` and
+       ``vwin_trip_high`` bands pass: not caught
+   * - (none)
+     - a TSPC stage of div2_tspc narrowed to 0.5 um (two tries)
+     - fmax 2.25 and 2.44 GHz at slow, above ``div_fmax``'s 2.2 GHz: not
+       caught; the row guards the band search's top band, which these
+       slips leave working
+   * - ``hold_settle``
+     - the filter's hold switch on VCTRL driven with HOLD and HOLDB swapped,
+       so it is open under HOLD
+     - 0.233 us at tt against 0.2 us: missed (VCTRL still reaches VHOLD
+       through the zero resistor and the C1 node's switch);
+       ``hold_vctrl`` 0.0013 mV, met
+   * - ``div_ratio``
+     - the M1 and M2 code inputs of div5to10 swapped
+     - 2 wrong ratios of six at tt against 0: missed, and ``div_fmax`` 0 GHz
+       (the bisection found no frequency at which M = 5 divides correctly)
+   * - ``bias_startup``
+     - the start-up device removed (the planted fault ``bias_no_startup``)
+     - 99 us at tt and fast and 1.28 us at slow against 1 us: missed
+   * - ``loop_fb_fit``
+     - the behavioural ring's fit moved by +1 % and by -1 %
+     - 1.07 % and 0.93 % at tt against 0.5 %: missed
+   * - ``loop_lock_n10``
+     - cp_main's DN leg dead
+     - 2594 ppm at tt against 100 ppm: missed
+   * - ``loop_gear_peak``
+     - the ring 8 % slow
+     - 1.141 V at tt against 1.1 V: missed
+   * - ``loop_gear_changes``
+     - the filter's wide-gear shunt missing
+     - 4 changes at tt against 2: missed
+   * - (none)
+     - the indicator's Schmitt trigger without hysteresis
+     - every loop row met at tt: not caught
+   * - ``dcc_duty``
+     - the integrator's reference input on the upper divider tap
+     - the output stopped toggling about 22 ns into the run at tt, 1.0 GHz;
+       the bench's edge measures found nothing after that, so ``dcc_duty`` was
+       reported as not measured, which fails
+
+Not tried yet
+-------------
+
+These rows have not been run on a broken copy that they catch, and
+``signoff/pending`` lists them under ``row_checks``: ``osc_range_low``,
+``osc_range_high``, ``osc_overlap``, ``osc_overlap_mismatch``,
+``osc_f_high_margin``, ``pump_window_low``, ``pump_window_high``,
+``wide_pump_leakage``, ``reference_spur``, ``hold_vctrl``, ``hold_pulses``,
+``hold_indicator``, ``lsi_attack``, ``lsi_decay``, ``pfd_min_pulse_slow``,
+``div_fmax``, ``dcc_duty_mismatch``, and the loop rows ``loop_lock_tt``,
+``loop_lock``, ``loop_count``, ``loop_correction``, ``static_phase_error``,
+``power``, ``loop_gear_returns``, ``loop_gear_shrinks`` and ``loop_gear_lock``.
