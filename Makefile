@@ -3,6 +3,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/robgear.sim
+# signoff's jobs: half the cores, because each loop bench runs three ngspice
+# processes of its own and more than one process a core costs CPU time
+JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n / 2)); else echo 2; fi)
 
 .PHONY: test unit signoff loop osc loop-corners clean
 
@@ -15,7 +18,7 @@ unit:
 signoff:
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  $(SIGNOFF) run -j $(JOBS) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -34,7 +34,7 @@ SEARCH_CYCLES = 6
 
 # settling runs, in reference cycles
 STEP_NS = 1.0
-SETTLE_CYCLES = 180
+SETTLE_CYCLES = 150
 SETTLE_CYCLES_LEAST = 100
 GEAR_STEP_NS = 8.0
 # the gear run stops this many cycles after GEAR last returns narrow, or at the cap

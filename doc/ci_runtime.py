@@ -16,10 +16,12 @@ def run_times(spec):
         commands = sorted(folder.glob("*.log.cmd"))
         if not commands:
             raise SystemExit(f"ci_runtime: {folder} has no command file")
-        log = commands[0].with_suffix("")
+        log = next((c.with_suffix("") for c in commands if c.name in ("run.log.cmd", "command.log.cmd")),
+                   commands[0].with_suffix(""))
         if not log.exists():
             raise SystemExit(f"ci_runtime: {folder} has no {log.name}")
-        wall = max(p.stat().st_mtime for p in folder.iterdir()) - commands[0].stat().st_mtime
+        times = [p.stat().st_mtime for p in folder.iterdir() if p.is_file()]
+        wall = max(times) - min(times)
         own = None
         for line in log.read_text(errors="replace").splitlines():
             match = FIGURE.match(line.strip())
@@ -77,8 +79,8 @@ def main():
         "120 minutes.",
         "",
         "signoff does not report the CPU time of a single run, so the table gives each "
-        "bench's runs by their wall time, from the run folder's first file to its "
-        "last. Every ngspice run uses one thread, so a run's wall time is its CPU time "
+        "bench's runs by their wall time, from the first file written in a run's "
+        "folder to the last. Every ngspice run uses one thread, so a run's wall time is its CPU time "
         "plus the time it waited for a core, an upper bound. The loop bench starts its "
         "ngspice runs itself and prints their CPU time, which the last column gives.",
         "",
