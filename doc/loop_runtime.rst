@@ -16,11 +16,10 @@ The runs
 --------
 
 CPU seconds of each ngspice run of the loop bench, from the bench's own
-``*_cpu_s`` figures (user and system time of each process, one thread each). They
-come from ``make loop`` and ``make loop-corners`` on a fresh clone, which run
-``signoff sim signoff/robgear.toml loop`` at tt, slow and fast on the schematics
-(the redesigned ring, whose Kvco follows f_out, and the corrector that settles from
-zero trim), on a machine whose eight cores were shared with other runs.
+``*_cpu_s`` figures (user and system time of each process, one thread each), in
+the CI run that ``doc/ci_runtime.rst`` names: ``signoff run`` at tt, slow and
+fast on the schematics, with the ring's second pass, on 8 cores shared with the
+other benches.
 
 .. list-table::
    :header-rows: 1
@@ -35,9 +34,9 @@ zero trim), on a machine whose eight cores were shared with other runs.
      - the ring alone: the logic's band search at VHOLD, then nine points from
        0.30 to 1.10 V, for 1.0 GHz (N = 20) and 0.5 GHz (N = 10)
      - 10 and 2 short runs
-     - 65 s
-     - 68 s
-     - 67 s
+     - 78 s
+     - 74 s
+     - 79 s
    * - filter
      - one AC point of the filter alone, for its two capacitances
      -
@@ -48,51 +47,50 @@ zero trim), on a machine whose eight cores were shared with other runs.
      - whole deck with REF held until one late edge: divider delay, the ring's duty,
        the first FB edge and the reference receiver's lag
      - 20 ns
-     - 31 s
-     - 29 s
-     - 31 s
+     - 30 s
+     - 25 s
+     - 41 s
    * - corrector
      - bias, vco_buf, div2_tspc, dcc, clkbuf and the serializer load, fed at the
        ring's rate and duty, for the locked runs' preset
      - 150 ns
+     - 86 s
      - 84 s
-     - 70 s
-     - 91 s
+     - 110 s
    * - locked_p300, locked_m300
      - whole deck, reference 300 ps ahead of and behind the first FB edge
      - 204 ns each
-     - 329 and 327 s
-     - 306 and 303 s
-     - 417 and 411 s
+     - 373 and 373 s
+     - 329 and 328 s
+     - 446 and 440 s
    * - settle_n20
      - behavioural ring at 1.0 GHz, 1 ns phase step in the narrow gear
-     - 180 cycles (3.6 us)
-     - 295 s
-     - 303 s
-     - 292 s
+     - 150 cycles (3.0 us)
+     - 280 s
+     - 280 s
+     - 284 s
    * - settle_n10
      - the same at 0.5 GHz in the band the search keeps for it
-     - 180 cycles (3.6 us)
-     - 272 s
-     - 238 s (144 cycles)
-     - 293 s
+     - 150 cycles (3.0 us)
+     - 286 s
+     - 225 s (119 cycles)
+     - 280 s
    * - gear
      - behavioural ring at 1.0 GHz, released at VHOLD with 8 ns of phase error
      - 150 cycles (3.0 us)
-     - 255 s
-     - 307 s
-     - 252 s
+     - 289 s
+     - 299 s
+     - 286 s
    * - whole bench
      -
      -
-     - 1659 s (28 min)
-     - 1623 s (27 min)
-     - 1853 s (31 min)
+     - 1796 s (30 min)
+     - 1643 s (27 min)
+     - 1967 s (33 min)
 
-The bench keeps at most three ngspice processes running. On the fresh clone ``make
-loop`` took 11.5 minutes of wall time, and ``make loop-corners`` took 11 minutes at
-slow and 13 at fast (its fast leg ran again on its own, with the same recipe, after
-a rounding fix in the bench's measurement code).
+The bench keeps at most three ngspice processes running. ``make loop`` took 12
+minutes of wall time on 8 cores with the 180-cycle settling runs that came before
+the present 150.
 
 How long each run is
 --------------------
@@ -100,16 +98,18 @@ How long each run is
 A settling run stops once its last 50 reference cycles, which the lock and phase
 rows read, lie in the settled loop. After the 1 ns step the narrow loop overshoots
 by about 200 ps and then returns with the time constant of the filter's zero, so
-the 50-cycle frequency error stays above 100 ppm for a while: 1.32 us at tt, 0.67 us
-at slow and 1.36 us at fast for the 1.0 GHz run. Each run prints that time
-(``settled_n20_us``, ``settled_n10_us``), and 180 cycles leave at least 1.1 us of
-settled loop before the last 50 cycles begin. The 0.5 GHz run gets the same 180
-cycles scaled down by its loop gain (Kvco / N, from the two tuning curves) against
-the 1.0 GHz run's, but never fewer than 100, because a hotter loop settles sooner.
-With the present ring the two gains are within 25 % of each other and both runs get
-180 cycles; with the interim ring, whose N = 10 loop had 3.1 times the gain, the 0.5
-GHz run got 100. The interim ring needed more, though: its 1.0 GHz run at slow only
-settled at 2.56 us and read 99 ppm after 180 cycles.
+the 50-cycle frequency error stays above 100 ppm for a while: at most 1.42 us for
+the 1.0 GHz run and 1.62 us for the 0.5 GHz run over the three corners. Each run
+prints that time (``settled_n20_us``, ``settled_n10_us``), and 150 cycles leave at
+least 0.38 us of settled loop before the last 50 cycles begin. The 0.5 GHz run
+gets the same 150 cycles scaled down by its loop gain (Kvco / N, from the two
+tuning curves) against the 1.0 GHz run's, but never fewer than 100, because a
+hotter loop settles sooner; at slow it gets 119.
+
+The runs were 180 cycles long until the CI run had to fit its CPU budget. The
+shorter runs read the lock error earlier on the loop's tail: at tt the 1.0 GHz
+lock error went from 18 to 52 ppm and the 0.5 GHz one from 26 to 70 ppm, and at
+slow the static phase error from 68 to 101 ps, against rows of 100 ppm and 200 ps.
 
 The gear run has no fixed length, because the time spent in the wide gear depends
 on the corner. Two behavioural monitors in the bench watch GEAR, and ngspice's stop
@@ -181,10 +181,9 @@ note on the behavioural divider's cost). A smoother stand-in without events woul
 save most of that but lets a divided edge slip inside a step that lands on a
 reference breakpoint, so the bench keeps d_osc.
 
-Against the 25 CPU minutes a corner that the plan's CI budget gives the loop, the
-bench costs 27 to 31 minutes a corner on this machine (28 at tt). The two locked runs
-are 40 % of it and are fixed by the specification's ten cycles, and the settling runs
-are as short as their last 50 cycles allow, so the budget is not met.
+The settling runs are as short as their last 50 cycles allow, and the locked runs
+are fixed by the specification's ten cycles, so the loop's share of the plan's CI
+budget is not met (see below).
 
 Power after the corrector has settled
 -------------------------------------
@@ -213,7 +212,7 @@ recorded make target still to be made (``full_loop_run`` in ``signoff/pending``)
 In CI
 -----
 
-The last whole ``.ci/run`` on a clean clone, on 8 cores, took about 35 minutes of
-wall time, of which the ``signoff run`` spec check took 1925 s. That run had the
-first loop bench, whose gear runs were then the longest single runs; the bench
-described here has not been through CI yet.
+The loop bench is about 90 of the 170 CPU minutes of the whole ``.ci/run``
+(``doc/ci_runtime.rst``). Against the 25 CPU minutes a corner that the plan's CI
+budget gives the loop, it costs 27 to 33 minutes a corner. The two locked runs are
+over 40 % of it and are fixed by the specification's ten cycles.

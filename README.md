@@ -17,67 +17,114 @@ resistors and MIM capacitors.
               |                  \--ACQ, VA                       vco_buf
               |                                                      |
               +---- FB ---- div5to10 <---- div2_tspc <---------------+--> dcc --> clkbuf --> CLK_SER
-   bias: constant-gm with start-up, VHOLD follower, window taps; vwin flags VCTRL outside 0.40-0.75 V
+   bias: constant-gm with start-up, VHOLD follower, window taps; vwin flags VCTRL outside the window
 ```
 
-The loop runs at N x 50 MHz with N = 2M. The divide code M (5 to 10) also scales
-both pumps, so the loop gain stays the same over N. The wide gear adds a second
-pump of fifteen times the main current and shunts the zero resistor to a quarter,
-which moves every loop frequency up by four. The circuits are in `circuits/`, one
-block a file, with `circuits/robgear.spice` as the top level.
+The loop runs at N x 50 MHz with N = 2M. Both pumps are fixed (6 uA main, fifteen
+of its units in the wide gear), and the ring's Kvco follows its output frequency,
+because each band bit switches a fine leg with its band leg. The loop gain
+Icp x Kvco / N at N = 10 is therefore within 20 % of that at N = 20 over the fast
+corner's temperature and supply ends, but it falls to 0.79 at one of tt's ends and
+spreads from 0.72 to 1.27 over the slow corner's (`osc_gain_ratio`, open in
+`signoff/pending`). The wide gear
+adds the second pump and shunts the zero resistor to a quarter, which moves every
+loop frequency up by four. VHOLD and the window taps are fractions of VDD (0.45,
+0.40 and 0.775 V at 1.2 V). The circuits are in `circuits/`, one block a file,
+with `circuits/robgear.spice` as the top level.
 
 ## Results
 
-Figures from `signoff sim signoff/robgear.toml BENCH --corner tt` on the
-schematics (no block is drawn yet), at the typical corner (tt, 1.2 V, 27 C).
+One figure a row at each of the specification's corners (tt: 1.2 V, 27 C; slow:
+ss, 1.14 V, 125 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives), the worst
+over the temperature and supply ends that a row names. Every figure comes from the
+schematics (no block is drawn yet) in the CI run named in `doc/ci_runtime.rst`,
+through `signoff run signoff/robgear.toml`. The loop bench's figures name their
+run: settling (PFD, pumps, filter, indicator, window comparators and bias on
+transistors around a behavioural ring and divider fitted at that corner), gear (the
+same, released from VHOLD with an 8 ns error), or locked (the whole transistor deck,
+ten reference cycles). Rows judged by the model and the logic are not measured yet;
+`signoff/pending` lists them with everything else that is open.
 
-| block | figure | tt | limit | bench |
-|---|---|---|---|---|
-| loop | lock error, last 50 reference cycles | 0.47 ppm | <= 100 ppm | loop, settling run |
-| loop | static phase error at the PFD | 15.8 ps | <= 200 ps | loop, settling run |
-| loop | divided minus reference edges in ten cycles | 0 | 0 | loop, locked run |
-| loop | sign of the pumps' correction | +1 | +1 | loop, locked run |
-| loop | supply power at 1.0 GHz, locked | 2.52 mW | <= 18 mW | loop, locked run |
-| loop | gear cycle from the search's release (wide, then narrow) | wide for 0.92 us, then locked at 0.15 ppm | returns, <= 100 ppm | loop, gear run |
-| vco | lowest band at 0.40 V / highest band at 0.75 V | 0.195 / 1.68 GHz | <= 0.5 / >= 1.0 GHz | osc |
-| vco | least overlap of adjacent bands | 48.5 % | >= 10 % | osc |
-| vco | least reach above VHOLD | 1.74 steps | >= 1.1 steps | osc |
-| vco | Kvco at 1.0 GHz | 267 MHz/V | | osc |
-| cp_main | UP / DN current at M = 10 | 7.50 / 7.49 uA | | pump |
-| cp_main | compliance window (sweep 0.2 to 1.0 V) | 0.20 to 1.00 V | 0.40 to 0.75 V | pump |
-| cp_wide | current at M = 10 / leakage when off | 114 uA / 0.004 nA | <= 1 nA | pump |
-| lf, bias | VCTRL under HOLD, REF and FB 10 % apart / settling | 0.8 uV / 0.13 us | <= 5 mV / <= 0.2 us | hold |
-| lsi | duty threshold / attack / decay | 5.6 % / 0.13 us / 0.73 us | 3-7.5 % / <= 0.3 us / <= 3 us | lsi |
-| pfd | least UP, DN pulse / output skew | 189 ps / 5.7 ps | 120-300 ps / <= 10 ps | pfd |
-| div5to10 | wrong ratios over M = 5..10 | 0 | 0 | div |
-| bias | start-up from the supply ramp | 0.23 us | <= 1 us | bias |
-
-The osc rows also hold at -40 and 125 C with 1.14 and 1.26 V at tt, and over five
-mismatch samples (least overlap 41 %). The loop bench met every one of its rows at
-the slow and fast corners too (`signoff sim signoff/robgear.toml loop --corner
-slow`, and fast): lock within 0.8 ppm, static phase error 24 ps (slow) and 12 ps
-(fast), and a full gear cycle at both. CI runs every bench at every corner, and
-what misses there is listed in `signoff/pending`.
+<!-- results table: written by doc/results.py from a CI run; edit the generator -->
+| row | tt | slow | fast | limit | bench, run | netlist |
+|---|---|---|---|---|---|---|
+| osc_range_low | 0.4848 | 0.4891 | 0.4927 | <= 0.5 GHz | osc | schematic |
+| osc_range_high | 1.418 | 1.264 | 1.571 | >= 1 GHz | osc | schematic |
+| osc_overlap | 19.56 | 17.57 | 21.84 | >= 10 % | osc | schematic |
+| osc_overlap_mismatch | 31.29 |  |  | >= 10 % | osc, 5 mismatch samples | schematic |
+| reference_spur | -80.59 | -85.09 | -74.87 | <= -35 dBc | pump | schematic |
+| dcc_duty | 50.36 to 50.43 | 50.55 to 50.75 | 50.21 to 50.29 | 48 to 52 % | dcc | schematic |
+| dcc_duty_mismatch | 49.73 to 50.67 |  |  | 48 to 52 % | dcc, 10 mismatch samples | schematic |
+| loop_lock_tt | 52.28 |  |  | <= 100 ppm | loop, settling | schematic |
+| loop_lock | 52.28 | 71.91 | 36.39 | <= 100 ppm | loop, settling | schematic |
+| loop_count | 0 | 0 | 0 | <= 0 | loop, locked | schematic |
+| loop_correction | 1 | 1 | 1 | >= 1 | loop, locked | schematic |
+| static_phase_error | 49.92 | 101.3 | 29 | <= 200 ps | loop, settling | schematic |
+| power | 5.546 |  |  | <= 18 mW | loop, locked | schematic |
+| osc_reach | 1.217 | 1.241 | 1.253 | >= 1.1 steps | osc | schematic |
+| osc_f_high_margin | 1.418 | 1.264 | 1.571 | >= 1.25 GHz | osc | schematic |
+| osc_gain_ratio | 0.7932 to 1.078 | 0.7162 to 1.266 | 0.839 to 0.9397 | 0.8 to 1.2 | osc | schematic |
+| pump_window_low | 0.21 | 0.21 | 0.21 | <= 0.4 V | pump | schematic |
+| pump_window_high | 0.9 | 0.86 | 0.94 | >= 0.75 V | pump | schematic |
+| wide_pump_leakage | 0.4969 | 0.4239 | 0.5933 | <= 1 nA | pump | schematic |
+| pump_current | 5.898 to 6.235 | 5.508 to 5.667 | 6.382 to 6.955 | 4.5 to 8 uA | pump | schematic |
+| pump_match | 2.161 | 1.579 | 2.821 | <= 5 % | pump | schematic |
+| pump_wide_ratio | 15 to 15.03 | 14.98 to 15.04 | 14.98 to 15.02 | 14.25 to 15.75 | pump | schematic |
+| hold_vctrl | 0.001995 | 0.001909 | 0.002238 | <= 5 mV | hold | schematic |
+| hold_settle | 0.09349 | 0.1779 | 0.05323 | <= 0.2 us | hold | schematic |
+| hold_pulses | 7.31e-06 | 3.535e-06 | 2.239e-05 | <= 0.1 V | hold | schematic |
+| hold_indicator | 6.61e-07 | 5.734e-07 | 1.034e-06 | <= 0.05 V | hold | schematic |
+| lsi_threshold | 5.281 | 5.445 | 5.139 | 3 to 7.5 % | lsi | schematic |
+| lsi_attack | 0.1333 | 0.1321 | 0.126 | <= 0.3 us | lsi | schematic |
+| lsi_decay | 0.7536 | 0.618 | 0.7238 | <= 3 us | lsi | schematic |
+| lsi_force | 1 | 1 | 1 | >= 1 | lsi | schematic |
+| lsi_clear | 1 | 1 | 1 | >= 1 | lsi | schematic |
+| pfd_min_pulse | 187.2 to 187.7 | 258.9 to 259.7 | 136.4 to 136.8 | 120 to 300 ps | pfd | schematic |
+| pfd_min_pulse_slow |  | 258.9 |  | >= 150 ps | pfd | schematic |
+| pfd_skew | 5.8 | 7.72 | 3.68 | <= 10 ps | pfd | schematic |
+| pfd_gain | 1.018 to 1.167 | 1.02 to 1.155 | 1.009 to 1.104 | 0.8 to 1.25 | pfd | schematic |
+| div_ratio | 0 | 0 | 0 | <= 0 | div | schematic |
+| div_fmax | 3.5 | 2.438 | 4.812 | >= 2.2 GHz | div | schematic |
+| bias_startup | 0.301 | 0.375 | 0.249 | <= 1 us | bias | schematic |
+| vwin_trip_low | 0.3969 to 0.4005 | 0.3774 to 0.3806 | 0.4159 to 0.4203 | 0.3 to 0.43 V | vwin | schematic |
+| vwin_hold_margin | 49.53 | 49.91 | 49.54 | >= 20 mV | vwin | schematic |
+| vwin_trip_high | 0.7714 to 0.775 | 0.7325 to 0.7358 | 0.8093 to 0.8139 | 0.725 to 0.85 V | vwin | schematic |
+| loop_gear_returns | 1 | 1 | 1 | >= 1 | loop, gear | schematic |
+| loop_gear_shrinks | 0.001888 | 0.002749 | 0.003127 | <= 0.5 | loop, gear | schematic |
+| loop_gear_lock | 9.997 | 71.77 | 0.6201 | <= 100 ppm | loop, gear | schematic |
+| loop_gear_changes | 2 | 2 | 2 | <= 2 | loop, gear | schematic |
+| loop_gear_peak | 0.8174 | 0.8459 | 0.8722 | <= 1.1 V | loop, gear | schematic |
+| loop_lock_n10 | 69.93 | 70.85 | 45.04 | <= 100 ppm | loop, settling, N = 10 | schematic |
+| loop_fb_fit | 0.02497 | 0.1373 | 0.07985 | <= 0.5 % | loop, locked | schematic |
+| vco_noise_bias | 3.136 | 2.739 | 3.122 | <= 3 ps | vco_noise | schematic |
+| vco_noise_ring | 6.121 | 7.013 | 5.184 | <= 8 ps | vco_noise | schematic |
+<!-- end of results table -->
 
 ![lock transient](doc/lock_transient_tt.png)
 
-The lock transient above (made by `make loop`) is the gear run at tt: the loop is
+The lock transient above (drawn by the loop bench in the CI run; `make loop`
+draws it again) is the gear run at tt: the loop is
 released from VHOLD with an 8 ns phase error in the narrow gear, the indicator's
 VA crosses the upper trip point and GEAR goes wide, the error collapses, VA decays
 and the loop returns to the narrow gear and stays locked. The tuning curves
 (`doc/tuning_curves_tt.png`, made by `make osc`) show every band over the
-control window.
+control window, and `doc/phase_noise_slow.png` the ring's phase noise by source at
+the slow corner, from the vco_noise bench.
 
 The loop bench uses the specification's two-run form, because a whole
 transistor run to settling would take several hours a corner (see
-`doc/loop_runtime.rst`). Its settling runs simulate the PFD, both pumps, the
-filter, the indicator, the window comparators and the bias on transistors, with
-the ring and the dividers replaced by a behavioural oscillator fitted to the ring's
-tuning curve, which the same bench measures on the transistor ring at that corner
-just before. Its locked run is the whole transistor deck for ten reference cycles,
-started in lock.
+`doc/loop_runtime.rst`). The behavioural ring is fitted to the tuning curve that
+the same bench measures on the transistor ring at that corner just before, up to
+1.1 V, and the behavioural dividers carry the delay measured on the transistor
+dividers.
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+Further pages: `doc/vco.md` and `doc/vco_noise.md` (the ring and its noise),
+`doc/dcc.md` (the corrector), `doc/lsi.md` (the indicator),
+`doc/crossings.rst` (the blocks at the range crossings),
+`doc/design_review.rst` (review findings and what covers each),
+`doc/row_checks.rst` (rows tried on broken copies), `doc/ci_runtime.rst` and
+`doc/loop_runtime.rst` (CPU time), and `doc/notes/` (one note for each design
+failure, with its cause and fix).
 
 ## Tools
 
@@ -91,5 +138,13 @@ that every check that failed is on the pending list.
     make loop     # the loop at the typical corner, with its lock transient in doc/
     make test     # unit tests, then signoff run on every configuration in signoff/
 
-`make osc` runs the oscillator bench at the typical corner and writes its tuning
-curves to `doc/`. `make loop-corners` runs the loop at the slow and fast corners.
+`make loop` takes about 12 minutes of wall time on an 8-core machine (the loop
+bench at tt is 30 CPU minutes). It runs to its end, copies the lock transient to `doc/`,
+prints every figure of the loop bench, and names the rows that have no figure yet.
+Until the model is built the row `model_agreement` has none, so `signoff sim`
+exits with status 1 and make stops with "Error 1" after printing all of that. `make osc` runs the oscillator bench
+at the typical corner and writes its tuning curves to `doc/`, and `make
+loop-corners` runs the loop at the slow and fast corners, with its logs and plots in
+`doc/runs/`. `make test` is the CI's command; it took 32 minutes on 8 cores and
+170 CPU minutes (see `doc/ci_runtime.rst`), and runs signoff's jobs on half the
+cores.
