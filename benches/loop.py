@@ -806,21 +806,18 @@ def main():
                            f"({figures[f'offset_{name[7:]}_ps']:+.0f} ps at the PFD), band {main_case['band']}, "
                            f"N 20, VCTRL {main_case['vctrl']:.4f} V, corrector preset from the corrector run")
 
-            main_settle = settle_figures(settle_main.result(), vdd)
-            figures["lock_error_ppm"] = main_settle["lock_ppm"]
-            figures["spe_ps"] = main_settle["spe_ps"]
-            figures["settled_n20_us"] = main_settle["settled_us"]
-            behavioural_provenance(settings, "settle_n20", main_case, chain["delay"],
-                                   f"{main_settle['step_ns']:.3f} ns phase step at the PFD from VCTRL "
-                                   f"{main_case['vctrl']:.4f} V, narrow gear")
+            def record_settle(name, case, result, lock, spe):
+                measured = settle_figures(result, vdd)
+                figures[lock] = measured["lock_ppm"]
+                figures[spe] = measured["spe_ps"]
+                figures[f"settled_{name[7:]}_us"] = measured["settled_us"]
+                behavioural_provenance(settings, name, case, chain["delay"],
+                                       f"{measured['step_ns']:.3f} ns phase step at the PFD from VCTRL "
+                                       f"{case['vctrl']:.4f} V, narrow gear")
+
+            record_settle("settle_n20", main_case, settle_main.result(), "lock_error_ppm", "spe_ps")
             if low_case is not None:
-                low_settle = settle_figures(settle_low.result(), vdd)
-                figures["lock_n10_ppm"] = low_settle["lock_ppm"]
-                figures["spe_n10_ps"] = low_settle["spe_ps"]
-                figures["settled_n10_us"] = low_settle["settled_us"]
-                behavioural_provenance(settings, "settle_n10", low_case, chain["delay"],
-                                       f"{low_settle['step_ns']:.3f} ns phase step at the PFD from VCTRL "
-                                       f"{low_case['vctrl']:.4f} V, narrow gear")
+                record_settle("settle_n10", low_case, settle_low.result(), "lock_n10_ppm", "spe_n10_ps")
             gear_data = gear.result()
             figures |= gear_figures(gear_data, vdd)
             plot_gear(gear_data, vdd, settings["corner"], run / "lock_transient.png")

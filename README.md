@@ -25,8 +25,8 @@ of its units in the wide gear), and the ring's Kvco follows its output frequency
 because each band bit switches a fine leg with its band leg. The loop gain
 Icp x Kvco / N at N = 10 is therefore within 20 % of that at N = 20 over the fast
 corner's temperature and supply ends, but it falls to 0.79 at one of tt's ends and
-spreads from 0.72 to 1.27 over the slow corner's (`osc_gain_ratio`, open in
-`signoff/pending`). The wide gear
+spreads from 0.72 to 1.27 over the slow corner's (osc bench on the schematic,
+row `osc_gain_ratio`, open in `signoff/pending`). The wide gear
 adds the second pump and shunts the zero resistor to a quarter, which moves every
 loop frequency up by four. VHOLD and the window taps are fractions of VDD (0.45,
 0.40 and 0.775 V at 1.2 V). The circuits are in `circuits/`, one block a file,
