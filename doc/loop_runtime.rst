@@ -17,7 +17,7 @@ The runs
 
 CPU seconds of each ngspice run of the loop bench, from the bench's own
 ``*_cpu_s`` figures (user and system time of each process, one thread each), in
-the CI run that ``doc/ci_runtime.rst`` names: ``signoff run`` at tt, slow and
+the CI run of commit 4eb7ce3: ``signoff run`` at tt, slow and
 fast on the schematics, with the ring's second pass, on 8 cores shared with the
 other benches.
 
@@ -212,7 +212,7 @@ recorded make target still to be made (``full_loop_run`` in ``signoff/pending``)
 In CI
 -----
 
-The loop bench is about 90 of the 170 CPU minutes of the whole ``.ci/run``
-(``doc/ci_runtime.rst``). Against the 25 CPU minutes a corner that the plan's CI
+The loop bench is about 90 of the 170 to 173 CPU minutes of the whole
+``.ci/run`` (``doc/ci_runtime.rst``). Against the 25 CPU minutes a corner that the plan's CI
 budget gives the loop, it costs 27 to 33 minutes a corner. The two locked runs are
 over 40 % of it and are fixed by the specification's ten cycles.

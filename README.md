@@ -145,6 +145,6 @@ Until the model is built the row `model_agreement` has none, so `signoff sim`
 exits with status 1 and make stops with "Error 1" after printing all of that. `make osc` runs the oscillator bench
 at the typical corner and writes its tuning curves to `doc/`, and `make
 loop-corners` runs the loop at the slow and fast corners, with its logs and plots in
-`doc/runs/`. `make test` is the CI's command; it took 32 minutes on 8 cores and
-170 CPU minutes (see `doc/ci_runtime.rst`), and runs signoff's jobs on half the
+`doc/runs/`. `make test` is the CI's command; it took 33 minutes on 8 cores and
+173 CPU minutes (see `doc/ci_runtime.rst`), and runs signoff's jobs on half the
 cores.
