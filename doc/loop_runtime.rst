@@ -2,7 +2,7 @@ Loop run time
 =============
 
 A whole transistor run of the loop to settling would take hours a corner, so the
-loop bench (``benches/loop.py``) uses the specification's two-run form at every
+loop bench (``model/bench.py``) uses the specification's two-run form at every
 corner. Its settling runs put the PFD, both pumps, the filter, the indicator, the
 window comparators and the bias on transistors, around a behavioural ring and
 divider (``benches/vco_div_behav.spice``) fitted to the transistor ring's tuning

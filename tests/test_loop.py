@@ -1,12 +1,9 @@
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import loop  # noqa: E402
-import waves  # noqa: E402
+from model import bench, decks, sim, waves
 
 PERIOD = 20e-9
 VDD = 1.2
@@ -42,7 +39,7 @@ def settling_data(cycles, errors, ppm=0.0):
 def test_settle_figures_known_error_and_phase():
     cycles = 120
     data = settling_data(cycles, np.full(cycles + 1, 40e-12), ppm=60.0)
-    figures = loop.settle_figures(data, VDD)
+    figures = waves.settle_figures(data, VDD)
     assert figures["lock_ppm"] == pytest.approx(60.0, abs=1.0)
     # the mean phase error of the last 50 edges grows from the offset by the drift
     drift = np.arange(cycles + 1) * PERIOD * (1 / (1 + 60e-6) - 1)
@@ -54,7 +51,7 @@ def test_settle_figures_known_error_and_phase():
 def test_settle_figures_see_a_late_settling():
     cycles = 120
     errors = np.where(np.arange(cycles + 1) < 40, 2e-9 * (1 - np.arange(cycles + 1) / 40), 0.0)
-    figures = loop.settle_figures(settling_data(cycles, errors), VDD)
+    figures = waves.settle_figures(settling_data(cycles, errors), VDD)
     # windows that still hold the 50 ps a cycle of recovery are out: settled near 0.7 us
     assert 0.5 < figures["settled_us"] < 0.8
     assert figures["lock_ppm"] < 1.0
@@ -62,7 +59,7 @@ def test_settle_figures_see_a_late_settling():
 
 def test_settle_figures_need_fifty_cycles():
     with pytest.raises(waves.WaveError):
-        loop.settle_figures(settling_data(30, np.zeros(31)), VDD)
+        waves.settle_figures(settling_data(30, np.zeros(31)), VDD)
 
 
 # ---- gear figures ------------------------------------------------------------------
@@ -77,7 +74,7 @@ def gear_data(changes, cycles=160, error=None, start=0):
 
 
 def test_gear_wide_then_narrow_returns():
-    figures = loop.gear_figures(gear_data([0.1e-6, 1.1e-6]), VDD)
+    figures = waves.gear_figures(gear_data([0.1e-6, 1.1e-6]), VDD)
     assert figures["gear_returns"] == 1 and figures["gear_changes"] == 2
     assert figures["wide_us"] == pytest.approx(1.0, abs=0.01)
     assert figures["wide_error_ratio"] < 0.01
@@ -85,25 +82,25 @@ def test_gear_wide_then_narrow_returns():
 
 
 def test_gear_narrow_only_does_not_return():
-    figures = loop.gear_figures(gear_data([]), VDD)
+    figures = waves.gear_figures(gear_data([]), VDD)
     assert figures["gear_returns"] == 0 and figures["gear_changes"] == 0
     assert "wide_error_ratio" not in figures
 
 
 def test_gear_stuck_wide_does_not_return():
-    figures = loop.gear_figures(gear_data([0.1e-6]), VDD)
+    figures = waves.gear_figures(gear_data([0.1e-6]), VDD)
     assert figures["gear_returns"] == 0 and figures["gear_changes"] == 1
 
 
 def test_gear_chatter_counts_every_change():
-    figures = loop.gear_figures(gear_data([0.1e-6, 0.8e-6, 0.9e-6, 1.5e-6]), VDD)
+    figures = waves.gear_figures(gear_data([0.1e-6, 0.8e-6, 0.9e-6, 1.5e-6]), VDD)
     assert figures["gear_changes"] == 4
 
 
 def test_gear_growing_error_in_the_wide_gear():
     cycles = 160
     error = np.where(np.arange(cycles + 1) < 60, 0.1e-9 * np.arange(cycles + 1) / 60, 0.0)
-    figures = loop.gear_figures(gear_data([0.1e-6, 1.1e-6], error=error), VDD)
+    figures = waves.gear_figures(gear_data([0.1e-6, 1.1e-6], error=error), VDD)
     assert figures["wide_error_ratio"] > 0.9
 
 
@@ -111,7 +108,7 @@ def test_gear_needs_its_gear_signal():
     data = gear_data([0.1e-6, 1.1e-6])
     del data["gear"]
     with pytest.raises(KeyError):
-        loop.gear_figures(data, VDD)
+        waves.gear_figures(data, VDD)
 
 
 # ---- locked figures --------------------------------------------------------------------
@@ -135,7 +132,7 @@ CURVE = [(0.3, 0.90e9), (0.6, 1.00e9), (0.9, 1.10e9)]
 
 
 def locked(runs):
-    return loop.locked_figures(runs, CURVE, 20, C_VCTRL, C_N1, VDD)
+    return waves.locked_figures(runs, CURVE, 20, C_VCTRL, C_N1, VDD)
 
 
 def test_locked_figures_known_charge_and_sign():
@@ -203,7 +200,7 @@ def test_chain_figures_delay_duty_and_rate():
     data = {"time": time, "vco": clock(time, ring, high=0.6e-9, edge=20e-12),
             "half": clock(time, half, high=1e-9, edge=20e-12), "fb": clock(time, [first], high=4e-9, edge=20e-12),
             "ref": clock(time, [22.5e-9 + 0.13e-9], edge=20e-12)}
-    figures = loop.chain_figures(data, VDD, 22.5e-9)
+    figures = waves.chain_figures(data, VDD, 22.5e-9)
     assert figures["delay"] == pytest.approx(0.52e-9, abs=2e-12)
     assert figures["first_fb"] == pytest.approx(first + 10e-12, abs=2e-12)
     assert figures["ring_duty"] == pytest.approx(0.6, abs=0.002)
@@ -218,7 +215,7 @@ def test_chain_figures_need_one_reference_edge():
             "half": clock(time, ring[11::2] + 0.12e-9, high=1e-9, edge=20e-12),
             "fb": clock(time, [15.52e-9], high=4e-9, edge=20e-12), "ref": np.zeros_like(time)}
     with pytest.raises(waves.WaveError):
-        loop.chain_figures(data, VDD, 22.5e-9)
+        waves.chain_figures(data, VDD, 22.5e-9)
 
 
 def test_chain_figures_need_a_divided_edge():
@@ -226,7 +223,7 @@ def test_chain_figures_need_a_divided_edge():
     data = {"time": time, "vco": clock(time, 1e-9 * np.arange(25), high=0.6e-9),
             "half": np.zeros_like(time), "fb": np.zeros_like(time), "ref": np.zeros_like(time)}
     with pytest.raises(waves.WaveError):
-        loop.chain_figures(data, VDD, 22.5e-9)
+        waves.chain_figures(data, VDD, 22.5e-9)
 
 
 # ---- tuning, filter and netlist helpers ----------------------------------------------
@@ -235,45 +232,45 @@ def test_ring_frequency_after_start_up():
     time = np.arange(0, 30e-9, 2e-12)
     rising = np.concatenate(([0.5e-9, 1.8e-9], 3e-9 + 1.25e-9 * np.arange(20)))
     value = clock(time, rising, high=0.5e-9, edge=20e-12)
-    assert loop.ring_frequency(time, value, VDD, 4, 10) == pytest.approx(0.8e9, rel=1e-4)
+    assert waves.ring_frequency(time, value, VDD, 4, 10) == pytest.approx(0.8e9, rel=1e-4)
     with pytest.raises(waves.WaveError):
-        loop.ring_frequency(time[:2000], value[:2000], VDD, 4, 10)
+        waves.ring_frequency(time[:2000], value[:2000], VDD, 4, 10)
 
 
 def test_lock_point_interpolates_the_curve():
     curve = [(0.40, 0.95e9), (0.50, 0.99e9), (0.60, 1.03e9)]
-    assert loop.lock_point(curve, 1.0e9) == pytest.approx(0.525, abs=1e-6)
+    assert waves.lock_point(curve, 1.0e9) == pytest.approx(0.525, abs=1e-6)
 
 
 def test_lock_point_uses_the_rising_part_only():
     curve = [(0.4, 0.95e9), (0.6, 1.03e9), (0.8, 1.05e9), (1.0, 1.04e9)]
-    assert loop.lock_point(curve, 1.0e9) == pytest.approx(0.525, abs=1e-6)
-    assert loop.lock_point(curve, 1.045e9) == pytest.approx(0.75, abs=1e-6)
+    assert waves.lock_point(curve, 1.0e9) == pytest.approx(0.525, abs=1e-6)
+    assert waves.lock_point(curve, 1.045e9) == pytest.approx(0.75, abs=1e-6)
     # 1.06 GHz lies above the rising part
-    with pytest.raises(loop.Unreachable):
-        loop.lock_point(curve, 1.06e9)
+    with pytest.raises(sim.Unreachable):
+        waves.lock_point(curve, 1.06e9)
 
 
 def test_lock_point_refuses_a_band_that_misses_the_target():
-    with pytest.raises(loop.Unreachable):
-        loop.lock_point([(0.40, 0.80e9), (0.60, 0.90e9)], 1.0e9)
-    with pytest.raises(loop.Unreachable):
-        loop.lock_point([(0.40, 1.05e9), (0.60, 0.95e9)], 1.0e9)
+    with pytest.raises(sim.Unreachable):
+        waves.lock_point([(0.40, 0.80e9), (0.60, 0.90e9)], 1.0e9)
+    with pytest.raises(sim.Unreachable):
+        waves.lock_point([(0.40, 1.05e9), (0.60, 0.95e9)], 1.0e9)
 
 
 def test_filter_capacitances_from_one_ac_point():
-    omega = 2 * np.pi * loop.FILTER_HZ
+    omega = 2 * np.pi * decks.FILTER_HZ
     resistance, c_n1, c_vctrl = 38e3, 28e-12, 0.95e-12
     n1 = 1 / (1 + 1j * omega * resistance * c_n1)
     current = 1j * omega * c_vctrl + 1j * omega * c_n1 * n1
     text = f"filter {current.real:.9e} {current.imag:.9e} {n1.real:.9e} {n1.imag:.9e}\n"
-    assert loop.filter_capacitances(text) == pytest.approx((c_vctrl, c_n1), rel=1e-6)
+    assert waves.filter_capacitances(text) == pytest.approx((c_vctrl, c_n1), rel=1e-6)
 
 
 @pytest.mark.parametrize("text", ["", "filter 1e-7 2e-5\n", "filter 1e-7 2e-5 0.5 0.3\n"])
 def test_filter_capacitances_refuse_a_bad_line(text):
-    with pytest.raises(loop.BenchError):
-        loop.filter_capacitances(text)
+    with pytest.raises(sim.BenchError):
+        waves.filter_capacitances(text)
 
 
 NETLIST = """* cells
@@ -292,17 +289,17 @@ XC1 A N cap_cmim w=7u l=7u
 
 
 def test_capacitor_nodes_are_the_inner_plates():
-    assert loop.capacitor_nodes(NETLIST, "dcc") == ["avg", "vd"]
+    assert sim.capacitor_nodes(NETLIST, "dcc") == ["avg", "vd"]
 
 
 def test_capacitor_nodes_need_the_cell():
-    with pytest.raises(loop.BenchError):
-        loop.capacitor_nodes(NETLIST, "lsi")
+    with pytest.raises(sim.BenchError):
+        sim.capacitor_nodes(NETLIST, "lsi")
 
 
 def test_instance_cells_of_the_core():
     text = (Path(__file__).resolve().parents[1] / "circuits/robgear.spice").read_text()
-    cells = loop.instance_cells(text, "robgear_core")
+    cells = sim.instance_cells(text, "robgear_core")
     assert "pfd" in cells and "lf" in cells and "vco" not in cells
 
 
@@ -312,7 +309,7 @@ def test_final_values_and_their_last_shift():
     vd = 0.3 + 0.05 * (time < 50e-9) + 2e-3 * (time > 90e-9)
     # a ripple averages out of both the value and the shift
     avg = 0.4 + 0.01 * np.sin(2 * np.pi * time / 1e-9)
-    values, shift = loop.final_values({"time": time, "vd": vd, "avg": avg}, ["vd", "avg"])
+    values, shift = waves.final_values({"time": time, "vd": vd, "avg": avg}, ["vd", "avg"])
     assert values["avg"] == pytest.approx(0.4, abs=1e-5) and values["vd"] == pytest.approx(0.302, abs=5e-5)
     assert shift == pytest.approx(2e-3, rel=0.01)
 
@@ -321,33 +318,33 @@ def test_final_values_take_a_run_of_any_length():
     # a run that ends at 150.055 ns: its last two tenths come out of floating point a
     # hair longer than the run, which once failed the fast corner
     time = np.linspace(0.0, 150.055e-9, 1501)
-    values, shift = loop.final_values({"time": time, "vd": np.full_like(time, 0.35)}, ["vd"])
+    values, shift = waves.final_values({"time": time, "vd": np.full_like(time, 0.35)}, ["vd"])
     assert values["vd"] == pytest.approx(0.35) and shift == pytest.approx(0.0, abs=1e-12)
 
 
 def test_loop_bench_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    with pytest.raises(loop.BenchError, match="not run by signoff"):
-        loop.environment()
+    with pytest.raises(sim.BenchError, match="not run by signoff"):
+        sim.environment()
 
 
 def test_codes_are_binary_lsb_first():
-    assert loop.band_bits(19) == {"b0": 1, "b1": 1, "b2": 0, "b3": 0, "b4": 1}
-    assert loop.m_bits() == {"m0": 0, "m1": 1, "m2": 0, "m3": 1}
+    assert decks.band_bits(19) == {"b0": 1, "b1": 1, "b2": 0, "b3": 0, "b4": 1}
+    assert decks.m_bits() == {"m0": 0, "m1": 1, "m2": 0, "m3": 1}
 
 
 def test_loop_gain_and_settling_length():
     slow = {"curve": [(0.4, 0.95e9), (0.6, 1.00e9), (0.8, 1.05e9)], "vctrl": 0.5, "ndiv": 20}
     hot = {"curve": [(0.4, 0.4625e9), (0.6, 0.50e9), (0.8, 0.5375e9)], "vctrl": 0.5, "ndiv": 10}
-    assert loop.loop_gain(slow) == pytest.approx(250e6 / 20)
-    assert loop.loop_gain(hot) == pytest.approx(187.5e6 / 10)
+    assert bench.loop_gain(slow) == pytest.approx(250e6 / 20)
+    assert bench.loop_gain(hot) == pytest.approx(187.5e6 / 10)
     # 1.5 times the gain settles in two thirds of the cycles, a colder loop gets no more
-    assert loop.settle_cycles(hot, slow) == round(loop.SETTLE_CYCLES / 1.5)
-    assert loop.settle_cycles(slow, hot) == loop.SETTLE_CYCLES
+    assert bench.settle_cycles(hot, slow) == round(decks.SETTLE_CYCLES / 1.5)
+    assert bench.settle_cycles(slow, hot) == decks.SETTLE_CYCLES
     hotter = dict(hot, ndiv=2)
-    assert loop.settle_cycles(hotter, slow) == loop.SETTLE_CYCLES_LEAST
+    assert bench.settle_cycles(hotter, slow) == decks.SETTLE_CYCLES_LEAST
 
 
 def test_loop_gain_refuses_a_flat_curve():
-    with pytest.raises(loop.BenchError):
-        loop.loop_gain({"curve": [(0.4, 1e9), (0.6, 1e9)], "vctrl": 0.5, "ndiv": 20})
+    with pytest.raises(sim.BenchError):
+        bench.loop_gain({"curve": [(0.4, 1e9), (0.6, 1e9)], "vctrl": 0.5, "ndiv": 20})

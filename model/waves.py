@@ -1,9 +1,13 @@
 """Edge and lock measurements on ngspice waveforms."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
+
+from model.decks import FILTER_HZ, LOCKED_CYCLES, PERIOD
+from model.sim import BenchError, Unreachable
 
 
 class WaveError(ValueError):
@@ -276,3 +280,167 @@ def worst(values, key=max):
     if any(not math.isfinite(value) for value in values):
         raise WaveError("a value is not finite")
     return key(values)
+
+
+# ---- loop bench runs ----------------------------------------------------------
+
+LOCK_CYCLES = 50
+LOCK_LIMIT_PPM = 100.0
+CHARGE_FLOOR = 5e-15
+
+
+def filter_capacitances(text, frequency=FILTER_HZ):
+    """Shunt capacitance at VCTRL and series capacitance at n1 from one AC point.
+
+    The source drives 1 V into VCTRL. All of its current reaches either the shunt
+    side (j w C_v) or, through the zero resistor, the series side (j w C_n V(n1)),
+    so the real and imaginary parts give the two capacitances.
+    """
+    match = re.search(r"^filter (\S+) (\S+) (\S+) (\S+)\s*$", text, re.MULTILINE)
+    if not match:
+        raise BenchError("filter run: no result line")
+    ireal, iimag, nreal, nimag = (float(value) for value in match.groups())
+    omega = 2 * np.pi * frequency
+    if not nimag < 0:
+        raise BenchError(f"filter run: n1 does not lag VCTRL (imaginary part {nimag:.3g})")
+    c_n1 = -ireal / (omega * nimag)
+    c_vctrl = iimag / omega - c_n1 * nreal
+    if not (c_n1 > 0 and c_vctrl > 0):
+        raise BenchError(f"filter run: capacitances {c_vctrl:.3g} and {c_n1:.3g} F make no sense")
+    return c_vctrl, c_n1
+
+
+def ring_frequency(time, value, vdd, skip, cycles):
+    """Mean frequency over `cycles` periods, after `skip` rising edges of start-up."""
+    rising = crossings(time, value, vdd / 2)
+    if len(rising) < skip + cycles + 1:
+        raise WaveError(f"{len(rising)} rising edges, need {skip + cycles + 1}")
+    return cycles / (rising[skip + cycles] - rising[skip])
+
+
+def lock_point(curve, target):
+    """VCTRL at which the curve reaches the target, on its rising part."""
+    volts, freqs = np.array(curve, dtype=float).T
+    rising = np.concatenate(([True], np.diff(freqs) > 0))
+    end = len(freqs) if rising.all() else int(np.argmin(rising))
+    volts, freqs = volts[:end], freqs[:end]
+    if len(freqs) < 2 or not freqs[0] < target < freqs[-1]:
+        raise Unreachable(f"band spans {freqs.min() / 1e9:.3f}-{freqs.max() / 1e9:.3f} GHz where it rises, "
+                          f"not {target / 1e9} GHz")
+    return float(np.interp(target, freqs, volts))
+
+
+SETTLE_NAMES = ["ref", "fb", "vctrl", "va", "gear"]
+
+
+def edges(data, vdd):
+    return (crossings(data["time"], data["ref"], vdd / 2),
+            crossings(data["time"], data["fb"], vdd / 2))
+
+
+def settle_figures(data, vdd):
+    """Frequency and phase error over the last LOCK_CYCLES, and when the loop settled."""
+    reference, divided = edges(data, vdd)
+    settled = settle_time(divided, PERIOD, LOCK_CYCLES, LOCK_LIMIT_PPM)
+    _, errors = phase_errors(reference, divided, PERIOD)
+    return {
+        "lock_ppm": abs(frequency_error_ppm(divided, PERIOD, LOCK_CYCLES)),
+        "spe_ps": static_phase_error(reference, divided, PERIOD, LOCK_CYCLES) * 1e12,
+        "settled_us": settled * 1e6 if settled is not None else float("nan"),
+        "step_ns": errors[0] * 1e9,
+    }
+
+
+def gear_figures(data, vdd):
+    """GEAR must go wide by itself, shrink the error there, and come back narrow."""
+    reference, divided = edges(data, vdd)
+    times, errors = phase_errors(reference, divided, PERIOD)
+    switched, states = transitions(data["time"], data["gear"], vdd / 2)
+    figures = {"gear_changes": len(switched),
+               "gear_lock_ppm": abs(frequency_error_ppm(divided, PERIOD, LOCK_CYCLES)),
+               "gear_peak_v": float(np.max(data["vctrl"]))}
+    returns = len(states) >= 2 and states[0] == 1 and states[1] == 0
+    figures["gear_returns"] = 1 if returns else 0
+    if returns:
+        wide = (times >= switched[0]) & (times < switched[1])
+        in_wide = np.abs(errors[wide])
+        if len(in_wide) < 10:
+            raise BenchError("under ten reference cycles in the wide gear")
+        figures["wide_error_ratio"] = float(np.mean(in_wide[-5:]) / np.max(in_wide))
+        figures["wide_us"] = (switched[1] - switched[0]) * 1e6
+    return figures
+
+
+# ---- whole transistor deck ----------------------------------------------------
+
+WHOLE_NAMES = ["ref", "fb", "vctrl", "n1", "idd"]
+CHAIN_NAMES = ["vco", "half", "fb", "ref"]
+
+
+def chain_figures(data, vdd, reference):
+    """Divider delay, first divided edge, the ring's duty and the reference's lag.
+
+    The delay runs from the ring buffer's rising edge that the divide-by-2 takes to the
+    divided clock's rising edge: vco_out to half, then half to FB. The run's one
+    reference edge starts at `reference` and reaches the PFD `lag` later.
+    """
+    level = vdd / 2
+    ring_rise = crossings(data["time"], data["vco"], level)
+    ring_fall = crossings(data["time"], data["vco"], level, rising=False)
+    half = crossings(data["time"], data["half"], level)
+    divided = crossings(data["time"], data["fb"], level)
+    if len(divided) == 0:
+        raise WaveError("the dividers gave no edge")
+    first = divided[0]
+    half_before = half[half < first]
+    if len(half_before) == 0:
+        raise WaveError("no divide-by-2 edge before the divided edge")
+    delay = latency(half_before, [first])[0] + latency(ring_rise, [half_before[-1]])[0]
+    running = ring_rise[ring_rise < first][-5:]
+    if len(running) < 5:
+        raise WaveError("under four ring periods before the divided edge")
+    arrivals = crossings(data["time"], data["ref"], level)
+    if len(arrivals) != 1 or arrivals[0] < reference:
+        raise WaveError(f"{len(arrivals)} reference edges after the dividers' start, expected one")
+    return {"first_fb": first, "delay": float(delay),
+            "ring_hz": 4 / float(running[-1] - running[0]),
+            "ring_duty": duty(running, ring_fall),
+            "ref_lag": float(arrivals[0] - reference)}
+
+
+def final_values(data, names):
+    """Each node's mean over the run's last tenth, and the largest shift of that mean
+    from the tenth before, which is what the preset still lacks of settling."""
+    time = data["time"]
+    span = 0.1 * (time[-1] - time[0])
+    values = {name: window_mean(time, data[name], time[-1] - span, time[-1]) for name in names}
+    shift = max(mean_shift(time, data[name], time[-1] - 2 * span, time[-1], span) for name in names)
+    return values, shift
+
+
+def locked_figures(runs, curve, ndiv, c_vctrl, c_n1, vdd):
+    """Count, correction sign, fit and power of the locked runs.
+
+    runs holds (offset in ps, waveforms) for each run; the offset is positive when the
+    reference leads, so the divided clock is late.
+    """
+    figures, charges, counts, fits, powers = {}, [], [], [], []
+    for offset, data in runs:
+        reference, divided = edges(data, vdd)
+        start, stop = count_window(reference, LOCKED_CYCLES, PERIOD)
+        counts.append(abs(count_error(reference, divided, start, stop)))
+        charge = net_charge(data["time"], data["vctrl"], data["n1"], start, stop, c_vctrl, c_n1)
+        charges.append((offset, charge))
+        fits.append(fit_error_pct(divided, data["time"], data["vctrl"], curve, ndiv, start, stop))
+        powers.append(mean_power(data["time"], data["idd"], vdd, start, stop))
+        tag = f"{'p' if offset > 0 else 'm'}{abs(offset):.0f}"
+        _, errors = phase_errors(reference, divided, PERIOD)
+        figures[f"offset_{tag}_ps"] = errors[0] * 1e12
+        figures[f"net_charge_{tag}_fc"] = charge * 1e15
+        figures[f"fb_fit_{tag}_pct"] = fits[-1]
+        figures[f"power_{tag}_mw"] = powers[-1] * 1e3
+    figures["count_error"] = worst(counts, max)
+    figures["correction_sign"] = correction_sign(charges, CHARGE_FLOOR)
+    figures["fb_fit_pct"] = worst([abs(fit) for fit in fits], max)
+    figures["power_mw"] = worst(powers, max) * 1e3
+    return figures

@@ -1,0 +1,1 @@
+"""robgear's loop model and the benches that measure it."""

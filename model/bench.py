@@ -1,0 +1,254 @@
+"""The model and loop benches: blocks measured at the corner, the model, and the loop runs."""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from model import waves
+from model.decks import (CORRECTOR_CYCLES, GEAR_CYCLES, GEAR_NARROW_CYCLES, GEAR_STEP_NS, LOCKED_CYCLES,
+    LOCKED_OFFSETS_PS, PERIOD, REF_START_NS, RSTB_NS, SEARCH_CYCLES, SETTLE_CYCLES, SETTLE_CYCLES_LEAST,
+    STEP_NS, TARGETS, TUNE_CYCLES, TUNE_POINTS, TUNE_SKIP, VHOLD, corrector_deck, filter_deck, settling_deck,
+    tuning_deck, whole_deck)
+from model.sim import (BenchError, Simulator, Unreachable, capacitor_nodes, environment, instance_cells,
+                       prepare, provenance)
+from model.waves import (CHAIN_NAMES, LOCK_LIMIT_PPM, SETTLE_NAMES, WHOLE_NAMES, chain_figures, edges,
+    filter_capacitances, final_values, gear_figures, lock_point, locked_figures, ring_frequency,
+    settle_figures)
+
+
+
+def tune(sim, settings, name, band, points, target):
+    sim.run(name, tuning_deck(settings, name, band, points, target, TUNE_CYCLES))
+    curve = []
+    for index, volts in enumerate(points):
+        data = waves.read_wrdata(settings["dir"] / f"{name}_{index}.txt", ["out"])
+        try:
+            curve.append((volts, ring_frequency(data["time"], data["out"], settings["vdd"], TUNE_SKIP,
+                                                TUNE_CYCLES)))
+        except waves.WaveError as error:
+            raise BenchError(f"{name}: band {band} at {volts} V: {error}") from None
+    return curve
+
+
+def band_search(sim, settings, target, tag):
+    """The logic's search: the fastest band still slow at VHOLD, by halves.
+
+    A band too slow to give its periods within the run counts as slow.
+    """
+    band = 0
+    for bit in reversed(range(5)):
+        trial = band | (1 << bit)
+        name = f"search_{tag}_{trial}"
+        sim.run(name, tuning_deck(settings, name, trial, [VHOLD], target, SEARCH_CYCLES))
+        data = waves.read_wrdata(settings["dir"] / f"{name}_0.txt", ["out"])
+        rising = waves.crossings(data["time"], data["out"], settings["vdd"] / 2)
+        if len(rising) < TUNE_SKIP + SEARCH_CYCLES + 1:
+            band = trial
+        elif ring_frequency(data["time"], data["out"], settings["vdd"], TUNE_SKIP, SEARCH_CYCLES) < target:
+            band = trial
+    return band
+
+
+def loop_gain(case):
+    """Kvco / N at the lock point, from the tuning curve's neighbouring points."""
+    volts, freqs = np.array(case["curve"], dtype=float).T
+    index = int(np.clip(np.searchsorted(volts, case["vctrl"]), 1, len(volts) - 1))
+    slope = (freqs[index] - freqs[index - 1]) / (volts[index] - volts[index - 1])
+    if not slope > 0:
+        raise BenchError(f"tuning curve does not rise at {case['vctrl']:.3f} V")
+    return slope / case["ndiv"]
+
+
+def settle_cycles(case, reference_case):
+    """Cycles for a settling run: SETTLE_CYCLES at the reference case's loop gain, fewer
+    for a hotter loop, which settles sooner, but never under SETTLE_CYCLES_LEAST."""
+    share = loop_gain(reference_case) / loop_gain(case)
+    return int(np.clip(round(SETTLE_CYCLES * share), SETTLE_CYCLES_LEAST, SETTLE_CYCLES))
+
+
+def prepare_case(sim, settings, ndiv):
+    target = TARGETS[ndiv]
+    band = band_search(sim, settings, target, f"n{ndiv}")
+    curve = tune(sim, settings, f"tuning_n{ndiv}", band, TUNE_POINTS, target)
+    return {"ndiv": ndiv, "target": target, "band": band, "curve": curve, "vctrl": lock_point(curve, target)}
+
+
+def plot_gear(data, vdd, corner, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    reference, divided = edges(data, vdd)
+    times, errors = waves.phase_errors(reference, divided, PERIOD)
+    time_us = data["time"] * 1e6
+    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(7, 7))
+    axes[0].plot(times * 1e6, errors * 1e9, ".", markersize=2)
+    axes[0].set_ylabel("phase error (ns)")
+    axes[1].plot(time_us, data["vctrl"])
+    axes[1].axhspan(0.40, 0.75, color="0.9")
+    axes[1].set_ylabel("VCTRL (V)")
+    axes[2].plot(time_us, data["va"])
+    axes[2].set_ylabel("VA (V)")
+    axes[3].plot(time_us, data["gear"])
+    axes[3].set_ylabel("GEAR (V)")
+    axes[3].set_xlabel("time (us)")
+    axes[0].set_title(f"robgear lock transient, {corner} corner, 1.0 GHz, gear run\n"
+                      "transistor PFD, pumps, filter, indicator; behavioural ring and dividers",
+                      fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def behavioural_provenance(settings, run, case, delay, start):
+    core = ", ".join(instance_cells(settings["top"], "robgear_core"))
+    volts = [volts for volts, _ in case["curve"]]
+    provenance(settings, run,
+               f"transistor {core} (robgear_core); behavioural ring and dividers fitted to the "
+               f"ring's band {case['band']} tuning curve ({len(volts)} points, {volts[0]:.2f} to "
+               f"{volts[-1]:.2f} V, transistor ring, this corner), N {case['ndiv']}, divider delay "
+               f"{delay * 1e9:.3f} ns from the chain run; {start}")
+
+
+# ---- the bench ----------------------------------------------------------------
+
+def main():
+    settings = environment()
+    prepare(settings)
+    run = settings["dir"]
+    vdd = settings["vdd"]
+    sim = Simulator(run)
+    figures = {}
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        try:
+            filter_run = pool.submit(sim.run, "filter", filter_deck(settings))
+            cases = {ndiv: pool.submit(prepare_case, sim, settings, ndiv) for ndiv in TARGETS}
+            main_case = cases[20].result()
+            for name in ["band", "vctrl"]:
+                figures[f"{name}_n20"] = main_case[name]
+
+            # ring and dividers alone: divider delay, ring duty and the first FB edge, with
+            # one reference edge at the end for the receiver's lag
+            chain_stop = RSTB_NS + 8e9 / main_case["target"] + 2.0
+            late_edge = (chain_stop - 1.5) * 1e-9
+            sim.run("chain", whole_deck(settings, "chain", main_case["band"], main_case["vctrl"], chain_stop,
+                                        late_edge, ["v(xpll.vco_out)", "v(xpll.half)", "v(fb)", "v(ref)"],
+                                        repeat=1e-6))
+            chain = chain_figures(waves.read_wrdata(run / "chain.txt", CHAIN_NAMES), vdd, late_edge)
+            figures["divider_delay_ns"] = chain["delay"] * 1e9
+            figures["ring_duty_pct"] = chain["ring_duty"] * 100
+            provenance(settings, "chain", f"whole transistor deck from robgear, one late REF edge, band "
+                       f"{main_case['band']}, N 20, VCTRL {main_case['vctrl']:.4f} V, RSTB released at {RSTB_NS} ns")
+
+            # corrector alone, for the locked runs' preset
+            nodes = capacitor_nodes(Path(settings["SIGNOFF_NETLIST"]).read_text(), "dcc")
+
+            def corrector():
+                sim.run("corrector", corrector_deck(settings, "corrector", chain["ring_hz"], chain["ring_duty"],
+                                                    nodes, CORRECTOR_CYCLES))
+                data = waves.read_wrdata(run / "corrector.txt", nodes)
+                return final_values(data, nodes)
+
+            def locked(offset):
+                presets, _ = preset.result()
+                reference = chain["first_fb"] - offset * 1e-12 - chain["ref_lag"]
+                stop_ns = (chain["first_fb"] + (LOCKED_CYCLES - 0.5) * PERIOD) * 1e9 + 1.0
+                name = f"locked_{'p' if offset > 0 else 'm'}{abs(offset):.0f}"
+                saves = ["v(ref)", "v(fb)", "v(vctrl)", "v(xpll.xcore.xlf.n1)", "i(vdd)"]
+                saves += [f"v(xpll.xdcc.{node})" for node in nodes]
+                sim.run(name, whole_deck(settings, name, main_case["band"], main_case["vctrl"], stop_ns,
+                                         reference, saves, presets))
+                return name, waves.read_wrdata(run / f"{name}.txt", WHOLE_NAMES + [f"dcc_{node}" for node in nodes])
+
+            def settle(name, case, vctrl, late_ns, cycles, narrow_cycles=None):
+                text = sim.run(name, settling_deck(settings, name, case, vctrl, late_ns, cycles, chain["delay"],
+                                                   narrow_cycles))
+                data = waves.read_wrdata(run / f"{name}.txt", SETTLE_NAMES)
+                # ngspice reports a stop condition as an interrupted run, so a short run
+                # must show the condition
+                full = data["time"][-1] >= (REF_START_NS * 1e-9 + cycles * PERIOD) * (1 - 1e-6)
+                if not full and "condition met" not in text:
+                    raise BenchError(f"{name}: ended at {data['time'][-1] * 1e6:.3f} us without its stop condition")
+                return data
+
+            preset = pool.submit(corrector)
+            gear = pool.submit(settle, "gear", main_case, VHOLD, GEAR_STEP_NS, GEAR_CYCLES, GEAR_NARROW_CYCLES)
+            locked_runs = [pool.submit(locked, offset) for offset in LOCKED_OFFSETS_PS]
+            settle_main = pool.submit(settle, "settle_n20", main_case, main_case["vctrl"], STEP_NS,
+                                      SETTLE_CYCLES)
+            try:
+                low_case = cases[10].result()
+            except Unreachable as error:
+                low_case = None
+                print(f"settle_n10: not run, so lock_n10_ppm is not measured: {error}")
+            if low_case is not None:
+                figures["band_n10"] = low_case["band"]
+                figures["vctrl_n10"] = low_case["vctrl"]
+                figures["gain_ratio_n10"] = loop_gain(low_case) / loop_gain(main_case)
+                settle_low = pool.submit(settle, "settle_n10", low_case, low_case["vctrl"], STEP_NS,
+                                         settle_cycles(low_case, main_case))
+
+            # filter, then the locked runs
+            c_vctrl, c_n1 = filter_capacitances(filter_run.result())
+            figures["filter_c2_pf"] = c_vctrl * 1e12
+            figures["filter_c1_pf"] = c_n1 * 1e12
+            presets, corrector_drift = preset.result()
+            figures["corrector_drift_mv"] = corrector_drift * 1e3
+            provenance(settings, "corrector", f"transistor bias, vco_buf, div2_tspc, dcc, clkbuf and the "
+                       f"serializer load, fed at {chain['ring_hz'] / 1e9:.4f} GHz and the ring's "
+                       f"{chain['ring_duty'] * 100:.1f} % duty; presets {', '.join(nodes)} for the locked runs")
+            locked_data = [(offset, future.result()) for offset, future in zip(LOCKED_OFFSETS_PS, locked_runs)]
+            figures |= locked_figures([(offset, data) for offset, (_, data) in locked_data],
+                                      main_case["curve"], 20, c_vctrl, c_n1, vdd)
+            for offset, (name, data) in locked_data:
+                start, stop = waves.count_window(edges(data, vdd)[0], LOCKED_CYCLES, PERIOD)
+                shift = max(waves.mean_shift(data["time"], data[f"dcc_{node}"], start, stop, PERIOD)
+                            for node in nodes)
+                figures[f"corrector_move_{name[7:]}_mv"] = shift * 1e3
+                provenance(settings, name, f"whole transistor deck from robgear, every block on transistors, "
+                           f"reference set {offset:+.0f} ps ahead of the first FB edge "
+                           f"({figures[f'offset_{name[7:]}_ps']:+.0f} ps at the PFD), band {main_case['band']}, "
+                           f"N 20, VCTRL {main_case['vctrl']:.4f} V, corrector preset from the corrector run")
+
+            def record_settle(name, case, result, lock, spe):
+                measured = settle_figures(result, vdd)
+                figures[lock] = measured["lock_ppm"]
+                figures[spe] = measured["spe_ps"]
+                figures[f"settled_{name[7:]}_us"] = measured["settled_us"]
+                behavioural_provenance(settings, name, case, chain["delay"],
+                                       f"{measured['step_ns']:.3f} ns phase step at the PFD from VCTRL "
+                                       f"{case['vctrl']:.4f} V, narrow gear")
+
+            record_settle("settle_n20", main_case, settle_main.result(), "lock_error_ppm", "spe_ps")
+            if low_case is not None:
+                record_settle("settle_n10", low_case, settle_low.result(), "lock_n10_ppm", "spe_n10_ps")
+            gear_data = gear.result()
+            figures |= gear_figures(gear_data, vdd)
+            plot_gear(gear_data, vdd, settings["corner"], run / "lock_transient.png")
+            behavioural_provenance(settings, "gear", main_case, chain["delay"],
+                                   f"released at VHOLD with an {GEAR_STEP_NS} ns phase error in the narrow gear, "
+                                   f"stopped at {gear_data['time'][-1] * 1e6:.2f} us, {GEAR_NARROW_CYCLES} "
+                                   f"cycles after GEAR last returned narrow or at the {GEAR_CYCLES}-cycle cap")
+        except BaseException:
+            sim.stop()
+            raise
+
+    for name, seconds in sorted(sim.cpu.items()):
+        figures[f"{name}_cpu_s"] = seconds
+    figures["cpu_s"] = sum(sim.cpu.values())
+    for name, value in figures.items():
+        if np.isfinite(value):
+            print(f"{name} = {value:.6g}")
+        else:
+            print(f"{name} not printed: the run never stayed within {LOCK_LIMIT_PPM:g} ppm")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, waves.WaveError) as error:
+        print(f"loop bench: {error}", file=sys.stderr)
+        sys.exit(1)
