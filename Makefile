@@ -7,7 +7,7 @@ SIM := build/signoff/robgear.sim
 # processes of its own and more than one process a core costs CPU time
 JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n / 2)); else echo 2; fi)
 
-.PHONY: test unit signoff loop osc loop-corners clean
+.PHONY: test unit signoff loop osc loop-corners model-params clean
 
 # the project's test command: unit tests, then sign-off of every configuration
 test: unit signoff
@@ -31,6 +31,14 @@ loop:
 osc:
 	$(SIGNOFF) sim signoff/robgear.toml osc --corner tt --samples 0 --at temp=27 --at vdd=1.2
 	cp $(SIM).osc/spec/osc/tt_temp_27.0_vdd_1.2/tuning_curves.png doc/tuning_curves_tt.png
+
+# the model's parameters at every corner, for the logic bench (generated files,
+# committed with this target as their generator). signoff sim exits 1 when a row
+# misses at a corner that the row does not name, so only the collection judges.
+model-params:
+	-$(SIGNOFF) sim signoff/robgear.toml model --corner tt,slow,fast -j $(JOBS) --out $(SIM).model_params
+	$(PYTHON) -m model.params collect $(SIM).model_params model/params \
+	  "make model-params (signoff sim signoff/robgear.toml model --corner tt,slow,fast)"
 
 # the loop at the slow and fast corners; logs and plots are kept in doc/runs/
 loop-corners:

@@ -434,15 +434,20 @@ def source_densities(folder, points, isf, delays, groups):
     return node_freq, white, flicker, ring_g, grid, {device: np.mean(parts, axis=0) for device, parts in nsum.items()}
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    lock = read_settings(folder / LOCK_FILE, ("band", "vctrl", "f_lock", "ring_current", "dfdv_nsum",
-                                              "nsum_step", "vhalf", "nsum_hold"))
+LOCK_KEYS = ("band", "vctrl", "f_lock", "ring_current", "dfdv_nsum", "nsum_step", "vhalf", "nsum_hold")
+
+
+def spectra(folder, netlist):
+    """The deck's results as free-running S_phi(f) of each source and of each device.
+
+    Returns the lock settings, the device groups, the ISF figures, the offset grid,
+    the ring's frequency, each device's (group, white, flicker, NSUM route) and the
+    sources, the bias block included.
+    """
+    folder = Path(folder)
+    lock = read_settings(folder / LOCK_FILE, LOCK_KEYS)
     points = read_table(folder / POINTS_FILE, 7)
-    netlist = folder / "cells.spice"
-    if not netlist.is_file():
-        raise BenchError(f"{netlist}: missing, so the device groups are unknown")
-    groups = group_map(vco_instances(netlist.read_text()))
+    groups = group_map(vco_instances(netlist))
 
     # ISF
     time, reference, small, large, delays, swing = measure_isf(folder, lock["vhalf"])
@@ -496,8 +501,14 @@ def main():
         else:
             sources[{"bias": "bias_path", "fine": "fine_path", "bias_block": "bias_block"}[group]] += \
                 white_part + flicker_part
+    return {"lock": lock, "groups": groups, "figures": figures, "grid": grid, "f0": f0, "devices": devices,
+            "sources": sources}
 
-    # figures
+
+def nominal_figures(result):
+    """Phase noise and jitter by source of the free-running ring under the nominal
+    narrow loop, with the ISF's figures."""
+    figures, grid, f0, sources = dict(result["figures"]), result["grid"], result["f0"], result["sources"]
     vco_total = sum(sources[name] for name in SOURCES)
     for label, offset in OFFSETS.items():
         figures[f"pn_{label}_dbc"] = float(ssb_dbc(loglog(grid, vco_total, [offset]))[0])
@@ -511,6 +522,18 @@ def main():
     figures["total_jitter_ps"] = jitter_ps(grid, vco_total, f0)
     for name in SOURCES:
         figures[f"share_{name}_pct"] = 100 * figures[f"{name}_jitter_ps"] ** 2 / figures["total_jitter_ps"] ** 2
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    netlist = folder / "cells.spice"
+    if not netlist.is_file():
+        raise BenchError(f"{netlist}: missing, so the device groups are unknown")
+    result = spectra(folder, netlist.read_text())
+    lock, groups, grid, f0, devices, sources = (result[key] for key in (
+        "lock", "groups", "grid", "f0", "devices", "sources"))
+    figures = nominal_figures(result)
 
     # device table, largest first
     rows = []

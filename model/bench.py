@@ -6,10 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from model import waves
+from model import agreement, cosim, measure, waves
+from model import figures as model_figures
+from model import params as model_params
 from model.decks import (CORRECTOR_CYCLES, GEAR_CYCLES, GEAR_NARROW_CYCLES, GEAR_STEP_NS, LOCKED_CYCLES,
     LOCKED_OFFSETS_PS, PERIOD, REF_START_NS, RSTB_NS, SEARCH_CYCLES, SETTLE_CYCLES, SETTLE_CYCLES_LEAST,
-    STEP_NS, TARGETS, TUNE_CYCLES, TUNE_POINTS, TUNE_SKIP, VHOLD, corrector_deck, filter_deck, settling_deck,
+    STEP_NS, TARGETS, TUNE_CYCLES, TUNE_POINTS, TUNE_SKIP, corrector_deck, filter_deck, settling_deck,
     tuning_deck, whole_deck)
 from model.sim import (BenchError, Simulator, Unreachable, capacitor_nodes, environment, instance_cells,
                        prepare, provenance)
@@ -32,23 +34,27 @@ def tune(sim, settings, name, band, points, target):
     return curve
 
 
-def band_search(sim, settings, target, tag):
+def band_search(sim, settings, target, tag, vhold):
     """The logic's search: the fastest band still slow at VHOLD, by halves.
 
-    A band too slow to give its periods within the run counts as slow.
+    A band too slow to give its periods within the run counts as slow. Returns the band
+    and the (band, VHOLD, frequency) points that the search measured.
     """
-    band = 0
+    band, points = 0, []
     for bit in reversed(range(5)):
         trial = band | (1 << bit)
         name = f"search_{tag}_{trial}"
-        sim.run(name, tuning_deck(settings, name, trial, [VHOLD], target, SEARCH_CYCLES))
+        sim.run(name, tuning_deck(settings, name, trial, [vhold], target, SEARCH_CYCLES))
         data = waves.read_wrdata(settings["dir"] / f"{name}_0.txt", ["out"])
         rising = waves.crossings(data["time"], data["out"], settings["vdd"] / 2)
         if len(rising) < TUNE_SKIP + SEARCH_CYCLES + 1:
             band = trial
-        elif ring_frequency(data["time"], data["out"], settings["vdd"], TUNE_SKIP, SEARCH_CYCLES) < target:
+            continue
+        frequency = ring_frequency(data["time"], data["out"], settings["vdd"], TUNE_SKIP, SEARCH_CYCLES)
+        points.append((trial, vhold, frequency))
+        if frequency < target:
             band = trial
-    return band
+    return band, points
 
 
 def loop_gain(case):
@@ -68,14 +74,19 @@ def settle_cycles(case, reference_case):
     return int(np.clip(round(SETTLE_CYCLES * share), SETTLE_CYCLES_LEAST, SETTLE_CYCLES))
 
 
-def prepare_case(sim, settings, ndiv):
+def prepare_case(sim, settings, ndiv, vhold):
     target = TARGETS[ndiv]
-    band = band_search(sim, settings, target, f"n{ndiv}")
+    band, points = band_search(sim, settings, target, f"n{ndiv}", vhold)
     curve = tune(sim, settings, f"tuning_n{ndiv}", band, TUNE_POINTS, target)
-    return {"ndiv": ndiv, "target": target, "band": band, "curve": curve, "vctrl": lock_point(curve, target)}
+    case = {"ndiv": ndiv, "target": target, "band": band, "curve": curve, "search": points}
+    try:
+        case["vctrl"] = lock_point(curve, target)
+    except Unreachable as error:
+        case["unreachable"] = str(error)
+    return case
 
 
-def plot_gear(data, vdd, corner, path):
+def plot_gear(data, vdd, corner, window, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -87,7 +98,7 @@ def plot_gear(data, vdd, corner, path):
     axes[0].plot(times * 1e6, errors * 1e9, ".", markersize=2)
     axes[0].set_ylabel("phase error (ns)")
     axes[1].plot(time_us, data["vctrl"])
-    axes[1].axhspan(0.40, 0.75, color="0.9")
+    axes[1].axhspan(*window, color="0.9")
     axes[1].set_ylabel("VCTRL (V)")
     axes[2].plot(time_us, data["va"])
     axes[2].set_ylabel("VA (V)")
@@ -112,143 +123,278 @@ def behavioural_provenance(settings, run, case, delay, start):
                f"{delay * 1e9:.3f} ns from the chain run; {start}")
 
 
-# ---- the bench ----------------------------------------------------------------
+# ---- ring points for the model --------------------------------------------------
 
-def main():
-    settings = environment()
-    prepare(settings)
-    run = settings["dir"]
-    vdd = settings["vdd"]
-    sim = Simulator(run)
-    figures = {}
-    with ThreadPoolExecutor(max_workers=8) as pool:
-        try:
-            filter_run = pool.submit(sim.run, "filter", filter_deck(settings))
-            cases = {ndiv: pool.submit(prepare_case, sim, settings, ndiv) for ndiv in TARGETS}
-            main_case = cases[20].result()
-            for name in ["band", "vctrl"]:
-                figures[f"{name}_n20"] = main_case[name]
+# the ends of the band range, at VHOLD, for the logic's band 0 and band 31 rules
+END_BANDS = (0, 31)
+# the N = 20 band at the ends of the temperature range, for the calibration's span
+SPAN_TEMPS = (-40.0, 125.0)
+SPAN_POINTS = [0.40, 0.60, 0.75]
 
-            # ring and dividers alone: divider delay, ring duty and the first FB edge, with
-            # one reference edge at the end for the receiver's lag
-            chain_stop = RSTB_NS + 8e9 / main_case["target"] + 2.0
-            late_edge = (chain_stop - 1.5) * 1e-9
-            sim.run("chain", whole_deck(settings, "chain", main_case["band"], main_case["vctrl"], chain_stop,
-                                        late_edge, ["v(xpll.vco_out)", "v(xpll.half)", "v(fb)", "v(ref)"],
-                                        repeat=1e-6))
-            chain = chain_figures(waves.read_wrdata(run / "chain.txt", CHAIN_NAMES), vdd, late_edge)
-            figures["divider_delay_ns"] = chain["delay"] * 1e9
-            figures["ring_duty_pct"] = chain["ring_duty"] * 100
-            provenance(settings, "chain", f"whole transistor deck from robgear, one late REF edge, band "
-                       f"{main_case['band']}, N 20, VCTRL {main_case['vctrl']:.4f} V, RSTB released at {RSTB_NS} ns")
 
-            # corrector alone, for the locked runs' preset
-            nodes = capacitor_nodes(Path(settings["SIGNOFF_NETLIST"]).read_text(), "dcc")
+def ring_points(sim, settings, cases):
+    """Every ring point measured at this corner, as (band, VCTRL, frequency)."""
+    points = []
+    for case in cases.values():
+        points += case["search"]
+        points += [(case["band"], volts, frequency) for volts, frequency in case["curve"]]
+    return points
 
-            def corrector():
-                sim.run("corrector", corrector_deck(settings, "corrector", chain["ring_hz"], chain["ring_duty"],
-                                                    nodes, CORRECTOR_CYCLES))
-                data = waves.read_wrdata(run / "corrector.txt", nodes)
-                return final_values(data, nodes)
 
-            def locked(offset):
-                presets, _ = preset.result()
-                reference = chain["first_fb"] - offset * 1e-12 - chain["ref_lag"]
-                stop_ns = (chain["first_fb"] + (LOCKED_CYCLES - 0.5) * PERIOD) * 1e9 + 1.0
-                name = f"locked_{'p' if offset > 0 else 'm'}{abs(offset):.0f}"
-                saves = ["v(ref)", "v(fb)", "v(vctrl)", "v(xpll.xcore.xlf.n1)", "i(vdd)"]
-                saves += [f"v(xpll.xdcc.{node})" for node in nodes]
-                sim.run(name, whole_deck(settings, name, main_case["band"], main_case["vctrl"], stop_ns,
-                                         reference, saves, presets))
-                return name, waves.read_wrdata(run / f"{name}.txt", WHOLE_NAMES + [f"dcc_{node}" for node in nodes])
+def end_band_points(sim, settings, vhold):
+    points = []
+    for band in END_BANDS:
+        name = f"ends_{band}"
+        points += [(band, volts, frequency) for volts, frequency in
+                   tune(sim, settings, name, band, [vhold], TARGETS[20] if band else TARGETS[10])]
+    return points
 
-            def settle(name, case, vctrl, late_ns, cycles, narrow_cycles=None):
-                text = sim.run(name, settling_deck(settings, name, case, vctrl, late_ns, cycles, chain["delay"],
-                                                   narrow_cycles))
-                data = waves.read_wrdata(run / f"{name}.txt", SETTLE_NAMES)
-                # ngspice reports a stop condition as an interrupted run, so a short run
-                # must show the condition
-                full = data["time"][-1] >= (REF_START_NS * 1e-9 + cycles * PERIOD) * (1 - 1e-6)
-                if not full and "condition met" not in text:
-                    raise BenchError(f"{name}: ended at {data['time'][-1] * 1e6:.3f} us without its stop condition")
-                return data
 
-            preset = pool.submit(corrector)
-            gear = pool.submit(settle, "gear", main_case, VHOLD, GEAR_STEP_NS, GEAR_CYCLES, GEAR_NARROW_CYCLES)
-            locked_runs = [pool.submit(locked, offset) for offset in LOCKED_OFFSETS_PS]
-            settle_main = pool.submit(settle, "settle_n20", main_case, main_case["vctrl"], STEP_NS,
-                                      SETTLE_CYCLES)
+def temperature_points(sim, settings, band):
+    points = []
+    for temp in SPAN_TEMPS:
+        name = f"span_{'m' if temp < 0 else 'p'}{abs(temp):.0f}"
+        sim.run(name, tuning_deck(settings, name, band, SPAN_POINTS, TARGETS[20], TUNE_CYCLES, temp=temp))
+        for index, volts in enumerate(SPAN_POINTS):
+            data = waves.read_wrdata(settings["dir"] / f"{name}_{index}.txt", ["out"])
             try:
-                low_case = cases[10].result()
-            except Unreachable as error:
-                low_case = None
-                print(f"settle_n10: not run, so lock_n10_ppm is not measured: {error}")
-            if low_case is not None:
-                figures["band_n10"] = low_case["band"]
-                figures["vctrl_n10"] = low_case["vctrl"]
-                figures["gain_ratio_n10"] = loop_gain(low_case) / loop_gain(main_case)
-                settle_low = pool.submit(settle, "settle_n10", low_case, low_case["vctrl"], STEP_NS,
-                                         settle_cycles(low_case, main_case))
+                frequency = ring_frequency(data["time"], data["out"], settings["vdd"], TUNE_SKIP, TUNE_CYCLES)
+            except waves.WaveError as error:
+                raise BenchError(f"{name}: band {band} at {volts} V, {temp:g} C: {error}") from None
+            points.append((temp, volts, frequency))
+    return points
 
-            # filter, then the locked runs
-            c_vctrl, c_n1 = filter_capacitances(filter_run.result())
-            figures["filter_c2_pf"] = c_vctrl * 1e12
-            figures["filter_c1_pf"] = c_n1 * 1e12
-            presets, corrector_drift = preset.result()
-            figures["corrector_drift_mv"] = corrector_drift * 1e3
-            provenance(settings, "corrector", f"transistor bias, vco_buf, div2_tspc, dcc, clkbuf and the "
-                       f"serializer load, fed at {chain['ring_hz'] / 1e9:.4f} GHz and the ring's "
-                       f"{chain['ring_duty'] * 100:.1f} % duty; presets {', '.join(nodes)} for the locked runs")
-            locked_data = [(offset, future.result()) for offset, future in zip(LOCKED_OFFSETS_PS, locked_runs)]
-            figures |= locked_figures([(offset, data) for offset, (_, data) in locked_data],
-                                      main_case["curve"], 20, c_vctrl, c_n1, vdd)
-            for offset, (name, data) in locked_data:
-                start, stop = waves.count_window(edges(data, vdd)[0], LOCKED_CYCLES, PERIOD)
-                shift = max(waves.mean_shift(data["time"], data[f"dcc_{node}"], start, stop, PERIOD)
-                            for node in nodes)
-                figures[f"corrector_move_{name[7:]}_mv"] = shift * 1e3
-                provenance(settings, name, f"whole transistor deck from robgear, every block on transistors, "
-                           f"reference set {offset:+.0f} ps ahead of the first FB edge "
-                           f"({figures[f'offset_{name[7:]}_ps']:+.0f} ps at the PFD), band {main_case['band']}, "
-                           f"N 20, VCTRL {main_case['vctrl']:.4f} V, corrector preset from the corrector run")
 
-            def record_settle(name, case, result, lock, spe):
-                measured = settle_figures(result, vdd)
-                figures[lock] = measured["lock_ppm"]
-                figures[spe] = measured["spe_ps"]
-                figures[f"settled_{name[7:]}_us"] = measured["settled_us"]
-                behavioural_provenance(settings, name, case, chain["delay"],
-                                       f"{measured['step_ns']:.3f} ns phase step at the PFD from VCTRL "
-                                       f"{case['vctrl']:.4f} V, narrow gear")
+def corner_params(settings, cases, points, blocks, delay, span=()):
+    """The model's parameters at this corner, from this run's measurements alone."""
+    params = {"corner": settings["corner"], "vdd": settings["vdd"], "temp": settings["temp"],
+              "netlist": "schematic", "fref_hz": 1 / PERIOD,
+              "ring": {"points": [list(point) for point in points],
+                       "lock_bands": {str(ndiv): case["band"] for ndiv, case in cases.items()},
+                       "f_temp": [list(point) for point in span]},
+              "divider": {"delay_s": delay}}
+    for key, value in blocks.items():
+        if key in params:
+            raise BenchError(f"block measurements and ring runs both give {key}")
+        params[key] = value
+    return params
 
-            record_settle("settle_n20", main_case, settle_main.result(), "lock_error_ppm", "spe_ps")
-            if low_case is not None:
-                record_settle("settle_n10", low_case, settle_low.result(), "lock_n10_ppm", "spe_n10_ps")
-            gear_data = gear.result()
-            figures |= gear_figures(gear_data, vdd)
-            plot_gear(gear_data, vdd, settings["corner"], run / "lock_transient.png")
-            behavioural_provenance(settings, "gear", main_case, chain["delay"],
-                                   f"released at VHOLD with an {GEAR_STEP_NS} ns phase error in the narrow gear, "
-                                   f"stopped at {gear_data['time'][-1] * 1e6:.2f} us, {GEAR_NARROW_CYCLES} "
-                                   f"cycles after GEAR last returned narrow or at the {GEAR_CYCLES}-cycle cap")
-        except BaseException:
-            sim.stop()
-            raise
 
-    for name, seconds in sorted(sim.cpu.items()):
-        figures[f"{name}_cpu_s"] = seconds
-    figures["cpu_s"] = sum(sim.cpu.values())
+def print_figures(figures):
     for name, value in figures.items():
         if np.isfinite(value):
             print(f"{name} = {value:.6g}")
         else:
             print(f"{name} not printed: the run never stayed within {LOCK_LIMIT_PPM:g} ppm")
+
+
+def chain_run(sim, settings, case):
+    """Ring and dividers alone: divider delay, ring duty and the first FB edge, with one
+    reference edge at the end for the receiver's lag."""
+    chain_stop = RSTB_NS + 8e9 / case["target"] + 2.0
+    late_edge = (chain_stop - 1.5) * 1e-9
+    sim.run("chain", whole_deck(settings, "chain", case["band"], case["vctrl"], chain_stop,
+                                late_edge, ["v(xpll.vco_out)", "v(xpll.half)", "v(fb)", "v(ref)"],
+                                repeat=1e-6))
+    chain = chain_figures(waves.read_wrdata(settings["dir"] / "chain.txt", CHAIN_NAMES), settings["vdd"],
+                          late_edge)
+    provenance(settings, "chain", f"whole transistor deck from robgear, one late REF edge, band "
+               f"{case['band']}, N 20, VCTRL {case['vctrl']:.4f} V, RSTB released at {RSTB_NS} ns")
+    return chain
+
+
+def lock_case(case):
+    if "unreachable" in case:
+        raise BenchError(f"N = {case['ndiv']}: {case['unreachable']}")
+    return case
+
+
+# ---- the model bench ------------------------------------------------------------
+
+NOMINAL_NOISE = ("ring_jitter_ps", "bias_jitter_ps", "bias_block_jitter_ps", "isf_linearity_pct", "pn_100k_dbc",
+                 "pn_1m_dbc")
+
+
+def model_bench(settings, sim, pool):
+    run = settings["dir"]
+    taps = measure.measure_taps(sim, settings)
+    blocks = pool.submit(measure.measure_blocks, sim, settings, noise=True, taps=taps)
+    ends = pool.submit(end_band_points, sim, settings, taps["vhold_v"])
+    cases = {ndiv: pool.submit(prepare_case, sim, settings, ndiv, taps["vhold_v"]) for ndiv in TARGETS}
+    main_case = lock_case(cases[20].result())
+    span = pool.submit(temperature_points, sim, settings, main_case["band"])
+    chain = chain_run(sim, settings, main_case)
+    cases = {ndiv: lock_case(future.result()) for ndiv, future in cases.items()}
+    points = ring_points(sim, settings, cases) + ends.result()
+    params = corner_params(settings, cases, points, blocks.result(), chain["delay"], span.result())
+    model_params.save(params, run / "params.json")
+    provenance(settings, "model", f"the model at this corner, its parameters from this run's block and ring "
+               f"runs (schematic), written to params.json")
+
+    figures = model_figures.model_figures(params)
+    model_figures.print_cases(model_figures.loop_cases(params))
+
+    # the ring's budget lines under the nominal narrow loop, by the vco_noise arithmetic
+    noise_bench = measure.noise_bench()
+    nominal = noise_bench.nominal_figures(noise_bench.spectra(run, Path(settings["SIGNOFF_NETLIST"]).read_text()))
+    figures |= {name: nominal[name] for name in NOMINAL_NOISE}
+    model_figures.plot_phase_noise(params, run / "phase_noise.png",
+                                   f"robgear phase noise by source, {settings['corner']} corner, 1.0 GHz, "
+                                   "narrow gear\nmodel, from .noise and the ISF (schematic)")
+    figures |= cosim.lock_time(params, run / "cosim")
+    provenance(settings, "lock_time", "the RTL in Icarus under cocotb around the model's plant with this "
+               "corner's parameters: cold start at N = 10, then M written from 5 to 10 once locked; lock_us "
+               "from that write until the ring stays within 100 ppm of 1.0 GHz")
+    return figures
+
+
+# ---- the loop bench ---------------------------------------------------------------
+
+def loop_bench(settings, sim, pool):
+    run = settings["dir"]
+    vdd = settings["vdd"]
+    figures = {}
+    taps = measure.measure_taps(sim, settings)
+    vhold = taps["vhold_v"]
+    figures["vhold_v"] = vhold
+    blocks = pool.submit(measure.measure_blocks, sim, settings, noise=False, taps=taps)
+    filter_run = pool.submit(sim.run, "filter", filter_deck(settings))
+    cases = {ndiv: pool.submit(prepare_case, sim, settings, ndiv, vhold) for ndiv in TARGETS}
+    main_case = lock_case(cases[20].result())
+    for name in ["band", "vctrl"]:
+        figures[f"{name}_n20"] = main_case[name]
+    chain = chain_run(sim, settings, main_case)
+    figures["divider_delay_ns"] = chain["delay"] * 1e9
+    figures["ring_duty_pct"] = chain["ring_duty"] * 100
+
+    # corrector alone, for the locked runs' preset
+    nodes = capacitor_nodes(Path(settings["SIGNOFF_NETLIST"]).read_text(), "dcc")
+
+    def corrector():
+        sim.run("corrector", corrector_deck(settings, "corrector", chain["ring_hz"], chain["ring_duty"],
+                                            nodes, CORRECTOR_CYCLES))
+        data = waves.read_wrdata(run / "corrector.txt", nodes)
+        return final_values(data, nodes)
+
+    def locked(offset):
+        presets, _ = preset.result()
+        reference = chain["first_fb"] - offset * 1e-12 - chain["ref_lag"]
+        stop_ns = (chain["first_fb"] + (LOCKED_CYCLES - 0.5) * PERIOD) * 1e9 + 1.0
+        name = f"locked_{'p' if offset > 0 else 'm'}{abs(offset):.0f}"
+        saves = ["v(ref)", "v(fb)", "v(vctrl)", "v(xpll.xcore.xlf.n1)", "i(vdd)"]
+        saves += [f"v(xpll.xdcc.{node})" for node in nodes]
+        sim.run(name, whole_deck(settings, name, main_case["band"], main_case["vctrl"], stop_ns,
+                                 reference, saves, presets))
+        return name, waves.read_wrdata(run / f"{name}.txt", WHOLE_NAMES + [f"dcc_{node}" for node in nodes])
+
+    def settle(name, case, vctrl, late_ns, cycles, narrow_cycles=None):
+        text = sim.run(name, settling_deck(settings, name, case, vctrl, late_ns, cycles, chain["delay"],
+                                           narrow_cycles))
+        data = waves.read_wrdata(run / f"{name}.txt", SETTLE_NAMES)
+        # ngspice reports a stop condition as an interrupted run, so a short run
+        # must show the condition
+        full = data["time"][-1] >= (REF_START_NS * 1e-9 + cycles * PERIOD) * (1 - 1e-6)
+        if not full and "condition met" not in text:
+            raise BenchError(f"{name}: ended at {data['time'][-1] * 1e6:.3f} us without its stop condition")
+        return data
+
+    preset = pool.submit(corrector)
+    gear = pool.submit(settle, "gear", main_case, vhold, GEAR_STEP_NS, GEAR_CYCLES, GEAR_NARROW_CYCLES)
+    locked_runs = [pool.submit(locked, offset) for offset in LOCKED_OFFSETS_PS]
+    settle_main = pool.submit(settle, "settle_n20", main_case, main_case["vctrl"], STEP_NS, SETTLE_CYCLES)
+    low_case = cases[10].result()
+    if "unreachable" in low_case:
+        print(f"settle_n10: not run, so lock_n10_ppm is not measured: {low_case['unreachable']}")
+        low_case = None
+    else:
+        figures["band_n10"] = low_case["band"]
+        figures["vctrl_n10"] = low_case["vctrl"]
+        figures["gain_ratio_n10"] = loop_gain(low_case) / loop_gain(main_case)
+        settle_low = pool.submit(settle, "settle_n10", low_case, low_case["vctrl"], STEP_NS,
+                                 settle_cycles(low_case, main_case))
+
+    # filter, then the locked runs
+    c_vctrl, c_n1 = filter_capacitances(filter_run.result())
+    figures["filter_c2_pf"] = c_vctrl * 1e12
+    figures["filter_c1_pf"] = c_n1 * 1e12
+    presets, corrector_drift = preset.result()
+    figures["corrector_drift_mv"] = corrector_drift * 1e3
+    provenance(settings, "corrector", f"transistor bias, vco_buf, div2_tspc, dcc, clkbuf and the "
+               f"serializer load, fed at {chain['ring_hz'] / 1e9:.4f} GHz and the ring's "
+               f"{chain['ring_duty'] * 100:.1f} % duty; presets {', '.join(nodes)} for the locked runs")
+    locked_data = [(offset, future.result()) for offset, future in zip(LOCKED_OFFSETS_PS, locked_runs)]
+    figures |= locked_figures([(offset, data) for offset, (_, data) in locked_data],
+                              main_case["curve"], 20, c_vctrl, c_n1, vdd)
+    for offset, (name, data) in locked_data:
+        start, stop = waves.count_window(edges(data, vdd)[0], LOCKED_CYCLES, PERIOD)
+        shift = max(waves.mean_shift(data["time"], data[f"dcc_{node}"], start, stop, PERIOD)
+                    for node in nodes)
+        figures[f"corrector_move_{name[7:]}_mv"] = shift * 1e3
+        provenance(settings, name, f"whole transistor deck from robgear, every block on transistors, "
+                   f"reference set {offset:+.0f} ps ahead of the first FB edge "
+                   f"({figures[f'offset_{name[7:]}_ps']:+.0f} ps at the PFD), band {main_case['band']}, "
+                   f"N 20, VCTRL {main_case['vctrl']:.4f} V, corrector preset from the corrector run")
+
+    def record_settle(name, case, result, lock, spe):
+        measured = settle_figures(result, vdd)
+        figures[lock] = measured["lock_ppm"]
+        figures[spe] = measured["spe_ps"]
+        figures[f"settled_{name[7:]}_us"] = measured["settled_us"]
+        behavioural_provenance(settings, name, case, chain["delay"],
+                               f"{measured['step_ns']:.3f} ns phase step at the PFD from VCTRL "
+                               f"{case['vctrl']:.4f} V, narrow gear")
+
+    settle_data = settle_main.result()
+    record_settle("settle_n20", main_case, settle_data, "lock_error_ppm", "spe_ps")
+    if low_case is not None:
+        record_settle("settle_n10", low_case, settle_low.result(), "lock_n10_ppm", "spe_n10_ps")
+
+    # the model on the same phase step
+    cases = {ndiv: case for ndiv, case in ((20, main_case), (10, low_case)) if case is not None}
+    params = corner_params(settings, cases, ring_points(sim, settings, cases), blocks.result(), chain["delay"])
+    model_params.save(params, run / "params.json")
+    figures |= agreement.compare(params, settle_data, vdd, main_case, run / "model_agreement.png")
+    provenance(settings, "model_agreement", "the model's plant on the settle_n20 run's phase step, started "
+               "from the phase and frequency offset of that run's first FB periods; parameters from this "
+               "run's block and ring runs")
+
+    gear_data = gear.result()
+    figures |= gear_figures(gear_data, vdd)
+    plot_gear(gear_data, vdd, settings["corner"], params["window_v"], run / "lock_transient.png")
+    behavioural_provenance(settings, "gear", main_case, chain["delay"],
+                           f"released at VHOLD ({vhold:.4f} V, the bias block's) with an {GEAR_STEP_NS} ns "
+                           "phase error in the narrow gear, "
+                           f"stopped at {gear_data['time'][-1] * 1e6:.2f} us, {GEAR_NARROW_CYCLES} "
+                           f"cycles after GEAR last returned narrow or at the {GEAR_CYCLES}-cycle cap")
+    return figures
+
+
+BENCHES = {"model": model_bench, "loop": loop_bench}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise BenchError(f"usage: python3 -m model.bench {{{','.join(BENCHES)}}}")
+    settings = environment()
+    prepare(settings)
+    sim = Simulator(settings["dir"])
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        try:
+            figures = BENCHES[argv[1]](settings, sim, pool)
+        except BaseException:
+            sim.stop()
+            raise
+    for name, seconds in sorted(sim.cpu.items()):
+        figures[f"{name}_cpu_s"] = seconds
+    figures["cpu_s"] = sum(sim.cpu.values())
+    print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
-    except (BenchError, waves.WaveError) as error:
-        print(f"loop bench: {error}", file=sys.stderr)
+        sys.exit(main(sys.argv))
+    except (BenchError, waves.WaveError, model_params.ParamsError, model_figures.ModelError,
+            cosim.CosimError) as error:
+        print(f"{' '.join(sys.argv[1:2]) or 'model'} bench: {error}", file=sys.stderr)
         sys.exit(1)

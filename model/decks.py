@@ -137,9 +137,10 @@ echo "filter $&ireal $&iimag $&nreal $&nimag"
 
 # ---- tuning: the ring's own curve at this corner ------------------------------
 
-def tuning_deck(settings, name, band, points, target, cycles):
-    """One transient a VCTRL point, the buffer output written to a file each."""
-    head = deck_head(settings, "loop bench: ring tuning for the behavioural stand-in")
+def tuning_deck(settings, name, band, points, target, cycles, temp=None):
+    """One transient a VCTRL point, the buffer output written to a file each, at the
+    corner's temperature or at `temp`."""
+    head = deck_head(settings, "ring tuning")
     period = 1 / target
     step = WHOLE_STEP_PS * 1e-12 * TARGETS[20] / target
     runs = []
@@ -152,6 +153,8 @@ def tuning_deck(settings, name, band, points, target, cycles):
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
 wrdata {name}_{index}.txt v(vco_out)
 destroy all""")
+    if temp is not None:
+        runs.insert(0, f"option temp={temp:g}")
     return head + f"""
 {logic_sources(settings, band_bits(band))}
 Vvctrl vctrl_src 0 0.6

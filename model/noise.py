@@ -9,7 +9,7 @@ from model.params import ParamsError
 
 BAND_HZ = (10e3, 25e6)
 N_BUDGET = 20
-RING_SOURCES = ("ring_white", "ring_flicker", "bias_path", "fine_path")
+RING_SOURCES = ("ring_white", "ring_flicker", "bias_path", "fine_path", "bias_block")
 SOURCES = RING_SOURCES + ("pump", "resistor")
 GRID_POINTS = 4000
 

@@ -62,12 +62,17 @@ class Simulator:
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "PDK_ROOT"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "PDK_ROOT"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
     settings = {name: os.environ[name] for name in names}
-    settings["vdd"] = float(settings["SIGNOFF_VDD"])
+    try:
+        settings["vdd"] = float(settings["SIGNOFF_VDD"])
+        settings["temp"] = float(settings["SIGNOFF_TEMP"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD {settings['SIGNOFF_VDD']!r} or SIGNOFF_TEMP {settings['SIGNOFF_TEMP']!r} "
+                         "is not a number") from None
     settings["dir"] = Path(settings["SIGNOFF_DIR"])
     settings["corner"] = os.environ.get("SIGNOFF_CORNER", "unnamed")
     for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:

@@ -85,7 +85,7 @@ def test_margins_and_bandwidths_are_picked_from_the_cases(handmade_figures, para
 
 
 def test_jitter_sources_and_shares(handmade_figures):
-    names = ("ring_white", "ring_flicker", "bias_path", "fine_path", "pump", "resistor")
+    names = ("ring_white", "ring_flicker", "bias_path", "fine_path", "bias_block", "pump", "resistor")
     total = math.sqrt(sum(handmade_figures[f"jitter_{name}_ps"] ** 2 for name in names))
     assert handmade_figures["jitter_ps"] == pytest.approx(total)
     assert sum(handmade_figures[f"share_{name}_pct"] for name in names) == pytest.approx(100.0)

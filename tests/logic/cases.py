@@ -24,6 +24,9 @@ ACQ_TO_LOCK_PERIODS = 3
 
 DRIFT_RAMP_S = 80e-6
 
+# ring step in the forced-gear case
+RING_STEP = 0.97
+
 # slowed and railed rings
 TOP_V = 1.1
 RAIL_SHORT = 0.998
@@ -125,13 +128,32 @@ async def relock(harness):
     return await harness.run(COLD_LIMIT_S, until=lambda h: h.latest("lock"))
 
 
+def within_resolution(params, band, target, scale=1.0):
+    """True when the band at VHOLD lies above the target by less than the search resolves."""
+    share = scale * ring_frequency(params, band, params["vhold_v"]) / target - 1
+    return 0 <= share < SEARCH_RESOLUTION
+
+
+def check_band(case, params, band, kept, target, scale=1.0):
+    """The band the RTL kept against the one expected. The next band up also passes
+    when it lies within the search's resolution above the target at VHOLD, where the
+    RTL's count (which carries the divider delay) and the transistor-level search's
+    frequency comparison can fall either way."""
+    if band == kept + 1 and within_resolution(params, band, target, scale):
+        share = scale * ring_frequency(params, band, params["vhold_v"]) / target - 1
+        case.note(f"band {band} kept where {kept} was expected: band {band} is {100 * share:.3f} % fast at "
+                  f"VHOLD, inside the search's {100 * SEARCH_RESOLUTION:.1f} % resolution")
+        return True
+    return case.check(band == kept, f"band {band} kept, expected {kept}")
+
+
 def check_locked_at(case, harness, params, n, since=0):
     """Lock held, the plant's band kept and the ring on target; no cal_fail from since on."""
     target = target_hz(params, n)
     kept = params["ring"]["lock_bands"][str(n)]
     band = harness.latest("band")
     case.check(harness.latest("lock"), f"lock not held for {HOLD_AFTER_LOCK_S * 1e6:.0f} us after it was set")
-    case.check(band == kept, f"band {band} kept, lock_bands give {kept} at N = {n}")
+    check_band(case, params, band, kept, target)
     frequency = mean_frequency(harness, FINAL_SPAN_S)
     case.check(abs(error_ppm(frequency, target)) <= FINAL_PPM,
                f"final frequency {frequency / 1e6:.4f} MHz is {error_ppm(frequency, target):.0f} ppm off")
@@ -166,6 +188,44 @@ async def cold_start_cases(dut):
                 check_locked_at(case, harness, params, n)
             case.check_rules(harness)
             case.finish()
+
+
+# The search counts 16 REF cycles against the 16th FB edge, which carries the
+# divider delay, so it calls a band fast only about delay / (16 T), 0.16 to 0.23 %,
+# above the target. The plan gives the search about 0.3 % resolution.
+SEARCH_RESOLUTION = 0.003
+
+# share of a band step above the kept band at VHOLD where the reach case puts the target
+REACH_STEP = 0.9
+
+
+@cocotb.test()
+async def reach_cases(dut):
+    """The target 0.9 of a band step above the kept band at VHOLD, at N = 20 with each
+    corner's parameters: the search keeps that band and the loop tunes up to lock."""
+    _, params = typical()
+    cosim.start_clock(dut, params)
+    for corner, path in corner_files():
+        params = model_params.load(path)
+        case = Case(dut, f"reach_{corner}")
+        kept = params["ring"]["lock_bands"]["20"]
+        vhold = params["vhold_v"]
+        level = ring_frequency(params, kept, vhold)
+        step = ring_frequency(params, kept + 1, vhold) - level
+        scale = target_hz(params, 20) / (level + REACH_STEP * step)
+        case.note(f"ring_scale {scale:.4f}: 1.0 GHz lies {REACH_STEP} of a step above band {kept} at VHOLD")
+        harness, locked = await cold_start(dut, params, 20, ring_scale=scale)
+        check_band(case, params, harness.latest("band"), kept, target_hz(params, 20), scale)
+        if case.check(locked, f"no lock within {COLD_LIMIT_S * 1e6:.0f} us"):
+            await harness.run(HOLD_AFTER_LOCK_S)
+            frequency = mean_frequency(harness, FINAL_SPAN_S)
+            case.check(harness.latest("lock"), "lock not held")
+            case.check(abs(error_ppm(frequency, target_hz(params, 20))) <= FINAL_PPM,
+                       f"final frequency {error_ppm(frequency, target_hz(params, 20)):.0f} ppm off")
+            case.note(f"VCTRL settles at {harness.latest('vctrl'):.3f} V, window top {params['window_v'][1]:.3f} V")
+        case.check(not any(harness.trace["cal_fail"]), "cal_fail raised")
+        case.check_rules(harness)
+        case.finish()
 
 
 @cocotb.test()
@@ -283,9 +343,22 @@ async def forced_gear(dut):
     relocked = await relock(harness)
     case.check(relocked, "no lock at N = 20 with the gear forced narrow")
     case.check(not any(trace["gear"][since + 2:]), "GEAR went wide while forced narrow")
-    case.check(any(trace["acq"][since:]), "ACQ never rose in the narrow-gear acquisition, so the case shows nothing")
     if relocked:
         case.note(f"forced narrow relock took {(len(trace['lock']) - since) / harness.fref * 1e6:.2f} us")
+
+    # A ring step while locked in the forced narrow gear. The loop may acquire the
+    # search's release without the indicator tripping, so this step is what makes
+    # ACQ rise while GEAR stays narrow: lock must drop and come back.
+    since = len(trace["lock"])
+    harness.ring_scale *= RING_STEP
+    lost = await harness.run(FAIL_LIMIT_S, until=lambda h: not h.latest("lock"))
+    case.check(lost, f"lock held through a {100 * (1 - RING_STEP):.0f} % ring step in the forced narrow gear")
+    case.check(any(trace["acq"][since:]), "ACQ never rose after the ring step, so the case shows nothing")
+    relocked = await relock(harness)
+    case.check(relocked, "no relock after the ring step with the gear forced narrow")
+    case.check(not any(trace["gear"][since:]), "GEAR went wide while forced narrow")
+    if lost and relocked:
+        case.note(f"ring step: lock lost and regained {harness.elapsed() * 1e6:.2f} us into the case")
 
     # force released
     await harness.write(cosim.ADDR_GEAR, 0b00)

@@ -19,7 +19,6 @@ from model import params as model_params
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNER_FILES = {corner: ROOT / "model" / "params" / f"{corner}.json" for corner in model_params.CORNERS}
-HANDMADE = ROOT / "tests" / "cases" / "params_handmade.json"
 RESET_BENCH = ROOT / "tests" / "logic" / "reset_tb.sv"
 CASES_MODULE = "tests.logic.cases"
 
@@ -29,18 +28,13 @@ class LogicBenchError(RuntimeError):
 
 
 def chosen_params():
-    """Every corner's measured file, or the hand-written file until the model bench has made them."""
-    present = [(corner, path) for corner, path in CORNER_FILES.items() if path.is_file()]
-    if present and len(present) < len(CORNER_FILES):
-        missing = ", ".join(corner for corner, path in CORNER_FILES.items() if not path.is_file())
-        raise LogicBenchError(f"model/params lacks {missing}")
-    if not present:
-        if not HANDMADE.is_file():
-            raise LogicBenchError(f"no model/params files and no {HANDMADE.relative_to(ROOT)}")
-        present = [("handmade", HANDMADE)]
-    for _, path in present:
+    """Every corner's file from the model bench (make model-params)."""
+    missing = [corner for corner, path in CORNER_FILES.items() if not path.is_file()]
+    if missing:
+        raise LogicBenchError(f"model/params lacks {', '.join(missing)} (make model-params writes them)")
+    for path in CORNER_FILES.values():
         model_params.load(path)
-    return [(corner, str(path)) for corner, path in present]
+    return [(corner, str(path)) for corner, path in CORNER_FILES.items()]
 
 
 def run_cases(work, params):

@@ -3,6 +3,7 @@
 import pytest
 
 from model import cosim
+from model import params as model_params
 from tests.logic import cases, run
 
 PERIODS = 20
@@ -169,7 +170,17 @@ def test_some_corner_files_missing_fail(tmp_path, monkeypatch):
         run.chosen_params()
 
 
-def test_no_corner_files_fall_back_to_the_handmade_file(tmp_path, monkeypatch):
+def test_no_corner_files_fail(tmp_path, monkeypatch):
     files = {corner: tmp_path / f"{corner}.json" for corner in ("tt", "slow", "fast")}
     monkeypatch.setattr(run, "CORNER_FILES", files)
-    assert [corner for corner, _ in run.chosen_params()] == ["handmade"]
+    with pytest.raises(run.LogicBenchError, match="tt, slow, fast"):
+        run.chosen_params()
+
+
+def test_garbled_corner_file_fails(tmp_path, monkeypatch):
+    files = {corner: tmp_path / f"{corner}.json" for corner in ("tt", "slow", "fast")}
+    for path in files.values():
+        path.write_text('{"corner": "tt", "vdd": ')
+    monkeypatch.setattr(run, "CORNER_FILES", files)
+    with pytest.raises(model_params.ParamsError, match="not JSON"):
+        run.chosen_params()

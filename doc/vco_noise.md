@@ -2,12 +2,21 @@
 
 The jitter rows of the plan's "Jitter budget" give the ring's own devices 8 ps and the
 VCO's bias and fine path 3 ps at 1.0 GHz in the narrow gear. ngspice has no periodic
-noise analysis and its devices are silent in transient, so the bench `vco_noise`
+noise analysis and its devices are silent in transient, so the deck `vco_noise`
 estimates both lines from two kinds of simulation: the ring's impulse sensitivity
 function (ISF) from small charge kicks in one transient, and `.noise` with the ring
 frozen at points of its cycle. The deck is `benches/vco_noise.sp` and the arithmetic
 is in `benches/vco_noise.py`, which the tests in `tests/test_vco_noise.py` check
 against hand-worked cases.
+
+The deck runs inside the model bench (`python3 -m model.bench model`), which takes
+the spectra of each source from it for the model's jitter budget under the corner's
+own loop (see the model's page) and prints the budget lines below under the nominal
+loop, as `model.ring_jitter_ps` and `model.bias_jitter_ps` for the rows
+`vco_noise_ring` and `vco_noise_bias`. The post script still runs the same
+arithmetic on a run folder of the deck alone. The tables in this page come from the
+deck's own bench runs before it moved into the model bench; the model bench gives
+the same figures on the same netlist (6.12 and 3.14 ps at tt).
 
 ## Operating point
 

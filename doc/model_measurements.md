@@ -1,0 +1,97 @@
+# Block measurements for the model
+
+The model takes every block figure from transistor runs at the corner that signoff
+sets, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. `measure.measure_blocks` runs
+seven decks side by side (the Simulator keeps ngspice to three at once) and returns
+the pieces of the params dict below. The decks are built in `model/block_decks.py`.
+Each block sits with its real neighbours: the bias block feeds every current input,
+and logic inputs come from sources behind 1 kOhm and 20 fF, as in the loop bench.
+
+## What is measured
+
+| key | run | how |
+|---|---|---|
+| pump.main_up_a, main_dn_a | block_pump | DC sweep of a held VCTRL from 0.10 to 1.10 V in 50 mV steps, main pump behind its own 0 V meter, GEAR narrow |
+| pump.wide_up_a, wide_dn_a | block_pump | the same with GEAR wide, read at the wide pump's own meter |
+| pump.noise_a2_hz, flicker_a2 | block_pump | .noise of the main pump's current (a CCVS on its meter) with UP and DN on at 0.6 V |
+| pfd.min_pulse_s | block_pfd | REF and FB with the same edges through the receivers and the PFD loaded by both pumps and the indicator, giving the mean of UP's and DN's third pulse |
+| lsi.v_high, v_low | block_lsi | DC sweeps of VA (held through 1 mOhm) up and down, ACQ at half supply |
+| lsi.ca_f | block_lsi | AC at VA, 1 MHz, 0.6 V |
+| lsi.charge_a, leak_a, v_clamp | block_lsi | transient: CLR, UP held on for 200 ns, then released until ACQ falls |
+| vhold_v | block_taps | operating point of the bias block with the filter's hold switches on VHOLD |
+| window_v | block_taps | DC sweeps of VCTRL up and down into vwin, at the edge where LO or HI is asserted |
+| filter.r_ohm, c1_f, c2_f | block_filter | AC at VCTRL of lf alone at 150 kHz, narrow gear |
+| filter.r_wide_ohm | block_filter | the same at 600 kHz, wide gear |
+| filter.gear_step_v | block_gear_step | lf alone on a free VCTRL at 0.6 V while the indicator's drivers, forced, take GEAR from wide to narrow, read 1 ns after the GEAR edge |
+| noise.* | vco_noise | the vco_noise deck on the judged netlist, its files read through the vco_noise bench's own functions |
+
+Pump currents are magnitudes in their own direction. A current of more than 10 nA the
+wrong way fails the run, and a smaller one past compliance is floored at zero.
+
+The pump noise is fitted as S(f) = noise_a2_hz + flicker_a2 / f through the spectrum
+at 1 kHz and 1 MHz. At tt the fit stays within about 1 % of the .noise spectrum from
+1 kHz to 10 MHz.
+
+The filter solve uses the current into VCTRL and V(n1) for 1 V at VCTRL. The series
+branch carries j w C1 V(n1), so the real part of the current gives C1, the rest of its
+imaginary part gives C2, and (1 - V(n1)) over the series current gives R. A solve whose
+resistance has an imaginary part above 5 % of its real part fails, as does a C1 that
+differs by more than 5 % between the two gears.
+
+## The indicator's figures
+
+The plant integrates (charge - leak) / C_A while UP or DN is high and leak / C_A
+otherwise, so the currents are set from the slopes that the transient shows on the
+capacitance from the AC run. The rising slope is fitted from 0.1 V to V_H - 50 mV, and
+the falling slope from V_L + 50 mV to 50 mV under V_H. At tt the leak from the slope
+(0.526 uA) equals the leak that the DC sweep reads at 0.6 V.
+
+The clamp keeps sinking current for several nanoseconds after UP falls (longer at
+125 C), so VA drops quickly from its held level before the leak ramp takes over. We
+therefore give v_clamp as the leak ramp extrapolated back to the UP edge. With that
+level the plant's decay from the clamp to V_L takes as long as the transistor run's.
+The level held under the full 10 uA is printed in the run's provenance line (1.074 V
+at tt).
+
+V_H and V_L come from DC sweeps, so they are static thresholds. The Schmitt trigger
+decides late on a fast ramp: in the transient ACQ rose at VA = 0.94 V at tt (18 V/us),
+76 mV above the static V_H, which is about 4 ns of delay. The plant does not model it.
+
+## Results
+
+Schematic, from `measure_blocks(noise=True)` run once at each corner with signoff's
+corner headers. Currents at VCTRL = 0.6 V.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| main pump UP / DN (uA) | 5.941 / 5.990 | 5.603 / 5.667 | 6.382 / 6.431 |
+| wide pump UP / DN (uA) | 89.24 / 89.99 | 84.12 / 85.16 | 95.80 / 96.56 |
+| pump noise, white (A^2/Hz) | 3.80e-24 | 3.94e-24 | 3.65e-24 |
+| pump noise, flicker (A^2) | 4.06e-19 | 3.12e-19 | 4.72e-19 |
+| PFD least pulse (ps) | 187.3 | 257.7 | 134.6 |
+| C_A (pF) | 0.544 | 0.593 | 0.495 |
+| charge / leak (uA) | 10.29 / 0.526 | 11.20 / 0.585 | 10.31 / 0.516 |
+| V_H / V_L / clamp (V) | 0.8645 / 0.3505 / 0.948 | 0.8145 / 0.3415 / 0.837 | 0.9215 / 0.3665 / 1.035 |
+| VHOLD (V) | 0.4500 | 0.4305 | 0.4699 |
+| window, LO / HI (V) | 0.3973 / 0.7742 | 0.3778 / 0.7352 | 0.4163 / 0.8132 |
+| R / R wide (kOhm) | 38.00 / 9.42 | 42.58 / 10.73 | 33.92 / 8.28 |
+| C1 / C2 (pF) | 28.04 / 0.993 | 30.86 / 1.085 | 25.24 / 0.897 |
+| gear step (mV) | +2.97 | +2.55 | +3.46 |
+
+## CPU time
+
+User plus system seconds of each ngspice process, from the same runs.
+
+| run | tt | slow | fast |
+|---|---|---|---|
+| block_pump | 2.4 | 1.9 | 2.3 |
+| block_pfd | 17.5 | 17.2 | 17.2 |
+| block_lsi | 14.1 | 11.2 | 13.3 |
+| block_taps | 3.0 | 3.0 | 2.9 |
+| block_filter | 0.3 | 0.3 | 0.3 |
+| block_gear_step | 8.9 | 9.4 | 10.2 |
+| vco_noise | 110.0 | 109.4 | 197.5 |
+| total | 156 | 152 | 244 |
+
+Without the ring noise (`noise=False`, as the loop bench runs it) a corner costs
+about 47 CPU seconds.
