@@ -86,9 +86,10 @@ def main():
         "signoff does not report the CPU time of a single run, so the table gives each "
         "bench's runs by their wall time, from the first file written in a run's folder "
         "to the last. Every ngspice run uses one thread, so a run's wall time is its CPU "
-        "time plus any time it waited for a core, an upper bound. The loop bench starts "
-        "its ngspice runs itself and prints their CPU time, and for it the last column "
-        "gives that figure; for the other benches it gives the wall time.",
+        "time plus any time it waited for a core, an upper bound. The model and loop "
+        "benches start their ngspice runs themselves and print those runs' CPU time, and "
+        "the logic bench prints its own, so for them the last column gives that figure; "
+        "for the other benches it gives the wall time.",
     ]
     for paragraph in paragraphs:
         lines += textwrap.wrap(paragraph, 80) + [""]

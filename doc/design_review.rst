@@ -29,8 +29,11 @@ First round
      - Hold at VHOLD near the window bottom (0.375 of VDD, 0.45 V at 1.2 V),
        band step at most 0.8 of the window's tuning above VHOLD, reach at least
        1.1 steps. The retry takes the neighbouring band.
-     - osc bench, row ``osc_reach`` at every corner. The model case with the
-       target 0.9 step above a band comes with the model.
+     - osc bench, row ``osc_reach`` at every corner. The logic bench's reach
+       cases put 1.0 GHz 0.9 of a band step above the kept band at VHOLD with
+       each corner's parameters, and the RTL must lock. At slow a tenth of a
+       step is 0.2 %, inside the search's resolution, so the RTL may keep the
+       next band up there and tune down instead (it does, and says so).
    * - R2
      - Without a hold input the PFD keeps pumping during a search step, the
        indicator goes wide and up to 320 uA peaks land on the held node, moving
@@ -47,16 +50,20 @@ First round
      - The vwin comparators flag VCTRL outside the window (0.40 to 0.775 V at
        1.2 V, taps that are fractions of VDD). Lock needs the narrow gear for
        2 us and VCTRL inside the window.
-     - vwin bench (trip points). The cocotb cases (railed 0.2 % off, temperature
-       drift, unreachable band) come with the logic.
+     - vwin bench (trip points). Lock is judged from ACQ and vwin in the RTL.
+       Logic bench cases ``railed_ring`` (band 31 tops out 0.2 % short: no lock,
+       then cal_fail), ``drift`` (the ring drifts 10 % over 80 us: loss of lock,
+       a new search and lock again, no band step while locked) and
+       ``unreachable_override`` (no lock).
    * - R4
      - The band legs mirror a plain 10 uA reference, whose noise alone gives about
        32 ps of jitter against a 12 ps row.
      - high
      - The legs' bias gate is RC-filtered far below the loop bandwidth, with a
        start-up bypass, and the bias path gets its own jitter line.
-     - vco_noise bench, rows ``vco_noise_bias`` and ``vco_noise_ring`` at every
-       corner. The model's jitter by source comes with the model.
+     - vco_noise deck, rows ``vco_noise_bias`` and ``vco_noise_ring`` at every
+       corner, now printed by the model bench, which also gives the jitter by
+       source under the corner's own loop (row ``jitter``).
    * - R5
      - Jitter was budgeted at the typical corner, but at the slow corner with the
        loop gain at 0.6 of nominal it misses unless the ring's flicker corner is
@@ -64,7 +71,11 @@ First round
      - medium
      - Budget at the slow corner, keep the narrow-gear gain at least 0.8 of
        nominal, ring at most -100 dBc/Hz at 1 MHz (tt) and -98 (slow).
-     - The model's jitter row at every corner, when the model lands.
+     - Row ``jitter`` at every corner from the model bench: 9.8 ps at slow, the
+       worst, against 12 ps. The narrow gain at slow is 0.79 of tt's (0.445
+       against 0.561 MHz), and the ring's own line under that loop is 8.9 ps,
+       over the 8 ps budget line, so the stretch row (9 ps) is missed at slow.
+       Row ``model_gain_ratio`` prints N = 10 against N = 20.
    * - R6
      - A full transistor loop run at 1 GHz needs hundreds of thousands of time
        points at about 9 to 17 ms each, far over 30 minutes a corner.
@@ -100,7 +111,9 @@ First round
      - medium
      - The model starts from the phase and frequency offset measured on the
        transistor run's first divided periods.
-     - ``model_agreement`` row, with the model.
+     - Row ``model_agreement`` at every corner: the loop bench starts the model
+       from the settle_n20 run's first phase error and the VCTRL that gives its
+       first two FB periods, then compares the two trajectories (6.3 % at tt).
 
 Second round
 ------------
@@ -131,8 +144,11 @@ Second round
      - high
      - While locked, the band change must ramp the changed legs over about 1 ms
        and block further steps until the ramp ends. A drift case goes into the
-       model.
-     - Not built yet (logic and model); listed in ``signoff/pending``.
+       model. The plan later chose no band step in lock at all: a drift out of
+       the window is a loss of lock and runs the search again.
+     - The RTL never steps the band while lock is set. Every logic bench case
+       checks that at every period, and the ``drift`` case shows the loss of
+       lock and the new search.
    * - S3
      - Lock was judged from GEAR, which the forced-gear register overrides, so a
        forced wide gear never locks and a forced narrow gear always does.
@@ -140,8 +156,10 @@ Second round
      - lsi brings the Schmitt trigger's own decision out on ACQ, ahead of the
        force multiplexer. The logic judges lock from ACQ and uses GEAR only for
        the pump and the filter.
-     - lsi bench (force check, ACQ follows VA while GEAR is forced). The logic's
-       forced-gear cases come with the logic.
+     - lsi bench (force check, ACQ follows VA while GEAR is forced). Logic bench
+       case ``forced_gear``: lock holds when the gear is forced wide, and a 3 %
+       ring step in the forced narrow gear raises ACQ, drops lock and relocks
+       with GEAR still narrow.
    * - S4
      - At N = 10 on a fast corner band 0 can be fast at VHOLD yet lock inside the
        window, and the search would flag a calibration failure on a good
@@ -150,7 +168,9 @@ Second round
      - When band 0 is fast at VHOLD, keep it and release the loop, and raise the
        failure only if VCTRL then settles below the window. An N = 10 case at the
        fast corner goes into the logic bench.
-     - Not built yet (logic); listed in ``signoff/pending``.
+     - Logic bench case ``band0_fast`` with the fast corner's parameters, where
+       band 0 runs at 502 MHz at VHOLD: band 0 kept, lock, no calibration
+       failure. ``slow_ring`` and ``railed_ring`` show cal_fail at band 31.
 
 Review of the first loop
 ------------------------
@@ -182,8 +202,10 @@ benches named, at the corners given in ``doc/crossings.rst`` and the README.
        ends, 0.79 to 1.08 over tt's and 0.72 to 1.27 over slow's, so the row
        stays unmet after
        three recorded attempts and is listed in ``signoff/pending``. The
-       model's phase margin, bandwidth and loop-gain ratio rows come with the
-       model.
+       model's rows ``phase_margin`` (55.9 deg least, at fast) and
+       ``bandwidth_max`` (2.5 MHz) hold at every corner over both gears, N = 10
+       and 20 and both ends of the band in use. Its ``model_gain_ratio`` reads
+       0.92 at tt, 0.93 at fast and 1.29 at slow, listed with the osc row.
    * - D2
      - The ring's bias path alone gave 28 to 34 ps of jitter at slow.
      - Leg bias filter at 3.4 kHz, every leg and mirror degenerated with rppd,
@@ -207,8 +229,9 @@ benches named, at the corners given in ``doc/crossings.rst`` and the README.
      - The pump bench sweeps 0.1 to 1.1 V, the behavioural ring is fitted up to
        1.1 V, and the gear run's peak VCTRL is judged.
      - loop row ``loop_gear_peak`` at every corner; pump rows
-       ``pump_window_high``. The logic ignoring HI while GEAR is wide comes with
-       the logic.
+       ``pump_window_high``. The model's plant clips both pumps by the currents
+       that the model bench measures up to 1.1 V, and the RTL ignores HI while
+       GEAR is wide.
    * - D5
      - The wide pump's 15 times was a product of drain voltages (13.6 to 17.0).
      - cp_wide is cascoded like cp_main, so both pumps' legs see the same drain

@@ -26,6 +26,7 @@ LOOP_RUNS = {
     "loop_correction": "locked",
     "loop_fb_fit": "locked",
     "power": "locked",
+    "model_agreement": "settling against the model",
 }
 
 

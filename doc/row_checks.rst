@@ -125,6 +125,63 @@ pass, the loop slips on the loop as it stood before the ring's second pass.
        the bench's edge measures found nothing after that, so ``dcc_duty`` was
        reported as not measured, which fails
 
+Model and logic rows
+--------------------
+
+The model's rows were tried on copies of the model's parameters at tt (the
+``params.json`` of a ``signoff sim signoff/robgear.toml model --corner tt`` run on
+the schematics) with one quantity changed as a slip would change it, without a new
+circuit run, and ``model_agreement`` on the ``settle_n20`` waveforms of a loop bench
+run at tt with the model's pump doubled. The logic rows were tried on copies of
+``rtl/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - row
+     - slip
+     - what the run gave
+   * - ``phase_margin``
+     - C2 ten times its measured value
+     - 29.2 deg against 50 deg: missed
+   * - ``bandwidth_max``
+     - the wide pump four times its measured currents
+     - 7.77 MHz against 5 MHz: missed
+   * - ``bandwidth_wide``
+     - the gear switch open (wide-gear resistor equal to R)
+     - 5.48 MHz against 2.0 to 2.8 MHz: missed
+   * - ``jitter``
+     - the ring's white and flicker noise four times their measured density
+     - 13.4 ps against 12 ps: missed
+   * - ``model_gain_ratio``
+     - the N = 10 band's tuning curve twice as steep about VHOLD
+     - 1.82 against 0.8 to 1.2: missed
+   * - ``lock_time``
+     - every pump current a tenth of its measured value
+     - 17.9 us against 15 us: missed
+   * - ``gear_steady``
+     - the Schmitt trigger's hysteresis cut to 2 mV with the pumps at 0.3 of
+       their currents
+     - 4 gear changes against 2: missed (with the pumps as measured the
+       indicator never trips at tt, so hysteresis alone is not seen there)
+   * - ``model_agreement``
+     - the model's main pump twice the measured currents, against the run's
+       own transistor pumps
+     - 25.6 % against 20 %: missed (6.3 % with the pump as measured)
+   * - ``logic_bench``
+     - the search keeps the first band that is fast (the planted fault
+       ``logic_search_first_fast``)
+     - 2 failed cases (cold start at N = 20 at slow, reach at fast): missed.
+       At tt the lock wait's time-out and retry with the next band still
+       locked, 3.7 us later than without the slip
+   * - ``logic_calfail``
+     - cal_fail tied low in the sequencer
+     - calfail_flagged 0 against 1: missed, and 3 failed cases
+   * - ``logic_reset``
+     - one register's reset removed
+     - 2 unknown outputs after reset against 0: missed
+
 Not tried yet
 -------------
 

@@ -102,7 +102,7 @@ def plot_phase_noise(result, path, title):
     import matplotlib.pyplot as plt
 
     labels = {"ring_white": "ring, white", "ring_flicker": "ring, flicker", "bias_path": "bias path",
-              "fine_path": "fine path", "pump": "main pump", "resistor": "filter R"}
+              "fine_path": "fine path", "bias_block": "bias block", "pump": "main pump", "resistor": "filter R"}
     freq = result["freq"]
     figure, axes = plt.subplots(figsize=(7, 5))
     for name, label in labels.items():

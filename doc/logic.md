@@ -141,24 +141,25 @@ whichever is less. The plant's ACQ, GEAR, LO and HI at the end of the period are
 driven 1 ns before the next REF edge. The harness keeps a trace a period (time,
 band, m, hold, rstb, frc, frcv, gear, acq, lo, hi, vctrl, f_vco, lock, cal_fail).
 
-The cases take model/params/{tt,slow,fast}.json once the model bench has made them,
-and until then the hand-written tests/cases/params_handmade.json (typed from a CI
-run, not a measurement). The cold starts run at every corner, and the other cases
-at tt. Every case also checks three rules at each period: lock is low three periods
+The cases take model/params/{tt,slow,fast}.json, which `make model-params` writes
+from the model bench's runs, and the bench stops with an error if one is missing or
+garbled. The cold starts and the reach cases run at every corner, band0_fast at
+fast, and the other cases at tt. Every case also checks three rules at each period: lock is low three periods
 after the plant reports ACQ high (two synchroniser flops and the lock flip-flop),
 the band never changes between two locked periods, and lock and hold are never set
 together.
 
 | case | what is done | passes when |
 |---|---|---|
-| cold_start_CORNER_nN | reset at N = 20 and at N = 10, ring preset to band 16 at VHOLD | lock within 40 us, still set 4 us later, band equal to the params' lock_bands, mean frequency of the last 1 us within 100 ppm, no cal_fail |
+| cold_start_CORNER_nN | reset at N = 20 and at N = 10, ring preset to band 16 at VHOLD | lock within 40 us, still set 4 us later, band equal to the params' lock_bands (or the next band up when that lies under 0.3 % above the target at VHOLD), mean frequency of the last 1 us within 100 ppm, no cal_fail |
+| reach_CORNER | N = 20, ring_scale so that 1.0 GHz lies 0.9 of a band step above the kept band at VHOLD | that band kept (or the next, as above), lock within 100 ppm, no cal_fail |
 | n_steps | M 5 to 10 and back while locked | HOLD within 3 cycles of the write, five search steps, lock again with the right band and frequency |
 | slow_ring | ring_scale so that band 31 gives 90 % of 1.0 GHz at 1.1 V | band 31 kept, no lock, cal_fail (printed as calfail_flagged) |
 | band0_fast | N = 10 at the fast corner, ring_scale raised if needed so that the target lies midway between 0.40 V and VHOLD on band 0 | band 0 kept, lock within 100 ppm, no cal_fail |
-| forced_gear | forced wide while locked, relock at N = 10 forced wide, relock at N = 20 forced narrow | frc and frcv follow the register, lock held under forced wide, lock regained in both, ACQ seen high in the narrow acquisition while GEAR stayed narrow |
+| forced_gear | forced wide while locked, relock at N = 10 forced wide, relock at N = 20 forced narrow, then a 3 % ring step in the forced narrow gear | frc and frcv follow the register, lock held under forced wide, lock regained in both, and after the step ACQ high, lock lost and regained while GEAR stays narrow |
 | bad_m | M writes of 4, 11 and 21 while locked | error bit set, M still 10, no hold, lock and band unchanged, error cleared by writing 1 |
 | drift | ring_scale ramped over 80 us until the kept band needs 50 mV above the window top | lock lost through the window (ACQ low before), a new search, lock regained within 100 ppm, RELOCK reads 1 |
-| railed_ring | ring_scale so that band 31 gives 0.998 GHz where both UP currents have died (1.1 V in the hand-written params) | band 31 kept, no lock, cal_fail, the ring ends short by less than 1 % |
+| railed_ring | ring_scale so that band 31 gives 0.998 GHz at 1.1 V, where the UP currents fade | band 31 kept, no lock, cal_fail, the ring ends short by less than 1 % |
 | unreachable_override | override to band 0 at N = 20 while locked, then the override cleared | no lock and band 0 throughout, cal_fail at the time-out, lock regained after the clear |
 
 The drift ramp is slow on purpose. A ramp of 6 % in 10 us pushed the narrow loop's
@@ -182,27 +183,30 @@ one band above the boundary it found, so it keeps the first band that is fast.
 
 ## Results
 
-All from `python3 -m tests.logic.run` with the hand-written parameters, so these
-are model figures and no measurement. The last run took 9.6 s of CPU (user and
-system).
+From `python3 -m tests.logic.run` with the parameters of `make model-params` at
+commit b35a956 (the model's plant on parameters measured on the schematics), so
+these are model figures. The run took 10 s of CPU (user and system).
 
 | case | result | simulated |
 |---|---|---|
-| cold_start_handmade_n20 | pass, lock at 6.63 us on band 23 | 10.6 us |
-| cold_start_handmade_n10 | pass, lock at 6.64 us on band 11 | 10.6 us |
-| n_steps_handmade | pass, lock 5.6 us after each write | 25.8 us |
-| slow_ring_handmade | pass, cal_fail at 23.2 us | 23.2 us |
-| band0_fast_handmade | pass, ring_scale raised to 24.4, VCTRL settles at 0.425 V | 9.2 us |
-| forced_gear_handmade | pass, narrow-only relock in 7.8 us | 20.9 us |
-| bad_m_handmade | pass | 9.7 us |
-| drift_handmade | pass, lost at VCTRL 0.753 V, relocked on band 25 | 91.6 us |
-| railed_ring_handmade | pass, ring ends 4780 ppm short at 1.088 V | 23.2 us |
-| unreachable_override_handmade | pass | 36.4 us |
+| cold_start_tt_n20, _n10 | pass, lock at 5.2 us on bands 16 and 2 | 9.2 us each |
+| cold_start_slow_n20, _n10 | pass, lock at 6.6 and 5.2 us on bands 18 and 3 (band 3 is 0.087 % fast at VHOLD, inside the resolution) | 10.6, 9.2 us |
+| cold_start_fast_n20, _n10 | pass, lock at 5.2 us on bands 15 and 0 | 9.2 us each |
+| reach_tt, reach_fast | pass on bands 16 and 15, VCTRL 0.522 and 0.647 V | 10.6, 10.5 us |
+| reach_slow | pass on band 19, 0.2 % fast at VHOLD (a tenth of a step there) | 9.2 us |
+| n_steps_tt | pass, lock 4.2 us after each write | 21.6 us |
+| slow_ring_tt | pass, cal_fail at 14.9 us | 14.9 us |
+| band0_fast_fast | pass, band 0 at 502 MHz at VHOLD with ring_scale 1, VCTRL settles at 0.459 V | 9.2 us |
+| forced_gear_tt | pass | 23.3 us |
+| bad_m_tt | pass | 8.3 us |
+| drift_tt | pass, lost at VCTRL 0.779 V, relocked on band 20 | 90.2 us |
+| railed_ring_tt | pass, ring ends 451 ppm short at 1.148 V | 11.0 us |
+| unreachable_override_tt | pass | 33.6 us |
 
-failures = 0, calfail_flagged = 1 and reset_unknowns = 0. With the planted fault the
-same run gave failures = 3 (the N = 20 cold start, the N step and the override case
-kept band 24 where the plant keeps 23). The lock-time run on the same parameters
-gave lock_us = 3.42 and gear_changes = 2.
+failures = 0, calfail_flagged = 1 and reset_unknowns = 0. With the planted fault on
+a copy the same run gave failures = 2: the N = 20 cold start at slow and the reach
+case at fast kept the band above. At tt the lock wait's time-out and its retry with
+the next band down still locked, 3.7 us later.
 
 `yosys -p "read_slang rtl/*.sv; synth -top robgear_logic"` maps the logic to 498
 generic cells, 86 of them flip-flops, with no latches.

@@ -139,29 +139,46 @@ lock_us and gear_changes come from the logic bench's cosim run. `figures.lock_tr
 turns its per-period trace into them. `figures.print_cases` prints the table of loop
 cases behind pm_min_deg and bw_max_mhz.
 
-## Results on the hand-written params
+## Results at the corners
 
-tests/cases/params_handmade.json is typed by hand from the figures of the schematic CI
-run of issue 6 at tt. It is not a measurement, and the figures below are the model's on
-those params only. They show the model at work until the model bench writes measured
-params.
+The model bench's figures at each corner, from `make model-params` (`signoff sim
+signoff/robgear.toml model --corner tt,slow,fast`) on the schematics at commit
+b35a956. Every figure is the model's, with its parameters measured on the schematic
+at that corner, and the jitter is an estimate from .noise and the ring's ISF.
 
-| figure | value |
-|---|---|
-| pm_min_deg | 59.4 (wide gear, N = 10) |
-| bw_max_mhz | 1.95 (wide gear, N = 20) |
-| bw_narrow_mhz, pm_narrow_deg | 0.487, 65.0 |
-| bw_wide_mhz, pm_wide_deg | 1.95, 59.5 |
-| gain_ratio | 0.979 |
-| jitter_ps | 7.73 |
-| ring white, ring flicker | 3.16, 4.88 ps |
-| bias path, fine path | 4.36, 1.41 ps |
-| main pump, filter R | 1.04, 1.96 ps |
-| gear_step_ps | 0.0 (no switch charge and matched pumps in these params) |
-| temp_span_low_c, temp_span_high_c | -40, 121.3 |
+| figure | tt | slow | fast | row |
+|---|---|---|---|---|
+| pm_min_deg | 59.1 | 59.7 | 55.9 | at least 50 |
+| bw_max_mhz | 2.28 | 1.84 | 2.49 | at most 5 |
+| bw_narrow_mhz (pm_narrow_deg) | 0.561 (65.6) | 0.445 (65.9) | 0.649 (64.8) | 0.5 to 0.7 at tt |
+| bw_wide_mhz (pm_wide_deg) | 2.23 (59.2) | 1.79 (60.8) | 2.55 (57.3) | 2.0 to 2.8 at tt |
+| gain_ratio | 0.92 | 1.29 | 0.93 | 0.8 to 1.2 (project row) |
+| jitter_ps | 7.60 | 9.82 | 6.04 | at most 12 (stretch 9) |
+| ring white, ring flicker (ps) | 3.59, 5.28 | 4.61, 7.56 | 2.95, 3.76 | |
+| bias path, fine path, bias block (ps) | 3.00, 1.28, 0.56 | 3.05, 1.37, 0.67 | 2.68, 1.14, 0.45 | |
+| main pump, filter R (ps) | 1.17, 2.14 | 1.29, 2.18 | 0.99, 2.00 | |
+| gear_step_ps | 29.6 | 23.8 | 33.6 | under 50 (stretch) |
+| lock_us (gear_changes) | 5.14 (0) | 3.58 (2) | 4.84 (0) | at most 15 (at most 2) |
+| temp_span_low_c, temp_span_high_c | -40, 104 | -40, 125 | -40, 125 | printed only |
 
-The narrow crossover lies below the plan's 0.6 MHz because these params carry a Kvco of
-267 MHz/V at 1.0 GHz against the 330 MHz/V that the plan's filter was sized for.
+The worst jitter is at slow, where the narrow loop is slowest (0.445 MHz) and the
+ring's flicker is highest. There the ring's own line under the corner's loop is
+8.9 ps, over the plan's 8 ps budget line, which the row `vco_noise_ring` judges under
+the nominal loop (7.0 ps). The total still meets the 12 ps row with 2.2 ps to spare,
+but not the 9 ps stretch row.
+
+The loop gain at N = 10 is 1.29 times that at N = 20 at slow, where the ring's Kvco at
+its N = 20 lock point falls to 170 MHz/V at the window top. Phase margin stays above
+55 deg in every case, because C1/C2 is 30 and the wide gear's crossover stays under
+2.6 MHz.
+
+At tt and fast the loop acquires the search's release without the indicator tripping,
+because the search leaves the ring within one band step and the phase restarts
+aligned. At slow the indicator goes wide once and returns.
+
+A calibration at 27 C holds at tt up to 104 C: above it the N = 20 lock point leaves
+the window, loss of lock is flagged and the search runs again (the logic bench's
+drift case shows the relock).
 
 ## Tests
 
