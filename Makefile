@@ -3,9 +3,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/robgear.sim
-# signoff's jobs: half the cores, because each loop bench runs three ngspice
-# processes of its own and more than one process a core costs CPU time
-JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n / 2)); else echo 2; fi)
+# signoff's jobs: under half the cores, because the model and loop benches each run
+# three ngspice processes of their own and more than one process a core costs CPU time
+JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 6 ]; then echo $$((n / 2 - 1)); else echo 2; fi)
 
 .PHONY: test unit signoff loop osc loop-corners model-params clean
 

@@ -169,6 +169,13 @@ run at tt with the model's pump doubled. The logic rows were tried on copies of
      - the model's main pump twice the measured currents, against the run's
        own transistor pumps
      - 25.6 % against 20 %: missed (6.3 % with the pump as measured)
+   * - ``bandwidth_narrow``
+     - cp_main's source leg drawn with two units of the master (the planted
+       fault ``cp_main_source_leg_doubled``), a ``signoff sim`` of the model
+       bench at tt on a patched copy of the circuits
+     - UP 11.3 uA against DN 6.0 uA, 0.795 MHz against 0.5 to 0.7 MHz: missed;
+       ``phase_margin``, ``bandwidth_max``, ``bandwidth_wide`` and ``lock_time``
+       still met
    * - ``logic_bench``
      - the search keeps the first band that is fast (the planted fault
        ``logic_search_first_fast``)

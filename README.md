@@ -42,8 +42,9 @@ through `signoff run signoff/robgear.toml`. The loop bench's figures name their
 run: settling (PFD, pumps, filter, indicator, window comparators and bias on
 transistors around a behavioural ring and divider fitted at that corner), gear (the
 same, released from VHOLD with an 8 ns error), or locked (the whole transistor deck,
-ten reference cycles). Rows judged by the model and the logic are not measured yet;
-`signoff/pending` lists them with everything else that is open.
+ten reference cycles). The model bench's figures come from the Python model with
+its parameters measured on the schematics at that corner, and the logic bench's from
+the RTL in Icarus around the model. `signoff/pending` lists everything that is open.
 
 <!-- results table: written by doc/results.py from a CI run; edit the generator -->
 | row | tt | slow | fast | limit | bench, run | netlist |
@@ -108,8 +109,8 @@ released from VHOLD with an 8 ns phase error in the narrow gear, the indicator's
 VA crosses the upper trip point and GEAR goes wide, the error collapses, VA decays
 and the loop returns to the narrow gear and stays locked. The tuning curves
 (`doc/tuning_curves_tt.png`, made by `make osc`) show every band over the
-control window, and `doc/phase_noise_slow.png` the ring's phase noise by source at
-the slow corner, from the vco_noise bench.
+control window, and `doc/phase_noise_slow.png` the output's phase noise by source
+in the narrow loop at the slow corner, the worst for jitter, from the model bench.
 
 The loop bench uses the specification's two-run form, because a whole
 transistor run to settling would take several hours a corner (see
@@ -117,6 +118,31 @@ transistor run to settling would take several hours a corner (see
 the same bench measures on the transistor ring at that corner just before, up to
 1.1 V, and the behavioural dividers carry the delay measured on the transistor
 dividers.
+
+## Model and logic
+
+The model (`model/`) is the loop's equations, a noise budget and a time-domain
+plant that steps the PFD, pumps, filter, ring, dividers and indicator one
+reference period at a time. The model bench (`python3 -m model.bench model`)
+measures every block at the corner on transistors (pump currents to 1.1 V, the
+PFD's least pulse, the indicator's currents and thresholds, the filter in both
+gears, the ring's search points and tuning curves, and the ring's noise from
+`.noise` and its ISF) and computes phase margin and bandwidth over both gears,
+N = 10 and 20 and both ends of the band in use, the jitter by source, and the lock
+time with the RTL doing the band search. The loop bench compares the model with
+its settling run on the same phase step (`model_agreement`):
+
+![model agreement](doc/model_agreement_tt.png)
+
+The logic (`rtl/`, SystemVerilog) is a register block, a start-up sequencer, the
+5-bit band search that counts the divided clock against the reference, and lock
+and loss-of-lock detection from the indicator's ACQ and the window comparators.
+Its bench (`python3 -m tests.logic.run`) runs the RTL under cocotb in Icarus
+around the plant with each corner's parameters (`model/params/`, written by `make
+model-params`) and checks cold starts, N steps, a ring that no band brings to the
+target (calibration failure), band 0 fast at VHOLD, forced gears, loss of lock
+and recovery, and an Icarus reset test. `doc/model.md`,
+`doc/model_measurements.md` and `doc/logic.md` describe them.
 
 Further pages: `doc/vco.md` and `doc/vco_noise.md` (the ring and its noise),
 `doc/dcc.md` (the corrector), `doc/lsi.md` (the indicator),
@@ -129,20 +155,21 @@ failure, with its cause and fix).
 ## Tools
 
 The project needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
-NumPy, Matplotlib and pytest, and the `signoff` command. `signoff` is the project's
+NumPy, Matplotlib, pytest and cocotb, Icarus Verilog (iverilog and vvp), and the
+`signoff` command. `signoff` is the project's
 sign-off: only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that every check that failed is on the pending list.
 
 ## Use
 
-    make loop     # the loop at the typical corner, with its lock transient in doc/
-    make test     # unit tests, then signoff run on every configuration in signoff/
+    make loop          # the loop at the typical corner, with its lock transient in doc/
+    make model-params  # the model bench at every corner, its parameters into model/params/
+    make test          # unit tests, then signoff run on every configuration in signoff/
 
 `make loop` takes about 12 minutes of wall time on an 8-core machine (the loop
-bench at tt is 30 CPU minutes). It runs to its end, copies the lock transient to `doc/`,
+bench at tt is about 26 CPU minutes). It runs to its end, copies the lock transient to `doc/`,
 prints every figure of the loop bench, and names the rows that have no figure yet.
-Until the model is built the row `model_agreement` has none, so `signoff sim`
-exits with status 1 and make stops with "Error 1" after printing all of that. `make osc` runs the oscillator bench
+`make osc` runs the oscillator bench
 at the typical corner and writes its tuning curves to `doc/`, and `make
 loop-corners` runs the loop at the slow and fast corners, with its logs and plots in
 `doc/runs/`. `make test` is the CI's command; it took 33 minutes on 8 cores and
