@@ -3,9 +3,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/robgear.sim
-# signoff's jobs: under half the cores, because the model and loop benches each run
-# three ngspice processes of their own and more than one process a core costs CPU time
-JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 6 ]; then echo $$((n / 2 - 1)); else echo 2; fi)
+# signoff's jobs: a quarter of the cores and at least two, because the model and loop
+# benches each run three ngspice processes of their own, and on a busy machine each
+# run costs more CPU time (the loop's settling runs about 45 % more with nine
+# ngspice processes on eight cores than alone)
+JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 8 ]; then echo $$((n / 4)); else echo 2; fi)
 
 .PHONY: test unit signoff loop osc loop-corners model-params clean
 

@@ -24,25 +24,10 @@ def read_sweep(path, count=1):
     Each vector comes with its own copy of the sweep, which must agree, and the sweep
     must run one way, up or down."""
     path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path.name}: missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BenchError(f"{path.name}:{number}: not a row of numbers: {line[:60]!r}") from None
-        if len(values) != 2 * count:
-            raise BenchError(f"{path.name}:{number}: {len(values)} columns, expected {2 * count}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise BenchError(f"{path.name}: {len(rows)} rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{path.name}: a value is not finite")
+    try:
+        table = waves.read_columns(path, 2 * count, 2)
+    except waves.WaveError as error:
+        raise BenchError(str(error)) from None
     scale = table[:, 0]
     for column in range(2, 2 * count, 2):
         if not np.allclose(table[:, column], scale, rtol=1e-9, atol=1e-15):

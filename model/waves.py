@@ -14,12 +14,8 @@ class WaveError(ValueError):
     """A waveform file or signal that can't be measured."""
 
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file, as {name: array} with 'time' first.
-
-    wrdata writes a time column before every vector, so a file of n vectors has 2n
-    columns whose time columns must agree.
-    """
+def read_columns(path, columns, least):
+    """The rows of an ngspice wrdata file as an array of `columns` finite columns."""
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"{path}: no such waveform file")
@@ -32,15 +28,25 @@ def read_wrdata(path, names):
             values = [float(word) for word in words]
         except ValueError:
             raise WaveError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
-        if len(values) != 2 * len(names):
-            raise WaveError(f"{path}:{number}: {len(values)} columns, expected {2 * len(names)}")
+        if len(values) != columns:
+            raise WaveError(f"{path}:{number}: {len(values)} columns, expected {columns}")
         rows.append(values)
-    if len(rows) < 3:
+    if len(rows) < least:
         raise WaveError(f"{path}: {len(rows)} rows, too short to measure")
     table = np.array(rows)
-    time = table[:, 0]
     if not np.all(np.isfinite(table)):
         raise WaveError(f"{path}: a value is not finite")
+    return table
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file, as {name: array} with 'time' first.
+
+    wrdata writes a time column before every vector, so a file of n vectors has 2n
+    columns whose time columns must agree.
+    """
+    table = read_columns(path, 2 * len(names), 3)
+    time = table[:, 0]
     if np.any(np.diff(time) < 0):
         raise WaveError(f"{path}: time runs backwards")
     for column in range(2, table.shape[1], 2):

@@ -160,6 +160,16 @@ def check_locked_at(case, harness, params, n, since=0):
     case.check(not any(harness.trace["cal_fail"][since:]), "cal_fail raised")
 
 
+async def check_lock_holds(case, harness, target, more=""):
+    """Lock still set a while after it was set, and the ring within 100 ppm of the target."""
+    await harness.run(HOLD_AFTER_LOCK_S)
+    frequency = mean_frequency(harness, FINAL_SPAN_S)
+    case.check(harness.latest("lock"), "lock not held")
+    case.check(abs(error_ppm(frequency, target)) <= FINAL_PPM,
+               f"final frequency {error_ppm(frequency, target):.0f} ppm off")
+    case.note(f"VCTRL settles at {harness.latest('vctrl'):.3f} V{more}")
+
+
 def first_index(values, since=0):
     for index in range(since, len(values)):
         if values[index]:
@@ -217,12 +227,7 @@ async def reach_cases(dut):
         harness, locked = await cold_start(dut, params, 20, ring_scale=scale)
         check_band(case, params, harness.latest("band"), kept, target_hz(params, 20), scale)
         if case.check(locked, f"no lock within {COLD_LIMIT_S * 1e6:.0f} us"):
-            await harness.run(HOLD_AFTER_LOCK_S)
-            frequency = mean_frequency(harness, FINAL_SPAN_S)
-            case.check(harness.latest("lock"), "lock not held")
-            case.check(abs(error_ppm(frequency, target_hz(params, 20))) <= FINAL_PPM,
-                       f"final frequency {error_ppm(frequency, target_hz(params, 20)):.0f} ppm off")
-            case.note(f"VCTRL settles at {harness.latest('vctrl'):.3f} V, window top {params['window_v'][1]:.3f} V")
+            await check_lock_holds(case, harness, target_hz(params, 20), f", window top {params['window_v'][1]:.3f} V")
         case.check(not any(harness.trace["cal_fail"]), "cal_fail raised")
         case.check_rules(harness)
         case.finish()
@@ -299,12 +304,7 @@ async def band0_fast(dut):
     harness, locked = await cold_start(dut, params, 10, ring_scale=scale)
     case.check(harness.latest("band") == 0, f"band {harness.latest('band')} kept, expected 0")
     if case.check(locked, f"no lock within {COLD_LIMIT_S * 1e6:.0f} us"):
-        await harness.run(HOLD_AFTER_LOCK_S)
-        frequency = mean_frequency(harness, FINAL_SPAN_S)
-        case.check(harness.latest("lock"), "lock not held")
-        case.check(abs(error_ppm(frequency, target)) <= FINAL_PPM,
-                   f"final frequency {error_ppm(frequency, target):.0f} ppm off")
-        case.note(f"VCTRL settles at {harness.latest('vctrl'):.3f} V")
+        await check_lock_holds(case, harness, target)
     case.check(not any(harness.trace["cal_fail"]), "cal_fail raised")
     case.check_rules(harness)
     case.finish()
