@@ -4,9 +4,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/robgear.sim
 # signoff's jobs: a quarter of the cores and at least two, because the model and loop
-# benches each run three ngspice processes of their own, and on a busy machine each
-# run costs more CPU time (the loop's settling runs about 45 % more with nine
-# ngspice processes on eight cores than alone)
+# benches each run two ngspice processes of their own, and on a busy machine each
+# run costs more CPU time (the loop's settling runs about half as much again with
+# eight ngspice processes on eight cores as alone)
 JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 8 ]; then echo $$((n / 4)); else echo 2; fi)
 
 .PHONY: test unit signoff loop osc loop-corners model-params clean

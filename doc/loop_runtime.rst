@@ -88,7 +88,7 @@ other benches.
      - 1643 s (27 min)
      - 1967 s (33 min)
 
-The bench keeps at most three ngspice processes running. ``make loop`` took 12
+The bench keeps at most two ngspice processes running. ``make loop`` took 12
 minutes of wall time on 8 cores with the 180-cycle settling runs that came before
 the present 150.
 

@@ -7,7 +7,10 @@ import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-PARALLEL = 3
+# ngspice processes a bench keeps running. On a loaded machine every run costs more
+# CPU time (the loop's settling runs about half as much again with eight processes
+# on eight cores as alone), so two keep CI within its CPU budget.
+PARALLEL = 2
 
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 LEAF_INCLUDE = re.compile(r"^\s*\.include\s+\S+\.spice\s*$", re.IGNORECASE)
