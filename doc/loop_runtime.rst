@@ -17,9 +17,9 @@ The runs
 
 CPU seconds of each ngspice run of the loop bench, from the bench's own
 ``*_cpu_s`` figures (user and system time of each process, one thread each), in
-the CI run of commit 4eb7ce3: ``signoff run`` at tt, slow and
-fast on the schematics, with the ring's second pass, on 8 cores shared with the
-other benches.
+the CI run of commit f1258d0: ``signoff run`` at tt, slow and
+fast on the schematics, on 8 cores shared with the other benches (signoff at two
+jobs, the bench at two ngspice processes).
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +31,19 @@ other benches.
      - slow
      - fast
    * - search, tuning
-     - the ring alone: the logic's band search at VHOLD, then nine points from
+     - the ring alone: the logic's band search at the bias block's VHOLD, then nine points from
        0.30 to 1.10 V, for 1.0 GHz (N = 20) and 0.5 GHz (N = 10)
      - 10 and 2 short runs
-     - 78 s
-     - 74 s
-     - 79 s
+     - 99 s
+     - 101 s
+     - 105 s
+   * - blocks
+     - the model's block measurements for its plant: VHOLD and the window, pumps to
+       1.1 V, the PFD's least pulse, the indicator, the filter in both gears
+     - 7 short runs
+     - 65 s
+     - 65 s
+     - 66 s
    * - filter
      - one AC point of the filter alone, for its two capacitances
      -
@@ -47,46 +54,47 @@ other benches.
      - whole deck with REF held until one late edge: divider delay, the ring's duty,
        the first FB edge and the reference receiver's lag
      - 20 ns
-     - 30 s
-     - 25 s
+     - 36 s
+     - 31 s
      - 41 s
    * - corrector
      - bias, vco_buf, div2_tspc, dcc, clkbuf and the serializer load, fed at the
        ring's rate and duty, for the locked runs' preset
      - 150 ns
-     - 86 s
-     - 84 s
+     - 87 s
+     - 85 s
      - 110 s
    * - locked_p300, locked_m300
      - whole deck, reference 300 ps ahead of and behind the first FB edge
      - 204 ns each
-     - 373 and 373 s
-     - 329 and 328 s
-     - 446 and 440 s
+     - 385 and 389 s
+     - 331 and 335 s
+     - 477 and 465 s
    * - settle_n20
-     - behavioural ring at 1.0 GHz, 1 ns phase step in the narrow gear
+     - behavioural ring at 1.0 GHz, 1 ns phase step in the narrow gear; the model's
+       plant is run on the same step for model_agreement
      - 150 cycles (3.0 us)
-     - 280 s
-     - 280 s
-     - 284 s
+     - 276 s
+     - 289 s
+     - 281 s
    * - settle_n10
      - the same at 0.5 GHz in the band the search keeps for it
      - 150 cycles (3.0 us)
+     - 285 s
+     - 239 s
      - 286 s
-     - 225 s (119 cycles)
-     - 280 s
    * - gear
      - behavioural ring at 1.0 GHz, released at VHOLD with 8 ns of phase error
      - 150 cycles (3.0 us)
-     - 289 s
-     - 299 s
-     - 286 s
+     - 304 s
+     - 292 s
+     - 293 s
    * - whole bench
      -
      -
-     - 1796 s (30 min)
-     - 1643 s (27 min)
-     - 1967 s (33 min)
+     - 1926 s (32 min)
+     - 1769 s (29 min)
+     - 2123 s (35 min)
 
 The bench keeps at most two ngspice processes running. ``make loop`` took 12
 minutes of wall time on 8 cores with the 180-cycle settling runs that came before
@@ -212,7 +220,10 @@ recorded make target still to be made (``full_loop_run`` in ``signoff/pending``)
 In CI
 -----
 
-The loop bench is about 90 of the 170 to 173 CPU minutes of the whole
+The loop bench is about 97 of the 223 CPU minutes of the whole
 ``.ci/run`` (``doc/ci_runtime.rst``). Against the 25 CPU minutes a corner that the plan's CI
-budget gives the loop, it costs 27 to 33 minutes a corner. The two locked runs are
-over 40 % of it and are fixed by the specification's ten cycles.
+budget gives the loop, it costs 29 to 35 minutes a corner there. Run alone at tt it
+took about 24 minutes (the settling runs 196 to 209 s, the locked runs about 300 s
+each), because every run costs a third to a half more CPU time while the machine is
+busy. The two locked runs are over 40 % of it and are fixed by the
+specification's ten cycles.

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 # ngspice processes a bench keeps running. On a loaded machine every run costs more
 # CPU time (the loop's settling runs about half as much again with eight processes
-# on eight cores as alone), so two keep CI within its CPU budget.
+# on eight cores as alone), so the benches keep two each to hold the load down.
 PARALLEL = 2
 
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]

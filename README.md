@@ -53,6 +53,13 @@ the RTL in Icarus around the model. `signoff/pending` lists everything that is o
 | osc_range_high | 1.418 | 1.264 | 1.571 | >= 1 GHz | osc | schematic |
 | osc_overlap | 19.56 | 17.57 | 21.84 | >= 10 % | osc | schematic |
 | osc_overlap_mismatch | 31.29 |  |  | >= 10 % | osc, 5 mismatch samples | schematic |
+| phase_margin | 59.08 | 59.66 | 55.88 | >= 50 deg | model | schematic |
+| bandwidth_max | 2.278 | 1.84 | 2.49 | <= 5 MHz | model | schematic |
+| bandwidth_narrow | 0.5606 |  |  | 0.5 to 0.7 MHz | model | schematic |
+| bandwidth_wide | 2.229 |  |  | 2 to 2.8 MHz | model | schematic |
+| lock_time | 5.14 | 3.58 | 4.84 | <= 15 us | model | schematic |
+| gear_steady | 0 | 2 | 0 | <= 2 | model | schematic |
+| jitter | 7.596 | 9.82 | 6.042 | <= 12 ps | model | schematic |
 | reference_spur | -80.59 | -85.09 | -74.87 | <= -35 dBc | pump | schematic |
 | dcc_duty | 50.36 to 50.43 | 50.55 to 50.75 | 50.21 to 50.29 | 48 to 52 % | dcc | schematic |
 | dcc_duty_mismatch | 49.73 to 50.67 |  |  | 48 to 52 % | dcc, 10 mismatch samples | schematic |
@@ -62,9 +69,14 @@ the RTL in Icarus around the model. `signoff/pending` lists everything that is o
 | loop_correction | 1 | 1 | 1 | >= 1 | loop, locked | schematic |
 | static_phase_error | 49.92 | 101.3 | 29 | <= 200 ps | loop, settling | schematic |
 | power | 5.546 |  |  | <= 18 mW | loop, locked | schematic |
+| model_agreement | 6.237 | 7.118 | 7.736 | <= 20 % | loop, settling against the model | schematic |
+| logic_bench | 0 |  |  | <= 0 | logic | configured |
+| logic_calfail | 1 |  |  | >= 1 | logic | configured |
+| logic_reset | 0 |  |  | <= 0 | logic | configured |
 | osc_reach | 1.217 | 1.241 | 1.253 | >= 1.1 steps | osc | schematic |
 | osc_f_high_margin | 1.418 | 1.264 | 1.571 | >= 1.25 GHz | osc | schematic |
 | osc_gain_ratio | 0.7932 to 1.078 | 0.7162 to 1.266 | 0.839 to 0.9397 | 0.8 to 1.2 | osc | schematic |
+| model_gain_ratio | 0.919 | 1.295 | 0.9254 | 0.8 to 1.2 | model | schematic |
 | pump_window_low | 0.21 | 0.21 | 0.21 | <= 0.4 V | pump | schematic |
 | pump_window_high | 0.9 | 0.86 | 0.94 | >= 0.75 V | pump | schematic |
 | wide_pump_leakage | 0.4969 | 0.4239 | 0.5933 | <= 1 nA | pump | schematic |
@@ -91,14 +103,14 @@ the RTL in Icarus around the model. `signoff/pending` lists everything that is o
 | vwin_hold_margin | 49.53 | 49.91 | 49.54 | >= 20 mV | vwin | schematic |
 | vwin_trip_high | 0.7714 to 0.775 | 0.7325 to 0.7358 | 0.8093 to 0.8139 | 0.725 to 0.85 V | vwin | schematic |
 | loop_gear_returns | 1 | 1 | 1 | >= 1 | loop, gear | schematic |
-| loop_gear_shrinks | 0.001888 | 0.002749 | 0.003127 | <= 0.5 | loop, gear | schematic |
-| loop_gear_lock | 9.997 | 71.77 | 0.6201 | <= 100 ppm | loop, gear | schematic |
+| loop_gear_shrinks | 0.001927 | 0.002534 | 0.003727 | <= 0.5 | loop, gear | schematic |
+| loop_gear_lock | 10.58 | 71.08 | 0.495 | <= 100 ppm | loop, gear | schematic |
 | loop_gear_changes | 2 | 2 | 2 | <= 2 | loop, gear | schematic |
-| loop_gear_peak | 0.8174 | 0.8459 | 0.8722 | <= 1.1 V | loop, gear | schematic |
+| loop_gear_peak | 0.8173 | 0.8498 | 0.8583 | <= 1.1 V | loop, gear | schematic |
 | loop_lock_n10 | 69.93 | 70.85 | 45.04 | <= 100 ppm | loop, settling, N = 10 | schematic |
 | loop_fb_fit | 0.02497 | 0.1373 | 0.07985 | <= 0.5 % | loop, locked | schematic |
-| vco_noise_bias | 3.136 | 2.739 | 3.122 | <= 3 ps | vco_noise | schematic |
-| vco_noise_ring | 6.121 | 7.013 | 5.184 | <= 8 ps | vco_noise | schematic |
+| vco_noise_bias | 3.136 | 2.739 | 3.122 | <= 3 ps | model | schematic |
+| vco_noise_ring | 6.121 | 7.013 | 5.184 | <= 8 ps | model | schematic |
 <!-- end of results table -->
 
 ![lock transient](doc/lock_transient_tt.png)
@@ -172,6 +184,7 @@ prints every figure of the loop bench, and names the rows that have no figure ye
 `make osc` runs the oscillator bench
 at the typical corner and writes its tuning curves to `doc/`, and `make
 loop-corners` runs the loop at the slow and fast corners, with its logs and plots in
-`doc/runs/`. `make test` is the CI's command; it took 33 minutes on 8 cores and
-173 CPU minutes (see `doc/ci_runtime.rst`), and runs signoff's jobs on half the
-cores.
+`doc/runs/`. `make test` is the CI's command; it took 86 minutes on 8 cores and
+223 CPU minutes (see `doc/ci_runtime.rst`), over the 180 CPU minutes that CI must
+stay within, which `signoff/pending` lists (`ci_cpu_budget`). It runs signoff's
+benches two at a time, each model and loop bench with two ngspice processes.

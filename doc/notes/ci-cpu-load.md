@@ -8,6 +8,13 @@ a quiet machine: at tt the settling runs took 196 s alone against 303 s in that 
 run, the locked runs 299 s against 402 s, the corrector run 63 s against 92 s. A
 second run with signoff at 2 jobs (up to 8 processes) was no better for the loop
 (1993 and 1815 s at tt and slow). signoff now runs 2 jobs and the model and loop
-benches keep at most 2 ngspice processes each, so that about four run at once.
-Trimming the work itself was tried on the locked runs and not kept (see the note on
-the trimmed locked run).
+benches keep at most 2 ngspice processes each, so that about four run at once. The
+CI run of that commit (f1258d0) took 222.9 CPU minutes and 86 minutes of wall time,
+worse on both counts: its runs again cost about a third more CPU time than alone
+(the model's vco_noise run 157 s at tt against 107 to 126 s before), while the
+machine's load average stayed near 2 to 4, so the machine was busy with work
+outside the run. The CPU time of a CI run here moves by 10 % or more with the
+host's load, and neither setting keeps the budget. Trimming the work itself was
+tried on the locked runs and not kept (see the note on the trimmed locked run); the
+cuts still to make are in the settling runs' behavioural divider (about 40 % of their
+cost) and in the locked runs. The budget stays in signoff/pending as ci_cpu_budget.

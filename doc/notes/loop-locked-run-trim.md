@@ -9,5 +9,5 @@ a lighter load, the ring ran about 0.05 % slower against its tuning fit (FB fit
 100 ps against the reference. The run's net charge fell from -11.8 to -9.2 fC. At slow
 the whole deck's -300 ps run already reads -5.6 fC against the correction row's 5 fC
 floor, so the trimmed run could turn a sound loop into a failed row there. Both locked
-runs stay on the whole deck, and CI keeps its CPU budget by running fewer ngspice
-processes at once instead (see the note on CI's CPU time under load).
+runs stay on the whole deck. CI's CPU budget is still missed (see the note on CI's
+CPU time under load).
