@@ -132,7 +132,7 @@ SPAN_TEMPS = (-40.0, 125.0)
 SPAN_POINTS = [0.40, 0.60, 0.75]
 
 
-def ring_points(sim, settings, cases):
+def ring_points(cases):
     """Every ring point measured at this corner, as (band, VCTRL, frequency)."""
     points = []
     for case in cases.values():
@@ -225,7 +225,7 @@ def model_bench(settings, sim, pool):
     span = pool.submit(temperature_points, sim, settings, main_case["band"])
     chain = chain_run(sim, settings, main_case)
     cases = {ndiv: lock_case(future.result()) for ndiv, future in cases.items()}
-    points = ring_points(sim, settings, cases) + ends.result()
+    points = ring_points(cases) + ends.result()
     params = corner_params(settings, cases, points, blocks.result(), chain["delay"], span.result())
     model_params.save(params, run / "params.json")
     provenance(settings, "model", f"the model at this corner, its parameters from this run's block and ring "
@@ -351,7 +351,7 @@ def loop_bench(settings, sim, pool):
 
     # the model on the same phase step
     cases = {ndiv: case for ndiv, case in ((20, main_case), (10, low_case)) if case is not None}
-    params = corner_params(settings, cases, ring_points(sim, settings, cases), blocks.result(), chain["delay"])
+    params = corner_params(settings, cases, ring_points(cases), blocks.result(), chain["delay"])
     model_params.save(params, run / "params.json")
     figures |= agreement.compare(params, settle_data, vdd, main_case, run / "model_agreement.png")
     provenance(settings, "model_agreement", "the model's plant on the settle_n20 run's phase step, started "
