@@ -3,11 +3,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/robgear.sim
-# signoff's jobs: a quarter of the cores and at least two, because the model and loop
-# benches each run two ngspice processes of their own, and on a busy machine each
-# run costs more CPU time (the loop's settling runs about half as much again with
-# eight ngspice processes on eight cores as alone)
-JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 8 ]; then echo $$((n / 4)); else echo 2; fi)
+CORES := $(shell nproc)
+# signoff's jobs and the ngspice processes that a model or loop bench keeps at once,
+# so that jobs times processes is the cores. With one process a bench every job is
+# one ngspice run, deck or command alike, and no core idles while the deck benches
+# run, on two cores as on eight.
+PROCESSES ?= 1
+JOBS ?= $(shell echo $$(( $(CORES) / $(PROCESSES) > 1 ? $(CORES) / $(PROCESSES) : 1 )))
+export ROBGEAR_PROCESSES := $(PROCESSES)
 
 .PHONY: test unit signoff loop osc loop-corners model-params clean
 
@@ -50,12 +53,12 @@ loop-corners:
 	  [ $$status -eq 0 ] || worst=$$status; \
 	done; exit $$worst
 
-# One loop bench run, in its own folder: signoff's rows go to the screen and to the
-# log, followed by every figure the bench printed, the lock transient is copied, and
-# the rows that have no figure yet are named. signoff sim exits 1 while any row has
-# no figure, so its status is kept until the end.
+# One loop bench run, in its own folder and with a process a core: signoff's rows go
+# to the screen and to the log, followed by every figure the bench printed, the lock
+# transient is copied, and the rows that have no figure yet are named. signoff sim
+# exits 1 while any row has no figure, so its status is kept until the end.
 define loop_run
-{ $(SIGNOFF) sim signoff/robgear.toml loop --corner $(1) --out $(SIM).loop_$(1); \
+{ ROBGEAR_PROCESSES=$(CORES) $(SIGNOFF) sim signoff/robgear.toml loop --corner $(1) --out $(SIM).loop_$(1); \
   echo $$? > $(2).status; } 2>&1 | tee $(2); \
 status=$$(cat $(2).status); rm -f $(2).status; \
 bench=$(SIM).loop_$(1)/spec/loop/$(1); \

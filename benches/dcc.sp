@@ -48,9 +48,11 @@ Cw_clk clk_ser 0 100f
 * about 0.1 us to slew it back.
 .ic v(xdcc.vd)={vdd/3} v(xdcc.avg)={vdd/3}
 
-* constants read back by the control block
-Vfclk nfclk 0 {fclk}
-Rfclk nfclk 0 1meg
+* constants for the control block
+.csparam vmid={vdd/2}
+.csparam vlow={0.1*vdd}
+.csparam vhigh={0.9*vdd}
+.csparam per={1/fclk}
 
 * integration
 * The step is held to 20 ps at both rates, which keeps the window duty as steady
@@ -62,11 +64,6 @@ Rfclk nfclk 0 1meg
 .control
 set num_threads=1
 
-op
-let vmid = v(vdd)/2
-let vlow = 0.1*v(vdd)
-let vhigh = 0.9*v(vdd)
-let per = 1/v(nfclk)
 let wlen = 8*per
 let nwin = floor(0.8e-6/wlen)
 let tend = nwin*wlen + 2*per
@@ -86,13 +83,18 @@ set buf_worst = 0
 set edge_worst = 0
 
 foreach din 0.4 0.6
-  alterparam duty_in=$din
-  reset
-  save v(in) v(clk_ser) i(vdcc) i(vbuf)
+  * The deck is parsed with the first input duty, so only the second needs a reset.
+  if $din <> 0.4
+    alterparam duty_in=$din
+    reset
+  end
 
   * eight cycles at a time until four windows agree within 0.08 %
+  * The save follows delete all, which would drop it too, and every node would
+  * then be saved. Later deletes leave the running analysis's vectors alone.
   let tnext = $wlen + $per
   delete all
+  save v(in) v(clk_ser) i(vdcc) i(vbuf)
   stop when time > $&tnext
   tran $tstep $tend 0 $tstep
   let window_duty = vector($nwin)*0 - 1
@@ -107,18 +109,18 @@ foreach din 0.4 0.6
     if first_rise < window_start
       let valid = 0
     end
+    let next_rise = first_rise
     let k = 1
     while k <= 8
       if valid = 0
         break
       end
-      let rise_at = -1
+      let rise_at = next_rise
       let fall_at = -1
       let next_rise = -1
-      meas tran rise_at when v(clk_ser)=$vmid rise=$&k from=$&window_start
       meas tran fall_at when v(clk_ser)=$vmid fall=1 from=$&rise_at
       meas tran next_rise when v(clk_ser)=$vmid rise=1 from=$&fall_at
-      if rise_at < window_start or fall_at < rise_at or next_rise < fall_at
+      if fall_at < rise_at or next_rise < fall_at
         let valid = 0
       end
       let high_time = high_time + fall_at - rise_at

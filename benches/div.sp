@@ -4,6 +4,9 @@
 .include ../circuits/div5to10.spice
 
 .option method=trap klu
+* Every job's operating point needs gmin stepping, so the plain Newton attempt, which
+* failed each time after 100 iterations, is skipped. The operating point is unchanged.
+.option noopiter
 
 Vsup vdd 0 {vdd}
 Vdiv vdiv 0 {vdd}
@@ -15,7 +18,7 @@ XMip ck clkin vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XMin ck clkin 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * reset, released a quarter cycle after an input rise (CK of div2_tspc low)
-Vrst rstsrc 0 pulse(0 {vdd} 2.25n 40p 40p 1u 2u)
+Vrst rstsrc 0 pulse(0 {vdd} 1.25n 40p 40p 1u 2u)
 Rrst rstsrc rstb 200
 
 * divide code
@@ -73,16 +76,20 @@ foreach job 5 6 7 8 9 10 21 22 23 24 25 26
   alter @vm3[dc] = $&v3
   let width = period/2 - 40e-12
   alter @vclk[pulse] = [ 0 $&vd 0 40e-12 40e-12 $&width $&period ]
-  let trst = floor(2e-9/period)*period + period/4
+* The chain is already in reset at the operating point, so one input cycle of reset
+* is enough before the release.
+  let trst = period + period/4
   alter @vrst[pulse] = [ 0 $&vd $&trst 40e-12 40e-12 1e-6 2e-6 ]
 
 * reset, the first FB edge, then two FB periods
+* The first FB edge comes 2.7 to 4.3 input cycles after RSTB wherever the chain divides,
+* so six cycles are allowed for it. A later or missing edge fails the job as before.
 * Only the M = 10 run times edges, so it alone keeps 50 steps a cycle. The other
 * code runs only count FB edges, so they take 10 steps a cycle and trtol=50, which
 * left every count unchanged and saved about a third of their time. The search
 * runs keep the default trtol, since their verdict rests on the chain's timing
 * near its limit, and are held to at least 20 steps a cycle.
-  let tstop = trst + 2*period*(4 + 2*mcode)
+  let tstop = trst + period*(6 + 4*mcode)
   let tstep = period/50
   option trtol=7
   if $job lt 10

@@ -62,6 +62,15 @@ Cnref nref 0 1m
 Btie xvco.nsum 0 i = v(tie)*(v(xvco.nsum) - v(nref))
 Vtie tie 0 pwl(0 0.1 1n 0.1 3n 0)
 
+* op start
+* The legs of the band bits that are off and the start-up detector's TM are
+* held by leakage alone, and from the default start a point's op often took
+* 100 Newton iterations and then gmin stepping. Started at their resting
+* levels, most ops at tt, -40 C, 1.26 V and 125 C, 1.14 V converge in about
+* 50 iterations, to the same solution.
+.nodeset v(xvco.tm)={vdd} v(xvco.tmb)=0
+.nodeset v(xvco.nl1)={vdd} v(xvco.nl2)={vdd} v(xvco.nl3)={vdd} v(xvco.nl4)={vdd} v(xvco.nl5)={vdd}
+
 .control
 set num_threads=1
 option noinit
@@ -69,6 +78,14 @@ let vhalf = vddc/2
 let hold = 0
 let wlo = 0
 let whi = 0
+
+* mismatch draw
+* The kit gives each device its own Vth and mobility shift in a mismatch run
+* and exactly none at a corner, so the load's shift tells a sample run from a
+* corner run. A sample is judged on the band overlap alone, which reads only
+* the window ends, so its VHOLD points and the finer sweep are left out.
+let shift = abs(@n.xmload_n1.nsg13_lv_nmos[delvto]) + abs(@n.xmload_n1.nsg13_lv_nmos[factuo] - 1)
+let drawn = shift gt 0
 
 * window ends and VHOLD as the bias block gives them at this supply, to 0.1 mV
 op
@@ -104,11 +121,14 @@ echo "# window ends and VHOLD from the bias block at this supply" > osc_tuning.t
 echo "vwlo_v $&wlo" >> osc_tuning.txt
 echo "vhold_v $&hold" >> osc_tuning.txt
 echo "vwhi_v $&whi" >> osc_tuning.txt
+echo "# 1 in a mismatch run, whose table holds the window ends alone" >> osc_tuning.txt
+echo "mismatch_draw $&drawn" >> osc_tuning.txt
 echo "# band vctrl_v freq_hz power_w" >> osc_tuning.txt
 
 let pass = 0
+let passes = 2 - drawn
 let lockband = vector(2)*0 - 1
-while pass lt 2
+while pass lt passes
   let npoints = 3
   let nbands = 32
   if pass = 1
@@ -149,6 +169,9 @@ while pass lt 2
               let skip = 1
             end
           end
+        end
+        if j = 1 & drawn = 1
+          let skip = 1
         end
       else
         let vc = sweep[j]

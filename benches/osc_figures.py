@@ -16,6 +16,8 @@ TARGETS = (0.5e9, 1.0e9)
 # bias block levels written at the head of the table, lowest first
 LEVELS = ("vwlo_v", "vhold_v", "vwhi_v")
 PLAUSIBLE = (0.2, 1.0)
+# 1 where the deck found a mismatch draw and ran the window ends alone
+DRAW = "mismatch_draw"
 
 
 class TableError(ValueError):
@@ -31,19 +33,27 @@ class Window(NamedTuple):
 
 
 def read_table(path):
-    """Tuning curves as {band: {vctrl: (freq_hz, power_w)}}, and the Window.
+    """Tuning curves as {band: {vctrl: (freq_hz, power_w)}}, the Window, and
+    whether the run was a mismatch draw.
 
     Every band needs points at both window ends. The VHOLD point may be left
     out only where no figure can use it: on a band that runs at 1.0 GHz or
-    more at the window bottom, when the band below it does too (or it is band 0)."""
+    more at the window bottom, when the band below it does too (or it is band 0),
+    and on every band of a mismatch draw."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no tuning table (did the osc deck run to the end?)")
     curves = {}
     levels = {}
+    draw = None
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("#"):
+            continue
+        if words[0] == DRAW:
+            if draw is not None or len(words) != 2 or words[1] not in ("0", "1"):
+                raise TableError(f"{path}:{number}: expected one line '{DRAW} 0' or '{DRAW} 1', got {line!r}")
+            draw = words[1] == "1"
             continue
         if words[0] in LEVELS:
             if words[0] in levels or len(words) != 2:
@@ -74,7 +84,7 @@ def read_table(path):
         if key in points:
             raise TableError(f"{path}:{number}: band {int(band)} at {vctrl:.2f} V appears twice")
         points[key] = (freq, power)
-    missing = [name for name in LEVELS if name not in levels]
+    missing = [name for name in LEVELS if name not in levels] + [DRAW] * (draw is None)
     if missing:
         raise TableError(f"{path}: no {' or '.join(missing)} line")
     window = Window(*(levels[name] for name in LEVELS))
@@ -85,11 +95,11 @@ def read_table(path):
             if vctrl not in curves.get(band, {}):
                 raise TableError(f"{path}: band {band} has no point at {vctrl:.4f} V")
     for band in range(BANDS):
-        if window.hold not in curves[band]:
+        if window.hold not in curves[band] and not draw:
             fast = [b for b in (band - 1, band) if b >= 0]
             if any(curves[b][window.low][0] < TARGETS[1] for b in fast):
                 raise TableError(f"{path}: band {band} has no point at VHOLD ({window.hold} V)")
-    return curves, window
+    return curves, window, draw
 
 
 def freq(curves, band, vctrl):
@@ -192,8 +202,10 @@ def lock_point(curves, band, target):
     return vctrl, slope, power
 
 
-def figures(curves, window):
-    """Judged figures, and the reasons for any that could not be measured."""
+def figures(curves, window, draw=False):
+    """Judged figures, and the reasons for any that could not be measured.
+
+    A mismatch draw gives the range and overlap alone, from the window ends."""
     vhold = window.hold
     values = {
         "f_low_ghz": freq(curves, 0, window.low) / 1e9,
@@ -203,12 +215,15 @@ def figures(curves, window):
         "vwhi_v": window.high,
     }
     problems = []
-    for name, judge in (("overlap_min_pct", lambda: overlap_pct(curves, window)),
-                        ("reach_steps_min", lambda: reach_min(curves, window))):
+    judges = [("overlap_min_pct", lambda: overlap_pct(curves, window)),
+              ("reach_steps_min", lambda: reach_min(curves, window))]
+    for name, judge in judges[:1] if draw else judges:
         try:
             values[name] = judge()
         except TableError as error:
             problems.append(f"{error}, so {name} is not measured")
+    if draw:
+        return values, problems
     low_band = kept_band(curves, TARGETS[0], vhold)
     high_band = kept_band(curves, TARGETS[1], vhold)
     values["band_lo"] = low_band
@@ -262,11 +277,21 @@ def plot(curves, window, path):
     plt.close(figure)
 
 
+def check_draw(draw, seed):
+    """The deck's finding of a mismatch draw must agree with signoff's seed, where signoff gives one."""
+    if seed is None or bool(seed) == draw:
+        return
+    if draw:
+        raise TableError("the deck found a mismatch draw in a corner run and left out all but the window ends")
+    raise TableError(f"the deck found no mismatch draw in sample {seed}")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        curves, window = read_table(folder / TABLE)
-        values, problems = figures(curves, window)
+        curves, window, draw = read_table(folder / TABLE)
+        check_draw(draw, os.environ.get("SIGNOFF_SEED"))
+        values, problems = figures(curves, window, draw)
     except TableError as error:
         print(f"osc_figures: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 * behavioural ring oscillator and feedback divider for the loop's settling runs
-* benches/loop.py fills in the braces from what the same bench measured at this corner:
+* model/decks.py fills in the braces from what the same bench measured at this corner:
 * the transistor ring's tuning curve ({volts}, and {freqs} divided by N), the start
 * phase and the divider delay of the whole transistor deck.
 

@@ -54,6 +54,8 @@ def main():
     parser.add_argument("time_log", help="/usr/bin/time -v output of the whole .ci/run")
     parser.add_argument("--cores", type=int, required=True)
     parser.add_argument("--jobs", type=int, required=True, help="signoff's -j in that run")
+    parser.add_argument("--processes", type=int, required=True,
+                        help="ngspice processes that each model and loop bench kept in that run")
     parser.add_argument("--commit", required=True, help="the commit that CI ran")
     parser.add_argument("--out", default="doc/ci_runtime.rst")
     args = parser.parse_args()
@@ -77,12 +79,18 @@ def main():
         "   CI run; edit the generator, not this file.",
         "",
     ]
+    longest = max(rows, key=lambda row: row[2])
+    two_cores = cpu / 120 + longest[2] / 60
     paragraphs = [
         f"The whole ``.ci/run`` of commit {args.commit}, on a clean clone with {args.cores} "
-        f"cores and signoff running {args.jobs} jobs at once, took {cpu / 60:.1f} CPU "
+        f"cores, signoff running {args.jobs} jobs at once and each model and loop bench "
+        f"{args.processes} ngspice process{'es' * (args.processes > 1)}, took {cpu / 60:.1f} CPU "
         f"minutes (user and system time of every process) and {wall / 60:.1f} minutes of "
-        "wall time, against the 180 CPU minutes that a 2-core machine can give within "
-        "CI's 120 minutes.",
+        "wall time. CI must stay within 45 minutes of wall time on 8 cores and within 200 "
+        "CPU minutes, and it is cut at 120 minutes.",
+        f"On a 2-core machine the same run would take about {two_cores:.0f} minutes: its CPU "
+        f"minutes over two, plus the longest run ({longest[0]} at {longest[1]}, "
+        f"{longest[2] / 60:.1f} minutes), which may be left running alone at the end.",
         "signoff does not report the CPU time of a single run, so the table gives each "
         "bench's runs by their wall time, from the first file written in a run's folder "
         "to the last. Every ngspice run uses one thread, so a run's wall time is its CPU "

@@ -299,3 +299,31 @@ benches named, at the corners given in ``doc/crossings.rst`` and the README.
      - lsi_threshold could only fall between two fixed duties.
      - The duty at which VA's slope changes sign is bisected to under 0.1 %.
      - row ``lsi_threshold``.
+
+Review of the model, the logic and the corners
+----------------------------------------------
+
+The third review read the netlists beside the benches, the model's equations and
+noise budget, and the plots, and ran the whole CI on a clean clone. Of its findings,
+T9 is closed below. T1 to T8 and T10 to T12 are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Finding
+     - Fix
+     - Covered by
+   * - T9
+     - CI took 86 to 93 minutes of wall time and 223 to 233 CPU minutes on 8
+       cores, with signoff at two jobs of two ngspice processes, so half the
+       cores sat idle.
+     - signoff runs a job a core and the model and loop benches keep one ngspice
+       process each, so jobs times processes is the cores on any machine. The
+       settling decks use KLU. The corrector, divider and oscillator benches
+       drop work that no figure reads. A square-wave stand-in for the divided
+       ring was measured and not kept (note on the square-wave stand-in).
+     - ``doc/ci_runtime.rst`` from the CI run of a clean clone, against 45
+       minutes of wall time on 8 cores and 200 CPU minutes, and
+       ``ci_cpu_budget`` in ``signoff/pending`` while either is missed.

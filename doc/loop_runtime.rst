@@ -182,16 +182,210 @@ signoff/robgear.toml loop --corner tt``, schematics):
 The middle row shows why both decks share the step: a 0.07 % offset between the fit
 and the whole deck already adds 3 fC of the same sign to both runs.
 
-The settling runs cost about 1.5 s a reference cycle. About 40 % of that is the
-behavioural divider and not the transistor core: d_osc queues its next edge at
-every analog call, and the extra breakpoints and rejected steps follow it (see the
-note on the behavioural divider's cost). A smoother stand-in without events would
-save most of that but lets a divided edge slip inside a step that lands on a
-reference breakpoint, so the bench keeps d_osc.
+The settling runs cost about 1.1 CPU seconds a reference cycle on a quiet machine.
+A locked cycle takes about 118 time points, almost all of them in the nanosecond
+after the reference edge, where the PFD, the pumps and the indicator switch. The
+behavioural divider (d_osc behind a delay buffer and a level bridge) costs at most
+about a quarter of that. A square-wave stand-in that sets each divided edge as a
+breakpoint of the step control, with no events, was tried in its place. It follows
+its tuning curve more closely, but took 7 % more time points and stopped on a time
+step too small at a node of the filter's resistor, so the bench keeps d_osc (see the
+note on the square-wave stand-in). The settling decks use the KLU solver, which
+gives the same time points and figures in about 10 % less CPU time.
 
 The settling runs are as short as their last 50 cycles allow, and the locked runs
-are fixed by the specification's ten cycles, so the loop's share of the plan's CI
-budget is not met (see below).
+are fixed by the specification's ten cycles.
+
+Before and after the KLU settling decks
+---------------------------------------
+
+Every figure of the loop bench at tt, before (commit 8210d09) and after the settling
+decks took KLU and the bench its process count from the Makefile. Both were run with
+``ROBGEAR_PROCESSES=2 signoff sim signoff/robgear.toml loop --corner tt -j 1`` on
+the schematics, on the same 8-core machine while other benches ran beside them. Only
+the settling runs' figures moved, by under 0.2 ppm and 0.05 ps, and every one stays
+within its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - ``vhold_v``
+     - 0.450008
+     - 0.450008
+   * - ``band_n20``
+     - 16
+     - 16
+   * - ``vctrl_n20``
+     - 0.47228
+     - 0.47228
+   * - ``divider_delay_ns``
+     - 0.526043
+     - 0.526043
+   * - ``ring_duty_pct``
+     - 50.1958
+     - 50.1958
+   * - ``band_n10``
+     - 2
+     - 2
+   * - ``vctrl_n10``
+     - 0.45466
+     - 0.45466
+   * - ``gain_ratio_n10``
+     - 0.884577
+     - 0.884577
+   * - ``filter_c2_pf``
+     - 0.992755
+     - 0.992755
+   * - ``filter_c1_pf``
+     - 28.0426
+     - 28.0426
+   * - ``corrector_drift_mv``
+     - 0.430458
+     - 0.430458
+   * - ``offset_p300_ps``
+     - 288.727
+     - 288.727
+   * - ``net_charge_p300_fc``
+     - 15.8193
+     - 15.8193
+   * - ``fb_fit_p300_pct``
+     - -0.0249688
+     - -0.0249688
+   * - ``power_p300_mw``
+     - 5.54557
+     - 5.54557
+   * - ``offset_m300_ps``
+     - -311.614
+     - -311.614
+   * - ``net_charge_m300_fc``
+     - -11.8041
+     - -11.8041
+   * - ``fb_fit_m300_pct``
+     - -0.0234816
+     - -0.0234816
+   * - ``power_m300_mw``
+     - 5.5354
+     - 5.5354
+   * - ``count_error``
+     - 0
+     - 0
+   * - ``correction_sign``
+     - 1
+     - 1
+   * - ``fb_fit_pct``
+     - 0.0249688
+     - 0.0249688
+   * - ``power_mw``
+     - 5.54557
+     - 5.54557
+   * - ``corrector_move_p300_mv``
+     - 5.61946
+     - 5.61946
+   * - ``corrector_move_m300_mv``
+     - 5.7046
+     - 5.7046
+   * - ``lock_error_ppm``
+     - 52.278
+     - 52.3524
+   * - ``spe_ps``
+     - 49.9209
+     - 49.9616
+   * - ``settled_n20_us``
+     - 1.38492
+     - 1.38492
+   * - ``lock_n10_ppm``
+     - 69.9315
+     - 69.8844
+   * - ``spe_n10_ps``
+     - 59.5775
+     - 59.5795
+   * - ``settled_n10_us``
+     - 1.62493
+     - 1.62493
+   * - ``model_error_pct``
+     - 6.23724
+     - 6.23724
+   * - ``model_start_vctrl``
+     - 0.471347
+     - 0.471347
+   * - ``model_start_offset_mv``
+     - -0.933165
+     - -0.933165
+   * - ``model_step_ns``
+     - 0.927568
+     - 0.927568
+   * - ``gear_changes``
+     - 2
+     - 2
+   * - ``gear_lock_ppm``
+     - 10.5798
+     - 10.7047
+   * - ``gear_peak_v``
+     - 0.817344
+     - 0.817344
+   * - ``gear_returns``
+     - 1
+     - 1
+   * - ``wide_error_ratio``
+     - 0.00192662
+     - 0.00193831
+   * - ``wide_us``
+     - 1.04756
+     - 1.04756
+
+The CPU seconds of the same two runs, by run. The locked runs changed in nothing but
+took 12 % less, so the load beside them moved each run by about a tenth either way,
+as much as KLU saves. Side by side on the same load, the settle_n20 deck alone took
+160 CPU seconds with KLU against 179 without.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - before (s)
+     - after (s)
+   * - blocks
+     - 35
+     - 38
+   * - chain
+     - 24
+     - 22
+   * - corrector
+     - 60
+     - 45
+   * - filter
+     - 0
+     - 0
+   * - gear
+     - 185
+     - 179
+   * - locked_m300
+     - 282
+     - 238
+   * - locked_p300
+     - 275
+     - 246
+   * - search
+     - 19
+     - 19
+   * - settle_n10
+     - 169
+     - 154
+   * - settle_n20
+     - 161
+     - 144
+   * - tuning_n10
+     - 23
+     - 20
+   * - tuning_n20
+     - 20
+     - 19
+   * - whole bench
+     - 1253
+     - 1125
 
 Power after the corrector has settled
 -------------------------------------

@@ -7,10 +7,9 @@ import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-# ngspice processes a bench keeps running. On a loaded machine every run costs more
-# CPU time (the loop's settling runs about half as much again with eight processes
-# on eight cores as alone), so the benches keep two each to hold the load down.
-PARALLEL = 2
+# ngspice processes that a bench keeps running at once. The Makefile sets it with
+# signoff's jobs, so that jobs times processes is the machine's cores.
+PROCESSES = "ROBGEAR_PROCESSES"
 
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 LEAF_INCLUDE = re.compile(r"^\s*\.include\s+\S+\.spice\s*$", re.IGNORECASE)
@@ -25,12 +24,19 @@ class Unreachable(BenchError):
     """The band that the search keeps does not reach the target frequency."""
 
 
+def processes():
+    text = os.environ.get(PROCESSES, "1")
+    if not text.isdigit() or int(text) < 1:
+        raise BenchError(f"{PROCESSES} is {text!r}, not a whole number of processes")
+    return int(text)
+
+
 class Simulator:
-    """ngspice runs in the bench's folder, at most PARALLEL of them at once."""
+    """ngspice runs in the bench's folder, at most processes() of them at once."""
 
     def __init__(self, folder):
         self.folder = folder
-        self.slots = threading.Semaphore(PARALLEL)
+        self.slots = threading.Semaphore(processes())
         self.lock = threading.Lock()
         self.running = {}
         self.cpu = {}

@@ -348,3 +348,19 @@ def test_loop_gain_and_settling_length():
 def test_loop_gain_refuses_a_flat_curve():
     with pytest.raises(sim.BenchError):
         bench.loop_gain({"curve": [(0.4, 1e9), (0.6, 1e9)], "vctrl": 0.5, "ndiv": 20})
+
+
+# ---- processes a bench keeps ------------------------------------------------------
+
+def test_processes_one_unless_set(monkeypatch):
+    monkeypatch.delenv(sim.PROCESSES, raising=False)
+    assert sim.processes() == 1
+    monkeypatch.setenv(sim.PROCESSES, "3")
+    assert sim.processes() == 3
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "two", "", "1.5"])
+def test_processes_refuse_a_bad_count(monkeypatch, text):
+    monkeypatch.setenv(sim.PROCESSES, text)
+    with pytest.raises(sim.BenchError, match=sim.PROCESSES):
+        sim.Simulator(Path("."))

@@ -36,10 +36,10 @@ def rows(law=curve, swept=None, vhold=VHOLD, low=0.40, high=0.75):
             for band in sorted(table) for v, f in sorted(table[band].items())]
 
 
-def write(tmp_path, lines, vhold=VHOLD, low=0.40, high=0.75):
+def write(tmp_path, lines, vhold=VHOLD, low=0.40, high=0.75, draw=False):
     path = tmp_path / "osc_tuning.txt"
     head = (f"# bias block levels at this supply\nvwlo_v {low}\nvhold_v {vhold}\nvwhi_v {high}\n"
-            "# band vctrl_v freq_hz power_w\n")
+            f"mismatch_draw {int(draw)}\n# band vctrl_v freq_hz power_w\n")
     path.write_text(head + "".join(f"{line}\n" for line in lines))
     return path
 
@@ -121,7 +121,7 @@ def test_reach_ignores_bands_the_search_never_keeps(tmp_path):
         if band == 30 and v == 0.75:
             f = curve(band, VHOLD) * 1.01    # band 30 sits far above 1 GHz at VHOLD
         return f
-    curves, window = osc_figures.read_table(write(tmp_path, rows(law)))
+    curves, window, _ = osc_figures.read_table(write(tmp_path, rows(law)))
     assert 30 not in osc_figures.bands_used(curves, window.hold)
     assert osc_figures.reach_min(curves, window) == pytest.approx(0.09 / (1.015 * 0.04))
 
@@ -211,7 +211,7 @@ def test_kept_bands_follow_the_table_vhold(tmp_path):
     assert (low["band_hi"], high["band_hi"]) == (23, 22)
 
 
-GOOD_HEAD = "vwlo_v 0.40\nvhold_v 0.45\nvwhi_v 0.75\n"
+GOOD_HEAD = "vwlo_v 0.40\nvhold_v 0.45\nvwhi_v 0.75\nmismatch_draw 0\n"
 
 
 @pytest.mark.parametrize("head", [
@@ -225,6 +225,10 @@ GOOD_HEAD = "vwlo_v 0.40\nvhold_v 0.45\nvwhi_v 0.75\n"
     GOOD_HEAD.replace("vwhi_v 0.75", "vwhi_v 75"),        # not a voltage
     GOOD_HEAD.replace("vhold_v 0.45", "vhold_v 0.30"),    # VHOLD below VWLO
     GOOD_HEAD.replace("vwhi_v 0.75", "vwhi_v 0.44"),      # VWHI below VHOLD
+    GOOD_HEAD.replace("mismatch_draw 0\n", ""),           # no mismatch_draw line
+    GOOD_HEAD + "mismatch_draw 1\n",                      # mismatch_draw twice
+    GOOD_HEAD.replace("mismatch_draw 0", "mismatch_draw 2"),  # neither 0 nor 1
+    GOOD_HEAD.replace("mismatch_draw 0", "mismatch_draw"),    # no value
 ])
 def test_bad_level_line_fails(tmp_path, head):
     path = tmp_path / "osc_tuning.txt"
@@ -292,3 +296,53 @@ def test_kvco_rides_out_point_scatter():
     vctrl, slope, _ = osc_figures.lock_point(curves, 0, 0.5e9 * (1 + 0.3 * 0.15))
     assert vctrl == pytest.approx(0.55, abs=3e-3)
     assert slope == pytest.approx(0.15e9, rel=0.005)
+
+
+def window_ends(lines):
+    return [line for line in lines if line.split()[1] in ("0.4000", "0.7500")]
+
+
+def test_draw_gives_the_overlap_from_the_window_ends(tmp_path):
+    full, _ = measure(write(tmp_path, rows()))
+    drawn = tmp_path / "drawn"
+    drawn.mkdir()
+    curves, window, draw = osc_figures.read_table(write(drawn, window_ends(rows()), draw=True))
+    assert draw and all(len(points) == 2 for points in curves.values())
+    values, problems = osc_figures.figures(curves, window, draw)
+    assert problems == []
+    assert set(values) == {"f_low_ghz", "f_high_ghz", "vwlo_v", "vhold_v", "vwhi_v", "overlap_min_pct"}
+    for name, value in values.items():
+        assert value == full[name]
+
+
+def test_draw_without_a_window_end_fails(tmp_path):
+    lines = [line for line in window_ends(rows()) if not line.startswith("12 0.7500")]
+    with pytest.raises(osc_figures.TableError):
+        osc_figures.read_table(write(tmp_path, lines, draw=True))
+
+
+def test_corner_table_without_vhold_points_fails(tmp_path):
+    with pytest.raises(osc_figures.TableError):
+        osc_figures.read_table(write(tmp_path, window_ends(rows())))
+
+
+@pytest.mark.parametrize("draw,seed,passes", [
+    (True, "3", True),      # sample run, window ends alone
+    (False, "", True),      # corner run, whole table
+    (True, None, True),     # run by hand: the table decides
+    (False, None, True),
+    (True, "", False),      # corner run that left its points out
+    (False, "3", False),    # sample run in which the deck saw no mismatch
+])
+def test_draw_must_agree_with_the_seed(tmp_path, monkeypatch, capsys, draw, seed, passes):
+    lines = window_ends(rows()) if draw else rows()
+    write(tmp_path, lines, draw=draw)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    if seed is None:
+        monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SEED", seed)
+    assert osc_figures.main() == (0 if passes else 1)
+    printed = capsys.readouterr().out
+    assert ("overlap_min_pct = " in printed) == passes
+    assert ("gain_ratio = " in printed) == (passes and not draw)
