@@ -213,7 +213,7 @@ Rnarrow narrow_time 0 1e12
 """
         stop = f"stop when v(narrow_time) > {narrow_cycles * PERIOD * 1e6:.4f}\n"
     behav = behavioural_ring(settings, case["curve"], case["ndiv"], vctrl, REF_START_NS + late_ns, delay)
-    return deck_head(settings, f"loop bench: {name} run, behavioural ring and dividers", klu=True) + behav + f"""
+    return deck_head(settings, f"loop bench: {name} run, behavioural ring and dividers") + behav + f"""
 {logic_sources(settings, {"hold": 0, "frc": 0, "frcv": 0})}
 Vfix fix 0 {vdd}
 * reference: 100 ps edges behind 50 ohm, the first rising at {REF_START_NS} ns
