@@ -10,7 +10,7 @@ from pathlib import Path
 FIGURE = re.compile(r"^(\w+_cpu_s|cpu_s)\s*=\s*([0-9.eE+-]+)\s*$")
 
 
-def run_times(spec):
+def run_times(spec, prefix=""):
     """(bench, run, wall seconds, own CPU seconds or None) for every run folder."""
     rows = []
     for folder in sorted(p for p in spec.glob("*/*") if p.is_dir()):
@@ -28,7 +28,7 @@ def run_times(spec):
             match = FIGURE.match(line.strip())
             if match and match.group(1) == "cpu_s":
                 own = float(match.group(2))
-        rows.append((folder.parent.name, folder.name, wall, own))
+        rows.append((prefix + folder.parent.name, folder.name, wall, own))
     if not rows:
         raise SystemExit(f"ci_runtime: no run folders under {spec}")
     return rows
@@ -61,6 +61,9 @@ def main():
     args = parser.parse_args()
 
     rows = run_times(Path(args.spec))
+    # a planted fault reruns its bench on a patched copy, under faults/NAME/run/spec
+    for fault in sorted(Path(args.spec).parent.glob("faults/*/run/spec")):
+        rows += run_times(fault, f"{fault.parents[1].name} (fault): ")
     cpu, wall = total_cpu(args.time_log)
 
     benches = {}
@@ -83,7 +86,7 @@ def main():
     two_cores = cpu / 120 + longest[2] / 60
     paragraphs = [
         f"The whole ``.ci/run`` of commit {args.commit}, on a clean clone with {args.cores} "
-        f"cores, signoff running {args.jobs} jobs at once and each model and loop bench "
+        f"cores, signoff running {args.jobs} jobs at once and each model and loop bench keeping "
         f"{args.processes} ngspice process{'es' * (args.processes > 1)}, took {cpu / 60:.1f} CPU "
         f"minutes (user and system time of every process) and {wall / 60:.1f} minutes of "
         "wall time. CI must stay within 45 minutes of wall time on 8 cores and within 200 "

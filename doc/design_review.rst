@@ -321,9 +321,10 @@ T9 is closed below. T1 to T8 and T10 to T12 are still open.
        cores sat idle.
      - signoff runs a job a core and the model and loop benches keep one ngspice
        process each, so jobs times processes is the cores on any machine. The
-       settling decks use KLU. The corrector, divider and oscillator benches
-       drop work that no figure reads. A square-wave stand-in for the divided
-       ring was measured and not kept (note on the square-wave stand-in).
+       corrector, divider and oscillator benches drop work that no figure
+       reads. A square-wave stand-in for the divided ring and KLU in the
+       settling decks were measured and not kept (notes on the square-wave
+       stand-in and on KLU in the settling runs).
      - ``doc/ci_runtime.rst`` from the CI run of a clean clone, against 45
        minutes of wall time on 8 cores and 200 CPU minutes, and
        ``ci_cpu_budget`` in ``signoff/pending`` while either is missed.

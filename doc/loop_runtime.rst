@@ -17,9 +17,9 @@ The runs
 
 CPU seconds of each ngspice run of the loop bench, from the bench's own
 ``*_cpu_s`` figures (user and system time of each process, one thread each), in
-the CI run of commit f1258d0: ``signoff run`` at tt, slow and
-fast on the schematics, on 8 cores shared with the other benches (signoff at two
-jobs, the bench at two ngspice processes).
+the CI run of commit 6528cbe: ``signoff run`` at tt, slow and fast on the
+schematics, on 8 cores shared with the other benches (signoff at eight jobs, the
+bench at one ngspice process).
 
 .. list-table::
    :header-rows: 1
@@ -34,16 +34,16 @@ jobs, the bench at two ngspice processes).
      - the ring alone: the logic's band search at the bias block's VHOLD, then nine points from
        0.30 to 1.10 V, for 1.0 GHz (N = 20) and 0.5 GHz (N = 10)
      - 10 and 2 short runs
-     - 99 s
-     - 101 s
-     - 105 s
+     - 47 s
+     - 43 s
+     - 45 s
    * - blocks
      - the model's block measurements for its plant: VHOLD and the window, pumps to
        1.1 V, the PFD's least pulse, the indicator, the filter in both gears
      - 7 short runs
-     - 65 s
-     - 65 s
-     - 66 s
+     - 28 s
+     - 29 s
+     - 28 s
    * - filter
      - one AC point of the filter alone, for its two capacitances
      -
@@ -54,51 +54,52 @@ jobs, the bench at two ngspice processes).
      - whole deck with REF held until one late edge: divider delay, the ring's duty,
        the first FB edge and the reference receiver's lag
      - 20 ns
-     - 36 s
-     - 31 s
-     - 41 s
+     - 18 s
+     - 19 s
+     - 20 s
    * - corrector
      - bias, vco_buf, div2_tspc, dcc, clkbuf and the serializer load, fed at the
        ring's rate and duty, for the locked runs' preset
      - 150 ns
-     - 87 s
-     - 85 s
-     - 110 s
+     - 42 s
+     - 37 s
+     - 49 s
    * - locked_p300, locked_m300
      - whole deck, reference 300 ps ahead of and behind the first FB edge
      - 204 ns each
-     - 385 and 389 s
-     - 331 and 335 s
-     - 477 and 465 s
+     - 258 and 228 s
+     - 190 and 230 s
+     - 306 and 295 s
    * - settle_n20
      - behavioural ring at 1.0 GHz, 1 ns phase step in the narrow gear; the model's
        plant is run on the same step for model_agreement
      - 150 cycles (3.0 us)
-     - 276 s
-     - 289 s
-     - 281 s
+     - 115 s
+     - 115 s
+     - 108 s
    * - settle_n10
      - the same at 0.5 GHz in the band the search keeps for it
      - 150 cycles (3.0 us)
-     - 285 s
-     - 239 s
-     - 286 s
+     - 139 s
+     - 119 s
+     - 142 s
    * - gear
      - behavioural ring at 1.0 GHz, released at VHOLD with 8 ns of phase error
      - 150 cycles (3.0 us)
-     - 304 s
-     - 292 s
-     - 293 s
+     - 111 s
+     - 112 s
+     - 132 s
    * - whole bench
      -
      -
-     - 1926 s (32 min)
-     - 1769 s (29 min)
-     - 2123 s (35 min)
+     - 986 s (16 min)
+     - 894 s (15 min)
+     - 1126 s (19 min)
 
-The bench keeps at most two ngspice processes running. ``make loop`` took 12
-minutes of wall time on 8 cores with the 180-cycle settling runs that came before
-the present 150.
+The bench keeps as many ngspice processes running as ``ROBGEAR_PROCESSES`` says,
+one when unset. ``make test`` sets one, beside signoff's job a core, and ``make loop``
+one a core. With two processes the bench took 10 to 12 minutes of wall time at tt on
+8 cores (the runs of the before-and-after table below).
 
 How long each run is
 --------------------
@@ -182,7 +183,7 @@ signoff/robgear.toml loop --corner tt``, schematics):
 The middle row shows why both decks share the step: a 0.07 % offset between the fit
 and the whole deck already adds 3 fC of the same sign to both runs.
 
-The settling runs cost about 1.1 CPU seconds a reference cycle on a quiet machine.
+The settling runs cost 0.7 to 1.1 CPU seconds a reference cycle.
 A locked cycle takes about 118 time points, almost all of them in the nanosecond
 after the reference edge, where the PFD, the pumps and the indicator switch. The
 behavioural divider (d_osc behind a delay buffer and a level bridge) costs at most
@@ -190,28 +191,32 @@ about a quarter of that. A square-wave stand-in that sets each divided edge as a
 breakpoint of the step control, with no events, was tried in its place. It follows
 its tuning curve more closely, but took 7 % more time points and stopped on a time
 step too small at a node of the filter's resistor, so the bench keeps d_osc (see the
-note on the square-wave stand-in). The settling decks use the KLU solver, which
-gives the same time points and figures in about 10 % less CPU time.
+note on the square-wave stand-in). KLU, which serves the whole-deck runs, gave the
+settling decks the same time points in about 10 % less CPU time, but the gear run at
+fast then stopped on a time step too small, so the settling decks keep the default
+solver (see the note on KLU in the settling runs).
 
 The settling runs are as short as their last 50 cycles allow, and the locked runs
 are fixed by the specification's ten cycles.
 
-Before and after the KLU settling decks
----------------------------------------
+Before and after
+----------------
 
-Every figure of the loop bench at tt, before (commit 8210d09) and after the settling
-decks took KLU and the bench its process count from the Makefile. Both were run with
-``ROBGEAR_PROCESSES=2 signoff sim signoff/robgear.toml loop --corner tt -j 1`` on
-the schematics, on the same 8-core machine while other benches ran beside them. Only
-the settling runs' figures moved, by under 0.2 ppm and 0.05 ps, and every one stays
-within its row.
+Every figure of the loop bench at tt before the work on CI's time (commit 8210d09)
+and with KLU in the settling decks, both run with two ngspice processes as
+``signoff sim signoff/robgear.toml loop --corner tt -j 1`` on the schematics, on the
+same 8-core machine while other benches ran beside them. KLU moved only the settling runs'
+figures, by under 0.2 ppm and 0.05 ps, but it stopped the gear run at fast in CI and
+was taken out again (see the note on KLU in the settling runs). The CI run of commit
+6528cbe, with the settling decks back on the default solver and the bench at one
+process, gave every figure of the first column exactly at tt.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - before
-     - after
+     - before, and the CI run after
+     - KLU in the settling decks
    * - ``vhold_v``
      - 0.450008
      - 0.450008
@@ -336,56 +341,70 @@ within its row.
      - 1.04756
      - 1.04756
 
-The CPU seconds of the same two runs, by run. The locked runs changed in nothing but
-took 12 % less, so the load beside them moved each run by about a tenth either way,
-as much as KLU saves. Side by side on the same load, the settle_n20 deck alone took
-160 CPU seconds with KLU against 179 without.
+The CPU seconds of the same runs, by run. The locked runs did not change between the
+first two columns but took 12 % less in the second, so the load beside them moved
+each run by about a tenth either way. The CI run had the machine to itself apart
+from its own eight jobs.
 
 .. list-table::
    :header-rows: 1
 
    * - run
      - before (s)
-     - after (s)
+     - KLU in the settling decks (s)
+     - CI run after (s)
    * - blocks
      - 35
      - 38
+     - 28
    * - chain
      - 24
      - 22
+     - 18
    * - corrector
      - 60
      - 45
+     - 42
    * - filter
+     - 0
      - 0
      - 0
    * - gear
      - 185
      - 179
+     - 111
    * - locked_m300
      - 282
      - 238
+     - 228
    * - locked_p300
      - 275
      - 246
+     - 258
    * - search
+     - 19
      - 19
      - 19
    * - settle_n10
      - 169
      - 154
+     - 139
    * - settle_n20
      - 161
      - 144
+     - 115
    * - tuning_n10
      - 23
      - 20
+     - 16
    * - tuning_n20
      - 20
      - 19
+     - 12
    * - whole bench
      - 1253
      - 1125
+     - 986
 
 Power after the corrector has settled
 -------------------------------------
@@ -414,10 +433,10 @@ recorded make target still to be made (``full_loop_run`` in ``signoff/pending``)
 In CI
 -----
 
-The loop bench is about 97 of the 223 CPU minutes of the whole
-``.ci/run`` (``doc/ci_runtime.rst``). Against the 25 CPU minutes a corner that the plan's CI
-budget gives the loop, it costs 29 to 35 minutes a corner there. Run alone at tt it
-took about 24 minutes (the settling runs 196 to 209 s, the locked runs about 300 s
-each), because every run costs a third to a half more CPU time while the machine is
-busy. The two locked runs are over 40 % of it and are fixed by the
-specification's ten cycles.
+The loop bench was 50 of the 105 CPU minutes of the whole ``.ci/run`` of commit
+6528cbe (``doc/ci_runtime.rst``), 15 to 19 minutes a corner. With one process a
+corner, each corner's runs follow one another, so the loop at fast, 19 minutes,
+is the longest run of CI. signoff starts it about six minutes in, once the benches
+ahead of it in the configuration's order have taken their jobs, and the whole CI
+took 27.5 minutes of wall time. The two locked runs are about half of each corner
+and are fixed by the specification's ten cycles.

@@ -178,13 +178,17 @@ that every check that failed is on the pending list.
     make model-params  # the model bench at every corner, its parameters into model/params/
     make test          # unit tests, then signoff run on every configuration in signoff/
 
-`make loop` takes about 12 minutes of wall time on an 8-core machine (the loop
-bench at tt is about 26 CPU minutes). It runs to its end, copies the lock transient to `doc/`,
-prints every figure of the loop bench, and names the rows that have no figure yet.
-`make osc` runs the oscillator bench
-at the typical corner and writes its tuning curves to `doc/`, and `make
-loop-corners` runs the loop at the slow and fast corners, with its logs and plots in
-`doc/runs/`. `make test` is the CI's command; it took 86 minutes on 8 cores and
-223 CPU minutes (see `doc/ci_runtime.rst`), over the 180 CPU minutes that CI must
-stay within, which `signoff/pending` lists (`ci_cpu_budget`). It runs signoff's
-benches two at a time, each model and loop bench with two ngspice processes.
+`make loop` runs the loop bench at tt with an ngspice process a core. With two
+processes it took 10 to 12 minutes of wall time on an 8-core machine and 19 to 21
+CPU minutes (`doc/loop_runtime.rst`). It runs to its end, copies the lock transient
+to `doc/`, prints every figure of the loop bench, and names the rows that have no
+figure yet. `make osc` runs the oscillator bench at the typical corner and writes its
+tuning curves to `doc/`, and `make loop-corners` runs the loop at the slow and fast
+corners, with its logs and plots in `doc/runs/`.
+
+`make test` is the CI's command. It runs signoff with a job a core and each model and
+loop bench with one ngspice process (the Makefile's `JOBS` and `PROCESSES`, with
+`ROBGEAR_PROCESSES` passed to the benches), so that jobs times processes is the
+cores. On a clean clone with 8 cores the whole `.ci/run` took 27.5 minutes of wall
+time and 105 CPU minutes, against 45 minutes and 200 CPU minutes, and would take
+about 71 minutes on 2 cores (`doc/ci_runtime.rst`).

@@ -25,7 +25,7 @@ operating point of every job also gave up on its plain Newton solve after 100
 iterations before gmin stepping found it, so `noopiter` skips that solve. The first
 job's operating point came out the same to 15 digits. A search run now takes about 890
 time points at tt instead of 1140. The steps of the search and M = 10 runs were left as
-they were (div-search-step.md). A step limit of a fifth of the period on the other code
+they were (see the note on the search and timing steps). A step limit of a fifth of the period on the other code
 runs gave 7 % fewer time points but no fewer iterations, so they keep a tenth.
 
 Every figure came out the same at tt, slow and fast, and so did every line the passing

@@ -15,3 +15,6 @@ divided edge falls inside it the edge moves by up to 230 ps; in 150 cycles near 
 this happened twice. Making the reference the same way ended in "timestep too
 small". The stand-in therefore keeps d_osc and the level bridge, whose events are
 exact breakpoints, and the runs were shortened instead.
+
+A later measurement on the present settling deck put the stand-in at no more than a
+quarter of a settling run (see the note on the square-wave stand-in).

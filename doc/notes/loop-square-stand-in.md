@@ -30,9 +30,6 @@ on "timestep too small" at a node of the filter's resistor twice with the KLU so
 by a 0.5 ns RC. The step control's chase of a moving breakpoint is what fails there,
 and a settling run that stops at one corner is a failed row.
 
-The bench keeps d_osc and runs the settling decks with KLU, which gave the same time
-points (18400 against 18387) and figures (52.35 against 52.28 ppm) in 160 CPU
-seconds against 179, side by side. KLU also moved the corrector run's end drift from
-0.4 to 1.7 mV and the N = 10 lock point by 0.1 mV, so the tuning and corrector runs
-keep the default solver. d_osc's edge drift after a phase step stays, and it is part
-of what model_agreement and settled_n20_us read.
+The bench keeps d_osc. Its edge drift after a phase step stays, and it is part of
+what model_agreement and settled_n20_us read. KLU was tried on the settling decks as
+well and not kept (see the note on KLU in the settling runs).

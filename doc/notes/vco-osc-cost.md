@@ -37,7 +37,7 @@ after), and the plain tt point, 27 C, 1.2 V, which CI does not run, rose from
 43 to 54 s. Single runs on the shared machine scatter by 10 % or more, so the
 iteration counts are the better guide.
 
-The rounding of the crossing count (see vco-osc-crossing-count) still repeats
+The rounding of the crossing count (see the note on the crossing count) still repeats
 about a sixth of the transient steps, and the 1.7 guessed cycles of start-up
 ahead of every count are still spent at every point, since any change to either
 moves the overlap, reach and gain ratio by more than 0.1 %.
