@@ -12,21 +12,55 @@ PROCESSES ?= 1
 JOBS ?= $(shell echo $$(( $(CORES) / $(PROCESSES) > 1 ? $(CORES) / $(PROCESSES) : 1 )))
 export ROBGEAR_PROCESSES := $(PROCESSES)
 
-.PHONY: test unit signoff loop osc loop-corners model-params clean
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: test unit signoff layout layout-png vco-compare loop osc loop-corners model-params clean
 
 # the project's test command: unit tests, then sign-off of every configuration
 test: unit signoff
 
+# the drawn ring, from the kit's device cells, and its extraction with each
+# transistor's fingers joined (layout/fingers.py); none of it is committed
+layout: build/extracted/vco_joined.spice
+
+build/gds/vco.gds: layout/vco.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -rd gds=$@ -r layout/vco.py
+
+build/extracted/vco_joined.spice: build/gds/vco.gds layout/fingers.py circuits/vco.spice signoff/robgear_vco.toml
+	$(SIGNOFF) extract -D joined= signoff/robgear_vco.toml vco
+	$(PYTHON) layout/fingers.py build/extracted/vco.spice $@
+
+# the ring's picture in doc/, drawn from the same script
+layout-png:
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -rd gds=build/gds/vco.gds -rd png=doc/vco_layout.png -r layout/vco.py
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run -j $(JOBS) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# the drawn ring against its schematic at tt, and its wiring by node, into the
+# figures of doc/vco_layout.md (doc/vco_layout.py writes them)
+OSC_TT = --corner tt --samples 0 --at temp=27 --at vdd=1.2
+OSC_POINT = spec/osc/tt_temp_27.0_vdd_1.2/osc_tuning.txt
+vco-compare: layout
+	$(SIGNOFF) run -j $(JOBS) signoff/robgear_vco.toml
+	$(SIGNOFF) sim signoff/robgear.toml osc $(OSC_TT) --out $(SIM).osc_extracted
+	$(SIGNOFF) sim signoff/robgear.toml osc $(OSC_TT) --schematic --out $(SIM).osc_schematic
+	$(PYTHON) doc/vco_layout.py --extracted-osc $(SIM).osc_extracted/$(OSC_POINT) \
+	  --schematic-osc $(SIM).osc_schematic/$(OSC_POINT) \
+	  --netlist build/extracted/vco_joined.spice --report build/signoff/robgear_vco/report.json \
+	  --run "make vco-compare on $$(date -u +%Y-%m-%d)"
 
 # main job: the loop at the typical corner, with its lock transient
 loop:

@@ -127,7 +127,8 @@ def read_settings(path, keys):
 # ---- device groups from the netlist ----------------------------------------------
 
 def vco_instances(netlist):
-    """{instance name in lower case: subcircuit or model} of subckt vco in a SPICE netlist."""
+    """{instance name in lower case: (subcircuit or model, [its nets in lower case])} of
+    subckt vco in a SPICE netlist."""
     instances = {}
     inside = False
     for line in netlist.splitlines():
@@ -141,23 +142,36 @@ def vco_instances(netlist):
         if inside and keyword.startswith(".ends"):
             return instances
         if inside and keyword[0] in "xmrcqdlj":
-            positional = [word for word in words if "=" not in word]
-            instances[keyword] = positional[-1].lower()
+            positional = [word.lower() for word in words if "=" not in word]
+            instances[keyword] = (positional[-1], positional[1:-1])
     raise BenchError("no complete subckt vco in the netlist")
 
 
+RING_NETS = ("p1", "p2", "p3")
+FINE_NETS = ("nf", "sf", "sd", "vctrl")
+
+
 def group_map(instances):
-    """Each vco instance's group: ring (vco_stage), fine (XF...) or bias (the rest)."""
+    """Each vco instance's group: ring, fine or bias (the rest).
+
+    In the schematic the ring is the vco_stage instances and the fine path the
+    instances named XF... The extracted ring is flat, with Magic's device names, so
+    there the ring is every device on a ring node or inside a stage (nets xst1_...,
+    the stage's own nets), and the fine path every device on the fine path's nets
+    (NF, its source nodes SF and SD, and VCTRL): the same devices.
+    """
     groups = {}
-    for name, kind in instances.items():
-        if kind == "vco_stage":
-            groups[name] = "ring"
-        elif name.startswith("xf"):
-            groups[name] = "fine"
+    flat = not any(kind == "vco_stage" for kind, _ in instances.values())
+    for name, (kind, nets) in instances.items():
+        if not flat:
+            ring, fine = kind == "vco_stage", name.startswith("xf")
         else:
-            groups[name] = "bias"
+            ring = any(net in RING_NETS or net.startswith("xst") for net in nets)
+            fine = any(net in FINE_NETS for net in nets)
+        groups[name] = "ring" if ring else "fine" if fine else "bias"
     if "ring" not in groups.values():
-        raise BenchError("subckt vco has no vco_stage instance, so no device is the ring")
+        raise BenchError("subckt vco has no vco_stage instance and no device on the ring "
+                         "nodes, so no device is the ring")
     return groups
 
 

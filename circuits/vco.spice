@@ -27,10 +27,17 @@ XMG3   GB     PR     SG  VDD sg13_lv_pmos w=1.5u  l=1u ng=1   as=0.51p  ad=0.51p
 * resistor's own noise under 0.8 ps. The leg gates leak about 60 pA/um2 at ff
 * and 125 C, which already puts PF 5 mV above PR at 1.26 V, so a larger
 * resistor would shift the leg bias further, and a MOS capacitor would leak
-* far more.
+* far more. The 59 pF is eight 70 um squares: the kit's cmim cell stops at
+* 8 pF and a MIM plate at 5625 um2.
 XRF    PR     PF     VSS     rppd         w=0.5u  l=1540u b=0
-XCF1   PF     VDD            cap_cmim     w=140u  l=140u
-XCF2   PF     VDD            cap_cmim     w=140u  l=140u
+XCF1   PF     VDD            cap_cmim     w=70u   l=70u
+XCF2   PF     VDD            cap_cmim     w=70u   l=70u
+XCF3   PF     VDD            cap_cmim     w=70u   l=70u
+XCF4   PF     VDD            cap_cmim     w=70u   l=70u
+XCF5   PF     VDD            cap_cmim     w=70u   l=70u
+XCF6   PF     VDD            cap_cmim     w=70u   l=70u
+XCF7   PF     VDD            cap_cmim     w=70u   l=70u
+XCF8   PF     VDD            cap_cmim     w=70u   l=70u
 
 * start-up bypass
 * At power-up TM is low and the transmission gate shorts XRF, so PF follows
@@ -53,7 +60,11 @@ XMBN   PF     TMB    PR  VSS sg13_lv_nmos w=8u    l=0.13u ng=4 as=2.72p ad=2.72p
 * of the band current at every code. Every leg has its own rppd in the
 * source, 2 kOhm for 11 fingers, about 0.1 V at tt, against the legs'
 * flicker on NSUM.
-* The weights in band fingers are 53 (floor), 10, 21, 43, 90 and 190. The two
+* The weights in band fingers are 40 (floor), 10, 21, 43, 90 and 190. The
+* floor was 53 until the ring was drawn: extracted, band 0 at the window
+* bottom ran at 0.53 to 0.54 GHz at -40 C, 1.26 V (the drawing's junctions are
+* smaller than the schematic's), and 13 fingers less take it back under 0.5
+* GHz at the cost of 1 % at the top band. The two
 * upper bits carry more than binary (88 and 176), which speeds the top band
 * at ss and 1.14 V, where the ring is slowest, and costs only overlap that
 * the middle bands have to spare. The floor has 7.5 fine units, which
@@ -61,8 +72,8 @@ XMBN   PF     TMB    PR  VSS sg13_lv_nmos w=8u    l=0.13u ng=4 as=2.72p ad=2.72p
 * 11 band fingers.
 * Headroom at ss, -40 C, 1.14 V, band 31, VCTRL at the window top: legs VSD
 * 0.31 V against a VDSAT of 0.21 V, switch drop 0.21 V, NSUM 0.52 V.
-XRB0   VDD    SB0    VSS     rppd         w=4.818u  l=7.4u b=0
-XML0   NL0    PF     SB0 VDD sg13_lv_pmos w=79.5u  l=1u    ng=53  as=27.03p ad=27.03p ps=159.7u pd=159.7u
+XRB0   VDD    SB0    VSS     rppd         w=3.636u  l=7.4u b=0
+XML0   NL0    PF     SB0 VDD sg13_lv_pmos w=60u    l=1u    ng=40  as=20.4p  ad=20.4p  ps=120.7u pd=120.7u
 XRL0   VDD    SL0    VSS     rppd         w=3.75u   l=13.6u b=0
 XFL0   NL0    NF     SL0 VDD sg13_lv_pmos w=45u    l=1u    ng=30  as=15.3p  ad=15.3p  ps=90.68u pd=90.68u
 XMS0   NSUM   VSS    NL0 VDD sg13_lv_pmos w=40u    l=0.13u ng=10  as=13.6p  ad=13.6p  ps=80.68u pd=80.68u
@@ -122,17 +133,6 @@ XMD3   ND3    NSUM   VSS VSS sg13_lv_nmos w=732u  l=1u ng=183 as=248.9p ad=248.9
 XST1 VDD VSS P3 P1 NSUM vco_stage
 XST2 VDD VSS P1 P2 NSUM vco_stage
 XST3 VDD VSS P2 P3 NSUM vco_stage
-
-* wire loads
-Cw_P1   P1   VSS 10f
-Cw_P2   P2   VSS 10f
-Cw_P3   P3   VSS 10f
-Cw_NSUM NSUM VSS 20f
-Cw_ND   ND   VSS 10f
-Cw_ND3  ND3  VSS 10f
-Cw_PF   PF   VSS 20f
-Cw_NF   NF   VSS 20f
-Cw_PR   PR   VSS 10f
 
 .ends vco
 

@@ -57,13 +57,19 @@ def main():
     parser.add_argument("--processes", type=int, required=True,
                         help="ngspice processes that each model and loop bench kept in that run")
     parser.add_argument("--commit", required=True, help="the commit that CI ran")
+    parser.add_argument("--also", action="append", default=[],
+                        help="build/signoff/NAME/spec of another configuration in the same run")
     parser.add_argument("--out", default="doc/ci_runtime.rst")
     args = parser.parse_args()
 
-    rows = run_times(Path(args.spec))
-    # a planted fault reruns its bench on a patched copy, under faults/NAME/run/spec
-    for fault in sorted(Path(args.spec).parent.glob("faults/*/run/spec")):
-        rows += run_times(fault, f"{fault.parents[1].name} (fault): ")
+    rows = []
+    for index, spec in enumerate([args.spec] + args.also):
+        spec = Path(spec)
+        prefix = "" if index == 0 else f"{spec.parent.name}: "
+        rows += run_times(spec, prefix)
+        # a planted fault reruns its bench on a patched copy, under faults/NAME/run/spec
+        for fault in sorted(spec.parent.glob("faults/*/run/spec")):
+            rows += run_times(fault, f"{prefix}{fault.parents[1].name} (fault): ")
     cpu, wall = total_cpu(args.time_log)
 
     benches = {}

@@ -221,8 +221,13 @@ benches named, at the corners given in ``doc/crossings.rst`` and the README.
      - Wider switches, lower NSUM, a temperature-flat unit current and upper
        band bits heavier than binary. Band 31 now reaches 1.264 GHz at the
        window top at slow, 125 C, 1.14 V.
-     - osc row ``osc_f_high_margin`` (1.25 GHz on the schematic) at every corner
-       and end, and the osc crossings in ``doc/crossings.rst``.
+     - osc row ``osc_f_high_margin`` (1.25 GHz, the schematic's margin for the
+       drawing) at every corner and end, and the osc crossings in
+       ``doc/crossings.rst``. Since the ring was drawn, every bench simulates
+       its extraction: band 31 reaches 1.165 GHz at slow, 125 C, 1.14 V, so
+       ``osc_range_high`` and the drawn ring's ``ring_range_high`` (1.0 GHz)
+       hold and ``osc_f_high_margin`` is listed in ``signoff/pending`` with
+       that figure.
    * - D4
      - The wide gear drove VCTRL to about 1.07 V, out of the wide pump's
        compliance and the behavioural ring's fit.

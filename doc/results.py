@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -30,14 +31,30 @@ LOOP_RUNS = {
 }
 
 
-def rows_of(config):
-    """Every [[spec]] row of a configuration and the files that it includes."""
+def entries(config, key):
+    """Every [[key]] table of a configuration and the files that it includes."""
     data = tomllib.loads(Path(config).read_text())
-    rows = list(data.get("spec", []))
+    found = list(data.get(key, []))
     include = data.get("include")
     if include:
-        rows = rows_of(include) + rows
-    return rows
+        found = entries(include, key) + found
+    return found
+
+
+def drawn_cells(config):
+    """{bench name: the drawn cells (those with a layout key) that the bench simulates},
+    from the bench's cell list or the circuits its deck includes."""
+    data = tomllib.loads(Path(config).read_text())
+    drawn = {c["name"] for c in data.get("cell", []) if c.get("layout")}
+    found = {}
+    for bench in entries(config, "bench"):
+        cells = bench.get("cell", [])
+        cells = set([cells] if isinstance(cells, str) else cells)
+        if "deck" in bench:
+            deck = Path(bench["deck"]).read_text(errors="replace")
+            cells |= set(re.findall(r"^\.include\s+\S*circuits/(\w+)\.spice", deck, re.M | re.I))
+        found[bench["name"]] = sorted(cells & drawn)
+    return found
 
 
 def read_values(path):
@@ -86,12 +103,22 @@ def limit(row):
     return f"<= {row['max']:g} {unit}".strip()
 
 
+def netlist(measured, drawn):
+    """signoff names a bench's netlist "schematic" while any of its cells is one; the
+    drawn cells that it simulated extracted are named after it."""
+    name = measured["netlist"]
+    if drawn and name == "schematic":
+        return f"schematic, {' and '.join(drawn)} extracted"
+    return name
+
+
 def table(config, values):
+    drawn = drawn_cells(config)
     lines = [
         "| row | tt | slow | fast | limit | bench, run | netlist |",
         "|---|---|---|---|---|---|---|",
     ]
-    for row in rows_of(config):
+    for row in entries(config, "spec"):
         if row.get("stretch") or row["name"] not in values:
             continue
         measured = values[row["name"]]
@@ -102,7 +129,7 @@ def table(config, values):
             where += f", {row['samples']} mismatch samples"
         cells = [cell(row, measured.get(corner, [])) for corner in CORNERS]
         lines.append(f"| {row['name']} | {' | '.join(cells)} | {limit(row)} | {where} | "
-                     f"{measured['netlist']} |")
+                     f"{netlist(measured, drawn.get(bench, []))} |")
     return lines
 
 

@@ -17,6 +17,15 @@ pass, the loop slips on the loop as it stood before the ring's second pass.
    * - row
      - slip in the scratch copy
      - what the run gave
+   * - ``ring_range_high``
+     - the top band leg (XML5) with 95 fingers in place of 190, in the schematic
+       and the drawing alike (extracted ring, signoff/robgear_vco.toml, all three
+       corners)
+     - 1.055 GHz at slow, -40 C, 1.14 V against 1.0 GHz: met, not caught; the
+       top band keeps 9.5 % of margin without half of its largest leg
+   * - ``ring_range_high``
+     - the same leg with 19 fingers (a digit dropped), schematic and drawing
+     - 0.949 GHz at slow, -40 C, 1.14 V against 1.0 GHz: missed
    * - ``pump_current``
      - cp_main's master mirror with 24 fingers in place of its own count
      - 9.45 uA at tt against 4.5 to 8 uA: missed

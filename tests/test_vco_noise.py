@@ -257,8 +257,33 @@ def test_groups_from_the_netlist():
         vco_noise.device_group("n.xring.xnew.nsg13_lv_nmos", groups)
 
 
+FLAT = """* vco, extracted by Magic, fingers joined
+.subckt vco VDD VSS VCTRL B0 B1 B2 B3 B4 IB_VCO P1 P2 P3
+X9 VSS nsum xst1_s VSS sg13_lv_nmos w=4u l=1u m=61
+X52 P1 P3 xst1_s VSS sg13_lv_nmos w=4u l=0.26u m=24
+X137 P1 P3 VDD VDD sg13_lv_pmos w=4u l=0.26u m=12
+X40 nf VCTRL sf VSS sg13_lv_nmos w=4u l=1u m=20
+X41 nl5 nf sl5 VDD sg13_lv_pmos w=1.5u l=1u m=71
+X604 sf VSS VSS rppd l=3.385u w=1u b=0
+X2 nd nsum nd3 VSS sg13_lv_nmos w=4u l=1u m=183
+X6 sr VDD VSS rppd l=7.4u w=1.91u b=0
+Cj0 P1 P2 1.25e-14
+.ends
+"""
+
+
+def test_groups_of_the_extracted_ring_from_its_nets():
+    groups = vco_noise.group_map(vco_noise.vco_instances(FLAT))
+    assert groups["x9"] == groups["x52"] == groups["x137"] == "ring"
+    assert groups["x40"] == groups["x41"] == groups["x604"] == "fine"
+    assert groups["x2"] == groups["x6"] == "bias"
+    assert vco_noise.device_group("n.xring.x52.nsg13_lv_nmos", groups) == "ring"
+
+
 def test_a_vco_without_stages_fails():
     netlist = NETLIST.replace("vco_stage\n", "other_stage\n").replace(" vco_stage", " other_stage")
+    netlist = netlist.replace(" P1 ", " Q1 ").replace(" P2 ", " Q2 ").replace(" P3 ", " Q3 ")
+    netlist = netlist.replace(" P1\n", " Q1\n").replace(" P2\n", " Q2\n").replace(" P3\n", " Q3\n")
     with pytest.raises(vco_noise.BenchError):
         vco_noise.group_map(vco_noise.vco_instances(netlist))
     with pytest.raises(vco_noise.BenchError):

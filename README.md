@@ -12,7 +12,8 @@ resistors and MIM capacitors.
 
 ```
  REF 50M -> pfd + aligner --UP/DN--> cp_main -----+--> VCTRL --> vco (3-stage ring,
-              ^   |HOLD              cp_wide x15 -+    lf        5-bit band legs)
+              ^   |HOLD              cp_wide x15 -+    lf        5-bit band legs;
+              |   |                                              drawn, extracted)
               |   +--UP,DN--> lsi --GEAR--> cp_wide, lf (R/4)        |
               |                  \--ACQ, VA                       vco_buf
               |                                                      |
@@ -36,8 +37,13 @@ with `circuits/robgear.spice` as the top level.
 
 One figure a row at each of the specification's corners (tt: 1.2 V, 27 C; slow:
 ss, 1.14 V, 125 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives), the worst
-over the temperature and supply ends that a row names. Every figure comes from the
-schematics (no block is drawn yet) in the CI run named in `doc/ci_runtime.rst`,
+over the temperature and supply ends that a row names. The ring (vco) is drawn
+(`layout/vco.py`, `doc/vco_layout.md`) and every bench simulates its extracted
+netlist; every other block is still its schematic. In the netlist column,
+"schematic, vco extracted" marks a row whose bench simulated the drawn ring (signoff
+names a bench's netlist "schematic" while any of its blocks is one, and
+`doc/results.py` adds the drawn blocks that the bench simulates). The figures come
+from the CI run named in `doc/ci_runtime.rst`,
 through `signoff run signoff/robgear.toml`. The loop bench's figures name their
 run: settling (PFD, pumps, filter, indicator, window comparators and bias on
 transistors around a behavioural ring and divider fitted at that corner), gear (the
@@ -157,6 +163,7 @@ and recovery, and an Icarus reset test. `doc/model.md`,
 `doc/model_measurements.md` and `doc/logic.md` describe them.
 
 Further pages: `doc/vco.md` and `doc/vco_noise.md` (the ring and its noise),
+`doc/vco_layout.md` (the drawn ring),
 `doc/dcc.md` (the corrector), `doc/lsi.md` (the indicator),
 `doc/crossings.rst` (the blocks at the range crossings),
 `doc/design_review.rst` (review findings and what covers each),
@@ -166,15 +173,19 @@ failure, with its cause and fix).
 
 ## Tools
 
-The project needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
-NumPy, Matplotlib, pytest and cocotb, Icarus Verilog (iverilog and vvp), and the
-`signoff` command. `signoff` is the project's
+The project needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (it
+draws the ring from the kit's device cells, SG13_dev, found through
+`KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`, which the Makefile sets),
+Python 3 with NumPy, Matplotlib, pytest and cocotb, Icarus Verilog (iverilog and
+vvp), and the `signoff` command, which also runs the kit's DRC deck and Magic and
+netgen for the ring's LVS and extraction. `signoff` is the project's
 sign-off: only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that every check that failed is on the pending list.
 
 ## Use
 
     make loop          # the loop at the typical corner, with its lock transient in doc/
+    make layout        # the drawn ring's GDS and extracted netlist in build/ (never committed)
     make model-params  # the model bench at every corner, its parameters into model/params/
     make test          # unit tests, then signoff run on every configuration in signoff/
 
@@ -185,6 +196,14 @@ to `doc/`, prints every figure of the loop bench, and names the rows that have n
 figure yet. `make osc` runs the oscillator bench at the typical corner and writes its
 tuning curves to `doc/`, and `make loop-corners` runs the loop at the slow and fast
 corners, with its logs and plots in `doc/runs/`.
+
+`make layout` draws the ring (`layout/vco.py`), has signoff extract it and joins
+each transistor's fingers (`layout/fingers.py`); `make test` and every signoff run
+of `signoff/robgear.toml` need it first, and `signoff run signoff/robgear_vco.toml`
+judges the drawing itself (DRC, LVS, extraction and the ring's top band on the
+extracted netlist). `make layout-png` draws `doc/vco_layout.png`, and `make
+vco-compare` writes the extracted ring against its schematic into
+`doc/vco_layout.md`.
 
 `make test` is the CI's command. It runs signoff with a job a core and each model and
 loop bench with one ngspice process (the Makefile's `JOBS` and `PROCESSES`, with

@@ -54,10 +54,11 @@ path is an NMOS (80 um / 1 um) over 880 Ohm of rppd, driven by VCTRL, into a
 
     I_NSUM = w_b I_unit + (w_f + 7.5) I_fine(VCTRL)
 
-where w_b counts the band units switched on (4.8 for the floor) and w_f the fine
+where w_b counts the band units switched on (3.6 for the floor, 4.8 before the
+drawing) and w_f the fine
 units, nearly in proportion. Kvco / f_out is then the ring's d ln f / d ln I
 times the fine share's slope, nearly the same at every band. The 7.5 fine units
-of the floor, against 4.8 band units, widen the low bands, where the ring's own
+of the floor, against 3.6 band units, widen the low bands, where the ring's own
 gain is lowest.
 
 The sum diode is three 732 um / 1 um devices in series, which have the W/L of
@@ -74,7 +75,9 @@ falls. The mix leans to the constant-gm part so that band 31 at ss and 125 C
 runs as fast as at -40 C, and band 0 at ff runs no faster hot than cold.
 
 The band legs are built from fingers of 1.5 um / 1 um. The weights in fingers
-are 53 for the floor and 10, 21, 43, 90 and 190 for B0 to B4, against 11, 22,
+are 40 for the floor (53 until the ring was drawn: on the extracted ring band 0
+crossed 0.5 GHz at -40 C, 1.26 V, doc/notes/vco-band-floor-extracted.md) and 10,
+21, 43, 90 and 190 for B0 to B4, against 11, 22,
 44, 88 and 176 for binary. B0 is one finger short so that band 0 overlaps band 1
 at ss with low resistors. B3 and B4 carry extra current, which gives band 31
 about 6 % more band current than the first pass and costs overlap only at the
@@ -131,6 +134,12 @@ heavier upper bits and the mix add current at the top bands, which the top band
 needs at ss and 1.14 V.
 
 ## Results
+
+This section is the schematic's second pass, before the ring was drawn, with
+the band floor at 53 fingers. The drawn ring (`doc/vco_layout.md`) changed the
+floor to 40 fingers, and since then every bench simulates the extracted ring:
+its figures are in README's results table (CI run) and its extracted against
+schematic frequencies in `doc/vco_layout.md`.
 
 From `signoff sim signoff/robgear.toml osc --corner tt,slow,fast` and, for the
 plain tt point, `signoff sim signoff/robgear.toml osc --corner tt --samples 0
