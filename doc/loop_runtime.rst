@@ -440,3 +440,8 @@ is the longest run of CI. signoff starts it about six minutes in, once the bench
 ahead of it in the configuration's order have taken their jobs, and the whole CI
 took 27.5 minutes of wall time. The two locked runs are about half of each corner
 and are fixed by the specification's ten cycles.
+
+With the drawn ring, whose extraction every bench now simulates, the loop bench
+took 59.1 of the 155.3 CPU minutes of the ``.ci/run`` of commit b94a393
+(``doc/ci_runtime.rst``), and the loop at fast, 21.8 minutes, is still the
+longest run; the whole CI took 37.6 minutes of wall time.

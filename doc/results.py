@@ -107,6 +107,8 @@ def netlist(measured, drawn):
     """signoff names a bench's netlist "schematic" while any of its cells is one; the
     drawn cells that it simulated extracted are named after it."""
     name = measured["netlist"]
+    if name == "layout":
+        return f"{' and '.join(drawn)} extracted" if drawn else "extracted"
     if drawn and name == "schematic":
         return f"schematic, {' and '.join(drawn)} extracted"
     return name
@@ -137,16 +139,23 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     parser.add_argument("--config", default="signoff/robgear.toml")
+    parser.add_argument("--also", nargs=2, action="append", default=[], metavar=("CONFIG", "VALUES"),
+                        help="another configuration and its spec/values.csv from the same run")
     parser.add_argument("--readme", default="README.md")
     args = parser.parse_args()
 
     values = read_values(args.values)
+    lines = table(args.config, values)
+    for config, path in args.also:
+        more = read_values(path)
+        lines += table(config, more)[2:]
+        values.update(more)
     text = Path(args.readme).read_text()
     if BEGIN not in text or END not in text:
         raise SystemExit(f"results: {args.readme} has no results table markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    body = "\n".join([BEGIN] + table(args.config, values) + [END])
+    body = "\n".join([BEGIN] + lines + [END])
     Path(args.readme).write_text(head + body + tail)
     print(f"results: {len(values)} rows written to {args.readme}")
 

@@ -24,10 +24,10 @@ resistors and MIM capacitors.
 The loop runs at N x 50 MHz with N = 2M. Both pumps are fixed (6 uA main, fifteen
 of its units in the wide gear), and the ring's Kvco follows its output frequency,
 because each band bit switches a fine leg with its band leg. The loop gain
-Icp x Kvco / N at N = 10 is therefore within 20 % of that at N = 20 over the fast
-corner's temperature and supply ends, but it falls to 0.79 at one of tt's ends and
-spreads from 0.72 to 1.27 over the slow corner's (osc bench on the schematic,
-row `osc_gain_ratio`, open in `signoff/pending`). The wide gear
+Icp x Kvco / N at N = 10 is therefore within 20 % of that at N = 20 over tt's
+temperature and supply ends, but it falls to 0.79 at one of the fast corner's ends
+and spreads from 0.99 to 1.46 over the slow corner's (osc bench on the extracted
+ring, row `osc_gain_ratio`, open in `signoff/pending`). The wide gear
 adds the second pump and shunts the zero resistor to a quarter, which moves every
 loop frequency up by four. VHOLD and the window taps are fractions of VDD (0.45,
 0.40 and 0.775 V at 1.2 V). The circuits are in `circuits/`, one block a file,
@@ -42,53 +42,55 @@ over the temperature and supply ends that a row names. The ring (vco) is drawn
 netlist; every other block is still its schematic. In the netlist column,
 "schematic, vco extracted" marks a row whose bench simulated the drawn ring (signoff
 names a bench's netlist "schematic" while any of its blocks is one, and
-`doc/results.py` adds the drawn blocks that the bench simulates). The figures come
+`doc/results.py` adds the drawn blocks that the bench simulates); the last row,
+`ring_range_high`, is the drawn ring's own configuration (`signoff/robgear_vco.toml`,
+the extracted ring alone). The figures come
 from the CI run named in `doc/ci_runtime.rst`,
 through `signoff run signoff/robgear.toml`. The loop bench's figures name their
 run: settling (PFD, pumps, filter, indicator, window comparators and bias on
 transistors around a behavioural ring and divider fitted at that corner), gear (the
 same, released from VHOLD with an 8 ns error), or locked (the whole transistor deck,
 ten reference cycles). The model bench's figures come from the Python model with
-its parameters measured on the schematics at that corner, and the logic bench's from
+its parameters measured at that corner on the schematics and the extracted ring, and the logic bench's from
 the RTL in Icarus around the model. `signoff/pending` lists everything that is open.
 
 <!-- results table: written by doc/results.py from a CI run; edit the generator -->
 | row | tt | slow | fast | limit | bench, run | netlist |
 |---|---|---|---|---|---|---|
-| osc_range_low | 0.4848 | 0.4891 | 0.4927 | <= 0.5 GHz | osc | schematic |
-| osc_range_high | 1.418 | 1.264 | 1.571 | >= 1 GHz | osc | schematic |
-| osc_overlap | 19.56 | 17.57 | 21.84 | >= 10 % | osc | schematic |
-| osc_overlap_mismatch | 31.29 |  |  | >= 10 % | osc, 5 mismatch samples | schematic |
-| phase_margin | 59.08 | 59.66 | 55.88 | >= 50 deg | model | schematic |
-| bandwidth_max | 2.278 | 1.84 | 2.49 | <= 5 MHz | model | schematic |
-| bandwidth_narrow | 0.5606 |  |  | 0.5 to 0.7 MHz | model | schematic |
-| bandwidth_wide | 2.229 |  |  | 2 to 2.8 MHz | model | schematic |
-| lock_time | 5.14 | 3.58 | 4.84 | <= 15 us | model | schematic |
-| gear_steady | 0 | 2 | 0 | <= 2 | model | schematic |
-| jitter | 7.596 | 9.82 | 6.042 | <= 12 ps | model | schematic |
-| reference_spur | -80.59 | -85.09 | -74.87 | <= -35 dBc | pump | schematic |
+| osc_range_low | 0.4731 | 0.4736 | 0.4836 | <= 0.5 GHz | osc | schematic, vco extracted |
+| osc_range_high | 1.316 | 1.157 | 1.481 | >= 1 GHz | osc | schematic, vco extracted |
+| osc_overlap | 19.2 | 16.87 | 21.6 | >= 10 % | osc | schematic, vco extracted |
+| osc_overlap_mismatch | 30.42 |  |  | >= 10 % | osc, 5 mismatch samples | schematic, vco extracted |
+| phase_margin | 58.99 | 58.56 | 56.8 | >= 50 deg | model | schematic, vco extracted |
+| bandwidth_max | 2.207 | 1.95 | 2.474 | <= 5 MHz | model | schematic, vco extracted |
+| bandwidth_narrow | 0.5818 |  |  | 0.5 to 0.7 MHz | model | schematic, vco extracted |
+| bandwidth_wide | 2.313 |  |  | 2 to 2.8 MHz | model | schematic, vco extracted |
+| lock_time | 3.6 | 3.64 | 3.44 | <= 15 us | model | schematic, vco extracted |
+| gear_steady | 2 | 2 | 2 | <= 2 | model | schematic, vco extracted |
+| jitter | 7.27 | 10 | 6.219 | <= 12 ps | model | schematic, vco extracted |
+| reference_spur | -80.84 | -86.1 | -75.11 | <= -35 dBc | pump | schematic, vco extracted |
 | dcc_duty | 50.36 to 50.43 | 50.55 to 50.75 | 50.21 to 50.29 | 48 to 52 % | dcc | schematic |
 | dcc_duty_mismatch | 49.73 to 50.67 |  |  | 48 to 52 % | dcc, 10 mismatch samples | schematic |
-| loop_lock_tt | 52.28 |  |  | <= 100 ppm | loop, settling | schematic |
-| loop_lock | 52.28 | 71.91 | 36.39 | <= 100 ppm | loop, settling | schematic |
-| loop_count | 0 | 0 | 0 | <= 0 | loop, locked | schematic |
-| loop_correction | 1 | 1 | 1 | >= 1 | loop, locked | schematic |
-| static_phase_error | 49.92 | 101.3 | 29 | <= 200 ps | loop, settling | schematic |
-| power | 5.546 |  |  | <= 18 mW | loop, locked | schematic |
-| model_agreement | 6.237 | 7.118 | 7.736 | <= 20 % | loop, settling against the model | schematic |
+| loop_lock_tt | 49.28 |  |  | <= 100 ppm | loop, settling | schematic, vco extracted |
+| loop_lock | 49.28 | 86.82 | 41.99 | <= 100 ppm | loop, settling | schematic, vco extracted |
+| loop_count | 0 | 0 | 0 | <= 0 | loop, locked | schematic, vco extracted |
+| loop_correction | 1 | 1 | 1 | >= 1 | loop, locked | schematic, vco extracted |
+| static_phase_error | 49.76 | 120.7 | 38.36 | <= 200 ps | loop, settling | schematic, vco extracted |
+| power | 5.825 |  |  | <= 18 mW | loop, locked | schematic, vco extracted |
+| model_agreement | 6.354 | 7.062 | 7.854 | <= 20 % | loop, settling against the model | schematic, vco extracted |
 | logic_bench | 0 |  |  | <= 0 | logic | configured |
 | logic_calfail | 1 |  |  | >= 1 | logic | configured |
 | logic_reset | 0 |  |  | <= 0 | logic | configured |
-| osc_reach | 1.217 | 1.241 | 1.253 | >= 1.1 steps | osc | schematic |
-| osc_f_high_margin | 1.418 | 1.264 | 1.571 | >= 1.25 GHz | osc | schematic |
-| osc_gain_ratio | 0.7932 to 1.078 | 0.7162 to 1.266 | 0.839 to 0.9397 | 0.8 to 1.2 | osc | schematic |
-| model_gain_ratio | 0.919 | 1.295 | 0.9254 | 0.8 to 1.2 | model | schematic |
-| pump_window_low | 0.21 | 0.21 | 0.21 | <= 0.4 V | pump | schematic |
-| pump_window_high | 0.9 | 0.86 | 0.94 | >= 0.75 V | pump | schematic |
-| wide_pump_leakage | 0.4969 | 0.4239 | 0.5933 | <= 1 nA | pump | schematic |
-| pump_current | 5.898 to 6.235 | 5.508 to 5.667 | 6.382 to 6.955 | 4.5 to 8 uA | pump | schematic |
-| pump_match | 2.161 | 1.579 | 2.821 | <= 5 % | pump | schematic |
-| pump_wide_ratio | 15 to 15.03 | 14.98 to 15.04 | 14.98 to 15.02 | 14.25 to 15.75 | pump | schematic |
+| osc_reach | 1.268 | 1.246 | 1.25 | >= 1.1 steps | osc | schematic, vco extracted |
+| osc_f_high_margin | 1.316 | 1.157 | 1.481 | >= 1.25 GHz | osc | schematic, vco extracted |
+| osc_gain_ratio | 0.8955 to 1.106 | 0.9943 to 1.464 | 0.785 to 1.02 | 0.8 to 1.2 | osc | schematic, vco extracted |
+| model_gain_ratio | 0.8169 | 1.498 | 1.04 | 0.8 to 1.2 | model | schematic, vco extracted |
+| pump_window_low | 0.21 | 0.21 | 0.21 | <= 0.4 V | pump | schematic, vco extracted |
+| pump_window_high | 0.9 | 0.86 | 0.94 | >= 0.75 V | pump | schematic, vco extracted |
+| wide_pump_leakage | 0.4969 | 0.424 | 0.5933 | <= 1 nA | pump | schematic, vco extracted |
+| pump_current | 5.898 to 6.235 | 5.508 to 5.667 | 6.382 to 6.955 | 4.5 to 8 uA | pump | schematic, vco extracted |
+| pump_match | 2.162 | 1.579 | 2.821 | <= 5 % | pump | schematic, vco extracted |
+| pump_wide_ratio | 15 to 15.03 | 14.98 to 15.04 | 14.98 to 15.02 | 14.25 to 15.75 | pump | schematic, vco extracted |
 | hold_vctrl | 0.001995 | 0.001909 | 0.002238 | <= 5 mV | hold | schematic |
 | hold_settle | 0.09349 | 0.1779 | 0.05323 | <= 0.2 us | hold | schematic |
 | hold_pulses | 7.31e-06 | 3.535e-06 | 2.239e-05 | <= 0.1 V | hold | schematic |
@@ -108,15 +110,16 @@ the RTL in Icarus around the model. `signoff/pending` lists everything that is o
 | vwin_trip_low | 0.3969 to 0.4005 | 0.3774 to 0.3806 | 0.4159 to 0.4203 | 0.3 to 0.43 V | vwin | schematic |
 | vwin_hold_margin | 49.53 | 49.91 | 49.54 | >= 20 mV | vwin | schematic |
 | vwin_trip_high | 0.7714 to 0.775 | 0.7325 to 0.7358 | 0.8093 to 0.8139 | 0.725 to 0.85 V | vwin | schematic |
-| loop_gear_returns | 1 | 1 | 1 | >= 1 | loop, gear | schematic |
-| loop_gear_shrinks | 0.001927 | 0.002534 | 0.003727 | <= 0.5 | loop, gear | schematic |
-| loop_gear_lock | 10.58 | 71.08 | 0.495 | <= 100 ppm | loop, gear | schematic |
-| loop_gear_changes | 2 | 2 | 2 | <= 2 | loop, gear | schematic |
-| loop_gear_peak | 0.8173 | 0.8498 | 0.8583 | <= 1.1 V | loop, gear | schematic |
-| loop_lock_n10 | 69.93 | 70.85 | 45.04 | <= 100 ppm | loop, settling, N = 10 | schematic |
-| loop_fb_fit | 0.02497 | 0.1373 | 0.07985 | <= 0.5 % | loop, locked | schematic |
-| vco_noise_bias | 3.136 | 2.739 | 3.122 | <= 3 ps | model | schematic |
-| vco_noise_ring | 6.121 | 7.013 | 5.184 | <= 8 ps | model | schematic |
+| loop_gear_returns | 1 | 1 | 1 | >= 1 | loop, gear | schematic, vco extracted |
+| loop_gear_shrinks | 0.0002187 | 0.002464 | 9.861e-05 | <= 0.5 | loop, gear | schematic, vco extracted |
+| loop_gear_lock | 20.99 | 60.41 | 14.52 | <= 100 ppm | loop, gear | schematic, vco extracted |
+| loop_gear_changes | 2 | 2 | 2 | <= 2 | loop, gear | schematic, vco extracted |
+| loop_gear_peak | 0.8668 | 0.8553 | 0.9796 | <= 1.1 V | loop, gear | schematic, vco extracted |
+| loop_lock_n10 | 78.66 | 69.21 | 47.12 | <= 100 ppm | loop, settling, N = 10 | schematic, vco extracted |
+| loop_fb_fit | 0.003878 | 0.1094 | 0.1115 | <= 0.5 % | loop, locked | schematic, vco extracted |
+| vco_noise_bias | 2.91 | 2.253 | 2.93 | <= 3 ps | model | schematic, vco extracted |
+| vco_noise_ring | 6.054 | 6.719 | 5.384 | <= 8 ps | model | schematic, vco extracted |
+| ring_range_high | 1.314 | 1.156 | 1.479 | >= 1 GHz | ring | extracted |
 <!-- end of results table -->
 
 ![lock transient](doc/lock_transient_tt.png)
@@ -208,6 +211,10 @@ vco-compare` writes the extracted ring against its schematic into
 `make test` is the CI's command. It runs signoff with a job a core and each model and
 loop bench with one ngspice process (the Makefile's `JOBS` and `PROCESSES`, with
 `ROBGEAR_PROCESSES` passed to the benches), so that jobs times processes is the
-cores. On a clean clone with 8 cores the whole `.ci/run` took 27.5 minutes of wall
-time and 105 CPU minutes, against 45 minutes and 200 CPU minutes, and would take
-about 71 minutes on 2 cores (`doc/ci_runtime.rst`).
+cores. On a clean clone with 8 cores the whole `.ci/run` took 37.6 minutes of wall
+time and 155 CPU minutes, against 45 minutes and 200 CPU minutes, and would take
+about 99 minutes on 2 cores (`doc/ci_runtime.rst`). Against the run before the
+ring was drawn, the benches that simulate it took longer (osc 27.9 CPU minutes
+against 12.6, model 22.7 against 9.1, loop 59.1 against 50.0; which part of the
+extracted netlist costs most was not measured), and the drawn ring's own DRC, LVS,
+extraction and ring bench took under two minutes (signoff's timings).

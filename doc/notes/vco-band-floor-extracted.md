@@ -17,7 +17,9 @@ band 0 at the window bottom).
 Fix: the band floor (XML0 and its resistor) from 53 to 40 fingers. On the ring bench
 47 fingers gave 0.484 GHz on the schematic, not enough for the extracted ring; at 40
 the osc run gives 0.491 GHz at worst (fast, -40 C, 1.26 V), the top band 1.165 GHz at
-worst (slow, 125 C, 1.14 V), overlap at least 17.0 % and reach 1.24 steps. The
+worst (slow, 125 C, 1.14 V), overlap at least 17.0 % and reach 1.24 steps on that
+drawing. On the drawing as committed, with the legs common-centroid and the wide
+tracks, the CI run of b94a393 gives 0.484 GHz, 1.157 GHz, 16.9 % and 1.25 steps. The
 fine floor (7.5 units) was kept, so the low bands' Kvco rose against their
 frequency: the gain ratio at slow, 125 C, 1.14 V went from 1.27 on the schematic and 1.37
 on the first extracted run to 1.45 (osc_gain_ratio, already out of reach).
