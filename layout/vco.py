@@ -18,6 +18,8 @@
 # are alike; the three ring nodes run on tracks of equal length across all three
 # stages, each between two neighbours.
 
+import os
+
 import pya
 
 # ---- layers (GDS layer, datatype) ---------------------------------------------
@@ -48,8 +50,9 @@ def box(cell, layer, x1, y1, x2, y2):
 
 
 def via(cell, n, x, y):
-    """One via between Metal n and Metal n+1, 0.19 um, with 0.05 um of metal round it
-    on both sides (Vn.c1) and pads of 0.16 um2 (Mn.d)."""
+    """One via between Metal n and Metal n+1, 0.19 um, with pads 0.29 um square (0.05 um
+    of metal round it, Vn.c1). A pad alone is under the least area (Mn.d): a via that
+    is not on a wire comes through stack(), which adds 0.4 um pads."""
     h = 0.095
     x, y = snap(x), snap(y)
     box(cell, VIAS[n], x - h, y - h, x + h, y + h)
@@ -75,9 +78,9 @@ def stack(cell, lo, hi, x, y):
             box(cell, METALS[n - 1], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
-def pcell(cell, name, params, x, y, rot=0):
-    c = ly.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
-    cell.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(rot, False, snap(x), snap(y))))
+def pcell(cell, name, params, x, y):
+    c = ly.create_cell(name, "SG13_dev", params)
+    cell.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(snap(x), snap(y))))
     return c
 
 
@@ -99,8 +102,8 @@ def fmt(v):
 # strips first. Over the gate ends a poly bar with a contact on every gate joins the
 # gates to a Metal1 bar and a Metal2 gate rail. Below the active area the even
 # strips drop to the source rail and the odd strips, under it, to the drain rail
-# (both Metal2); below them runs the tie, a strip of substrate (NMOS) or well
-# (PMOS) contact on Metal1.
+# (both Metal2). Block.row draws the tie below them, a strip of substrate (NMOS) or
+# well (PMOS) contact on Metal1 along the whole row.
 STUB = 0.8          # pitch of the Metal3 stubs that climb from a device to its tracks
 RAIL_W = 0.5        # source and drain rails
 TIE_Y = -2.6        # foot of a device row: the tie's active strip, 0.36 um tall
@@ -402,8 +405,8 @@ def cap_array():
 
 # ---- the ring stage -------------------------------------------------------------
 # The tail (244 um / 1 um, 61 fingers of 4 um) folds into four rows of 15, 15, 15
-# and 16 fingers under the switching pair, so the stage is 24 um wide and the ring
-# nodes' tracks stay short.
+# and 16 fingers under the switching pair, so the stage is 35 um wide with its
+# spines and the ring nodes' tracks stay short.
 def stage():
     b = Block("vco_stage", ["IN", "OUT", "BN", "VDD", "VSS"], widths={"VDD": 1.0, "VSS": 1.0})
     for k, ng in enumerate((15, 15, 15, 16)):
@@ -503,24 +506,25 @@ def vco():
 
 
 def render(path, gds):
+    """The whole cell in the kit's layer colours, 1000 pixels square."""
+    lyp = os.path.join(os.environ.get("KLAYOUT_PATH", "").split(":")[0], "tech", "sg13g2.lyp")
+    if not os.path.exists(lyp):
+        raise SystemExit("vco.py: no layer colours at %s; set KLAYOUT_PATH to the kit's "
+                         "libs.tech/klayout" % lyp)
     lv = pya.LayoutView()
     lv.load_layout(gds, 0)
-    import os
-    lyp = os.path.join(os.environ.get("KLAYOUT_PATH", "").split(":")[0], "tech", "sg13g2.lyp")
-    if os.path.exists(lyp):
-        lv.load_layer_props(lyp)
+    lv.load_layer_props(lyp)
     lv.max_hier()
     lv.zoom_fit()
     lv.save_image(path, 1000, 1000)
 
 
-if __name__ == "__main__" or True:
-    import os
-    out = globals().get("gds", "build/gds/vco.gds")
-    blk = vco()
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    ly.write(out)
-    print("vco: %.1f um x %.1f um, written to %s" % (blk.width, blk.top, out))
-    if globals().get("png"):
-        render(png, out)
-        print("vco: picture in %s" % png)
+# klayout -r runs this file as a script; -rd gds=... and -rd png=... set the globals
+OUT = globals().get("gds", "build/gds/vco.gds")
+BLOCK = vco()
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+ly.write(OUT)
+print("vco: %.1f um x %.1f um, written to %s" % (BLOCK.width, BLOCK.top, OUT))
+if globals().get("png"):
+    render(png, OUT)
+    print("vco: picture in %s" % png)
