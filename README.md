@@ -213,7 +213,11 @@ loop bench with one ngspice process (the Makefile's `JOBS` and `PROCESSES`, with
 `ROBGEAR_PROCESSES` passed to the benches), so that jobs times processes is the
 cores. On a clean clone with 8 cores the whole `.ci/run` took 37.6 minutes of wall
 time and 155 CPU minutes, against 45 minutes and 200 CPU minutes, and would take
-about 99 minutes on 2 cores (`doc/ci_runtime.rst`). Against the run before the
+about 99 minutes on 2 cores (`doc/ci_runtime.rst`). A second clean-clone run, of
+ba58660 (which changes only the layout script's comments and its end, with the same
+extracted netlist), took 27.9 minutes and 125 CPU minutes on a less loaded machine
+(`/usr/bin/time -v` around `.ci/run`): the same netlists and runs, so the difference
+is most likely the host's load (`doc/notes/ci-cpu-load.md`). Against the run before the
 ring was drawn, the benches that simulate it took longer (osc 27.9 CPU minutes
 against 12.6, model 22.7 against 9.1, loop 59.1 against 50.0; which part of the
 extracted netlist costs most was not measured), and the drawn ring's own DRC, LVS,
