@@ -32,10 +32,9 @@ Rm2 m2src m2 200
 Rm3 m3src m3 200
 
 Xdiv2 vdiv 0 ck rstb q qb div2_tspc
-Xdiv5 vdiv 0 q m0 m1 m2 m3 rstb fb div5to10
+Xdiv5 vdiv 0 q qb m0 m1 m2 m3 rstb fb div5to10
 
-* loads: a clock input of div5to10 on QB, the PFD on FB
-Cload_qb qb 0 8f
+* load: the PFD on FB
 Cload_fb fb 0 10f
 
 .control
@@ -45,7 +44,6 @@ let vth = vd/2
 set errors = 0
 set delay = 0
 set power = 0
-set first = 0
 
 * jobs 5 to 10: M = 5..10 at 1.0 GHz
 * jobs 21 to 26: bisection of the highest input frequency with M = 5, from the
@@ -82,14 +80,14 @@ foreach job 5 6 7 8 9 10 21 22 23 24 25 26
   alter @vrst[pulse] = [ 0 $&vd $&trst 40e-12 40e-12 1e-6 2e-6 ]
 
 * reset, the first FB edge, then two FB periods
-* The first FB edge comes 2.7 to 4.3 input cycles after RSTB wherever the chain divides,
-* so six cycles are allowed for it. A later or missing edge fails the job as before.
+* The first FB edge comes about 2M + 1 input cycles after RSTB wherever the chain
+* divides, so 2M + 4 cycles are allowed for it. A later or missing edge fails the job.
 * Only the M = 10 run times edges, so it alone keeps 50 steps a cycle. The other
 * code runs only count FB edges, so they take 10 steps a cycle and trtol=50, which
 * left every count unchanged and saved about a third of their time. The search
 * runs keep the default trtol, since their verdict rests on the chain's timing
 * near its limit, and are held to at least 20 steps a cycle.
-  let tstop = trst + period*(6 + 4*mcode)
+  let tstop = trst + period*(4 + 6*mcode)
   let tstep = period/50
   option trtol=7
   if $job lt 10
@@ -118,8 +116,7 @@ foreach job 5 6 7 8 9 10 21 22 23 24 25 26
   let ratio1 = (tfb2 - tfb1)/period
   let ratio2 = (tfb3 - tfb2)/period
   let good = (abs(ratio1 - 2*mcode) lt 0.5)*(abs(ratio2 - 2*mcode) lt 0.5)
-  let qcount = mean(qrise*(late gt trst)*(late le tfb1))*length(qrise)
-  echo "M $&mcode, $&fin Hz: FB periods of $&ratio1 and $&ratio2 input cycles, first FB on Q edge $&qcount"
+  echo "M $&mcode, $&fin Hz: FB periods of $&ratio1 and $&ratio2 input cycles"
 
   if $job lt 20
     let errors = $errors + 1 - good
@@ -137,8 +134,6 @@ foreach job 5 6 7 8 9 10 21 22 23 24 25 26
     end
   end
   if $job eq 10
-    set first = "$&qcount"
-
 * the Q and CK edges that launched FB edge 2, crossings interpolated
     let qtimes = late*qrise*(late lt tfb2)
     let tq = vecmax(qtimes)
@@ -165,11 +160,68 @@ foreach job 5 6 7 8 9 10 21 22 23 24 25 26
   destroy all
 end
 
+* first FB edge after RSTB, at the target frequency, M = 5 and 10, RSTB at 16 phases of
+* the input cycle. The search's race is exact when it comes 2M input cycles after RSTB.
+* The offset moves with the phase by one input cycle in all, and jumps back by one where
+* div2_tspc is released just after CK falls, so its extremes lie next to that point.
+* first_window_pct is the largest offset as a share of the search's window of 16 FB
+* periods, which is how far it moves the search's decision.
+set offset = 0
+foreach mcode 5 10
+  let mc = $mcode
+  let fin = mc*1e8
+  let period = 1/fin
+  let b3 = floor(mc/8)
+  let b2 = floor((mc - 8*b3)/4)
+  let b1 = floor((mc - 8*b3 - 4*b2)/2)
+  let b0 = mc - 8*b3 - 4*b2 - 2*b1
+  let v0 = b0*vd
+  let v1 = b1*vd
+  let v2 = b2*vd
+  let v3 = b3*vd
+  alter @vm0[dc] = $&v0
+  alter @vm1[dc] = $&v1
+  alter @vm2[dc] = $&v2
+  alter @vm3[dc] = $&v3
+  let width = period/2 - 40e-12
+  alter @vclk[pulse] = [ 0 $&vd 0 40e-12 40e-12 $&width $&period ]
+  let low = 100
+  let high = -100
+  foreach phase 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let trst = period*(2 + $phase/16)
+    alter @vrst[pulse] = [ 0 $&vd $&trst 40e-12 40e-12 1e-6 2e-6 ]
+    let tstop = trst + period*(2*mc + 3)
+    let tstep = period/20
+    tran $&tstep $&tstop 0 $&tstep
+    meas tran trstb when v(rstb)=$&vth rise=1
+    meas tran tfirst when v(fb)=$&vth rise=1 from=$&trst
+    let cycles = (tfirst - trstb)/period - 2*mc
+    let ns = (tfirst - trstb)*1e9
+    echo "first FB, M $&mc, RSTB at $phase/16 of a cycle: $&ns ns, 2M plus $&cycles input cycles"
+    if cycles lt low
+      let low = cycles
+    end
+    if cycles gt high
+      let high = cycles
+    end
+    destroy all
+  end
+  let worst = high
+  if abs(low) gt abs(high)
+    let worst = low
+  end
+  let share = 100*worst/(32*mc)
+  echo "first FB, M $&mc: 2M plus $&low to $&high input cycles after RSTB"
+  if abs(share) gt abs($offset)
+    set offset = "$&share"
+  end
+end
+
 echo "div_errors = $errors"
 echo "delay_ps = $delay"
 let fmax_ghz = $f_good/1e9
 echo "fmax_ghz = $&fmax_ghz"
 echo "power_uw = $power"
-echo "first_fb_ck = $first"
+echo "first_window_pct = $offset"
 .endc
 .end

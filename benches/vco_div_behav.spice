@@ -1,9 +1,13 @@
 * behavioural ring oscillator and feedback divider for the loop's settling runs
 * model/decks.py fills in the braces from what the same bench measured at this corner:
-* the transistor ring's tuning curve ({volts}, and {freqs} divided by N), the start
-* phase and the divider delay of the whole transistor deck.
+* the transistor ring's tuning curve ({volts}, and {freqs} divided by N), its input
+* capacitance on VCTRL, the start phase and the divider delay of the whole transistor
+* deck.
 
 .subckt vco_div_behav VDD VSS VCTRL FB
+* the transistor ring's input capacitance
+Cin VCTRL VSS {c_input}
+
 * the divided clock rises where its phase passes half a cycle
 Aosc VCTRL fb_phase vco_div_behav_osc
 .model vco_div_behav_osc d_osc(cntl_array=[{volts}] freq_array=[{freqs}] duty_cycle=0.5

@@ -22,9 +22,10 @@ BIAS_INSTANCE = "xbias_r"
 BAND = (10e3, 25e6)
 OFFSETS = {"100k": 100e3, "1m": 1e6}
 
-# nominal narrow loop at 1.0 GHz
+# nominal narrow loop at 1.0 GHz, without the divider's delay
 LOOP = {"icp": 6.0e-6, "r": 38e3, "c1": 28e-12, "c2": 0.95e-12,
-        "kvco": 330e6, "n": 20, "fref": 50e6}
+        "kvco": 330e6, "n": 20, "fref": 50e6, "delay": 0.0}
+LOOP_KEYS = tuple(LOOP)
 
 SOURCES = ("ring_white", "ring_flicker", "bias_path", "fine_path")
 FLICKER = re.compile(r"flicker|1overf|1/f", re.I)
@@ -342,12 +343,24 @@ def nsum_phase(dfdv, density, freq):
     return dfdv ** 2 * density / freq ** 2
 
 
+def check_loop(loop):
+    """The loop itself, once it is known to hold exactly LOOP's keys, each a finite number."""
+    if not isinstance(loop, dict) or set(loop) != set(LOOP_KEYS):
+        raise BenchError(f"a loop needs exactly {', '.join(LOOP_KEYS)}")
+    bad = [key for key in LOOP_KEYS if isinstance(loop[key], bool) or not isinstance(loop[key], (int, float))
+           or not math.isfinite(loop[key])]
+    if bad:
+        raise BenchError(f"loop {', '.join(bad)} not a finite number")
+    return loop
+
+
 def loop_gain(freq, loop=LOOP):
-    """Open-loop gain of the charge-pump loop, with the PFD's half-period sampling lag."""
+    """Open-loop gain of the charge-pump loop, with the PFD's half-period sampling lag and the divider delay."""
+    check_loop(loop)
     s = 2j * np.pi * np.asarray(freq, dtype=float)
     c1, c2, r = loop["c1"], loop["c2"], loop["r"]
     impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
-    lag = np.exp(-s / (2 * loop["fref"]))
+    lag = np.exp(-s * (0.5 / loop["fref"] + loop["delay"]))
     return loop["icp"] * loop["kvco"] * impedance * lag / (loop["n"] * s)
 
 
@@ -461,7 +474,8 @@ def spectra(folder, netlist):
     folder = Path(folder)
     lock = read_settings(folder / LOCK_FILE, LOCK_KEYS)
     points = read_table(folder / POINTS_FILE, 7)
-    groups = group_map(vco_instances(netlist))
+    instances = vco_instances(netlist)
+    groups = group_map(instances)
 
     # ISF
     time, reference, small, large, delays, swing = measure_isf(folder, lock["vhalf"])
@@ -516,12 +530,12 @@ def spectra(folder, netlist):
             sources[{"bias": "bias_path", "fine": "fine_path", "bias_block": "bias_block"}[group]] += \
                 white_part + flicker_part
     return {"lock": lock, "groups": groups, "figures": figures, "grid": grid, "f0": f0, "devices": devices,
-            "sources": sources}
+            "sources": sources, "nets": {name: nets for name, (_, nets) in instances.items()}}
 
 
-def nominal_figures(result):
-    """Phase noise and jitter by source of the free-running ring under the nominal
-    narrow loop, with the ISF's figures."""
+def loop_figures(result, loop=LOOP):
+    """Free-running phase noise by source, jitter by source under a narrow loop (the
+    nominal one unless given), and the ISF's figures."""
     figures, grid, f0, sources = dict(result["figures"]), result["grid"], result["f0"], result["sources"]
     vco_total = sum(sources[name] for name in SOURCES)
     for label, offset in OFFSETS.items():
@@ -530,13 +544,54 @@ def nominal_figures(result):
             if np.any(sources[name] > 0):
                 figures[f"pn_{label}_{name}_dbc"] = float(ssb_dbc(loglog(grid, sources[name], [offset]))[0])
     for name in SOURCES + ("bias_block",):
-        figures[f"{name}_jitter_ps"] = jitter_ps(grid, sources[name], f0)
-    figures["ring_jitter_ps"] = jitter_ps(grid, sources["ring_white"] + sources["ring_flicker"], f0)
-    figures["bias_jitter_ps"] = jitter_ps(grid, sources["bias_path"] + sources["fine_path"], f0)
-    figures["total_jitter_ps"] = jitter_ps(grid, vco_total, f0)
+        figures[f"{name}_jitter_ps"] = jitter_ps(grid, sources[name], f0, loop)
+    figures["ring_jitter_ps"] = jitter_ps(grid, sources["ring_white"] + sources["ring_flicker"], f0, loop)
+    figures["bias_jitter_ps"] = jitter_ps(grid, sources["bias_path"] + sources["fine_path"], f0, loop)
+    figures["total_jitter_ps"] = jitter_ps(grid, vco_total, f0, loop)
     for name in SOURCES:
         figures[f"share_{name}_pct"] = 100 * figures[f"{name}_jitter_ps"] ** 2 / figures["total_jitter_ps"] ** 2
     return figures
+
+
+def device_nets(device, nets):
+    """The nets of a vco device's instance, comma-separated, or '-' for a device outside the vco."""
+    parts = device.split(".")
+    if len(parts) >= 3 and parts[1] == RING_INSTANCE:
+        if parts[2] not in nets:
+            raise BenchError(f"device {device} is not an instance of subckt vco in the netlist")
+        return ",".join(nets[parts[2]])
+    return "-"
+
+
+def device_rows(result, loop=LOOP):
+    """(jitter, device, group, ISF route, NSUM route, nets) of each noisy device under a loop, in ps,
+    largest first."""
+    grid, f0 = result["grid"], result["f0"]
+    rows = []
+    for device, (group, white_part, flicker_part, bias_route) in result["devices"].items():
+        total = white_part + flicker_part
+        if np.any(total > 0):
+            rows.append((jitter_ps(grid, total, f0, loop), device, group,
+                         jitter_ps(grid, total - bias_route, f0, loop), jitter_ps(grid, bias_route, f0, loop),
+                         device_nets(device, result["nets"])))
+    if not rows:
+        raise BenchError("no device of the measured vco is noisy")
+    return sorted(rows, reverse=True)
+
+
+def describe_loop(loop):
+    check_loop(loop)
+    return (f"Icp {loop['icp'] * 1e6:.3f} uA, Kvco {loop['kvco'] / 1e6:.1f} MHz/V, N {loop['n']:g}, "
+            f"R {loop['r'] / 1e3:.2f} kOhm, C1 {loop['c1'] * 1e12:.2f} pF, C2 {loop['c2'] * 1e12:.3f} pF, "
+            f"fref {loop['fref'] / 1e6:g} MHz, divider delay {loop['delay'] * 1e9:.3f} ns")
+
+
+def write_device_table(path, rows, loop):
+    with open(path, "w") as table:
+        table.write(f"# loop: {describe_loop(loop)}\n")
+        table.write("# device group jitter_ps isf_route_ps nsum_route_ps nets\n")
+        for jitter, device, group, isf_part, bias_part, nets in rows:
+            table.write(f"{device} {group} {jitter:.4g} {isf_part:.4g} {bias_part:.4g} {nets}\n")
 
 
 def main():
@@ -545,28 +600,16 @@ def main():
     if not netlist.is_file():
         raise BenchError(f"{netlist}: missing, so the device groups are unknown")
     result = spectra(folder, netlist.read_text())
-    lock, groups, grid, f0, devices, sources = (result[key] for key in (
-        "lock", "groups", "grid", "f0", "devices", "sources"))
-    figures = nominal_figures(result)
-
-    # device table, largest first
-    rows = []
-    for device, (group, white_part, flicker_part, bias_route) in devices.items():
-        total = white_part + flicker_part
-        if np.any(total > 0):
-            rows.append((jitter_ps(grid, total, f0), device, group, jitter_ps(grid, total - bias_route, f0),
-                         jitter_ps(grid, bias_route, f0)))
-    rows.sort(reverse=True)
-    with open(folder / DEVICE_TABLE, "w") as table:
-        table.write("# device group jitter_ps isf_route_ps nsum_route_ps\n")
-        for jitter, device, group, isf_part, bias_part in rows:
-            table.write(f"{device} {group} {jitter:.4g} {isf_part:.4g} {bias_part:.4g}\n")
+    lock, groups, grid, f0, sources = (result[key] for key in ("lock", "groups", "grid", "f0", "sources"))
+    figures = loop_figures(result)
+    rows = device_rows(result)
+    write_device_table(folder / DEVICE_TABLE, rows, LOOP)
 
     print(f"band {lock['band']:.0f}, VCTRL {lock['vctrl']:.4f} V, ring {f0 / 1e9:.4f} GHz, schematic")
     if "fine" not in groups.values():
         print("no XF instance in subckt vco: the fine path's devices count in the bias path")
-    for jitter, device, group, isf_part, bias_part in rows[:8]:
-        print(f"  {device:45s} {group:10s} {jitter:7.3f} ps")
+    for jitter, device, group, _, _, nets in rows[:8]:
+        print(f"  {device:45s} {nets:28s} {group:10s} {jitter:7.3f} ps")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     plot(grid, sources, folder / PLOT, f0)

@@ -36,6 +36,14 @@ XMqn Q sb VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd
 XMbp QB s VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMbn QB s VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
+* weak keeper on S
+* RSTB rising within about 0.1 ns of CK falling cuts stage 2's first evaluation
+* short and left S floating near mid-supply through CK low. Stage 1 then took it as
+* high and the next CK edge was lost, so the first FB edge came two cycles late. The
+* keeper settles S to a rail, and long devices keep its load on S small.
+XMkp s sb VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMkn s sb VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * wire loads
 Cw_s s VSS 1.5f
 Cw_q Q VSS 3f

@@ -111,7 +111,36 @@ XMqp QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XMqn QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends div5to10_dffs
 
-.subckt div5to10 VDD VSS CK M0 M1 M2 M3 RSTB FB
+* The set flip-flop again, for FB, with its slave node S1 brought out so that FB is one
+* inverter from it, and the slave's pass gate doubled.
+.subckt div5to10_dffo VDD VSS D CKP CKN SET SETB Q QB S1
+* master, open while CKP is low
+XMt1n D CKN m1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMt1p D CKP m1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMmpa mx m1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMmpb mb SET mx VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMmna mb m1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMmnb mb SET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMmfp1 mf1 mb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMmfp2 m1 CKN mf1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMmfn2 m1 CKP mf2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMmfn1 mf2 mb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* slave, open while CKP is high
+XMt2n mb CKP S1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMt2p mb CKN S1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMspa Q S1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMspb Q SETB VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMsna Q S1 sx VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMsnb sx SETB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMsfp1 sf1 Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMsfp2 S1 CKP sf1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMsfn2 S1 CKN sf2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMsfn1 sf2 Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMqp QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMqn QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends div5to10_dffo
+
+.subckt div5to10 VDD VSS CK CKB M0 M1 M2 M3 RSTB FB
 
 * clock phases, 1u/2u for the 6 flip-flops and 4 fF of wire
 XMc1p ckn CK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -132,9 +161,12 @@ Xm1 VDD VSS M1 mb1 div5to10_inv
 Xm2 VDD VSS M2 mb2 div5to10_inv
 Xm3 VDD VSS M3 mb3 div5to10_inv
 
-* count bits, preset to 2 by reset
-Xq0 VDD VSS d0 ckp ckn run runb q0 qb0 div5to10_dff
-Xq1 VDD VSS d1 ckp ckn runb run q1 qb1 div5to10_dffs
+* count bits, preset to 1 by reset
+* Reset holds the state just after an FB edge (count 1, tc and FB high), so FB next rises
+* M CK edges after the count starts, one whole FB period after RSTB. The band search's
+* 16 FB edges then end 16 whole periods, as its race against 16 REF cycles assumes.
+Xq0 VDD VSS d0 ckp ckn runb run q0 qb0 div5to10_dffs
+Xq1 VDD VSS d1 ckp ckn run runb q1 qb1 div5to10_dff
 Xq2 VDD VSS d2 ckp ckn run runb q2 qb2 div5to10_dff
 Xq3 VDD VSS d3 ckp ckn run runb q3 qb3 div5to10_dff
 
@@ -157,18 +189,19 @@ Xd3 VDD VSS tc mb3 tcb eb3 d3 div5to10_aoi22
 Xa VDD VSS qb3 qb2 eqa div5to10_nand2
 Xb VDD VSS q1 qb0 eqb div5to10_nand2
 Xeq VDD VSS eqa eqb eq2 div5to10_nor2
-Xtc VDD VSS eq2 ckp ckn run runb tc tcb div5to10_dff
+Xtc VDD VSS eq2 ckp ckn runb run tc tcb div5to10_dffs
 
-* output flop, high for counts 1 and M
-* The count of 2 held in reset makes FB rise on the first rising CK edge after the first
-* falling CK edge that follows RSTB rising. Behind div2_tspc, whose output stays low in
-* reset, that is the 2nd rising CK edge after RSTB rises.
+* output flop, high for counts 1 and M, and set in reset
+* It is clocked by CK and CKB straight from div2_tspc, ahead of ckp, and FB is taken one
+* inverter from its slave node. Together they cut the delay from the ring's edge to FB
+* from 0.71 to 0.44 ns at slow. That delay shifts the band search's decision by
+* delay x f / 16N. fbd only changes after ckp, so there is no hold race.
 Xeqi VDD VSS eq2 eqn div5to10_inv
 Xfd VDD VSS eqn tcb fbd div5to10_nand2
-Xfb VDD VSS fbd ckp ckn run runb fbq fbqb div5to10_dff
-* 1u/2u output for the PFD input and about 10 fF of wire
-XMop FB fbqb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMon FB fbqb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xfb VDD VSS fbd CK CKB runb run fbq fbqb fbs div5to10_dffo
+* 1.5u/3u output straight from the slave node, for the PFD input and about 10 fF of wire
+XMop FB fbs VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMon FB fbs VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * wire loads
 Cw_ckp ckp VSS 4f

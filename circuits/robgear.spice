@@ -33,7 +33,7 @@ xcore VDD VSS REF FB HOLD CLR FRC FRCV VCTRL GEAR gearb ACQ VA LO HI
 xvco VDD VSS VCTRL B0 B1 B2 B3 B4 ib_vco p1 p2 p3 vco
 xvco_buf VDD VSS p3 vco_out vco_buf
 xdiv2 VDD VSS vco_out RSTB half half_b div2_tspc
-xdiv VDD VSS half M0 M1 M2 M3 RSTB FB div5to10
+xdiv VDD VSS half half_b M0 M1 M2 M3 RSTB FB div5to10
 xdcc VDD VSS vco_out CLK_SER dcc_out ib_dcc dcc
 xclkbuf VDD VSS dcc_out CLK_SER clkbuf
 .ends robgear

@@ -310,7 +310,8 @@ Review of the model, the logic and the corners
 
 The third review read the netlists beside the benches, the model's equations and
 noise budget, and the plots, and ran the whole CI on a clean clone. Of its findings,
-T9 is closed below. T1 to T8 and T10 to T12 are still open.
+T1, T2, T5, T7, T8, T9 and T11 are closed below. T3, T4, T6, T10 and T12 are still
+open.
 
 .. list-table::
    :header-rows: 1
@@ -320,6 +321,68 @@ T9 is closed below. T1 to T8 and T10 to T12 are still open.
      - Finding
      - Fix
      - Covered by
+   * - T1
+     - The band search calibrated 4 to 5 % low. div5to10 preset its count to 2,
+       so FB first rose 2.3 to 2.8 ring cycles after RSTB and the 16-edge race
+       saw 15 FB periods plus those cycles. The plant put the first edge a whole
+       period after release and the loop bench's search compared frequencies,
+       so nothing saw it.
+     - div5to10's reset holds the state just after an FB edge (count 1, tc and
+       FB set), so FB first rises one whole period after RSTB. Its output flop
+       is clocked straight from div2_tspc and FB is taken one inverter from its
+       slave node, 0.71 to 0.44 ns from the ring's edge at slow. A weak keeper
+       on div2_tspc's S removes a lost edge when RSTB rises just before CK
+       falls (notes on the divider's first edge). The model bench measures the
+       first edge at 16 RSTB phases (N = 10, 20) or 2 (other N), the plant
+       takes it, and the bench's own search uses the RTL's race with it.
+     - div bench row ``div_first_edge`` at every corner and the planted fault
+       ``div_first_edge_early`` (the old preset in a copy), model rows
+       ``search_decision_n10`` and ``search_decision_n20`` (the RTL bisected
+       around the plant), release_error_nN_ns printed for every N.
+   * - T2
+     - The ring's noise rows were judged under a fixed nominal loop.
+     - ring_jitter_ps and bias_jitter_ps come from the budget under the
+       corner's own narrow loop at N = 20. The nominal figures are still
+       printed as nominal_*, and the bench writes the devices that carry each
+       line under the corner's loop to vco_noise_devices.txt.
+     - rows ``vco_noise_ring`` and ``vco_noise_bias`` at every corner.
+   * - T5
+     - The model's C2 left out the loads on VCTRL (37 % of C2), and the
+       behavioural ring had no input capacitance.
+     - C2 measured with the bias block, both pumps off, vwin and the ring on
+       VCTRL, in both the model and loop benches. The gear step is measured
+       with the same loads (the ring as its measured input capacitance), and
+       the settling runs' behavioural ring carries that capacitance (note on
+       C2 and the VCTRL loads).
+     - model rows ``phase_margin``, ``bandwidth_*`` and the loop bench's
+       ``model_agreement``.
+   * - T7
+     - Only N = 10 and 20 were ever locked.
+     - The model bench searches, tunes and keeps a band for all six N. Phase
+       margin and bandwidth cover every N in both gears at both window ends.
+       The lock-time run steps N from 10 to 20, back, and through every
+       adjacent step both ways, and lock_us is the worst step. The logic
+       bench's n_steps case does the same. A bad N (odd or outside 10 to 20)
+       raises a clear error from the plant, the loop and the figures.
+     - rows ``phase_margin``, ``bandwidth_max``, ``lock_time`` and
+       ``gear_steady``; logic bench ``n_steps``; tests of bad N.
+   * - T8
+     - The pump's noise was counted twice and its flicker scaled by the duty,
+       and the budget's missing sources were not stated.
+     - The pump's share is the least pulse over T, squared for flicker. The
+       output path (an estimate of 0.3 to 0.4 ps at tt from a one-off
+       ``.noise``), PFD and dividers are stated as left out of jitter_ps, and
+       the reference's own noise as the user's (doc/model.md).
+     - tests/test_noise_budget.py with known answers for both shares.
+   * - T11
+     - With a band that cannot reach its target forced, the plant's VCTRL left
+       the supply (29 V or -2 V).
+     - The model bench sweeps the pumps from 0 V to VDD, the plant takes zero
+       current past the sweep, holds the ring's curves at their measured ends
+       and keeps VCTRL and the C1 node within 0 to VDD (note on the plant at
+       the rails).
+     - tests/test_plant.py: band 0 at N = 20 and band 31 at N = 10 stay within
+       the supply.
    * - T9
      - CI took 86 to 93 minutes of wall time and 223 to 233 CPU minutes on 8
        cores, with signoff at two jobs of two ngspice processes, so half the

@@ -39,20 +39,23 @@ bench at one ngspice process).
      - 45 s
    * - blocks
      - the model's block measurements for its plant: VHOLD and the window, pumps to
-       1.1 V, the PFD's least pulse, the indicator, the filter in both gears
+       VDD, the PFD's least pulse, the indicator, the filter in both gears with
+       every block on VCTRL, the divider's first edge
      - 7 short runs
      - 28 s
      - 29 s
      - 28 s
    * - filter
-     - one AC point of the filter alone, for its two capacitances
+     - one AC point of the filter with every block on VCTRL, for its two
+       capacitances (the run recorded here measured the filter alone)
      -
      - under 1 s
      - under 1 s
      - under 1 s
    * - chain
      - whole deck with REF held until one late edge: divider delay, the ring's duty,
-       the first FB edge and the reference receiver's lag
+       the first FB edge and the reference receiver's lag (40 ns since the first FB
+       edge comes a whole FB period after RSTB; 20 ns in the run recorded here)
      - 20 ns
      - 18 s
      - 19 s

@@ -17,6 +17,19 @@ pass, the loop slips on the loop as it stood before the ring's second pass.
    * - row
      - slip in the scratch copy
      - what the run gave
+   * - ``div_first_edge``
+     - tests/faults/div_first_edge_early.patch: div5to10's count preset to 2
+       in reset with tc and a plain output flop cleared, as the divider stood
+       before its first edge was moved (div bench, tt)
+     - -5.60 % against -0.5 to 0.5 %: missed (the first FB edge 2.3 to 2.9
+       input cycles after RSTB); the planted fault of the same name runs in CI
+   * - ``search_decision_n10``, ``search_decision_n20``
+     - the same patch (model bench, tt, extracted ring)
+     - -5.14 % and -5.61 % against -0.5 to 0.5 %: both missed. The bench's
+       own search kept bands 1 and 16 for N = 10 and 20 against 2 and 18 on
+       the divider as built, and gear_steady (4 gear changes in a step
+       against 2) and model_gain_ratio (0.44) missed too; lock_time (8.86 us)
+       was met
    * - ``ring_range_high``
      - the top band leg (XML5) with 95 fingers in place of 190, in the schematic
        and the drawing alike (extracted ring, signoff/robgear_vco.toml, all three

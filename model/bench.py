@@ -6,18 +6,20 @@ from pathlib import Path
 
 import numpy as np
 
-from model import agreement, cosim, measure, waves
+from model import agreement, cosim, measure, noise, waves
 from model import figures as model_figures
 from model import params as model_params
-from model.decks import (CORRECTOR_CYCLES, GEAR_CYCLES, GEAR_NARROW_CYCLES, GEAR_STEP_NS, LOCKED_CYCLES,
-    LOCKED_OFFSETS_PS, PERIOD, REF_START_NS, RSTB_NS, SEARCH_CYCLES, SETTLE_CYCLES, SETTLE_CYCLES_LEAST,
-    STEP_NS, TARGETS, TUNE_CYCLES, TUNE_POINTS, TUNE_SKIP, corrector_deck, filter_deck, settling_deck,
-    tuning_deck, whole_deck)
+from model.block_decks import ring_input_deck
+from model.decks import (CORRECTOR_CYCLES, FILTER_BAND, FILTER_HZ, FILTER_VCTRL, GEAR_CYCLES, GEAR_NARROW_CYCLES,
+    GEAR_STEP_NS, LOCKED_CYCLES, LOCKED_OFFSETS_PS, PERIOD, REF_START_NS, RSTB_NS, SEARCH_CYCLES, SETTLE_CYCLES,
+    SETTLE_CYCLES_LEAST, STEP_NS, TARGETS, TUNE_CYCLES, TUNE_POINTS, TUNE_SKIP, corrector_deck, filter_deck,
+    settling_deck, tuning_deck, whole_deck)
+from model.plant import DIVIDERS, race_fast
 from model.sim import (BenchError, Simulator, Unreachable, capacitor_nodes, environment, instance_cells,
-                       prepare, provenance)
+                       netlist_label, prepare, provenance)
 from model.waves import (CHAIN_NAMES, LOCK_LIMIT_PPM, SETTLE_NAMES, WHOLE_NAMES, chain_figures, edges,
     filter_capacitances, final_values, gear_figures, lock_point, locked_figures, ring_frequency,
-    settle_figures)
+    ring_input_capacitance, settle_figures)
 
 
 
@@ -34,12 +36,16 @@ def tune(sim, settings, name, band, points, target):
     return curve
 
 
-def band_search(sim, settings, target, tag, vhold):
+def band_search(sim, settings, ndiv, divider, tag, vhold):
     """The logic's search: the fastest band still slow at VHOLD, by halves.
 
-    A band too slow to give its periods within the run counts as slow. Returns the band
-    and the (band, VHOLD, frequency) points that the search measured.
+    Each trial band's ring frequency is judged by the RTL's race with the divider's
+    first edge as measured (at the mean RSTB phase). A band too slow to give its
+    periods within the run counts as slow. Returns the band and the (band, VHOLD,
+    frequency) points that the search measured.
     """
+    target = ndiv / PERIOD
+    timing = {"fref_hz": 1 / PERIOD, "divider": divider}
     band, points = 0, []
     for bit in reversed(range(5)):
         trial = band | (1 << bit)
@@ -52,7 +58,7 @@ def band_search(sim, settings, target, tag, vhold):
             continue
         frequency = ring_frequency(data["time"], data["out"], settings["vdd"], TUNE_SKIP, SEARCH_CYCLES)
         points.append((trial, vhold, frequency))
-        if frequency < target:
+        if not race_fast(timing, ndiv, frequency):
             band = trial
     return band, points
 
@@ -74,9 +80,9 @@ def settle_cycles(case, reference_case):
     return int(np.clip(round(SETTLE_CYCLES * share), SETTLE_CYCLES_LEAST, SETTLE_CYCLES))
 
 
-def prepare_case(sim, settings, ndiv, vhold):
-    target = TARGETS[ndiv]
-    band, points = band_search(sim, settings, target, f"n{ndiv}", vhold)
+def prepare_case(sim, settings, ndiv, vhold, divider):
+    target = ndiv / PERIOD
+    band, points = band_search(sim, settings, ndiv, divider.result()["divider"], f"n{ndiv}", vhold)
     curve = tune(sim, settings, f"tuning_n{ndiv}", band, TUNE_POINTS, target)
     case = {"ndiv": ndiv, "target": target, "band": band, "curve": curve, "search": points}
     try:
@@ -168,12 +174,15 @@ def temperature_points(sim, settings, band):
 def corner_params(settings, cases, points, blocks, delay, span=()):
     """The model's parameters at this corner, from this run's measurements alone."""
     params = {"corner": settings["corner"], "vdd": settings["vdd"], "temp": settings["temp"],
-              "netlist": "schematic", "fref_hz": 1 / PERIOD,
+              "netlist": netlist_label(settings), "fref_hz": 1 / PERIOD,
               "ring": {"points": [list(point) for point in points],
                        "lock_bands": {str(ndiv): case["band"] for ndiv, case in cases.items()},
                        "f_temp": [list(point) for point in span]},
               "divider": {"delay_s": delay}}
     for key, value in blocks.items():
+        if key == "divider" and "delay_s" not in value:
+            params[key] |= value
+            continue
         if key in params:
             raise BenchError(f"block measurements and ring runs both give {key}")
         params[key] = value
@@ -191,7 +200,8 @@ def print_figures(figures):
 def chain_run(sim, settings, case):
     """Ring and dividers alone: divider delay, ring duty and the first FB edge, with one
     reference edge at the end for the receiver's lag."""
-    chain_stop = RSTB_NS + 8e9 / case["target"] + 2.0
+    # the first FB edge comes about N + 1 ring cycles after RSTB
+    chain_stop = RSTB_NS + (case["ndiv"] + 8) * 1e9 / case["target"] + 2.0
     late_edge = (chain_stop - 1.5) * 1e-9
     sim.run("chain", whole_deck(settings, "chain", case["band"], case["vctrl"], chain_stop,
                                 late_edge, ["v(xpll.vco_out)", "v(xpll.half)", "v(fb)", "v(ref)"],
@@ -211,16 +221,41 @@ def lock_case(case):
 
 # ---- the model bench ------------------------------------------------------------
 
-NOMINAL_NOISE = ("ring_jitter_ps", "bias_jitter_ps", "bias_block_jitter_ps", "isf_linearity_pct", "pn_100k_dbc",
-                 "pn_1m_dbc")
+RING_NOISE = ("isf_linearity_pct", "pn_100k_dbc", "pn_1m_dbc")
+NOISE_LINES = {"ring_jitter_ps": ("ring_white", "ring_flicker"), "bias_jitter_ps": ("bias_path", "fine_path"),
+               "bias_block_jitter_ps": ("bias_block",)}
+LINE_GROUPS = {"ring": ("ring",), "bias and fine path": ("bias", "fine")}
+TOP_DEVICES = 4
+
+
+def ring_noise_lines(params, ring):
+    """The ring's budget lines under the corner's narrow loop at N = 20 and under the
+    nominal loop, and the vco's devices under the corner's loop, largest first.
+
+    ring is the vco_noise arithmetic's result on this run's deck. Returns the figures,
+    the device rows and the loop."""
+    noise_bench = measure.noise_bench()
+    budget = noise.budget(params)
+    loop = budget["loop"]
+    figures = {name: 1e12 * float(np.sqrt(sum(budget["jitter_s"][source] ** 2 for source in sources)))
+               for name, sources in NOISE_LINES.items()}
+    try:
+        nominal = noise_bench.loop_figures(ring)
+        rows = noise_bench.device_rows(ring, loop)
+    except noise_bench.BenchError as error:
+        raise BenchError(f"vco_noise: {error}") from None
+    figures |= {name: nominal[name] for name in RING_NOISE}
+    figures |= {f"nominal_{name}": nominal[name] for name in NOISE_LINES}
+    return figures, rows, loop
 
 
 def model_bench(settings, sim, pool):
     run = settings["dir"]
+    divider = pool.submit(measure.measure_divider, sim, settings)
     taps = measure.measure_taps(sim, settings)
-    blocks = pool.submit(measure.measure_blocks, sim, settings, noise=True, taps=taps)
+    blocks = pool.submit(measure.measure_blocks, sim, settings, noise=True, taps=taps, divider=divider)
     ends = pool.submit(end_band_points, sim, settings, taps["vhold_v"])
-    cases = {ndiv: pool.submit(prepare_case, sim, settings, ndiv, taps["vhold_v"]) for ndiv in TARGETS}
+    cases = {ndiv: pool.submit(prepare_case, sim, settings, ndiv, taps["vhold_v"], divider) for ndiv in DIVIDERS}
     main_case = lock_case(cases[20].result())
     span = pool.submit(temperature_points, sim, settings, main_case["band"])
     chain = chain_run(sim, settings, main_case)
@@ -229,22 +264,40 @@ def model_bench(settings, sim, pool):
     params = corner_params(settings, cases, points, blocks.result(), chain["delay"], span.result())
     model_params.save(params, run / "params.json")
     provenance(settings, "model", f"the model at this corner, its parameters from this run's block and ring "
-               f"runs (schematic), written to params.json")
+               f"runs ({netlist_label(settings)}), written to params.json")
 
     figures = model_figures.model_figures(params)
     model_figures.print_cases(model_figures.loop_cases(params))
 
-    # the ring's budget lines under the nominal narrow loop, by the vco_noise arithmetic
+    # the ring's budget lines and the devices that carry them
     noise_bench = measure.noise_bench()
-    nominal = noise_bench.nominal_figures(noise_bench.spectra(run, Path(settings["SIGNOFF_NETLIST"]).read_text()))
-    figures |= {name: nominal[name] for name in NOMINAL_NOISE}
+    try:
+        ring = noise_bench.spectra(run, Path(settings["SIGNOFF_NETLIST"]).read_text())
+    except noise_bench.BenchError as error:
+        raise BenchError(f"vco_noise: {error}") from None
+    lines, rows, loop = ring_noise_lines(params, ring)
+    figures |= lines
+    noise_bench.write_device_table(run / noise_bench.DEVICE_TABLE, rows, loop)
+    print(f"vco noise by device under the corner's narrow loop ({noise_bench.describe_loop(loop)}), "
+          f"all in {noise_bench.DEVICE_TABLE}")
+    for line, groups in LINE_GROUPS.items():
+        for jitter, device, group, _, _, nets in [row for row in rows if row[2] in groups][:TOP_DEVICES]:
+            print(f"  {line:18s} {device:32s} {nets:28s} {group:5s} {jitter:7.3f} ps")
     model_figures.plot_phase_noise(params, run / "phase_noise.png",
                                    f"robgear phase noise by source, {settings['corner']} corner, 1.0 GHz, "
-                                   "narrow gear\nmodel, from .noise and the ISF (schematic)")
-    figures |= cosim.lock_time(params, run / "cosim")
+                                   f"narrow gear\nmodel, from .noise and the ISF ({netlist_label(settings)})")
+    lock = pool.submit(cosim.lock_time, params, run / "cosim")
+    decision = pool.submit(cosim.search_decision, params, run / "decision")
+    figures |= lock.result()
     provenance(settings, "lock_time", "the RTL in Icarus under cocotb around the model's plant with this "
-               "corner's parameters: cold start at N = 10, then M written from 5 to 10 once locked; lock_us "
-               "from that write until the ring stays within 100 ppm of 1.0 GHz")
+               "corner's parameters: cold start at N = 10, then M written to step N from 10 to 20, back to 10, "
+               "and up and down through every N by one step, each step run until settled; lock_us, the worst "
+               "step's, from its write until the ring stays within 100 ppm of the target")
+    figures |= decision.result()
+    provenance(settings, "decision", "the RTL in Icarus under cocotb around the model's plant with this "
+               "corner's parameters: the search's first trial band with the ring scaled to a share of the "
+               "target, bisected to the share at which the race turns fast, with the earliest and latest first "
+               "FB edge that the divider run measured over the RSTB phases")
     return figures
 
 
@@ -257,9 +310,11 @@ def loop_bench(settings, sim, pool):
     taps = measure.measure_taps(sim, settings)
     vhold = taps["vhold_v"]
     figures["vhold_v"] = vhold
-    blocks = pool.submit(measure.measure_blocks, sim, settings, noise=False, taps=taps)
+    divider = pool.submit(measure.measure_divider, sim, settings, brief=True)
+    blocks = pool.submit(measure.measure_blocks, sim, settings, noise=False, taps=taps, divider=divider)
     filter_run = pool.submit(sim.run, "filter", filter_deck(settings))
-    cases = {ndiv: pool.submit(prepare_case, sim, settings, ndiv, vhold) for ndiv in TARGETS}
+    ring_input_run = pool.submit(sim.run, "ring_input", ring_input_deck(settings))
+    cases = {ndiv: pool.submit(prepare_case, sim, settings, ndiv, vhold, divider) for ndiv in TARGETS}
     main_case = lock_case(cases[20].result())
     for name in ["band", "vctrl"]:
         figures[f"{name}_n20"] = main_case[name]
@@ -287,9 +342,15 @@ def loop_bench(settings, sim, pool):
                                  reference, saves, presets))
         return name, waves.read_wrdata(run / f"{name}.txt", WHOLE_NAMES + [f"dcc_{node}" for node in nodes])
 
+    # the ring's own input capacitance, for the settling runs' behavioural ring
+    c_ring = ring_input_capacitance(ring_input_run.result())
+    figures["ring_input_pf"] = c_ring * 1e12
+    provenance(settings, "ring_input", f"transistor bias and vco alone, band {FILTER_BAND}, AC at VCTRL "
+               f"{FILTER_VCTRL} V, {FILTER_HZ / 1e3:g} kHz; the settling runs' behavioural ring carries it on VCTRL")
+
     def settle(name, case, vctrl, late_ns, cycles, narrow_cycles=None):
         text = sim.run(name, settling_deck(settings, name, case, vctrl, late_ns, cycles, chain["delay"],
-                                           narrow_cycles))
+                                           c_ring, narrow_cycles))
         data = waves.read_wrdata(run / f"{name}.txt", SETTLE_NAMES)
         # ngspice reports a stop condition as an interrupted run, so a short run
         # must show the condition
@@ -317,6 +378,9 @@ def loop_bench(settings, sim, pool):
     c_vctrl, c_n1 = filter_capacitances(filter_run.result())
     figures["filter_c2_pf"] = c_vctrl * 1e12
     figures["filter_c1_pf"] = c_n1 * 1e12
+    provenance(settings, "filter", f"transistor lf with every block on VCTRL (bias, cp_main and cp_wide off, "
+               f"vwin, vco on band {FILTER_BAND}), AC at VCTRL {FILTER_VCTRL} V, {FILTER_HZ / 1e3:g} kHz, "
+               "narrow gear")
     presets, corrector_drift = preset.result()
     figures["corrector_drift_mv"] = corrector_drift * 1e3
     provenance(settings, "corrector", f"transistor bias, vco_buf, div2_tspc, dcc, clkbuf and the "

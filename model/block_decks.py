@@ -2,11 +2,12 @@
 
 import re
 
-from model.decks import BIAS_LOADS, FILTER_HZ, deck_head, logic_sources
+from model.decks import (BIAS_LOADS, FILTER_BAND, FILTER_HZ, FILTER_VCTRL, band_bits, deck_head, logic_sources,
+                         vctrl_loads)
 from model.sim import LEAF_INCLUDE, ROOT, BenchError
 
-# pump sweeps and noise
-PUMP_GRID = (0.10, 1.10, 0.05)
+# pump sweeps, ground to VDD in equal steps, and noise
+PUMP_STEPS = 24
 PUMP_VCTRL = 0.6
 NOISE_START_HZ = 1e3
 NOISE_STOP_HZ = 1e7
@@ -27,8 +28,7 @@ LSI_SWEEP = (0.10, 1.15, 0.001)
 # window comparators, swept both ways
 WINDOW_SWEEP = (0.30, 0.90, 0.0005)
 
-# filter and gear switch
-FILTER_VCTRL = 0.6
+# gear switch
 GEAR_SWITCH_NS = 20.0
 GEAR_STOP_NS = 60.0
 
@@ -70,7 +70,8 @@ def pump_deck(settings):
     """Both pumps on a held VCTRL, each behind its own meter, fed by the bias block."""
     vdd = settings["vdd"]
     levels = {"up": 1, "upb": 0, "dn": 0, "dnb": 1, "gear": 0, "gearb": 1}
-    grid = sweep(*PUMP_GRID)
+    # The step goes at full precision so that the sweep's last point lands on VDD.
+    grid = f"0 {float(vdd)!r} {float(vdd) / PUMP_STEPS!r}"
 
     def switches(up, dn, gear):
         return "\n".join(f"alter v{name} dc={vdd if level else 0}" for name, level in
@@ -222,7 +223,8 @@ wrdata block_taps_down.txt v(lo) v(hi)
 # ---- filter ----------------------------------------------------------------------
 
 def filter_deck(settings):
-    """The filter alone, driven at VCTRL by a small signal at each gear's zero."""
+    """The filter with every block on VCTRL, driven at VCTRL by a small signal at each
+    gear's zero."""
     vdd = settings["vdd"]
     runs = []
     for gear, frequency in (("narrow", FILTER_HZ), ("wide", 4 * FILTER_HZ)):
@@ -237,11 +239,8 @@ let nreal = real(v(xlf.n1))
 let nimag = imag(v(xlf.n1))
 echo "filter {gear} {frequency:g} $&ireal $&iimag $&nreal $&nimag"
 destroy all""")
-    return deck_head(settings, "model bench: filter in both gears") + f"""
-{logic_sources(settings, {"gear": 0, "gearb": 1, "hold": 0})}
-Vvhold vhold 0 {FILTER_VCTRL}
-Vac vctrl 0 dc {FILTER_VCTRL} ac 1
-xlf vdd 0 vctrl gear gearb hold vhold lf
+    return deck_head(settings, "model bench: filter with the VCTRL loads in both gears") + f"""
+{vctrl_loads(settings)}Vac vctrl 0 dc {FILTER_VCTRL} ac 1
 .control
 {chr(10).join(runs)}
 .endc
@@ -249,22 +248,45 @@ xlf vdd 0 vctrl gear gearb hold vhold lf
 """
 
 
-def gear_step_deck(settings):
-    """The filter alone on a free VCTRL while the indicator's own drivers, forced, take
-    GEAR from wide to narrow.
+def ring_input_deck(settings):
+    """The ring alone with its bias, driven at VCTRL by a small signal at the filter's
+    zero, on the band and VCTRL of the filter decks."""
+    return deck_head(settings, "the ring's input capacitance") + f"""
+{logic_sources(settings, band_bits(FILTER_BAND))}
+{bias_block({"ib_vco"})}
+Vac vctrl 0 dc {FILTER_VCTRL} ac 1
+xvco vdd 0 vctrl b0 b1 b2 b3 b4 ib_vco p1 p2 p3 vco
+.control
+ac lin 1 {FILTER_HZ:g} {FILTER_HZ:g}
+let current = -i(vac)
+let ireal = real(current)
+let iimag = imag(current)
+echo "ring_input $&ireal $&iimag"
+.endc
+.end
+"""
 
-    cp_wide hangs on GEAR for its gate load, with its output on a held node of its own,
-    so that no pump current reaches the filter."""
+
+def gear_step_deck(settings, ring_input_f):
+    """The filter on a free VCTRL, with both pumps off, vwin and the ring's measured input
+    capacitance on it, while the indicator's own drivers, forced, take GEAR from wide
+    to narrow.
+
+    The ring stands in as its capacitance, because a running ring puts its own ripple
+    on VCTRL, larger than the step at some corners."""
     vdd = settings["vdd"]
+    if not (isinstance(ring_input_f, float) and 0 < ring_input_f < 1e-11):
+        raise BenchError(f"the ring's input capacitance {ring_input_f!r} F is not a capacitance")
     return deck_head(settings, "model bench: VCTRL step on the gear switch") + f"""
 {logic_sources(settings, {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "hold": 0, "clr": 1, "frc": 1})}
 {pulse_source("frcv", vdd, GEAR_SWITCH_NS, 1e6, level=0)}
-{bias_block({"ib_cp", "ib_lsi"})}
-Vpump vpump 0 {FILTER_VCTRL}
-xcp_main vdd 0 up upb dn dnb ib_cp vpump cp_main
-xcp_wide vdd 0 up upb dn dnb ib_cp gear gearb vpump cp_wide
+{bias_block({"ib_cp", "ib_lsi", "ib_win"})}
+xcp_main vdd 0 up upb dn dnb ib_cp vctrl cp_main
+xcp_wide vdd 0 up upb dn dnb ib_cp gear gearb vctrl cp_wide
 xlsi vdd 0 up dn ib_lsi clr frc frcv gear gearb va acq lsi
 xlf vdd 0 vctrl gear gearb hold vhold lf
+xvwin vdd 0 vctrl vwlo vwhi ib_win lo hi vwin
+Cring vctrl 0 {ring_input_f:.5e}
 .ic v(vctrl)={FILTER_VCTRL} v(xlf.n1)={FILTER_VCTRL}
 .control
 tran 2p {GEAR_STOP_NS:g}n 0 20p
@@ -290,3 +312,63 @@ def vco_noise_deck(settings):
         raise BenchError(f"{NOISE_DECK}: an include other than a leaf's is left")
     head = [lines[0], f".include {settings['SIGNOFF_HEADER']}", f".include {settings['SIGNOFF_NETLIST']}"]
     return "\n".join(head + body) + "\n"
+
+
+# ---- divider's first edge --------------------------------------------------------
+
+# N of the model and the RSTB phases run at each: every phase step at the two ends of
+# the range, where the search's decision rows are judged, and two opposite phases
+# elsewhere, which give the mean of the first edge's sawtooth over the phase. The
+# loop bench needs only the mean at N = 10 and 20.
+DIVIDERS = (10, 12, 14, 16, 18, 20)
+FIRST_PHASES = {10: 16, 20: 16}
+FIRST_PHASES_OTHER = 2
+BRIEF_DIVIDERS = (10, 20)
+BRIEF_PHASES = 2
+
+
+def first_phases(ndiv, brief=False):
+    if brief:
+        return BRIEF_PHASES
+    return FIRST_PHASES.get(ndiv, FIRST_PHASES_OTHER)
+
+
+def divider_deck(settings, brief=False):
+    """div2_tspc and div5to10 fed at each N's target frequency, RSTB released at
+    evenly spread phases of the input cycle, the first FB edge timed from RSTB."""
+    vdd = settings["vdd"]
+    runs = []
+    for ndiv in BRIEF_DIVIDERS if brief else DIVIDERS:
+        m = ndiv // 2
+        period = 1 / (ndiv * 50e6)
+        bits = "\n".join(f"alter vm{bit} dc={vdd if (m >> bit) & 1 else 0}" for bit in range(4))
+        runs.append(f"{bits}\nalter @vclk[pulse] = [ 0 {vdd} 0 40p 40p {period / 2 - 40e-12:.6g} {period:.6g} ]")
+        count = first_phases(ndiv, brief)
+        for phase in range(count):
+            release = period * (2 + phase / count)
+            stop = release + period * (ndiv + 3)
+            runs.append(f"""alter @vrst[pulse] = [ 0 {vdd} {release:.6g} 40p 40p 1u 2u ]
+tran {period / 20:.6g} {stop:.6g} 0 {period / 20:.6g}
+meas tran trstb when v(rstb)={vdd / 2} rise=1
+meas tran tfirst when v(fb)={vdd / 2} rise=1 from={release:.6g}
+let cycles = (tfirst - trstb)*{1 / period:.6g}
+echo "first {ndiv} {phase} $&cycles"
+destroy all""")
+    return deck_head(settings, "model bench: the divider's first edge after RSTB") + f"""
+.option klu noopiter
+Vclk clk_src 0 pulse(0 {vdd} 0 40p 40p 960p 2n)
+Rclk clk_src clk_in 100
+XMip ck clk_in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMin ck clk_in 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Vrst rst_src 0 pulse(0 {vdd} 5n 40p 40p 1u 2u)
+Rrst rst_src rstb 200
+{chr(10).join(f"Vm{bit} m{bit} 0 0" for bit in range(4))}
+xdiv2 vdd 0 ck rstb half half_b div2_tspc
+xdiv vdd 0 half half_b m0 m1 m2 m3 rstb fb div5to10
+* the PFD's input on FB
+Cload_fb fb 0 10f
+.control
+{chr(10).join(runs)}
+.endc
+.end
+"""

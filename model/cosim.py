@@ -42,11 +42,18 @@ INPUT_LEAD_S = 1e-9
 # the search's first trial band, where a cold start presets the plant's ring
 START_BAND = 16
 
-# lock-time run
+# lock-time run: a cold start at N = 10, then M writes that step N to 20 and back,
+# then up and down through every N by one step
 COLD_LIMIT_S = 40e-6
 RELOCK_LIMIT_S = 60e-6
 STAY_PPM = 100
 STAY_S = 10e-6
+N_STEPS = (20, 10, 12, 14, 16, 18, 20, 18, 16, 14, 12, 10)
+
+# search decision: the ring's share of the target bisected over this span
+DECISION_SPAN = (0.9, 1.1)
+DECISION_STEPS = 16
+DECISION_PERIODS = 200
 
 
 class CosimError(BenchError):
@@ -70,10 +77,10 @@ class Harness:
     returns just before a REF edge, so a register write lands on that edge.
     """
 
-    def __init__(self, dut, params, n=20, band=None, vctrl=None, ring_scale=1.0):
+    def __init__(self, dut, params, n=20, band=None, vctrl=None, ring_scale=1.0, release="mean"):
         self.dut = dut
         self.params = params
-        self.plant = model_plant.Plant(params, n=n, band=band, vctrl=vctrl, ring_scale=ring_scale)
+        self.plant = model_plant.Plant(params, n=n, band=band, vctrl=vctrl, ring_scale=ring_scale, release=release)
         self.fref = params["fref_hz"]
         self.period_ps = round(1e12 / self.fref)
         self.lead_ps = round(INPUT_LEAD_S * 1e12)
@@ -188,7 +195,7 @@ class Stay:
 
 @cocotb.test()
 async def lock_time_case(dut):
-    """Cold start at N = 10, then an M write to 10 (N = 20) and on until settled."""
+    """Cold start at N = 10, then each step of N_STEPS by an M write, each run until settled."""
     params = model_params.load(os.environ["COSIM_PARAMS"])
     out = Path(os.environ["COSIM_OUT"])
     start_clock(dut, params)
@@ -197,16 +204,62 @@ async def lock_time_case(dut):
     await harness.write(ADDR_M, 5)
     cold_locked = await harness.run(COLD_LIMIT_S, until=lambda h: h.latest("lock"))
 
-    write_s = None
-    settled = False
-    if cold_locked:
+    steps = []
+    previous = 10
+    for n in N_STEPS if cold_locked else ():
         write_s = get_sim_time("ps") * 1e-12 + INPUT_LEAD_S
-        await harness.write(ADDR_M, 10)
-        settled = await harness.run(RELOCK_LIMIT_S, until=Stay(20 * params["fref_hz"], harness.fref))
+        first = len(harness.trace["time"])
+        await harness.write(ADDR_M, n // 2)
+        settled = await harness.run(RELOCK_LIMIT_S, until=Stay(n * params["fref_hz"], harness.fref))
+        steps.append({"from": previous, "to": n, "write_time": write_s, "first": first,
+                      "last": len(harness.trace["time"]), "settled": settled})
+        previous = n
+        if not settled:
+            break
 
-    record = {"write_time": write_s, "target_hz": 20 * params["fref_hz"], "cold_locked": cold_locked,
-              "settled": settled, "trace": harness.trace}
+    record = {"cold_locked": cold_locked, "steps": steps, "trace": harness.trace}
     (out / "lock_time_trace.json").write_text(json.dumps(record))
+
+
+async def first_verdict(dut, params, n, share, release):
+    """Whether the search's first trial (band 16 at VHOLD, the ring at share x the
+    target) is called fast, from the band the RTL sets after its first window."""
+    level = model_plant.ring_frequency(params, START_BAND, params["vhold_v"])
+    scale = share * n * params["fref_hz"] / level
+    harness = Harness(dut, params, n=n, band=START_BAND, vctrl=params["vhold_v"], ring_scale=scale,
+                      release=release)
+    await harness.reset()
+    if n != 20:
+        await harness.write(ADDR_M, n // 2)
+    moved = await harness.run(DECISION_PERIODS / harness.fref, until=lambda h: h.latest("band") != START_BAND)
+    if not moved:
+        raise CosimError(f"N = {n}: the search's first trial never ended")
+    return harness.latest("band") < START_BAND
+
+
+@cocotb.test()
+async def decision_case(dut):
+    """The ring frequency at which the search's race turns fast, for the earliest and
+    latest first FB edge that the divider gives, at N = 10 and 20."""
+    params = model_params.load(os.environ["COSIM_PARAMS"])
+    out = Path(os.environ["COSIM_OUT"])
+    start_clock(dut, params)
+    found = {}
+    for n in (10, 20):
+        for release in ("early", "late"):
+            low, high = DECISION_SPAN
+            if await first_verdict(dut, params, n, low, release) or \
+                    not await first_verdict(dut, params, n, high, release):
+                found[f"{n}_{release}"] = None
+                continue
+            for _ in range(DECISION_STEPS):
+                middle = 0.5 * (low + high)
+                if await first_verdict(dut, params, n, middle, release):
+                    high = middle
+                else:
+                    low = middle
+            found[f"{n}_{release}"] = 0.5 * (low + high)
+    (out / "decision.json").write_text(json.dumps(found))
 
 
 # ---- running the RTL --------------------------------------------------------------
@@ -243,7 +296,8 @@ def simulate(test_module, build_dir, testcase=None, env=None):
 
 
 def lock_time(params, out_dir):
-    """Lock time from N = 10 to N = 20 with the RTL; returns lock_us and gear_changes."""
+    """Lock time of every step in N_STEPS with the RTL: lock_us and gear_changes the
+    worst of them, and each step's own figures."""
     from model import figures as model_figures
 
     out_dir = Path(out_dir)
@@ -259,21 +313,65 @@ def lock_time(params, out_dir):
     record = json.loads(trace_file.read_text())
     if not record["cold_locked"]:
         raise CosimError(f"the cold start at N = 10 did not lock within {COLD_LIMIT_S * 1e6:.0f} us")
-    figures = model_figures.lock_trace_figures(record["trace"], record["target_hz"], record["write_time"])
-    if not record["settled"]:
-        print(f"cosim: N = 20 not within {STAY_PPM} ppm for {STAY_S * 1e6:.0f} us with lock set "
-              f"{RELOCK_LIMIT_S * 1e6:.0f} us after the M write", file=sys.stderr)
+    trace = record["trace"]
+    figures = {}
+    for step in record["steps"]:
+        name = f"{step['from']}_to_{step['to']}"
+        if not step["settled"]:
+            raise CosimError(f"N {step['from']} to {step['to']}: not within {STAY_PPM} ppm for "
+                             f"{STAY_S * 1e6:.0f} us with lock set {RELOCK_LIMIT_S * 1e6:.0f} us after the M write")
+        part = {key: values[step["first"]:step["last"]] for key, values in trace.items()}
+        found = model_figures.lock_trace_figures(part, step["to"] * params["fref_hz"], step["write_time"])
+        figures[f"lock_{name}_us"] = found["lock_us"]
+        figures[f"gear_changes_{name}"] = found["gear_changes"]
+    if len(record["steps"]) != len(N_STEPS):
+        raise CosimError(f"{len(record['steps'])} of {len(N_STEPS)} N steps ran")
+    worst = max(record["steps"], key=lambda step: figures[f"lock_{step['from']}_to_{step['to']}_us"])
+    figures["lock_us"] = figures[f"lock_{worst['from']}_to_{worst['to']}_us"]
+    figures["lock_worst_from"] = worst["from"]
+    figures["lock_worst_to"] = worst["to"]
+    figures["gear_changes"] = max(value for name, value in figures.items() if name.startswith("gear_changes_"))
+    return figures
+
+
+def search_decision(params, out_dir):
+    """Decision points of the RTL's race (ring over target, less one, in %) at N = 10
+    and 20 for the earliest and latest first FB edge; each N's figure is the one
+    further from the target."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    model_params.save(params, out_dir / "params.json")
+    result = out_dir / "decision.json"
+    result.unlink(missing_ok=True)
+    simulate("model.cosim", out_dir / "build", testcase="decision_case",
+             env={"COSIM_PARAMS": str(out_dir / "params.json"), "COSIM_OUT": str(out_dir)})
+    if not result.is_file():
+        raise CosimError(f"the decision run left no result; see {out_dir / 'build' / 'sim.log'}")
+    found = json.loads(result.read_text())
+    figures = {}
+    for n in (10, 20):
+        shares = []
+        for release in ("early", "late"):
+            share = found.get(f"{n}_{release}")
+            if share is None:
+                low, high = DECISION_SPAN
+                raise CosimError(f"N = {n}, {release} first edge: the race does not turn fast between "
+                                 f"{low} and {high} of the target")
+            figures[f"decision_n{n}_{release}_pct"] = 100 * (share - 1)
+            shares.append(100 * (share - 1))
+        figures[f"decision_n{n}_pct"] = max(shares, key=abs)
     return figures
 
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m model.cosim")
     parser.add_argument("--params", required=True)
-    parser.add_argument("--case", required=True, choices=["lock_time"])
+    parser.add_argument("--case", required=True, choices=["lock_time", "decision"])
     parser.add_argument("--out")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="cosim_"))
-    figures = lock_time(model_params.load(arguments.params), out)
+    run = {"lock_time": lock_time, "decision": search_decision}[arguments.case]
+    figures = run(model_params.load(arguments.params), out)
     for name, value in figures.items():
         print(f"{name} = {value:g}")
     return 0

@@ -112,16 +112,37 @@ def stdcells(settings):
 # ---- filter capacitances ------------------------------------------------------
 
 FILTER_HZ = 150e3
+# The ring's input capacitance at tt changes by under 1 fF between bands and by under
+# 4 % from the window bottom to 0.74 V, so one point with the middle band serves the
+# loop's cases. Only at the window top does it rise, by a fifth.
+FILTER_VCTRL = 0.6
+FILTER_BAND = 16
+
+VCTRL_LOADS = """* every block on VCTRL as in robgear, the pumps off as between pulses in lock
+xbias vdd 0 ib_cp ib_lsi ib_vco ib_dcc ib_win vhold vwlo vwhi bias
+XMld_lsi ib_lsi ib_lsi 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMld_dcc ib_dcc ib_dcc 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcp_main vdd 0 up upb dn dnb ib_cp vctrl cp_main
+xcp_wide vdd 0 up upb dn dnb ib_cp gear gearb vctrl cp_wide
+xlf vdd 0 vctrl gear gearb hold vhold lf
+xvwin vdd 0 vctrl vwlo vwhi ib_win lo hi vwin
+xvco vdd 0 vctrl b0 b1 b2 b3 b4 ib_vco p1 p2 p3 vco
+"""
+
+
+def vctrl_loads(settings):
+    """The filter, both pumps, vwin and the ring on VCTRL with their logic inputs, in the
+    narrow gear with HOLD low."""
+    levels = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "gear": 0, "gearb": 1, "hold": 0} | band_bits(FILTER_BAND)
+    return f"{logic_sources(settings, levels)}\n{VCTRL_LOADS}"
 
 
 def filter_deck(settings):
-    """The filter alone, driven at VCTRL by a small signal near its zero."""
-    head = deck_head(settings, "loop bench: filter capacitances")
+    """The filter with every block on VCTRL, driven at VCTRL by a small signal near the
+    filter's zero."""
+    head = deck_head(settings, "loop bench: filter capacitances with the VCTRL loads")
     return head + f"""
-{logic_sources(settings, {"gear": 0, "gearb": 1, "hold": 0})}
-Vvhold vhold 0 {VHOLD}
-Vac vctrl 0 dc 0.6 ac 1
-xlf vdd 0 vctrl gear gearb hold vhold lf
+{vctrl_loads(settings)}Vac vctrl 0 dc {FILTER_VCTRL} ac 1
 .control
 ac lin 1 {FILTER_HZ} {FILTER_HZ}
 let current = -i(vac)
@@ -177,8 +198,11 @@ Cw_vco_out vco_out 0 10f
 
 # ---- settling runs: behavioural ring and dividers ---------------------------
 
-def behavioural_ring(settings, curve, ndiv, vctrl, first_ns, delay):
-    """The stand-in for ring and dividers, its first divided edge at first_ns."""
+def behavioural_ring(settings, curve, ndiv, vctrl, first_ns, delay, c_input):
+    """The stand-in for ring and dividers, its first divided edge at first_ns and the
+    transistor ring's input capacitance c_input on VCTRL."""
+    if not (np.isfinite(c_input) and c_input > 0):
+        raise BenchError(f"the ring's input capacitance {c_input!r} F is not a capacitance")
     volts, freqs = np.array(curve, dtype=float).T
     divided = freqs / ndiv
     # d_osc rises at half a cycle; its edge then passes the delay buffer and half the
@@ -191,13 +215,16 @@ def behavioural_ring(settings, curve, ndiv, vctrl, first_ns, delay):
                          f"is not between {FIRST_EDGE_NS} ns and one period")
     text = (ROOT / "benches/vco_div_behav.spice").read_text()
     fill = {"{volts}": " ".join(f"{v:.4f}" for v in volts), "{freqs}": " ".join(f"{f:.6e}" for f in divided),
-            "{phase}": f"{(360 * (0.5 - lead)) % 360:.4f}", "{delay}": f"{buffer:.4e}", "{vdd}": str(settings["vdd"])}
+            "{phase}": f"{(360 * (0.5 - lead)) % 360:.4f}", "{delay}": f"{buffer:.4e}", "{vdd}": str(settings["vdd"]),
+            "{c_input}": f"{c_input:.4e}"}
     for key, value in fill.items():
+        if key not in text:
+            raise BenchError(f"benches/vco_div_behav.spice has no {key} to fill")
         text = text.replace(key, value)
     return text
 
 
-def settling_deck(settings, name, case, vctrl, late_ns, cycles, delay, narrow_cycles=None):
+def settling_deck(settings, name, case, vctrl, late_ns, cycles, delay, c_input, narrow_cycles=None):
     """A settling run of `cycles` reference cycles, or one that stops narrow_cycles after
     GEAR last returns narrow."""
     vdd = settings["vdd"]
@@ -212,7 +239,7 @@ Cnarrow narrow_time 0 1n
 Rnarrow narrow_time 0 1e12
 """
         stop = f"stop when v(narrow_time) > {narrow_cycles * PERIOD * 1e6:.4f}\n"
-    behav = behavioural_ring(settings, case["curve"], case["ndiv"], vctrl, REF_START_NS + late_ns, delay)
+    behav = behavioural_ring(settings, case["curve"], case["ndiv"], vctrl, REF_START_NS + late_ns, delay, c_input)
     return deck_head(settings, f"loop bench: {name} run, behavioural ring and dividers") + behav + f"""
 {logic_sources(settings, {"hold": 0, "frc": 0, "frcv": 0})}
 Vfix fix 0 {vdd}
@@ -245,6 +272,12 @@ def whole_deck(settings, name, band, vctrl, stop_ns, reference, saves, presets=N
     source = (f"Vref ref_src 0 pulse(0 {vdd} {reference * 1e9:.5f}n 100p 100p 9.9n {repeat * 1e9:.6g}n)\n"
               "Rref ref_src ref_in 50")
     initial = f"v(vctrl)={vctrl:.5f} v(xpll.xcore.xlf.n1)={vctrl:.5f} v(xpll.p1)=0"
+    # FB is high while RSTB holds the dividers. Left to itself the operating point sets
+    # the PFD's FB flip-flop as if FB had just risen, so DN pumps from the start, or
+    # finds no solution at all, so the flip-flop starts cleared and waiting for FB's
+    # next edge, as HOLD leaves it.
+    waiting = {"n1": 0.0, "n2": vdd, "n3": 0.0, "n4": vdd}
+    initial += "".join(f" v(xpll.xcore.xpfd.xffb.{node})={volts:g}" for node, volts in waiting.items())
     for node, volts in (presets or {}).items():
         initial += f" v(xpll.xdcc.{node})={volts:.5f}"
     step = f"{WHOLE_STEP_PS}p"

@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from model.params import ParamsError
-from model.plant import Pumps, Ring
+from model.plant import Pumps, Ring, checked_n
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -110,6 +110,7 @@ def loop_at(params, n, wide, vctrl=None, side=0):
 
     Returns the keywords of open_loop and where the loop sits ({"band", "vctrl"}).
     """
+    n = checked_n(n)
     ring = Ring(params)
     band = params["ring"]["lock_bands"].get(str(n))
     if band is None:

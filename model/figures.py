@@ -5,10 +5,10 @@ import sys
 
 from model import equations, noise
 from model.params import ParamsError, check
-from model.plant import Plant, Pumps, Ring, Table
+from model.plant import DIVIDERS, Plant, Pumps, Ring, Table, checked_band, checked_n
 
 GEARS = (("narrow", False), ("wide", True))
-DIVIDERS = (10, 20)
+GAIN_DIVIDERS = (10, 20)
 N_MAIN = 20
 CALIBRATION_C = 27.0
 
@@ -27,7 +27,7 @@ class ModelError(ValueError):
 # ---- loop cases ----------------------------------------------------------------------
 
 def loop_cases(params):
-    """Crossover and phase margin in both gears, N = 10 and 20, at both window ends.
+    """Crossover and phase margin in both gears, every N, at both window ends.
 
     Kvco is the kept band's slope just inside the window end and Icp the pumps'
     mean there. The sampling lag and the divider delay are included.
@@ -66,7 +66,7 @@ def print_cases(cases, file=sys.stdout):
 def gain_ratio(params):
     """Icp Kvco / N at the N = 10 lock point over the same at the N = 20 lock point, narrow gear."""
     gains = []
-    for ndiv in DIVIDERS:
+    for ndiv in GAIN_DIVIDERS:
         loop, _ = equations.loop_at(params, ndiv, wide=False)
         gains.append(loop["icp"] * loop["kvco"] / ndiv)
     return gains[0] / gains[1]
@@ -102,6 +102,34 @@ def gear_step_ps(params):
     if change is None or result["gear"]:
         raise ModelError("no FB edge in the narrow gear after the switch")
     return change * 1e12
+
+
+# ---- release from HOLD -------------------------------------------------------------------------
+
+RELEASE_PERIODS = 4
+
+
+def release_error_s(params, n):
+    """FB edge less REF edge at the PFD's first comparison after a release from HOLD,
+    with the ring on N's kept band at VHOLD and the divider's mean first edge.
+
+    HOLD and RSTB fall together a clock-to-output after a REF edge, so the PFD misses
+    that edge and first pairs the next one with the divider's first FB edge."""
+    n = checked_n(n)
+    band = params["ring"]["lock_bands"].get(str(n))
+    if band is None:
+        raise ParamsError(f"ring.lock_bands has no band for N = {n}")
+    band = checked_band(band)
+    vhold = params["vhold_v"]
+    plant = Plant(params, n=n, band=band, vctrl=vhold)
+    plant.step(True, True, False, False, band, n // 2, False)
+    elapsed = 0.0
+    for _ in range(RELEASE_PERIODS):
+        result = plant.step(False, False, False, False, band, n // 2, True)
+        if result["fb_edges"]:
+            return elapsed + result["fb_edges"][0] - plant.period
+        elapsed += plant.period
+    raise ModelError(f"N = {n}: no FB edge within {RELEASE_PERIODS} periods of the release")
 
 
 # ---- temperature span ------------------------------------------------------------------------
@@ -208,6 +236,9 @@ def model_figures(params):
     for name in noise.SOURCES:
         figures[f"jitter_{name}_ps"] = budget["jitter_s"][name] * 1e12
         figures[f"share_{name}_pct"] = budget["share_pct"][name]
+
+    for ndiv in DIVIDERS:
+        figures[f"release_error_n{ndiv}_ns"] = release_error_s(params, ndiv) * 1e9
 
     figures["gear_step_ps"] = gear_step_ps(params)
     span = temperature_span(params)

@@ -66,18 +66,23 @@ def log_values(text, tag, count):
 
 # ---- pumps ----------------------------------------------------------------------------
 
-def pump_grid():
-    start, stop, step = decks.PUMP_GRID
-    return np.round(np.arange(start, stop + step / 2, step), 6)
+def pump_grid(vdd):
+    """The pump sweep's VCTRL points, ground to VDD."""
+    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not (vdd > 0 and math.isfinite(vdd)):
+        raise BenchError(f"VDD {vdd!r} is no supply voltage for the pump sweep")
+    return np.round(np.linspace(0.0, vdd, decks.PUMP_STEPS + 1), 6)
 
 
 def magnitude(current, name):
     """A pump current in its own direction, floored at zero past compliance.
 
-    More than a few nA the wrong way is a swapped meter or switch, not a pump out of
-    compliance, so it fails."""
+    At the rails the off switch leaks the wrong way, about 30 nA of the wide pump at
+    tt and 125 C. More than 1 % of the pump's current the wrong way is a swapped meter or
+    switch, so it fails."""
     current = np.asarray(current, dtype=float)
-    if current.min() < -1e-8 or not current.max() > 0:
+    if current.size == 0 or not np.all(np.isfinite(current)):
+        raise BenchError(f"{name}: no current or one that is not finite")
+    if not current.max() > 0 or current.min() < -0.01 * current.max():
         raise BenchError(f"{name}: current runs the wrong way ({current.min():.3g} to {current.max():.3g} A)")
     return np.maximum(current, 0.0)
 
@@ -103,8 +108,8 @@ def flicker_fit(freq, density, low, high):
 
 def measure_pumps(sim, settings):
     folder = settings["dir"]
+    grid = pump_grid(settings["vdd"])
     sim.run("block_pump", decks.pump_deck(settings))
-    grid = pump_grid()
     signs = {"main_up": -1, "main_dn": 1, "wide_up": -1, "wide_dn": 1}
     pump = {"v": [float(volts) for volts in grid]}
     for name, sign in signs.items():
@@ -304,11 +309,14 @@ def measure_filter(sim, settings):
     r_wide, c1_wide, _ = filter_point(text, "wide")
     if abs(c1_wide / c1 - 1) > 0.05:
         raise BenchError(f"filter: C1 reads {c1:.4g} F narrow and {c1_wide:.4g} F wide")
-    sim.run("block_gear_step", decks.gear_step_deck(settings))
+    ring_input = waves.ring_input_capacitance(sim.run("block_ring_input", decks.ring_input_deck(settings)))
+    sim.run("block_gear_step", decks.gear_step_deck(settings, ring_input))
     data = waves.read_wrdata(folder / "block_gear_step.txt", ["vctrl", "n1", "gear", "gearb"])
     step = gear_step(data["time"], data["vctrl"], data["gear"], settings["vdd"] / 2, GEAR_SETTLE_S)
-    provenance(settings, "block_filter", f"transistor lf alone, AC at VCTRL {decks.FILTER_VCTRL} V at each "
-               "gear's zero, gear step with the lsi's drivers forced wide to narrow and no pump on VCTRL")
+    provenance(settings, "block_filter", f"transistor lf with every block on VCTRL (bias, cp_main and cp_wide "
+               f"off, vwin, vco on band {decks.FILTER_BAND}), AC at VCTRL {decks.FILTER_VCTRL} V at each gear's "
+               f"zero; gear step with the same loads, the ring as its input capacitance "
+               f"({ring_input * 1e12:.3f} pF from block_ring_input), the lsi's drivers forced wide to narrow")
     return {"filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2, "r_wide_ohm": r_wide, "gear_step_v": step}}
 
 
@@ -351,19 +359,60 @@ def measure_noise(sim, settings):
     return {"noise": noise}
 
 
+# ---- divider's first edge ----------------------------------------------------------------------
+
+FIRST_LINE = re.compile(rf"^first (\d+) (\d+) (\S+)\s*$", re.MULTILINE)
+
+
+def first_cycles(text, brief=False):
+    """{N: [input cycles from RSTB to the first FB edge, one a phase]} from the deck's log."""
+    found = {}
+    for ndiv, phase, value in FIRST_LINE.findall(text):
+        if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
+            raise BenchError(f"divider: N = {ndiv}, phase {phase} gives {value!r}, not a time")
+        found.setdefault(int(ndiv), {})[int(phase)] = float(value)
+    cycles = {}
+    for ndiv in decks.BRIEF_DIVIDERS if brief else decks.DIVIDERS:
+        wanted = decks.first_phases(ndiv, brief)
+        phases = found.get(ndiv, {})
+        if sorted(phases) != list(range(wanted)):
+            raise BenchError(f"divider: N = {ndiv} has first edges at {len(phases)} of {wanted} phases")
+        values = [phases[phase] for phase in range(wanted)]
+        # a first edge more than an FB period late means a missed count, not timing
+        if not all(0 < value < ndiv + 2 for value in values):
+            raise BenchError(f"divider: N = {ndiv}, first FB edge {min(values):.3f} to {max(values):.3f} input "
+                             f"cycles after RSTB, not within one FB period")
+        cycles[str(ndiv)] = values
+    return cycles
+
+
+def measure_divider(sim, settings, brief=False):
+    """The first FB edge after RSTB at every N, or with brief at N = 10 and 20 and two
+    phases, which is all that the loop bench's search needs."""
+    text = sim.run("block_divider", decks.divider_deck(settings, brief))
+    cycles = first_cycles(text, brief)
+    provenance(settings, "block_divider", f"transistor div2_tspc and div5to10 fed at "
+               f"{'N = 10 and 20' if brief else 'each N'}'s target through an inverter, RSTB released at evenly "
+               "spread phases of the input cycle, the first FB edge timed")
+    return {"divider": {"first_cycles": cycles}}
+
+
 # ---- all of them ------------------------------------------------------------------------------
 
-def measure_blocks(sim, settings, noise=True, taps=None):
+def measure_blocks(sim, settings, noise=True, taps=None, divider=None):
     """Every block measurement at the corner, merged into the model's parameter pieces.
 
     The measurements run side by side, and the Simulator keeps ngspice to its own limit.
     The first failure is raised as soon as it happens. The bench measures the taps
-    first, for the search's VHOLD, and passes them in."""
+    first, for the search's VHOLD, and the divider's first edge, for the search's
+    race, and passes them in (the divider as a future)."""
     if "top" not in settings:
         raise BenchError("the run folder is not prepared (model.sim.prepare)")
     steps = [measure_pumps, measure_pfd, measure_lsi, measure_filter]
     if taps is None:
         steps.append(measure_taps)
+    if divider is None:
+        steps.append(measure_divider)
     if noise:
         steps.append(measure_noise)
     pool = ThreadPoolExecutor(max_workers=len(steps))
@@ -375,6 +424,8 @@ def measure_blocks(sim, settings, noise=True, taps=None):
         raise failed[0].exception()
     pool.shutdown()
     params = dict(taps or {})
+    if divider is not None:
+        params |= divider.result()
     for future in futures:
         for key, value in future.result().items():
             if key in params:

@@ -56,17 +56,23 @@ def ring_spectra(params):
 def pump_density(params, freq):
     """The main pump's current noise as the filter sees it, in A^2/Hz.
 
-    noise_a2_hz and flicker_a2 hold while the pumps conduct. At lock the UP and DN
-    pulses each last the least pulse, so we scale by 2 x min_pulse_s / T, the
-    share of the period in which a pump conducts.
+    noise_a2_hz and flicker_a2 are measured with UP and DN on together, and at lock
+    both conduct at once for the least pulse, so the pump is on for a share
+    D = min_pulse_s / T of the period. The white part scales by D. A switched flicker
+    source keeps D^2 of its content at low offsets, so the flicker part scales by D^2.
     """
     pump = params["pump"]
     white = float(pump.get("noise_a2_hz", float("nan")))
     flicker = float(pump.get("flicker_a2", 0.0))
     if not (math.isfinite(white) and math.isfinite(flicker)) or white < 0 or flicker < 0:
         raise ParamsError("pump.noise_a2_hz and pump.flicker_a2 must be finite and not negative")
-    duty = 2 * float(params["pfd"]["min_pulse_s"]) * float(params["fref_hz"])
-    return duty * (white + flicker / np.asarray(freq, dtype=float))
+    try:
+        duty = float(params["pfd"]["min_pulse_s"]) * float(params["fref_hz"])
+    except (KeyError, TypeError, ValueError):
+        raise ParamsError("params need pfd.min_pulse_s and fref_hz as numbers") from None
+    if not 0 < duty < 1:
+        raise ParamsError(f"the least pulse is {duty:.3g} of the reference period, not a share between 0 and 1")
+    return duty * white + duty ** 2 * flicker / np.asarray(freq, dtype=float)
 
 
 def budget(params, loop=None, points=GRID_POINTS):

@@ -11,7 +11,7 @@ REQUIRED = {
     "ring": ["points", "lock_bands"],
     "pump": ["v", "main_up_a", "main_dn_a", "wide_up_a", "wide_dn_a"],
     "pfd": ["min_pulse_s"],
-    "divider": ["delay_s"],
+    "divider": ["delay_s", "first_cycles"],
     "filter": ["r_ohm", "c1_f", "c2_f", "r_wide_ohm"],
     "lsi": ["charge_a", "leak_a", "ca_f", "v_high", "v_low", "v_clamp"],
 }

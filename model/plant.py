@@ -7,6 +7,12 @@ from model.params import ParamsError, check
 
 BANDS = 32
 M_RANGE = (5, 10)
+DIVIDERS = tuple(range(2 * M_RANGE[0], 2 * M_RANGE[1] + 1, 2))
+RELEASES = ("mean", "early", "late")
+
+# the band search's race: 16 FB edges against 16 REF cycles after RSTB
+WINDOW_CYCLES = 16
+
 PUMP_CURVES = ("main_up_a", "main_dn_a", "wide_up_a", "wide_dn_a")
 
 # a band with points at this many voltages or more is a full tuning curve
@@ -24,9 +30,10 @@ PUMP_SUBSTEP_S = 0.5e-9
 # ---- tables -----------------------------------------------------------------
 
 class Table:
-    """Piecewise-linear y(x) on a rising grid, linear past both ends or held there."""
+    """Piecewise-linear y(x) on a rising grid, linear past both ends, held there, or
+    `outside` past them where that is given."""
 
-    def __init__(self, xs, ys, hold_ends, name):
+    def __init__(self, xs, ys, hold_ends, name, outside=None):
         if len(xs) != len(ys) or len(xs) < 2:
             raise ParamsError(f"{name}: {len(xs)} grid points for {len(ys)} values, need two or more alike")
         if any(later <= earlier for earlier, later in zip(xs, xs[1:])):
@@ -35,9 +42,12 @@ class Table:
         self.ys = [float(y) for y in ys]
         self.slopes = [(self.ys[k + 1] - self.ys[k]) / (self.xs[k + 1] - self.xs[k]) for k in range(len(xs) - 1)]
         self.hold_ends = hold_ends
+        self.outside = None if outside is None else float(outside)
 
     def __call__(self, x):
         xs = self.xs
+        if self.outside is not None and not xs[0] <= x <= xs[-1]:
+            return self.outside
         if self.hold_ends:
             if x <= xs[0]:
                 return self.ys[0]
@@ -67,7 +77,8 @@ class Ring:
     nearest full curve's f(V) / f(VHOLD), because Kvco is proportional to f_out by
     design. The level is the band's own point at VHOLD where there is one, else its
     points divided by that shape (geometric mean), else a straight line in band
-    through the neighbouring levels.
+    through the neighbouring levels. Past its measured VCTRL range a band's
+    curve holds its end values.
     """
 
     def __init__(self, params):
@@ -98,11 +109,11 @@ class Ring:
         curves = {}
         for band, pairs in measured.items():
             if len(pairs) >= CURVE_POINTS:
-                curve = Table([v for v, _ in pairs], [f for _, f in pairs], False, f"ring curve of band {band}")
+                curve = Table([v for v, _ in pairs], [f for _, f in pairs], True, f"ring curve of band {band}")
                 at_hold = curve(vhold)
                 if not at_hold > 0:
                     raise ParamsError(f"ring curve of band {band} gives no frequency at VHOLD")
-                curves[band] = Table(curve.xs, [f / at_hold for f in curve.ys], False,
+                curves[band] = Table(curve.xs, [f / at_hold for f in curve.ys], True,
                                      f"ring curve of band {band}")
         lock_bands = params["ring"]["lock_bands"]
         if not isinstance(lock_bands, dict) or not lock_bands:
@@ -116,7 +127,7 @@ class Ring:
         levels = {}
         for band, pairs in measured.items():
             if band in curves:
-                levels[band] = Table([v for v, _ in pairs], [f for _, f in pairs], False, "")(vhold)
+                levels[band] = Table([v for v, _ in pairs], [f for _, f in pairs], True, "")(vhold)
                 continue
             exact = [f for v, f in pairs if abs(v - vhold) < SAME_VOLTS]
             if exact:
@@ -175,8 +186,51 @@ def checked_band(band):
     return whole(band, 0, BANDS - 1, "band")
 
 
+def checked_n(n):
+    """N as a whole even number in 10..20, as the M register takes it."""
+    count = whole(n, DIVIDERS[0], DIVIDERS[-1], "N")
+    if count % 2:
+        raise ValueError(f"N {n!r} is odd; the dividers give N = 2M with M in {M_RANGE[0]}..{M_RANGE[1]}")
+    return count
+
+
+def first_cycles(params, n, release="mean"):
+    """Input cycles at the target from RSTB rising to the first FB edge (divider delay
+    included), measured at evenly spread RSTB phases: their mean, least or most."""
+    n = checked_n(n)
+    if release not in RELEASES:
+        raise ValueError(f"release {release!r} is not one of {', '.join(RELEASES)}")
+    table = params["divider"]["first_cycles"]
+    if not isinstance(table, dict) or str(n) not in table:
+        raise ParamsError(f"divider.first_cycles has no N = {n}")
+    values = table[str(n)]
+    if not isinstance(values, list) or not values:
+        raise ParamsError(f"divider.first_cycles of N = {n} is not a list of cycles")
+    values = [number(value, f"divider.first_cycles[{n}]") for value in values]
+    if not all(0 < value < n + 2 for value in values):
+        raise ParamsError(f"divider.first_cycles of N = {n} lies {min(values):.3f} to {max(values):.3f}, "
+                          f"not within one FB period after RSTB")
+    return {"mean": sum(values) / len(values), "early": min(values), "late": max(values)}[release]
+
+
+def race_fast(params, n, frequency, release="mean"):
+    """The band search's verdict on a ring at `frequency`: FB's 16th edge before the
+    16th REF edge after RSTB, with the divider's first edge as measured."""
+    first = first_cycles(params, n, release)
+    fref = positive(params["fref_hz"], "fref_hz")
+    return (first + (WINDOW_CYCLES - 1) * n) / positive(frequency, "frequency") < WINDOW_CYCLES / fref
+
+
+def decision_share(params, n, release="mean"):
+    """Ring frequency over N x fref at which race_fast turns true."""
+    return (first_cycles(params, n, release) + (WINDOW_CYCLES - 1) * n) / (WINDOW_CYCLES * n)
+
+
 class Pumps:
-    """The pumps' current magnitudes against VCTRL, held at the ends of the sweep."""
+    """The pumps' current magnitudes against VCTRL, zero past the ends of the sweep.
+
+    The sweep runs from ground to VDD, where a pump has no headroom left, so a VCTRL
+    past either end gets no current."""
 
     def __init__(self, params):
         pump = params["pump"]
@@ -189,7 +243,7 @@ class Pumps:
             for index, value in enumerate(values):
                 if number(value, f"pump.{name}[{index}]") < 0:
                     raise ParamsError(f"pump.{name}[{index}] is negative: currents are magnitudes")
-        self.curves = {name: Table(grid, pump[name], True, f"pump.{name}") for name in PUMP_CURVES}
+        self.curves = {name: Table(grid, pump[name], True, f"pump.{name}", outside=0.0) for name in PUMP_CURVES}
 
     def currents(self, vctrl, wide):
         """UP and DN magnitudes at VCTRL, the wide pump's added in the wide gear."""
@@ -214,12 +268,15 @@ class Plant:
     Inside a period the plant runs from event to event (REF edge, FB edges, the
     PFD's reset one least pulse after the later edge). The filter is solved exactly
     for a constant pump current, the ring's phase is integrated by Simpson's rule on
-    sub-steps, and the dividers count 2m ring cycles an FB edge.
+    sub-steps, and the dividers count 2m ring cycles an FB edge. While RSTB holds
+    them, the count is set so that the first FB edge after release comes as the
+    model bench's divider run measured it, at the RSTB phase that `release` picks.
     """
 
-    def __init__(self, params, n=20, band=None, vctrl=None, ring_scale=1.0, phase_s=0.0):
+    def __init__(self, params, n=20, band=None, vctrl=None, ring_scale=1.0, phase_s=0.0, release="mean"):
         check(params)
         self.period = 1.0 / positive(params["fref_hz"], "fref_hz")
+        self.vdd = positive(params["vdd"], "vdd")
         self.vhold = number(params["vhold_v"], "vhold_v")
         window = params["window_v"]
         if not isinstance(window, list) or len(window) != 2 or not number(window[0], "window_v[0]") < \
@@ -251,8 +308,13 @@ class Plant:
         self.pumps = Pumps(params)
         self.scale = positive(ring_scale, "ring_scale")
 
-        if n % 2 or not M_RANGE[0] <= n // 2 <= M_RANGE[1]:
-            raise ValueError(f"N = {n} is not 2m with m in {M_RANGE[0]}..{M_RANGE[1]}")
+        n = checked_n(n)
+        if release not in RELEASES:
+            raise ValueError(f"release {release!r} is not one of {', '.join(RELEASES)}")
+        self.params = params
+        self.release = release
+        self.launch = {}
+        self.launch_cycles(n)
         if band is None:
             band = params["ring"]["lock_bands"].get(str(n))
             if band is None:
@@ -263,6 +325,8 @@ class Plant:
             vctrl = self.ring.lock_point(band, target / self.scale)
             if vctrl is None:
                 raise ValueError(f"band {band} does not reach {target / 1e9:.4g} GHz, so give vctrl")
+        if not 0.0 <= vctrl <= self.vdd:
+            raise ValueError(f"vctrl {vctrl:.4g} V lies outside the supply, 0..{self.vdd:g} V")
         if not abs(phase_s) < self.period / 2:
             raise ValueError(f"phase_s {phase_s:.3g} s is more than half a period")
 
@@ -293,9 +357,16 @@ class Plant:
             else:
                 self.down = True
                 _, down = self.pumps.currents(self.vctrl, False)
-                self.vctrl, self.vc1 = self.filter_path(-down, self.r_narrow)(-phase_s)
+                self.vctrl, self.vc1 = (min(max(volts, 0.0), self.vdd)
+                                        for volts in self.filter_path(-down, self.r_narrow)(-phase_s))
 
     # ---- pieces -----------------------------------------------------------------
+
+    def launch_cycles(self, n):
+        """Ring cycles from RSTB to the edge that launches the first FB edge at N."""
+        if n not in self.launch:
+            self.launch[n] = first_cycles(self.params, n, self.release) - self.delay * n / self.period
+        return self.launch[n]
 
     def filter_path(self, current, resistance):
         """VCTRL and C1 node against time under a constant pump current, exactly.
@@ -348,12 +419,13 @@ class Plant:
         self.band = band
 
         if not rstb:
-            self.cycles = 0.0
+            self.cycles = modulus - self.launch_cycles(modulus)
             self.pending = []
         if clr:
             self.va = 0.0
             self.acq = False
         self._set_gear(bool(frcv) if frc else self.acq)
+        self.vctrl = min(max(self.vctrl, 0.0), self.vdd)
         if hold:
             self.up = self.down = False
             self.reset_at = None
@@ -389,7 +461,7 @@ class Plant:
             if pumping and not hold:
                 up, down = self.pumps.currents(self.vctrl, self.gear)
                 guess = self.filter_path(self.up * up - self.down * down, resistance)(0.5 * span)[0]
-                up, down = self.pumps.currents(guess, self.gear)
+                up, down = self.pumps.currents(min(max(guess, 0.0), self.vdd), self.gear)
                 current = self.up * up - self.down * down
             path = self.filter_path(current, resistance)
 
@@ -441,6 +513,11 @@ class Plant:
             self._set_gear(bool(frcv) if frc else self.acq)
             if hold:
                 self.vctrl = self.vc1 = self.vhold
+
+            # A sub-step takes its pump current at the middle, so a pump that dies at
+            # its rail can carry the filter nodes past it. We hold them to the supply.
+            self.vctrl = min(max(self.vctrl, 0.0), self.vdd)
+            self.vc1 = min(max(self.vc1, 0.0), self.vdd)
             now += end
 
             # events due now

@@ -90,6 +90,17 @@ def environment():
     return settings
 
 
+EXTRACTED = re.compile(r"^\* (\w+), extracted\b", re.MULTILINE)
+
+
+def netlist_label(settings):
+    """"schematic", or "schematic, vco extracted" when signoff's netlist holds an
+    extracted cell (it says so in its opening comments)."""
+    head = Path(settings["SIGNOFF_NETLIST"]).read_text()[:2000]
+    cells = EXTRACTED.findall(head)
+    return "schematic" + "".join(f", {cell} extracted" for cell in cells)
+
+
 def prepare(settings):
     """Simulator start-up file and the top level without its leaf includes."""
     run = settings["dir"]

@@ -295,17 +295,29 @@ LOCK_LIMIT_PPM = 100.0
 CHARGE_FLOOR = 5e-15
 
 
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def log_numbers(text, tag, count, run):
+    """The `count` numbers of the one log line that starts with `tag`."""
+    found = re.findall(rf"^{re.escape(tag)}((?:[ \t]+\S+)*)[ \t]*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{run}: {len(found)} result lines '{tag} ...', expected one")
+    words = found[0].split()
+    if len(words) != count or not all(re.fullmatch(NUMBER, word) for word in words):
+        raise BenchError(f"{run}: result line holds {found[0].strip()!r}, expected {count} numbers")
+    return [float(word) for word in words]
+
+
 def filter_capacitances(text, frequency=FILTER_HZ):
     """Shunt capacitance at VCTRL and series capacitance at n1 from one AC point.
 
     The source drives 1 V into VCTRL. All of its current reaches either the shunt
-    side (j w C_v) or, through the zero resistor, the series side (j w C_n V(n1)),
-    so the real and imaginary parts give the two capacitances.
+    side (j w C_v, the filter's C2 and every other block on VCTRL) or, through the zero
+    resistor, the series side (j w C_n V(n1)), so the real and imaginary parts give the
+    two capacitances.
     """
-    match = re.search(r"^filter (\S+) (\S+) (\S+) (\S+)\s*$", text, re.MULTILINE)
-    if not match:
-        raise BenchError("filter run: no result line")
-    ireal, iimag, nreal, nimag = (float(value) for value in match.groups())
+    ireal, iimag, nreal, nimag = log_numbers(text, "filter", 4, "filter run")
     omega = 2 * np.pi * frequency
     if not nimag < 0:
         raise BenchError(f"filter run: n1 does not lag VCTRL (imaginary part {nimag:.3g})")
@@ -314,6 +326,19 @@ def filter_capacitances(text, frequency=FILTER_HZ):
     if not (c_n1 > 0 and c_vctrl > 0):
         raise BenchError(f"filter run: capacitances {c_vctrl:.3g} and {c_n1:.3g} F make no sense")
     return c_vctrl, c_n1
+
+
+def ring_input_capacitance(text, frequency=FILTER_HZ):
+    """The ring's input capacitance on VCTRL from one AC point with 1 V at VCTRL.
+
+    A conductance above a twentieth of the susceptance is a leak or a short, not the
+    fine path's gate, so it fails.
+    """
+    ireal, iimag = log_numbers(text, "ring_input", 2, "ring_input run")
+    if not (iimag > 0 and abs(ireal) <= 0.05 * iimag):
+        raise BenchError(f"ring_input run: the ring's input reads {ireal:.3g} + j {iimag:.3g} S at "
+                         f"{frequency:g} Hz, not a capacitance")
+    return iimag / (2 * np.pi * frequency)
 
 
 def ring_frequency(time, value, vdd, skip, cycles):

@@ -1,3 +1,4 @@
+import copy
 import io
 import json
 import math
@@ -5,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from model import figures
+from model import equations, figures, plant
 from model.params import ParamsError
 
 HANDMADE = Path(__file__).parent / "cases" / "params_handmade.json"
@@ -49,12 +50,12 @@ def test_worst_of_nothing_fails():
 
 def test_case_table_has_a_row_a_case(params):
     cases = figures.loop_cases(params)
-    assert len(cases) == 8
+    assert len(cases) == 2 * 6 * 2
     assert {(row["gear"], row["n"], row["end"]) for row in cases} == {
-        (gear, n, end) for gear in ("narrow", "wide") for n in (10, 20) for end in ("low", "high")}
+        (gear, n, end) for gear in ("narrow", "wide") for n in (10, 12, 14, 16, 18, 20) for end in ("low", "high")}
     text = io.StringIO()
     figures.print_cases(cases, file=text)
-    assert len(text.getvalue().splitlines()) == 9
+    assert len(text.getvalue().splitlines()) == 25
 
 
 def test_window_ends_take_their_own_pump_current(params):
@@ -222,3 +223,81 @@ def test_phase_noise_plot_from_params(params, tmp_path):
     path = tmp_path / "phase_noise.png"
     figures.plot_phase_noise(params, path, figures.phase_noise_title(params))
     assert path.stat().st_size > 10_000
+
+
+# ---- every N, the search's race and the release from HOLD ------------------------------
+
+@pytest.mark.parametrize("n", [9, 11, 8, 22, 0, -10, 10.5, "ten", True])
+def test_bad_n_is_refused_everywhere(params, n):
+    with pytest.raises((ValueError, TypeError)):
+        plant.checked_n(n)
+    with pytest.raises((ValueError, TypeError)):
+        plant.Plant(params, n=n)
+    with pytest.raises((ValueError, TypeError)):
+        equations.loop_at(params, n, wide=False)
+    with pytest.raises((ValueError, TypeError)):
+        plant.first_cycles(params, n)
+    with pytest.raises((ValueError, TypeError)):
+        plant.race_fast(params, n, 1e9)
+    with pytest.raises((ValueError, TypeError)):
+        figures.release_error_s(params, n)
+
+
+def test_every_n_has_its_loop_and_release(params):
+    found = figures.model_figures(params)
+    for n in plant.DIVIDERS:
+        assert f"release_error_n{n}_ns" in found
+    assert {case["n"] for case in figures.loop_cases(params)} == set(plant.DIVIDERS)
+
+
+def test_race_turns_fast_where_the_first_edge_puts_it(params):
+    # first edge N + x input cycles after RSTB: the race is even at (16 N + x) / 16 N
+    params = copy.deepcopy(params)
+    params["divider"]["first_cycles"] = {str(n): [n + 0.8, n - 0.4] for n in plant.DIVIDERS}
+    assert plant.decision_share(params, 10, "late") == pytest.approx((160 + 0.8) / 160)
+    assert plant.decision_share(params, 10, "early") == pytest.approx((160 - 0.4) / 160)
+    assert plant.decision_share(params, 20, "mean") == pytest.approx((320 + 0.2) / 320)
+    target = 10 * params["fref_hz"]
+    assert not plant.race_fast(params, 10, target * 1.004, "late")
+    assert plant.race_fast(params, 10, target * 1.006, "late")
+    assert plant.race_fast(params, 10, target * 0.999, "early")
+
+
+def test_early_first_edge_moves_the_decision_by_five_percent(params):
+    # the divider as it stood before: the first FB edge about 2.5 input cycles after RSTB
+    params = copy.deepcopy(params)
+    params["divider"]["first_cycles"] = {str(n): [2.5] for n in plant.DIVIDERS}
+    assert plant.decision_share(params, 20) == pytest.approx((15 * 20 + 2.5) / 320)
+    assert 100 * (plant.decision_share(params, 20) - 1) < -5
+
+
+def test_first_cycles_refuse_a_garbled_table(params):
+    for table in ({}, {"10": []}, {"10": "x"}, {"10": [10.2, float("nan")]}, {"10": [-0.5]}, {"10": [22.5]}):
+        broken = copy.deepcopy(params)
+        broken["divider"]["first_cycles"] = table
+        with pytest.raises(ParamsError):
+            plant.first_cycles(broken, 10)
+
+
+def test_plant_first_edge_follows_the_measured_timing(params):
+    # release at a REF edge with the ring held at the target: FB's first edge lands
+    # first_cycles input cycles after RSTB
+    for release in ("early", "late", "mean"):
+        model = plant.Plant(params, n=20, band=23, vctrl=0.45, release=release)
+        frequency = model.ring.frequency(23, 0.45)
+        model.step(True, True, False, False, 23, 10, False)
+        edges = []
+        while not edges:
+            edges = model.step(True, True, False, False, 23, 10, True)["fb_edges"]
+        expected = (plant.first_cycles(params, 20, release) - model.delay * 20 * params["fref_hz"]) / frequency \
+            + model.delay
+        assert edges[0] + model.period * 0 == pytest.approx(expected % model.period, abs=1e-13)
+
+
+def test_release_error_is_the_first_edge_against_the_next_ref_edge(params):
+    band = params["ring"]["lock_bands"]["20"]
+    model = plant.Plant(params, n=20, band=band, vctrl=params["vhold_v"])
+    frequency = model.ring.frequency(band, params["vhold_v"])
+    first = (plant.first_cycles(params, 20) - model.delay * 20 * params["fref_hz"]) / frequency + model.delay
+    # UP is on from the REF edge to the FB edge and speeds the ring a little
+    assert figures.release_error_s(params, 20) == pytest.approx(first - model.period, abs=2e-12)

@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import bench, decks, sim, waves
+from model.sim import BenchError
+from model import bench, block_decks, decks, sim, waves
 
 PERIOD = 20e-9
 VDD = 1.2
@@ -267,10 +268,90 @@ def test_filter_capacitances_from_one_ac_point():
     assert waves.filter_capacitances(text) == pytest.approx((c_vctrl, c_n1), rel=1e-6)
 
 
-@pytest.mark.parametrize("text", ["", "filter 1e-7 2e-5\n", "filter 1e-7 2e-5 0.5 0.3\n"])
+def test_filter_capacitances_put_a_load_on_vctrl_into_the_shunt():
+    omega = 2 * np.pi * decks.FILTER_HZ
+    n1 = 1 / (1 + 1j * omega * 38e3 * 28e-12)
+    current = 1j * omega * (0.95e-12 + 0.4e-12) + 1j * omega * 28e-12 * n1
+    text = f"filter {current.real:.9e} {current.imag:.9e} {n1.real:.9e} {n1.imag:.9e}\n"
+    assert waves.filter_capacitances(text) == pytest.approx((1.35e-12, 28e-12), rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["", "filter 1e-7 2e-5\n", "filter 1e-7 2e-5 0.5 0.3\n",
+                                  "filter 1e-7 2e-5 0.5 -0.3x\n", "filter 1e-7 2e-5 0.5 nan\n",
+                                  "filter 1e-7 2e-5 0.5 -0.3\nfilter 1e-7 2e-5 0.5 -0.3\n"])
 def test_filter_capacitances_refuse_a_bad_line(text):
     with pytest.raises(sim.BenchError):
         waves.filter_capacitances(text)
+
+
+def test_ring_input_capacitance_from_one_ac_point():
+    omega = 2 * np.pi * decks.FILTER_HZ
+    text = f"Circuit: * loop bench\nring_input 3.2e-10 {omega * 0.386e-12:.9e}\n"
+    assert waves.ring_input_capacitance(text) == pytest.approx(0.386e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["", "ring_input 3.2e-10\n", "ring_input 3.2e-10 3.6e-07x\n",
+                                  "ring_input 3.2e-10 3.6e-07\nring_input 3.2e-10 3.6e-07\n",
+                                  "ring_input 3.2e-10 -3.6e-07\n", "ring_input 3.6e-07 3.6e-07\n"])
+def test_ring_input_capacitance_refuses_a_bad_line_or_a_leak(text):
+    with pytest.raises(sim.BenchError):
+        waves.ring_input_capacitance(text)
+
+
+def blocks_on_vctrl(text):
+    """Cells of the instances whose nodes include VCTRL."""
+    cells = set()
+    for line in text.splitlines():
+        words = [word.lower() for word in line.split() if "=" not in word]
+        if words and words[0].startswith("x") and "vctrl" in words[1:-1]:
+            cells.add(words[-1])
+    return cells
+
+
+def test_filter_decks_carry_every_block_on_vctrl():
+    top = (sim.ROOT / "circuits/robgear.spice").read_text()
+    loads = set()
+    for cell in ("robgear_core", "robgear"):
+        loads |= blocks_on_vctrl("\n".join(sim.subckt_lines(top, cell)[1]))
+    loads.discard("robgear_core")
+    assert loads == {"cp_main", "cp_wide", "lf", "vwin", "vco"}
+    settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "vdd": VDD}
+    for deck in (decks.filter_deck(settings), block_decks.filter_deck(settings)):
+        assert blocks_on_vctrl(deck) == loads
+        # pumps and hold off, the ring on band 16
+        for name, volts in {"up": 0, "upb": VDD, "dn": 0, "dnb": VDD, "hold": 0, "b4": VDD, "b0": 0}.items():
+            assert f"V{name} {name}_src 0 {float(volts)}" in deck.splitlines()
+        assert f"Vac vctrl 0 dc {decks.FILTER_VCTRL} ac 1" in deck.splitlines()
+    ring = block_decks.ring_input_deck(settings)
+    assert blocks_on_vctrl(ring) == {"vco"}
+    assert "Vb4 b4_src 0 1.2" in ring.splitlines()
+
+    # the gear step: the same loads, the ring as its capacitance
+    step = block_decks.gear_step_deck(settings, 0.386e-12)
+    assert blocks_on_vctrl(step) == {"cp_main", "cp_wide", "lf", "vwin"}
+    assert "Cring vctrl 0 3.86000e-13" in step.splitlines()
+    for bad in (0.0, -1e-13, float("nan"), 1e-9, "0.4p"):
+        with pytest.raises(BenchError):
+            block_decks.gear_step_deck(settings, bad)
+
+
+CURVE = [(0.4, 0.9e9), (0.6, 1.0e9), (0.8, 1.1e9)]
+
+
+def test_behavioural_ring_carries_the_input_capacitance():
+    text = decks.behavioural_ring({"vdd": VDD}, CURVE, 20, 0.6, 6.0, 0.5e-9, 0.386e-12)
+    assert "Cin VCTRL VSS 3.8600e-13" in text.splitlines()
+    assert "{" not in text
+    settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "vdd": VDD}
+    case = {"curve": CURVE, "ndiv": 20}
+    deck = decks.settling_deck(settings, "settle_n20", case, 0.6, 1.0, 100, 0.5e-9, 0.386e-12)
+    assert "Cin VCTRL VSS 3.8600e-13" in deck.splitlines()
+
+
+@pytest.mark.parametrize("c_input", [0.0, -0.386e-12, float("nan")])
+def test_behavioural_ring_refuses_a_capacitance_that_is_not_one(c_input):
+    with pytest.raises(sim.BenchError):
+        decks.behavioural_ring({"vdd": VDD}, CURVE, 20, 0.6, 6.0, 0.5e-9, c_input)
 
 
 NETLIST = """* cells

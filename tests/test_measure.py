@@ -1,6 +1,9 @@
+import re
+
 import numpy as np
 import pytest
 
+from model import block_decks as decks
 from model import measure
 from model.sim import BenchError
 
@@ -15,7 +18,7 @@ def write_sweep(path, scale, *vectors):
 # ---- pump tables -------------------------------------------------------------
 
 def test_pump_table_reads_both_sweep_orders(tmp_path):
-    grid = measure.pump_grid()
+    grid = measure.pump_grid(1.2)
     current = 1e-6 * (5 + grid)
     rising = measure.pump_table(write_sweep(tmp_path / "up.txt", grid, current), grid)
     falling = measure.pump_table(write_sweep(tmp_path / "down.txt", grid[::-1], current[::-1]), grid)
@@ -23,20 +26,42 @@ def test_pump_table_reads_both_sweep_orders(tmp_path):
     assert np.allclose(falling, current, rtol=1e-8)
 
 
-def test_pump_grid_runs_from_010_to_110_volts():
-    grid = measure.pump_grid()
-    assert len(grid) == 21 and grid[0] == pytest.approx(0.10) and grid[-1] == pytest.approx(1.10)
+@pytest.mark.parametrize("vdd, step", [(1.14, 0.0475), (1.2, 0.05), (1.26, 0.0525)])
+def test_pump_grid_runs_from_ground_to_vdd(vdd, step):
+    grid = measure.pump_grid(vdd)
+    assert len(grid) == 25 and grid[0] == 0.0 and grid[-1] == vdd
+    assert np.allclose(np.diff(grid), step, atol=1e-6)
+
+
+@pytest.mark.parametrize("vdd", [1.14, 1.2, 1.26])
+def test_pump_deck_sweeps_from_ground_to_vdd(vdd):
+    deck = decks.pump_deck({"vdd": vdd, "SIGNOFF_HEADER": "head.spice", "SIGNOFF_NETLIST": "robgear.spice"})
+    sweeps = re.findall(r"^dc vctl (\S+) (\S+) (\S+)$", deck, re.MULTILINE)
+    assert len(sweeps) == 4
+    for start, stop, step in sweeps:
+        assert float(start) == 0.0 and float(stop) == vdd
+        assert float(stop) / float(step) == pytest.approx(24, abs=1e-9)
+
+
+@pytest.mark.parametrize("vdd", [0.0, -1.2, float("nan"), "1.2", None])
+def test_pump_grid_refuses_a_supply_that_is_not_one(vdd):
+    with pytest.raises(BenchError):
+        measure.pump_grid(vdd)
 
 
 def test_pump_table_rejects_another_grid(tmp_path):
-    grid = measure.pump_grid()
+    grid = measure.pump_grid(1.2)
     path = write_sweep(tmp_path / "coarse.txt", grid[::2], grid[::2])
+    with pytest.raises(BenchError):
+        measure.pump_table(path, grid)
+    inner = np.round(np.arange(0.10, 1.1001, 0.05), 6)
+    path = write_sweep(tmp_path / "inner.txt", inner, inner)
     with pytest.raises(BenchError):
         measure.pump_table(path, grid)
 
 
 def test_pump_table_rejects_garbled_and_missing_files(tmp_path):
-    grid = measure.pump_grid()
+    grid = measure.pump_grid(1.2)
     path = write_sweep(tmp_path / "pump.txt", grid, grid)
     path.write_text(path.read_text().replace("e-01", "e-O1", 1))
     with pytest.raises(BenchError):
@@ -58,6 +83,16 @@ def test_magnitude_fails_on_a_swapped_sign():
 
 def test_magnitude_floors_a_trace_of_reverse_current():
     assert list(measure.magnitude([6e-6, 1e-6, -1e-10], "main_up")) == [6e-6, 1e-6, 0.0]
+    assert list(measure.magnitude([-3e-8, 9e-5, 5e-5], "wide_dn")) == [0.0, 9e-5, 5e-5]
+    assert list(measure.magnitude([9e-5, 5e-5, -3e-8], "wide_up")) == [9e-5, 5e-5, 0.0]
+
+
+@pytest.mark.parametrize("current", [[-7e-8, 6e-6, 3e-6], [6e-6, 3e-6, -7e-8], [6e-6, float("nan"), 0.0],
+                                     [0.0, 0.0, 0.0], []])
+def test_magnitude_fails_on_reverse_current_over_a_percent_or_no_current(current):
+    """70 nA the wrong way is 1.2 % of a 6 uA pump, at either end of the sweep."""
+    with pytest.raises(BenchError):
+        measure.magnitude(current, "main_up")
 
 
 def test_flicker_fit_recovers_white_level_and_coefficient():
@@ -186,6 +221,13 @@ def test_rc_network_solves_a_hand_computed_filter(r, frequency):
     assert measure.rc_network(current, n1, frequency) == pytest.approx((r, 28e-12, 0.95e-12), rel=1e-9)
 
 
+def test_rc_network_puts_a_load_on_vctrl_into_c2():
+    # a 0.4 pF load across VCTRL adds its own current and leaves V(n1) alone
+    current, n1 = network(38e3, 28e-12, 0.95e-12, 150e3)
+    load = 1j * 2 * np.pi * 150e3 * 0.4e-12
+    assert measure.rc_network(current + load, n1, 150e3) == pytest.approx((38e3, 28e-12, 1.35e-12), rel=1e-9)
+
+
 def test_rc_network_rejects_a_leading_n1():
     current, n1 = network(38e3, 28e-12, 0.95e-12, 150e3)
     with pytest.raises(BenchError):
@@ -198,6 +240,17 @@ def test_filter_point_reads_the_gear_line():
     assert measure.filter_point(text, "narrow") == pytest.approx((38e3, 28e-12, 0.95e-12), rel=1e-6)
     with pytest.raises(BenchError):
         measure.filter_point(text, "wide")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "filter narrow 150000 1.3e-05 2.1e-05 0.5\n",
+    "filter narrow 150000 1.3e-05 2.1e-05 0.5 -0.5e\n",
+    "filter narrow 150000 1.3e-05 2.1e-05 0.5 -0.5\nfilter narrow 150000 1.3e-05 2.1e-05 0.5 -0.5\n",
+])
+def test_filter_point_fails_on_a_missing_or_garbled_line(text):
+    with pytest.raises(BenchError):
+        measure.filter_point(text, "narrow")
 
 
 @pytest.mark.parametrize("step", [3e-3, -2e-3])
@@ -240,3 +293,56 @@ def test_indicator_currents_from_the_slopes():
 def test_indicator_currents_fail_on_swapped_slopes():
     with pytest.raises(BenchError):
         measure.indicator_currents(0.5e-12, -1e6, 19e6)
+
+
+# ---- divider's first edge ------------------------------------------------------------
+
+def first_log(values, brief=False):
+    lines = ["noise line", "first 9 0 9.5"]
+    for ndiv in (10, 20) if brief else (10, 12, 14, 16, 18, 20):
+        for phase in range(decks.first_phases(ndiv, brief)):
+            lines.append(f"first {ndiv} {phase} {values(ndiv, phase)}")
+    return "\n".join(lines) + "\n"
+
+
+def test_first_cycles_reads_each_n_and_phase_in_order():
+    text = first_log(lambda ndiv, phase: f"{ndiv + 0.25 + phase / 100:.4f}")
+    cycles = measure.first_cycles(text)
+    assert sorted(cycles, key=int) == ["10", "12", "14", "16", "18", "20"]
+    assert len(cycles["10"]) == 16 and len(cycles["14"]) == 2
+    assert cycles["20"][0] == pytest.approx(20.25)
+    assert cycles["20"][15] == pytest.approx(20.40)
+
+
+def test_first_cycles_brief_holds_n_10_and_20_only():
+    text = first_log(lambda ndiv, phase: f"{ndiv + 0.3:.3f}", brief=True)
+    cycles = measure.first_cycles(text, brief=True)
+    assert sorted(cycles, key=int) == ["10", "20"] and len(cycles["20"]) == 2
+    with pytest.raises(BenchError):
+        measure.first_cycles(text)
+
+
+def test_first_cycles_refuses_a_missing_phase_or_a_garbled_time():
+    text = first_log(lambda ndiv, phase: f"{ndiv + 0.3:.3f}")
+    with pytest.raises(BenchError):
+        measure.first_cycles(text.replace("first 12 1 12.300\n", ""))
+    with pytest.raises(BenchError):
+        measure.first_cycles(text.replace("first 12 1 12.300", "first 12 3 nan"))
+    with pytest.raises(BenchError):
+        measure.first_cycles(text.replace("first 12 1 12.300", "first 12 3 12.3.0"))
+
+
+def test_first_cycles_refuses_an_edge_a_period_late():
+    text = first_log(lambda ndiv, phase: f"{ndiv + 0.3:.3f}")
+    with pytest.raises(BenchError):
+        measure.first_cycles(text.replace("first 16 1 16.300", "first 16 1 32.300"))
+
+
+def test_netlist_label_names_the_extracted_cells(tmp_path):
+    from model.sim import netlist_label
+
+    path = tmp_path / "cells.spice"
+    path.write_text("* The cells of bench model\n* vco, extracted by the project\n* vco\n.subckt vco A B\n.ends\n")
+    assert netlist_label({"SIGNOFF_NETLIST": str(path)}) == "schematic, vco extracted"
+    path.write_text("* The cells of bench model\n* vco\n.subckt vco A B\n.ends\n")
+    assert netlist_label({"SIGNOFF_NETLIST": str(path)}) == "schematic"

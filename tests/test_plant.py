@@ -60,9 +60,36 @@ def test_window_end_points_of_band_31_are_kept(params):
     assert plant.ring_frequency(params, 31, 0.75) == pytest.approx(41.3e6 * 31.5 * (1 + 0.275 * 0.30), rel=1e-6)
 
 
-def test_pumps_hold_their_end_values_past_the_sweep(params):
-    assert plant.pump_currents(params, 1.3) == (0.0, pytest.approx(6e-6))
+def test_ring_curve_holds_its_measured_ends(params):
+    """Band 23 is measured from 0.30 to 1.10 V and keeps 930.51 and 1144.04 MHz past
+    those ends. Band 0 borrows band 11's shape over the same range: 20.65 MHz x
+    (1 - 0.275 x 0.15) below it and 20.65 MHz x (1 + 0.275 x 0.65) above."""
+    for volts in (-0.2, 0.0, 0.1, 0.3):
+        assert plant.ring_frequency(params, 23, volts) == pytest.approx(930514812.0, rel=1e-9)
+        assert plant.ring_frequency(params, 0, volts) == pytest.approx(20.65e6 * (1 - 0.275 * 0.15), rel=1e-6)
+    for volts in (1.1, 1.2, 1.5):
+        assert plant.ring_frequency(params, 23, volts) == pytest.approx(1144035812.0, rel=1e-9)
+        assert plant.ring_frequency(params, 0, volts) == pytest.approx(20.65e6 * (1 + 0.275 * 0.65), rel=1e-6)
+
+
+def test_table_takes_its_outside_value_past_either_end():
+    table = plant.Table([0.0, 1.0], [2.0, 4.0], True, "test", outside=0.0)
+    assert [table(x) for x in (0.0, 0.25, 1.0)] == [2.0, 2.5, 4.0]
+    assert table(-1e-9) == table(1.0 + 1e-9) == 0.0
+    held = plant.Table([0.0, 1.0], [2.0, 4.0], True, "test")
+    assert (held(-1.0), held(2.0)) == (2.0, 4.0)
+
+
+def test_pumps_fall_to_zero_at_and_past_the_rails(params):
+    """The handmade UP currents die at 1.1 V and stay zero to VDD, the DN currents are
+    zero from 0.2 V down to ground, and past the sweep neither pump gives any."""
+    assert plant.pump_currents(params, 1.2) == (0.0, pytest.approx(6e-6))
     assert plant.pump_currents(params, 0.0) == (pytest.approx(6e-6), 0.0)
+    assert plant.pump_currents(params, 1.2, wide=True) == (0.0, pytest.approx(96e-6))
+    assert plant.pump_currents(params, 0.0, wide=True) == (pytest.approx(96e-6), 0.0)
+    for volts in (-0.3, -1e-6, 1.2 + 1e-6, 1.5):
+        assert plant.pump_currents(params, volts) == (0.0, 0.0)
+        assert plant.pump_currents(params, volts, wide=True) == (0.0, 0.0)
     up, down = plant.pump_currents(params, 0.6, wide=True)
     assert up == pytest.approx(96e-6) and down == pytest.approx(96e-6)
 
@@ -243,6 +270,43 @@ def test_wide_gear_is_clipped_by_the_pump_compliance(params):
     loop = plant.Plant(params, n=20, band=20, vctrl=0.45)
     peak = max(result["vctrl"] for result in run(loop, 200, frc=True, frcv=True, band=20))
     assert 1.0 < peak <= 1.1 + 1e-6
+
+
+# ---- a band that cannot reach its target ---------------------------------------------------
+
+def stiff_pumps(params):
+    """The handmade params with pumps that keep their full current up to both rails."""
+    params = copy.deepcopy(params)
+    for name, amps in (("main_up_a", 6e-6), ("main_dn_a", 6e-6), ("wide_up_a", 90e-6), ("wide_dn_a", 90e-6)):
+        params["pump"][name] = [amps] * len(params["pump"]["v"])
+    return params
+
+
+@pytest.mark.parametrize("n, band, rail", [(20, 0, 1.2), (10, 31, 0.0)])
+def test_unreachable_band_holds_vctrl_within_the_supply(params, n, band, rail):
+    """Band 0 at N = 20 runs near 22 MHz for a 1 GHz target, so UP stays on, and band 31
+    at N = 10 near 1.3 GHz for 500 MHz, so DN does. Pumps with their full current at the
+    rails would carry VCTRL tens of volts past them in 400 periods. Both filter nodes
+    must stay within the supply and end on the rail."""
+    loop = plant.Plant(stiff_pumps(params), n=n, band=band, vctrl=0.45)
+    for _ in range(400):
+        result = run(loop, 1, band=band, m=n // 2)[0]
+        assert 0.0 <= result["vctrl"] <= 1.2 and 0.0 <= loop.vc1 <= 1.2
+    assert result["vctrl"] == pytest.approx(rail, abs=1e-9)
+    assert loop.vc1 == pytest.approx(rail, abs=1e-9)
+
+
+@pytest.mark.parametrize("n, band, stop", [(20, 0, 1.1), (10, 31, 0.2)])
+def test_unreachable_band_stops_where_its_pump_dies(params, n, band, stop):
+    """The handmade UP currents die at 1.1 V and the DN currents at 0.2 V."""
+    loop = plant.Plant(params, n=n, band=band, vctrl=0.45)
+    assert run(loop, 400, band=band, m=n // 2)[-1]["vctrl"] == pytest.approx(stop, abs=1e-3)
+
+
+@pytest.mark.parametrize("vctrl", [-0.01, 1.21])
+def test_start_outside_the_supply_is_refused(params, vctrl):
+    with pytest.raises(ValueError, match="outside the supply"):
+        plant.Plant(params, n=20, vctrl=vctrl)
 
 
 def test_window_flags(params):

@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import vco_noise  # noqa: E402
+from model import equations  # noqa: E402
 
 NO_LOOP = dict(vco_noise.LOOP, icp=0.0)
 
@@ -118,6 +119,108 @@ def test_jitter_band_must_be_covered():
     freq = np.geomspace(1e5, 1e8, 7)
     with pytest.raises(vco_noise.BenchError):
         vco_noise.jitter_ps(freq, 1e-10 / freq ** 2, 1e9)
+
+
+# ---- a loop other than the nominal one ---------------------------------------------------------
+
+SLOW_LOOP = {"icp": 5.63e-6, "r": 42.6e3, "c1": 30.9e-12, "c2": 1.09e-12, "kvco": 235e6, "n": 20, "fref": 50e6,
+             "delay": 0.73e-9}
+
+
+def test_divider_delay_turns_the_loop_phase():
+    # 125 ns at 1 MHz is an eighth of a cycle: the same gain, turned by -45 deg
+    ratio = vco_noise.loop_gain(1e6, dict(vco_noise.LOOP, delay=125e-9)) / vco_noise.loop_gain(1e6)
+    assert abs(ratio) == pytest.approx(1.0, rel=1e-12)
+    assert np.angle(ratio, deg=True) == pytest.approx(-45.0, abs=1e-9)
+
+
+def test_highpass_under_a_loop_is_the_model_s():
+    freq = np.geomspace(1e4, 25e6, 9)
+    expected = equations.ring_to_output(freq, SLOW_LOOP)
+    assert vco_noise.highpass(freq, SLOW_LOOP) == pytest.approx(expected, rel=1e-12, abs=0)
+    assert not vco_noise.highpass(freq) == pytest.approx(expected, rel=0.05, abs=0)
+
+
+@pytest.mark.parametrize("damage", ["no_delay", "extra_key", "nan", "text"])
+def test_bad_loop_fails(damage):
+    loop = dict(SLOW_LOOP)
+    if damage == "no_delay":
+        del loop["delay"]
+    elif damage == "extra_key":
+        loop["wide"] = 1.0
+    elif damage == "nan":
+        loop["kvco"] = float("nan")
+    else:
+        loop["icp"] = "6u"
+    with pytest.raises(vco_noise.BenchError):
+        vco_noise.highpass(1e6, loop)
+
+
+def white_ring(coefficient):
+    """S_phi = coefficient / (2 pi f)^2 on a grid that covers the band."""
+    grid = np.geomspace(1e3, 1e8, 11)
+    return grid, coefficient / (2 * np.pi * grid) ** 2
+
+
+def test_loop_figures_take_the_given_loop():
+    # 5 / (2 pi f)^2 free running is 0.5663 ps; the nominal loop takes more of it away than the slow one
+    grid, ring = white_ring(5.0)
+    zero = np.zeros(len(grid))
+    result = {"figures": {}, "grid": grid, "f0": 1e9,
+              "sources": {"ring_white": ring, "ring_flicker": zero, "bias_path": zero, "fine_path": zero,
+                          "bias_block": zero}}
+    free = vco_noise.loop_figures(result, NO_LOOP)["ring_jitter_ps"]
+    nominal = vco_noise.loop_figures(result)["ring_jitter_ps"]
+    slow = vco_noise.loop_figures(result, SLOW_LOOP)["ring_jitter_ps"]
+    assert free == pytest.approx(0.5663, rel=1e-3)
+    assert nominal < slow < free
+    assert slow == pytest.approx(vco_noise.jitter_ps(grid, ring, 1e9, SLOW_LOOP), rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [("n.xring.xa", "n.xring.xb", "n.xring.xc"),
+                                   ("n.xring.xc", "n.xring.xb", "n.xring.xa")])
+def test_device_rows_largest_first_with_their_routes(order):
+    # xa: ring, 5 / (2 pi f)^2 through the ISF, 0.5663 ps free running; xb: bias, 20 / (2 pi f)^2
+    # all on NSUM, 1.1326 ps; xc is silent and left out
+    grid, ring = white_ring(5.0)
+    zero = np.zeros(len(grid))
+    devices = {"n.xring.xa": ("ring", ring, zero, zero), "n.xring.xb": ("bias", 4 * ring, zero, 4 * ring),
+               "n.xring.xc": ("fine", zero, zero, zero)}
+    nets = {"xa": ["p2", "p1", "vdd", "vdd"], "xb": ["nd", "nsum", "vss", "vss"], "xc": ["nf", "vctrl", "sf", "vss"]}
+    result = {"grid": grid, "f0": 1e9, "devices": {name: devices[name] for name in order}, "nets": nets}
+    rows = vco_noise.device_rows(result, NO_LOOP)
+    assert [(row[1], row[2], row[5]) for row in rows] == [("n.xring.xb", "bias", "nd,nsum,vss,vss"),
+                                                          ("n.xring.xa", "ring", "p2,p1,vdd,vdd")]
+    assert [row[0] for row in rows] == pytest.approx([1.1326, 0.5663], rel=1e-3)
+    assert [row[3] for row in rows] == pytest.approx([0.0, 0.5663], rel=1e-3, abs=1e-9)
+    assert [row[4] for row in rows] == pytest.approx([1.1326, 0.0], rel=1e-3, abs=1e-9)
+    assert all(locked[0] < free[0] for locked, free in zip(vco_noise.device_rows(result, SLOW_LOOP), rows))
+
+
+def test_device_rows_need_a_noisy_device():
+    grid, _ = white_ring(5.0)
+    zero = np.zeros(len(grid))
+    with pytest.raises(vco_noise.BenchError):
+        vco_noise.device_rows({"grid": grid, "f0": 1e9, "devices": {"n.xring.xa": ("ring", zero, zero, zero)},
+                               "nets": {"xa": ["p2", "p1", "vdd", "vdd"]}})
+
+
+def test_device_nets():
+    nets = {"x65": ["p3", "p2", "vdd", "vdd"]}
+    assert vco_noise.device_nets("n.xring.x65.nsg13_lv_pmos", nets) == "p3,p2,vdd,vdd"
+    assert vco_noise.device_nets("n.xbias_r.xm1.nsg13_lv_nmos", nets) == "-"
+    with pytest.raises(vco_noise.BenchError):
+        vco_noise.device_nets("n.xring.x66.nsg13_lv_pmos", nets)
+
+
+def test_device_table_names_its_loop(tmp_path):
+    path = tmp_path / vco_noise.DEVICE_TABLE
+    vco_noise.write_device_table(path, [(1.5, "n.xring.xb", "bias", 0.25, 1.479, "nd,nsum,vss,vss")], SLOW_LOOP)
+    lines = path.read_text().splitlines()
+    assert lines[0] == ("# loop: Icp 5.630 uA, Kvco 235.0 MHz/V, N 20, R 42.60 kOhm, C1 30.90 pF, C2 1.090 pF, "
+                        "fref 50 MHz, divider delay 0.730 ns")
+    assert lines[1] == "# device group jitter_ps isf_route_ps nsum_route_ps nets"
+    assert lines[2:] == ["n.xring.xb bias 1.5 0.25 1.479 nd,nsum,vss,vss"]
 
 
 # ---- ISF from kicked and reference waveforms -----------------------------------------------

@@ -200,9 +200,10 @@ async def cold_start_cases(dut):
             case.finish()
 
 
-# The search counts 16 REF cycles against the 16th FB edge, which carries the
-# divider delay, so it calls a band fast only about delay / (16 T), 0.16 to 0.23 %,
-# above the target. The plan gives the search about 0.3 % resolution.
+# The search counts 16 REF cycles against the 16th FB edge. The divider's first edge
+# comes a whole FB period after RSTB plus its delay and up to a ring cycle for the
+# release phase, so the race calls a band fast from about 0.2 % above the target
+# (the model bench's decision rows). The plan gives the search about 0.3 % resolution.
 SEARCH_RESOLUTION = 0.003
 
 # share of a band step above the kept band at VHOLD where the reach case puts the target
@@ -235,15 +236,16 @@ async def reach_cases(dut):
 
 @cocotb.test()
 async def n_steps(dut):
-    """N 10 -> 20 and 20 -> 10 by M writes while locked: the search reruns and lock returns."""
+    """N 10 -> 20 and 20 -> 10, then up and down through every N by one step, by M
+    writes while locked: the search reruns and lock returns at the kept band."""
     corner, params = typical()
     cosim.start_clock(dut, params)
     case = Case(dut, f"n_steps_{corner}")
     harness, locked = await cold_start(dut, params, 10)
     case.check(locked, "no lock at N = 10 after the cold start")
 
-    for m in (10, 5):
-        n = 2 * m
+    for n in cosim.N_STEPS:
+        m = n // 2
         since = len(harness.trace["hold"])
         await harness.write(cosim.ADDR_M, m)
         relocked = await relock(harness)

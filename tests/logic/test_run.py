@@ -184,3 +184,29 @@ def test_garbled_corner_file_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(run, "CORNER_FILES", files)
     with pytest.raises(model_params.ParamsError, match="not JSON"):
         run.chosen_params()
+
+
+# ---- the RTL's race and the N steps, run in Icarus around the plant ----------------------
+
+HANDMADE = "tests/cases/params_handmade.json"
+
+
+def test_rtl_race_turns_fast_where_the_model_says(tmp_path):
+    from model import plant
+
+    params = model_params.load(HANDMADE)
+    figures = cosim.search_decision(params, tmp_path)
+    for n in (10, 20):
+        for release in ("early", "late"):
+            expected = 100 * (plant.decision_share(params, n, release) - 1)
+            assert figures[f"decision_n{n}_{release}_pct"] == pytest.approx(expected, abs=0.01)
+        assert figures[f"decision_n{n}_pct"] == max(
+            (figures[f"decision_n{n}_early_pct"], figures[f"decision_n{n}_late_pct"]), key=abs)
+
+
+def test_lock_time_covers_every_n_step(tmp_path):
+    figures = cosim.lock_time(model_params.load(HANDMADE), tmp_path)
+    steps = [f"lock_{a}_to_{b}_us" for a, b in zip((10,) + cosim.N_STEPS[:-1], cosim.N_STEPS)]
+    assert all(name in figures for name in steps)
+    assert figures["lock_us"] == max(figures[name] for name in steps)
+    assert figures["lock_us"] == figures[f"lock_{figures['lock_worst_from']:.0f}_to_{figures['lock_worst_to']:.0f}_us"]

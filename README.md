@@ -145,12 +145,14 @@ dividers.
 The model (`model/`) is the loop's equations, a noise budget and a time-domain
 plant that steps the PFD, pumps, filter, ring, dividers and indicator one
 reference period at a time. The model bench (`python3 -m model.bench model`)
-measures every block at the corner on transistors (pump currents to 1.1 V, the
-PFD's least pulse, the indicator's currents and thresholds, the filter in both
-gears, the ring's search points and tuning curves, and the ring's noise from
-`.noise` and its ISF) and computes phase margin and bandwidth over both gears,
-N = 10 and 20 and both ends of the band in use, the jitter by source, and the lock
-time with the RTL doing the band search. The loop bench compares the model with
+measures every block at the corner on transistors (pump currents from 0 V to VDD,
+the PFD's least pulse, the indicator's currents and thresholds, the filter in both
+gears with every block on VCTRL, the divider's first edge after RSTB, the ring's
+search points and tuning curves for every N, and the ring's noise from `.noise` and
+its ISF) and computes phase margin and bandwidth over both gears, every N and both
+ends of the band in use, the jitter by source under the corner's own loop, the lock
+time over N steps up and down with the RTL doing the band search, and the ring
+frequency at which the RTL's search race turns fast. The loop bench compares the model with
 its settling run on the same phase step (`model_agreement`):
 
 ![model agreement](doc/model_agreement_tt.png)
@@ -160,7 +162,7 @@ The logic (`rtl/`, SystemVerilog) is a register block, a start-up sequencer, the
 and loss-of-lock detection from the indicator's ACQ and the window comparators.
 Its bench (`python3 -m tests.logic.run`) runs the RTL under cocotb in Icarus
 around the plant with each corner's parameters (`model/params/`, written by `make
-model-params`) and checks cold starts, N steps, a ring that no band brings to the
+model-params`) and checks cold starts, N steps through every N, a ring that no band brings to the
 target (calibration failure), band 0 fast at VHOLD, forced gears, loss of lock
 and recovery, and an Icarus reset test. `doc/model.md`,
 `doc/model_measurements.md` and `doc/logic.md` describe them.

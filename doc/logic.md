@@ -88,9 +88,17 @@ one bit a step. A step takes 19 cycles:
 
 The FB counter counts FB rising edges up to 16 and then stops. If it got there
 before rstb fell, the trial band is fast and its bit is cleared, otherwise the bit
-stays. At N = 20 the sixteenth edge comes 16 x 20 ring cycles plus the divider
-delay after release, so a band reads fast only above about 1.0016 GHz with a 0.5 ns
-delay. The resolution of one count in 16 periods is about 0.3 %.
+stays. The race is only fair if the sixteenth edge ends 16 whole FB periods, so
+div5to10 holds FB high in reset and its first rising edge comes one whole period (N
+ring cycles) after rstb rises, plus the divider delay and up to one ring cycle for
+the ring's phase at the release. A band therefore reads fast from 0.2 % below to 0.5
+% above the target at N = 10 and from 0.04 % below to 0.3 % above at N = 20,
+depending on that phase (the model bench's rows search_decision_n10 and
+search_decision_n20, bisected with this RTL and each corner's measured first edge).
+The resolution of one count in 16 periods is about 0.3 %. The same first edge puts
+FB close behind the next REF edge when the loop is released from HOLD (0.6 to 1.8 ns
+behind it over every N and corner, because the kept band runs a little slow at
+VHOLD).
 
 Band 0 is never tried. If every trial is fast, band 0 is kept and the loop released,
 and the loop then has to tune down from VHOLD. That is fine as long as it settles
@@ -153,7 +161,7 @@ together.
 |---|---|---|
 | cold_start_CORNER_nN | reset at N = 20 and at N = 10, ring preset to band 16 at VHOLD | lock within 40 us, still set 4 us later, band equal to the params' lock_bands (or the next band up when that lies under 0.3 % above the target at VHOLD), mean frequency of the last 1 us within 100 ppm, no cal_fail |
 | reach_CORNER | N = 20, ring_scale so that 1.0 GHz lies 0.9 of a band step above the kept band at VHOLD | that band kept (or the next, as above), lock within 100 ppm, no cal_fail |
-| n_steps | M 5 to 10 and back while locked | HOLD within 3 cycles of the write, five search steps, lock again with the right band and frequency |
+| n_steps | N 10 to 20 and back, then up and down through every N by one step, by M writes while locked | HOLD within 3 cycles of each write, five search steps, lock again with that N's band and frequency |
 | slow_ring | ring_scale so that band 31 gives 90 % of 1.0 GHz at 1.1 V | band 31 kept, no lock, cal_fail (printed as calfail_flagged) |
 | band0_fast | N = 10 at the fast corner, ring_scale raised if needed so that the target lies midway between 0.40 V and VHOLD on band 0 | band 0 kept, lock within 100 ppm, no cal_fail |
 | forced_gear | forced wide while locked, relock at N = 10 forced wide, relock at N = 20 forced narrow, then a 3 % ring step in the forced narrow gear | frc and frcv follow the register, lock held under forced wide, lock regained in both, and after the step ACQ high, lock lost and regained while GEAR stays narrow |
@@ -169,9 +177,10 @@ VCTRL reached the window top, and the case would not have shown the window rule.
 The bench prints a line a case, then `failures` (failed checks over all cases),
 `calfail_flagged` and `reset_unknowns`. A case that raises, a missing tool or file
 or a results file short of cases stops the bench with a non-zero exit. The
-lock-time run of the model bench uses the same harness through
-`model.cosim.lock_time` (`python3 -m model.cosim --params FILE --case lock_time
---out DIR`), and model/figures.py turns its trace into lock_us and gear_changes.
+lock-time and decision runs of the model bench use the same harness through
+`model.cosim.lock_time` and `model.cosim.search_decision` (`python3 -m model.cosim
+--params FILE --case lock_time|decision --out DIR`), and model/figures.py turns the
+lock-time trace into each N step's lock time and gear changes.
 
 The reset test (tests/logic/reset_tb.sv) is a plain testbench for Icarus
 (`iverilog -g2012`, then `vvp`). It holds rst_n low with every input known and FB
@@ -183,30 +192,29 @@ one band above the boundary it found, so it keeps the first band that is fast.
 
 ## Results
 
-From `python3 -m tests.logic.run` with the parameters of `make model-params` at
-commit b35a956 (the model's plant on parameters measured on the schematics), so
-these are model figures. The run took 10 s of CPU (user and system).
+From `python3 -m tests.logic.run` with the parameters of `make model-params` run on
+the work tree of this issue's commit (the model's plant on parameters measured with
+the drawn ring extracted and the other blocks' schematics), so these are model
+figures. The run took 7 s of CPU (user and system).
 
 | case | result | simulated |
 |---|---|---|
-| cold_start_tt_n20, _n10 | pass, lock at 5.2 us on bands 16 and 2 | 9.2 us each |
-| cold_start_slow_n20, _n10 | pass, lock at 6.6 and 5.2 us on bands 18 and 3 (band 3 is 0.087 % fast at VHOLD, inside the resolution) | 10.6, 9.2 us |
-| cold_start_fast_n20, _n10 | pass, lock at 5.2 us on bands 15 and 0 | 9.2 us each |
-| reach_tt, reach_fast | pass on bands 16 and 15, VCTRL 0.522 and 0.647 V | 10.6, 10.5 us |
-| reach_slow | pass on band 19, 0.2 % fast at VHOLD (a tenth of a step there) | 9.2 us |
-| n_steps_tt | pass, lock 4.2 us after each write | 21.6 us |
-| slow_ring_tt | pass, cal_fail at 14.9 us | 14.9 us |
-| band0_fast_fast | pass, band 0 at 502 MHz at VHOLD with ring_scale 1, VCTRL settles at 0.459 V | 9.2 us |
-| forced_gear_tt | pass | 23.3 us |
-| bad_m_tt | pass | 8.3 us |
-| drift_tt | pass, lost at VCTRL 0.779 V, relocked on band 20 | 90.2 us |
-| railed_ring_tt | pass, ring ends 451 ppm short at 1.148 V | 11.0 us |
-| unreachable_override_tt | pass | 33.6 us |
+| cold_start_tt_n20, _n10 | pass, lock at 6.6 us on bands 18 and 2 | 10.6 us each |
+| cold_start_slow_n20, _n10 | pass, lock at 6.7 and 6.5 us on bands 23 and 4 | 10.7, 10.5 us |
+| cold_start_fast_n20, _n10 | pass, lock at 6.5 and 6.8 us on bands 15 and 0 | 10.5, 10.8 us |
+| reach_tt, reach_slow, reach_fast | pass on bands 18, 23 and 15, VCTRL 0.516, 0.530 and 0.642 V | 10.5 to 10.6 us |
+| n_steps_tt | pass, lock 4.2 to 5.8 us after each of the twelve writes | 119.0 us |
+| slow_ring_tt | pass, cal_fail at 23.2 us | 23.2 us |
+| band0_fast_fast | pass, band 0 at 493 MHz at VHOLD, ring_scale raised to 1.024, VCTRL settles at 0.443 V | 9.2 us |
+| forced_gear_tt | pass | 25.1 us |
+| bad_m_tt | pass | 9.7 us |
+| drift_tt | pass, lost at VCTRL 0.779 V, relocked on band 22 | 91.6 us |
+| railed_ring_tt | pass, ring ends 2000 ppm short at 1.190 V | 23.2 us |
+| unreachable_override_tt | pass | 36.4 us |
 
-failures = 0, calfail_flagged = 1 and reset_unknowns = 0. With the planted fault on
-a copy the same run gave failures = 2: the N = 20 cold start at slow and the reach
-case at fast kept the band above. At tt the lock wait's time-out and its retry with
-the next band down still locked, 3.7 us later.
+failures = 0, calfail_flagged = 1 and reset_unknowns = 0. The planted fault
+tests/faults/logic_search_first_fast.patch, applied to a copy by signoff's fault run
+in CI, must turn the logic bench's failures above zero.
 
 `yosys -p "read_slang rtl/*.sv; synth -top robgear_logic"` maps the logic to 498
 generic cells, 86 of them flip-flops, with no latches.

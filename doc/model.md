@@ -29,6 +29,16 @@ resistor becomes r_wide_ohm (R in parallel with R/3 and the switch). `equations.
 does this, and `equations.loop_at` builds a whole loop for N, a gear and a VCTRL (the
 lock point unless told otherwise).
 
+C2 is every capacitance on VCTRL, not the filter's capacitor alone. The model bench
+measures the filter with the bias block, both pumps (UP and DN low, as between pulses
+in lock), vwin and the ring (band 16) on VCTRL at 0.6 V. At tt with the extracted ring
+the filter's own 0.99 pF grows to 1.47 pF: the ring's fine-path input adds 0.39 pF, the
+pumps 0.06 pF and vwin 0.03 pF. The ring's share hardly moves with band or VCTRL up to
+0.74 V, and rises to 0.46 pF at the window top, where the fine-path device nears the
+edge of saturation. The loop bench's settling runs give their behavioural ring the
+transistor ring's input capacitance, measured alone at the same point, so the plant
+and those runs carry the same load.
+
 ## The ring table
 
 Every use of the ring's frequency goes through `plant.ring_frequency(params, band,
@@ -55,20 +65,77 @@ Each source reaches the output phase through its own closed-loop transfer.
 
 | source | density | to the output |
 |---|---|---|
-| ring_white, ring_flicker, bias_path, fine_path | free-running S_phi (rad^2/Hz) from the noise bench | \|1/(1 + G)\|^2 |
-| pump | (noise_a2_hz + flicker_a2/f) x 2 min_pulse / T (A^2/Hz) | \|2 pi Kvco Z/s / (1 + G)\|^2 |
+| ring_white, ring_flicker, bias_path, fine_path, bias_block | free-running S_phi (rad^2/Hz) from the noise bench | \|1/(1 + G)\|^2 |
+| pump | D noise_a2_hz + D^2 flicker_a2/f, with D = min_pulse / T (A^2/Hz) | \|2 pi Kvco Z/s / (1 + G)\|^2 |
 | resistor | 4kTR at the corner's temperature (V^2/Hz) | \|2 pi Kvco/s x C1/(C1 + C2)/(1 + s R C1 C2/(C1 + C2)) / (1 + G)\|^2 |
 
-The pump noise is cyclostationary. It only reaches the filter while a pump conducts, and
-at lock the UP and DN pulses each last the least pulse, so we scale the density measured
-with both pumps on by 2 min_pulse / T (1.6 % at 160 ps). Counting the two pulses apart
-errs on the safe side.
+The pump noise is cyclostationary. The pump bench measures noise_a2_hz and flicker_a2
+with UP and DN on together, and at lock both pulses last the least pulse and overlap, so
+the pump conducts for a share D = min_pulse / T of each period (0.8 % at 160 ps). The
+white part reaches the filter in proportion to D. A flicker source switched on and off
+with duty D keeps D^2 of its content at offsets far below fref, so the flicker part
+scales by D^2.
 
 The ring spectra are interpolated in log-log onto 4000 log-spaced offsets, and each
 S_phi is integrated one-sided from 10 kHz to 25 MHz. A source's jitter is
 sqrt(integral) / (2 pi f_out), the total is their rss, and a source's share is its
 jitter squared over the total squared. `noise.plot_phase_noise` draws L(f) = S_phi/2 by
 source.
+
+### The ring's rows
+
+The rows vco_noise_ring and vco_noise_bias read ring_jitter_ps (ring_white and
+ring_flicker together) and bias_jitter_ps (bias_path and fine_path together) from this
+budget, so they are judged under the corner's own narrow loop at N = 20, the loop of
+jitter_ps. bias_block_jitter_ps goes with them and is in no row. The model bench also
+prints the three under the vco_noise bench's nominal loop (6 uA, 330 MHz/V, no divider
+delay) as nominal_ring_jitter_ps, nominal_bias_jitter_ps and
+nominal_bias_block_jitter_ps, for comparison. It writes each vco device's jitter under
+the corner's loop to vco_noise_devices.txt in its run folder, largest first, with the
+device's nets and with the loop in the first line. Its log lists the four largest
+devices of each row.
+
+### What the budget leaves out
+
+The budget counts the ring, its bias, the main pump and the filter resistor. The output
+path (vco_buf, dcc and clkbuf), the PFD and the dividers are not in it, and neither is
+the reference. The reference clock's own phase noise is the user's. The loop passes it
+to the output within its bandwidth, 26 dB up (N = 20), and the jitter rows assume a
+clean reference. The PFD's REF input is a CMOS gate, so a slow REF edge adds the gate's
+noise over the edge's slew, and that too counts as the reference's.
+
+We estimated the output path once at tt with ngspice, outside any bench, on the
+schematics of bias, vco_buf, div2_tspc, dcc and clkbuf. In a transient of 400 ns
+(`tran 5p 400n`) a 1 GHz pulse with 50 ps edges drives them from the ring node through
+100 Ohm, with the serializer load on CLK_SER, as in the loop bench's corrector run. It
+gives each node's slew at VDD/2 and the corrector's settled VD (0.411 V, CLK_SER duty
+50.3 %). Then, with the ring node at a rail, VD held and each node in turn held at VDD/2
+through 1 mOhm, `op` gives the current I of the devices that pull the node and `.noise`
+(1 kHz to 30 GHz) their noise current S_i into it. An edge takes tau = (VDD/2)/slew to
+reach VDD/2 and moves by tau/I times the noise charge. Noise below 25 MHz therefore
+enters the band as (tau/I)^2 S_i(f), and noise near each multiple k f0 of 1 GHz folds
+into it with the weight sinc^2(k f0 tau), where sinc(x) = sin(pi x)/(pi x). We took the
+corrector's integrator apart. Its noise current into VD over its transconductance from
+SENSE (29.4 uA/V) is a noise voltage on SENSE, which moves the duty by that voltage over
+VDD, and we put the whole move on one edge over the whole band, which is more than the
+corrector's loop passes.
+
+| part of the output path | rising CLK_SER edge (ps) | falling edge (ps) |
+|---|---|---|
+| vco_buf | 0.01 | 0.02 |
+| dcc, slew-limited ramp | 0.19 | 0.27 |
+| dcc, slicer and buffers | 0.06 | 0.05 |
+| clkbuf | 0.04 | 0.04 |
+| dcc, integrator (at most) | 0.25 | 0.25 |
+| together | 0.32 | 0.37 |
+
+The ramp leads because its edge is slow and starved (27 to 37 uA over about 100 ps).
+The PFD and the dividers put about ten small gates between the REF and FB pins and the
+pumps. Each small inverter of the output path adds 20 to 40 fs in the band, and at the
+PFD's 50 MHz the loop passes about a fifth of a white edge jitter's rms (|H|^2 has a
+noise bandwidth of 1.17 MHz at tt) and the slow part within its bandwidth, so by hand we put
+them at about 0.1 ps together. Added in rss to a total of 7.5 ps, the output path and
+these gates move it by about 0.01 ps. jitter_ps does not include them.
 
 ## The plant
 
@@ -80,10 +147,10 @@ period. The events are the REF edge, each FB edge and the PFD's reset.
 | part | how it is modelled |
 |---|---|
 | PFD | tri-state. REF sets UP, FB sets DN, both clear one least pulse after the later edge. HOLD keeps both reset |
-| pumps | measured UP and DN magnitudes against VCTRL, held at the ends of the sweep. The wide gear adds the wide pump |
+| pumps | measured UP and DN magnitudes against VCTRL from 0 V to VDD, zero past the sweep. The wide gear adds the wide pump |
 | filter | C1 node and VCTRL solved exactly for a constant pump current |
 | ring | phase integrated with f(band, V(t)) by Simpson's rule on 2 ns sub-steps (0.5 ns with a pump on) |
-| dividers | an FB edge every 2m ring cycles from the restart, plus the divider delay |
+| dividers | an FB edge every 2m ring cycles, plus the divider delay. After RSTB rises the first edge comes as the model bench's divider run measured it (divider.first_cycles, at the mean RSTB phase unless told otherwise) |
 | LSI | VA rises at (charge - leak)/C_A while UP or DN is high and falls at leak/C_A otherwise, clamped to 0..v_clamp. CLR empties it |
 | Schmitt | ACQ rises above v_high and falls below v_low. GEAR is FRCV when FRC is high, else ACQ |
 | vwin | LO when VCTRL is below window_v[0], HI above window_v[1] |
@@ -91,7 +158,9 @@ period. The events are the REF edge, each FB edge and the PFD's reset.
 Between events the pump current is taken at the middle of each sub-step, so the wide
 pump's current falls off as it drives VCTRL into its compliance, and VCTRL stops where
 the UP current dies (about 1.1 V). This is how the excursion past 1 V in the wide gear
-is clipped. An FB edge is placed by a Newton step on the integrated phase. Against a
+is clipped. VCTRL and the C1 node are held within 0..VDD, and the ring's curves hold
+their measured end values past 0.3 and 1.1 V, so a band that cannot reach its target
+leaves VCTRL at a rail rather than past it. An FB edge is placed by a Newton step on the integrated phase. Against a
 forty times finer integration the edges agree within 1 ps even in the wide gear with
 3 ns of phase error.
 
@@ -109,7 +178,15 @@ A few things behave as the circuit does rather than as one might expect:
   REF edge and the loop starts with a small UP pulse. When the dividers already run
   during HOLD, an FB edge that arrives first sets DN for most of a period.
 - With RSTB low the dividers hold and give no FB edge. They count from the REF edge of
-  the first period with RSTB high.
+  the first period with RSTB high, and the first FB edge comes about N + 0.3 ring
+  cycles later at the target (div5to10's reset holds the state just after an FB edge),
+  so a release from HOLD puts it about half a ring cycle after the next REF edge. The
+  figures release_error_nN_ns give that first comparison's phase error with the ring
+  on N's kept band at VHOLD.
+- The band search's race is `plant.race_fast`: a ring at f is called fast when
+  (first_cycles + 15 N)/f < 16/fref, the 16th FB edge before the 16th REF edge. The
+  model bench's own search on the transistor ring uses the same rule with the divider
+  run's first edge, so the bands kept in params are the RTL's.
 - When GEAR goes from wide to narrow, filter.gear_step_v is added to VCTRL (the switch's
   charge on C2).
 - ring_scale multiplies every ring frequency and can be changed between steps.
@@ -126,59 +203,65 @@ of the transistor run's first FB periods.
 
 | figure | definition |
 |---|---|
-| pm_min_deg, bw_max_mhz | least phase margin and largest crossover over both gears, N = 10 and 20, and both window ends. Kvco is the kept band's slope just inside the window end, Icp the pumps' mean there |
+| pm_min_deg, bw_max_mhz | least phase margin and largest crossover over both gears, every N (10 to 20 in steps of 2) and both window ends. Kvco is each N's kept band's slope just inside the window end, Icp the pumps' mean there |
 | bw_narrow_mhz, bw_wide_mhz | crossover at N = 20 and the 1.0 GHz lock point (pm_narrow_deg and pm_wide_deg go with them) |
 | gain_ratio | Icp Kvco / N at the N = 10 lock point over the same at the N = 20 lock point, narrow gear |
 | jitter_ps | rss of the sources, with jitter_SOURCE_ps and share_SOURCE_pct |
 | gear_step_ps | plant locked at 1.0 GHz in the forced wide gear for 3 us, then FRCV low: the largest change of phase error over the next 5 us |
 | temp_span_low_c, temp_span_high_c | temperatures to which a 27 C calibration holds, that is, the N = 20 kept band's lock VCTRL (from ring.f_temp, straight between the measured temperatures) stays in the window. Not printed when f_temp is empty |
-| lock_us | from the M write to the start of the last stretch within 100 ppm of 1.0 GHz (per-period mean f_vco). The stretch must reach the end of the run, last at least 10 us and end with the lock flag set |
-| gear_changes | GEAR transitions after the M write |
+| lock_us | the worst of the N steps of the lock-time run (lock_worst_from, lock_worst_to): from the M write to the start of the last stretch within 100 ppm of the new target (per-period mean f_vco). The stretch must reach the end of the step, last at least 10 us and end with the lock flag set. Each step's own figure is lock_A_to_B_us |
+| gear_changes | the most GEAR transitions in any step after its M write (gear_changes_A_to_B each) |
+| decision_nN_pct | ring frequency over N x fref, less one, at which the RTL's race turns fast on the search's first trial band, bisected with the RTL in the loop, for the earliest and the latest first FB edge over the RSTB phases (decision_nN_early_pct, decision_nN_late_pct); the figure is the one further from zero. N = 10 and 20 |
+| release_error_nN_ns | FB edge less REF edge at the PFD's first comparison after a release from HOLD, N's kept band at VHOLD, every N |
 
-lock_us and gear_changes come from the logic bench's cosim run. `figures.lock_trace_figures`
+lock_us and gear_changes come from the model bench's cosim run of the RTL around the
+plant: a cold start at N = 10, then M writes that step N from 10 to 20, back to 10, and
+up and down through every N by one step, each run until settled. decision_nN_pct comes
+from a second cosim run. `figures.lock_trace_figures`
 turns its per-period trace into them. `figures.print_cases` prints the table of loop
 cases behind pm_min_deg and bw_max_mhz.
 
 ## Results at the corners
 
 The model bench's figures at each corner, from `make model-params` (`signoff sim
-signoff/robgear.toml model --corner tt,slow,fast`) on the schematics at commit
-b35a956. Every figure is the model's, with its parameters measured on the schematic
-at that corner, and the jitter is an estimate from .noise and the ring's ISF.
+signoff/robgear.toml model --corner tt,slow,fast`) on the work tree of this issue's
+commit, with the drawn ring extracted and every other block on its schematic. Every
+figure is the model's, its parameters measured at that corner, and the jitter is an
+estimate from .noise and the ring's ISF. The parameters are the files in
+model/params.
 
 | figure | tt | slow | fast | row |
 |---|---|---|---|---|
-| pm_min_deg | 59.1 | 59.7 | 55.9 | at least 50 |
-| bw_max_mhz | 2.28 | 1.84 | 2.49 | at most 5 |
-| bw_narrow_mhz (pm_narrow_deg) | 0.561 (65.6) | 0.445 (65.9) | 0.649 (64.8) | 0.5 to 0.7 at tt |
-| bw_wide_mhz (pm_wide_deg) | 2.23 (59.2) | 1.79 (60.8) | 2.55 (57.3) | 2.0 to 2.8 at tt |
-| gain_ratio | 0.92 | 1.29 | 0.93 | 0.8 to 1.2 (project row) |
-| jitter_ps | 7.60 | 9.82 | 6.04 | at most 12 (stretch 9) |
-| ring white, ring flicker (ps) | 3.59, 5.28 | 4.61, 7.56 | 2.95, 3.76 | |
-| bias path, fine path, bias block (ps) | 3.00, 1.28, 0.56 | 3.05, 1.37, 0.67 | 2.68, 1.14, 0.45 | |
-| main pump, filter R (ps) | 1.17, 2.14 | 1.29, 2.18 | 0.99, 2.00 | |
-| gear_step_ps | 29.6 | 23.8 | 33.6 | under 50 (stretch) |
-| lock_us (gear_changes) | 5.14 (0) | 3.58 (2) | 4.84 (0) | at most 15 (at most 2) |
-| temp_span_low_c, temp_span_high_c | -40, 104 | -40, 125 | -40, 125 | printed only |
+| pm_min_deg | 55.6 | 56.5 | 52.3 | at least 50 |
+| bw_max_mhz | 2.44 | 1.94 | 2.42 | at most 5 |
+| bw_narrow_mhz (pm_narrow_deg) | 0.568 (62.4) | 0.395 (62.4) | 0.613 (61.3) | 0.5 to 0.7 at tt |
+| bw_wide_mhz (pm_wide_deg) | 2.26 (56.1) | 1.59 (58.0) | 2.41 (54.4) | 2.0 to 2.8 at tt |
+| gain_ratio | 0.82 | 1.50 | 1.04 | 0.8 to 1.2 (project row, listed as open) |
+| jitter_ps | 7.47 | 10.28 | 6.39 | at most 12 (stretch 9) |
+| ring_jitter_ps, bias_jitter_ps | 6.39, 3.07 | 9.55, 3.04 | 5.30, 2.91 | at most 8 and 3 (project rows, listed as open) |
+| ring white, ring flicker (ps) | 3.63, 5.26 | 4.36, 8.50 | 3.31, 4.14 | |
+| bias path, fine path, bias block (ps) | 2.79, 1.28, 0.50 | 2.74, 1.31, 0.66 | 2.64, 1.22, 0.41 | |
+| main pump, filter R (ps) | 0.70, 2.18 | 0.74, 2.07 | 0.57, 1.96 | |
+| gear_step_ps | 28.7 | 20.0 | 30.7 | under 50 (stretch) |
+| lock_us, worst step (gear_changes) | 4.86, N 16 to 14 (2) | 5.58, N 16 to 18 (2) | 4.22, N 16 to 14 (2) | at most 15 (at most 2) |
+| decision_n10_pct, decision_n20_pct | +0.42, +0.28 | +0.46, +0.32 | +0.39, +0.26 | within 0.5 (project rows) |
+| release_error_n10_ns, release_error_n20_ns | 1.23, 0.83 | 1.23, 0.85 | 0.59, 1.27 | printed only |
+| temp_span_low_c, temp_span_high_c | -40, 125 | -40, 125 | -40, 125 | printed only |
 
-The worst jitter is at slow, where the narrow loop is slowest (0.445 MHz) and the
-ring's flicker is highest. There the ring's own line under the corner's loop is
-8.9 ps, over the plan's 8 ps budget line, which the row `vco_noise_ring` judges under
-the nominal loop (7.0 ps). The total still meets the 12 ps row with 2.2 ps to spare,
-but not the 9 ps stretch row.
+The worst jitter is at slow, where the narrow loop is slowest (0.395 MHz, with C2
+carrying every load on VCTRL) and the ring's flicker is highest. There the ring's own
+line is 9.55 ps under the corner's loop, over its 8 ps row, and the total meets the
+12 ps row with 1.7 ps to spare but not the 9 ps stretch row. The stages' PMOS devices
+carry most of it (5.2 ps each at slow).
 
-The loop gain at N = 10 is 1.29 times that at N = 20 at slow, where the ring's Kvco at
-its N = 20 lock point falls to 170 MHz/V at the window top. Phase margin stays above
-55 deg in every case, because C1/C2 is 30 and the wide gear's crossover stays under
-2.6 MHz.
+The loop gain at N = 10 is 1.50 times that at N = 20 at slow, where the ring's Kvco at
+its N = 20 lock point is 211 MHz/V. Phase margin stays above 52 deg over every N,
+both gears and both window ends, because C1/C2 is about 19 and the wide gear's
+crossover stays under 2.5 MHz.
 
-At tt and fast the loop acquires the search's release without the indicator tripping,
-because the search leaves the ring within one band step and the phase restarts
-aligned. At slow the indicator goes wide once and returns.
-
-A calibration at 27 C holds at tt up to 104 C: above it the N = 20 lock point leaves
-the window, loss of lock is flagged and the search runs again (the logic bench's
-drift case shows the relock).
+The search's decision lies 0.26 to 0.46 % above the target with the divider's latest
+first edge, and the first comparison after a release from HOLD finds FB 0.6 to 1.8 ns
+behind REF over every N, because the kept band runs a little slow at VHOLD.
 
 ## Tests
 

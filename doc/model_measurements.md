@@ -11,7 +11,7 @@ and logic inputs come from sources behind 1 kOhm and 20 fF, as in the loop bench
 
 | key | run | how |
 |---|---|---|
-| pump.main_up_a, main_dn_a | block_pump | DC sweep of a held VCTRL from 0.10 to 1.10 V in 50 mV steps, main pump behind its own 0 V meter, GEAR narrow |
+| pump.main_up_a, main_dn_a | block_pump | DC sweep of a held VCTRL from 0 V to the corner's VDD in 24 equal steps, main pump behind its own 0 V meter, GEAR narrow |
 | pump.wide_up_a, wide_dn_a | block_pump | the same with GEAR wide, read at the wide pump's own meter |
 | pump.noise_a2_hz, flicker_a2 | block_pump | .noise of the main pump's current (a CCVS on its meter) with UP and DN on at 0.6 V |
 | pfd.min_pulse_s | block_pfd | REF and FB with the same edges through the receivers and the PFD loaded by both pumps and the indicator, giving the mean of UP's and DN's third pulse |
@@ -20,9 +20,10 @@ and logic inputs come from sources behind 1 kOhm and 20 fF, as in the loop bench
 | lsi.charge_a, leak_a, v_clamp | block_lsi | transient: CLR, UP held on for 200 ns, then released until ACQ falls |
 | vhold_v | block_taps | operating point of the bias block with the filter's hold switches on VHOLD |
 | window_v | block_taps | DC sweeps of VCTRL up and down into vwin, at the edge where LO or HI is asserted |
-| filter.r_ohm, c1_f, c2_f | block_filter | AC at VCTRL of lf alone at 150 kHz, narrow gear |
+| filter.r_ohm, c1_f, c2_f | block_filter | AC at VCTRL at 150 kHz, narrow gear, of lf with the bias block, cp_main and cp_wide (UP and DN low), vwin and the ring on band 16, all at 0.6 V |
 | filter.r_wide_ohm | block_filter | the same at 600 kHz, wide gear |
-| filter.gear_step_v | block_gear_step | lf alone on a free VCTRL at 0.6 V while the indicator's drivers, forced, take GEAR from wide to narrow, read 1 ns after the GEAR edge |
+| filter.gear_step_v | block_ring_input, block_gear_step | lf on a free VCTRL at 0.6 V with both pumps off, vwin and the ring's input capacitance (AC of the ring alone at 150 kHz, block_ring_input) on it, while the indicator's drivers, forced, take GEAR from wide to narrow, read 1 ns after the GEAR edge |
+| divider.first_cycles | block_divider | div2_tspc and div5to10 fed at each N's target through an inverter, RSTB released at 16 evenly spread phases of the input cycle at N = 10 and 20 and 2 opposite ones at the other N, input cycles from RSTB to the first FB edge. The loop bench runs 2 phases at N = 10 and 20 only, for its search |
 | noise.* | vco_noise | the vco_noise deck on the judged netlist, its files read through the vco_noise bench's own functions |
 
 Pump currents are magnitudes in their own direction. A current of more than 10 nA the
@@ -59,13 +60,14 @@ decides late on a fast ramp: in the transient ACQ rose at VA = 0.94 V at tt (18 
 
 ## Results
 
-Schematic, from `measure_blocks(noise=True)` run once at each corner with signoff's
-corner headers. Currents at VCTRL = 0.6 V.
+From `make model-params` on the work tree of this issue's commit, with signoff's
+corner headers: the drawn ring extracted and every other block's schematic.
+Currents at VCTRL = 0.6 V.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | main pump UP / DN (uA) | 5.941 / 5.990 | 5.603 / 5.667 | 6.382 / 6.431 |
-| wide pump UP / DN (uA) | 89.24 / 89.99 | 84.12 / 85.16 | 95.80 / 96.56 |
+| wide pump UP / DN (uA) | 89.24 / 89.99 | 84.12 / 85.15 | 95.80 / 96.56 |
 | pump noise, white (A^2/Hz) | 3.80e-24 | 3.94e-24 | 3.65e-24 |
 | pump noise, flicker (A^2) | 4.06e-19 | 3.12e-19 | 4.72e-19 |
 | PFD least pulse (ps) | 187.3 | 257.7 | 134.6 |
@@ -74,9 +76,11 @@ corner headers. Currents at VCTRL = 0.6 V.
 | V_H / V_L / clamp (V) | 0.8645 / 0.3505 / 0.948 | 0.8145 / 0.3415 / 0.837 | 0.9215 / 0.3665 / 1.035 |
 | VHOLD (V) | 0.4500 | 0.4305 | 0.4699 |
 | window, LO / HI (V) | 0.3973 / 0.7742 | 0.3778 / 0.7352 | 0.4163 / 0.8132 |
-| R / R wide (kOhm) | 38.00 / 9.42 | 42.58 / 10.73 | 33.92 / 8.28 |
-| C1 / C2 (pF) | 28.04 / 0.993 | 30.86 / 1.085 | 25.24 / 0.897 |
-| gear step (mV) | +2.97 | +2.55 | +3.46 |
+| R / R wide (kOhm) | 37.99 / 9.42 | 42.58 / 10.72 | 33.91 / 8.28 |
+| C1 / C2 with the VCTRL loads (pF) | 28.04 / 1.473 | 30.86 / 1.583 | 25.24 / 1.368 |
+| gear step (mV) | +1.99 | +1.73 | +2.25 |
+| first FB edge at N = 10, over the phases (input cycles after RSTB) | 9.74 to 10.67 | 9.80 to 10.74 | 9.69 to 10.63 |
+| first FB edge at N = 20, over the phases (input cycles after RSTB) | 19.97 to 20.91 | 20.10 to 21.04 | 19.88 to 20.82 |
 
 ## CPU time
 
@@ -84,14 +88,16 @@ User plus system seconds of each ngspice process, from the same runs.
 
 | run | tt | slow | fast |
 |---|---|---|---|
-| block_pump | 2.4 | 1.9 | 2.3 |
-| block_pfd | 17.5 | 17.2 | 17.2 |
-| block_lsi | 14.1 | 11.2 | 13.3 |
-| block_taps | 3.0 | 3.0 | 2.9 |
-| block_filter | 0.3 | 0.3 | 0.3 |
-| block_gear_step | 8.9 | 9.4 | 10.2 |
-| vco_noise | 110.0 | 109.4 | 197.5 |
-| total | 156 | 152 | 244 |
+| block_divider | 174.5 | 159.3 | 183.2 |
+| block_filter | 1.6 | 1.2 | 1.3 |
+| block_gear_step | 5.5 | 5.9 | 5.2 |
+| block_lsi | 6.7 | 5.4 | 7.5 |
+| block_pfd | 8.4 | 7.7 | 7.8 |
+| block_pump | 1.3 | 1.2 | 1.3 |
+| block_ring_input | 0.5 | 0.3 | 0.6 |
+| block_taps | 1.5 | 1.7 | 1.7 |
+| vco_noise | 169.7 | 122.8 | 212.1 |
+| total | 370 | 305 | 421 |
 
-Without the ring noise (`noise=False`, as the loop bench runs it) a corner costs
-about 47 CPU seconds.
+The loop bench runs them without the ring noise (`noise=False`) and with its divider
+run cut to N = 10 and 20 at two phases; doc/ci_runtime.rst gives its CPU time.

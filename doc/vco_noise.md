@@ -10,13 +10,15 @@ is in `benches/vco_noise.py`, which the tests in `tests/test_vco_noise.py` check
 against hand-worked cases.
 
 The deck runs inside the model bench (`python3 -m model.bench model`), which takes
-the spectra of each source from it for the model's jitter budget under the corner's
-own loop (see the model's page) and prints the budget lines below under the nominal
-loop, as `model.ring_jitter_ps` and `model.bias_jitter_ps` for the rows
-`vco_noise_ring` and `vco_noise_bias`. The post script still runs the same
-arithmetic on a run folder of the deck alone. The tables in this page come from the
-deck's own bench runs before it moved into the model bench; the model bench gives
-the same figures on the same netlist (6.12 and 3.14 ps at tt).
+the spectra of each source from it for the model's jitter budget. The rows
+`vco_noise_ring` and `vco_noise_bias` read `model.ring_jitter_ps` and
+`model.bias_jitter_ps` from that budget, under the corner's own narrow loop at
+N = 20 (see the model's page). The model bench also prints both lines under the
+nominal loop below, as `nominal_ring_jitter_ps` and `nominal_bias_jitter_ps`, and
+writes each device's jitter under the corner's loop to `vco_noise_devices.txt`. The
+post script still runs the arithmetic under the nominal loop on a run folder of the
+deck alone. The tables in this page come from the deck's own bench runs before it
+moved into the model bench, so every jitter in them is under the nominal loop.
 
 ## Operating point
 
@@ -124,7 +126,8 @@ bias points, so the internal tail nodes of the stages (not held) pass noise with
 DC transfer and their capacitance is ignored. The ISF is measured on P1 alone and
 copied to P2 and P3. The bias route assumes the ring follows NSUM quasi-statically up
 to 25 MHz, with df/dV(NSUM) from a DC step. Flicker upconversion rests on the ISF's
-dc part at each point of the cycle. The loop is the nominal one at every corner.
+dc part at each point of the cycle. In this page's tables the loop is the nominal
+one at every corner.
 
 The sampling is fine enough for these figures. In the tt run of the first-cut ring,
 either half of the 24 bias points moves the ring's white coefficient by up to 2.6 %
@@ -135,8 +138,8 @@ and a dc 2.6 % away from the 100 steps a cycle used.
 
 | figure | meaning |
 |---|---|
-| `ring_jitter_ps` | ring white and flicker together (row `vco_noise_ring`, at most 8 ps) |
-| `bias_jitter_ps` | bias and fine path together (row `vco_noise_bias`, at most 3 ps) |
+| `ring_jitter_ps` | ring white and flicker together (the row `vco_noise_ring`, at most 8 ps, takes the model's figure under the corner's loop) |
+| `bias_jitter_ps` | bias and fine path together (the row `vco_noise_bias`, at most 3 ps, takes the model's figure under the corner's loop) |
 | `ring_white_jitter_ps`, `ring_flicker_jitter_ps`, `bias_path_jitter_ps`, `fine_path_jitter_ps` | each source alone |
 | `total_jitter_ps` | the four sources together |
 | `bias_block_jitter_ps` | the bias cell's noise through IB_VCO, in no row |
@@ -148,7 +151,8 @@ and a dc 2.6 % away from the 100 steps a cycle used.
 | `dfdv_nsum_mhz_per_mv` | frequency against NSUM at the lock point |
 
 The run folder also holds `phase_noise.png` (L(f) by source, free-running and in the
-loop) and `vco_noise_devices.txt` (each device's jitter by route, largest first).
+loop) and `vco_noise_devices.txt` (each device's jitter by route and its nets,
+largest first, with the loop in the first line).
 
 ## Results
 
