@@ -61,23 +61,23 @@ the RTL in Icarus around the model. `signoff/pending` lists everything that is o
 | osc_range_high | 1.316 | 1.157 | 1.481 | >= 1 GHz | osc | schematic, vco extracted |
 | osc_overlap | 19.2 | 16.87 | 21.6 | >= 10 % | osc | schematic, vco extracted |
 | osc_overlap_mismatch | 30.42 |  |  | >= 10 % | osc, 5 mismatch samples | schematic, vco extracted |
-| phase_margin | 58.99 | 58.56 | 56.8 | >= 50 deg | model | schematic, vco extracted |
-| bandwidth_max | 2.207 | 1.95 | 2.474 | <= 5 MHz | model | schematic, vco extracted |
-| bandwidth_narrow | 0.5818 |  |  | 0.5 to 0.7 MHz | model | schematic, vco extracted |
-| bandwidth_wide | 2.313 |  |  | 2 to 2.8 MHz | model | schematic, vco extracted |
-| lock_time | 3.6 | 3.64 | 3.44 | <= 15 us | model | schematic, vco extracted |
+| phase_margin | 55.64 | 56.47 | 52.27 | >= 50 deg | model | schematic, vco extracted |
+| bandwidth_max | 2.442 | 1.935 | 2.418 | <= 5 MHz | model | schematic, vco extracted |
+| bandwidth_narrow | 0.5681 |  |  | 0.5 to 0.7 MHz | model | schematic, vco extracted |
+| bandwidth_wide | 2.26 |  |  | 2 to 2.8 MHz | model | schematic, vco extracted |
+| lock_time | 4.86 | 5.58 | 4.22 | <= 15 us | model | schematic, vco extracted |
 | gear_steady | 2 | 2 | 2 | <= 2 | model | schematic, vco extracted |
-| jitter | 7.27 | 10 | 6.219 | <= 12 ps | model | schematic, vco extracted |
+| jitter | 7.467 | 10.28 | 6.393 | <= 12 ps | model | schematic, vco extracted |
 | reference_spur | -80.84 | -86.1 | -75.11 | <= -35 dBc | pump | schematic, vco extracted |
-| dcc_duty | 50.36 to 50.43 | 50.55 to 50.75 | 50.21 to 50.29 | 48 to 52 % | dcc | schematic |
-| dcc_duty_mismatch | 49.73 to 50.67 |  |  | 48 to 52 % | dcc, 10 mismatch samples | schematic |
-| loop_lock_tt | 49.28 |  |  | <= 100 ppm | loop, settling | schematic, vco extracted |
-| loop_lock | 49.28 | 86.82 | 41.99 | <= 100 ppm | loop, settling | schematic, vco extracted |
+| dcc_duty | 50.36 to 50.43 | 50.55 to 50.75 | 50.22 to 50.29 | 48 to 52 % | dcc | schematic |
+| dcc_duty_mismatch | 49.7 to 51.34 |  |  | 48 to 52 % | dcc, 10 mismatch samples | schematic |
+| loop_lock_tt | 49.23 |  |  | <= 100 ppm | loop, settling | schematic, vco extracted |
+| loop_lock | 49.23 | 89.73 | 40.62 | <= 100 ppm | loop, settling | schematic, vco extracted |
 | loop_count | 0 | 0 | 0 | <= 0 | loop, locked | schematic, vco extracted |
 | loop_correction | 1 | 1 | 1 | >= 1 | loop, locked | schematic, vco extracted |
-| static_phase_error | 49.76 | 120.7 | 38.36 | <= 200 ps | loop, settling | schematic, vco extracted |
-| power | 5.825 |  |  | <= 18 mW | loop, locked | schematic, vco extracted |
-| model_agreement | 6.354 | 7.062 | 7.854 | <= 20 % | loop, settling against the model | schematic, vco extracted |
+| static_phase_error | 48.73 | 120.6 | 37.41 | <= 200 ps | loop, settling | schematic, vco extracted |
+| power | 5.835 |  |  | <= 18 mW | loop, locked | schematic, vco extracted |
+| model_agreement | 3.919 | 5.405 | 5.107 | <= 20 % | loop, settling against the model | schematic, vco extracted |
 | logic_bench | 0 |  |  | <= 0 | logic | configured |
 | logic_calfail | 1 |  |  | >= 1 | logic | configured |
 | logic_reset | 0 |  |  | <= 0 | logic | configured |
@@ -105,20 +105,23 @@ the RTL in Icarus around the model. `signoff/pending` lists everything that is o
 | pfd_skew | 5.8 | 7.72 | 3.68 | <= 10 ps | pfd | schematic |
 | pfd_gain | 1.018 to 1.167 | 1.02 to 1.155 | 1.009 to 1.104 | 0.8 to 1.25 | pfd | schematic |
 | div_ratio | 0 | 0 | 0 | <= 0 | div | schematic |
-| div_fmax | 3.5 | 2.438 | 4.812 | >= 2.2 GHz | div | schematic |
+| div_fmax | 3.562 | 2.5 | 4.938 | >= 2.2 GHz | div | schematic |
+| div_first_edge | 0.4215 | 0.4614 | 0.3923 | -0.5 to 0.5 % | div | schematic |
 | bias_startup | 0.301 | 0.375 | 0.249 | <= 1 us | bias | schematic |
 | vwin_trip_low | 0.3969 to 0.4005 | 0.3774 to 0.3806 | 0.4159 to 0.4203 | 0.3 to 0.43 V | vwin | schematic |
 | vwin_hold_margin | 49.53 | 49.91 | 49.54 | >= 20 mV | vwin | schematic |
 | vwin_trip_high | 0.7714 to 0.775 | 0.7325 to 0.7358 | 0.8093 to 0.8139 | 0.725 to 0.85 V | vwin | schematic |
 | loop_gear_returns | 1 | 1 | 1 | >= 1 | loop, gear | schematic, vco extracted |
-| loop_gear_shrinks | 0.0002187 | 0.002464 | 9.861e-05 | <= 0.5 | loop, gear | schematic, vco extracted |
-| loop_gear_lock | 20.99 | 60.41 | 14.52 | <= 100 ppm | loop, gear | schematic, vco extracted |
+| loop_gear_shrinks | 0.0003086 | 0.002225 | 0.0001605 | <= 0.5 | loop, gear | schematic, vco extracted |
+| loop_gear_lock | 26.96 | 65.17 | 19.93 | <= 100 ppm | loop, gear | schematic, vco extracted |
 | loop_gear_changes | 2 | 2 | 2 | <= 2 | loop, gear | schematic, vco extracted |
-| loop_gear_peak | 0.8668 | 0.8553 | 0.9796 | <= 1.1 V | loop, gear | schematic, vco extracted |
-| loop_lock_n10 | 78.66 | 69.21 | 47.12 | <= 100 ppm | loop, settling, N = 10 | schematic, vco extracted |
-| loop_fb_fit | 0.003878 | 0.1094 | 0.1115 | <= 0.5 % | loop, locked | schematic, vco extracted |
-| vco_noise_bias | 2.91 | 2.253 | 2.93 | <= 3 ps | model | schematic, vco extracted |
-| vco_noise_ring | 6.054 | 6.719 | 5.384 | <= 8 ps | model | schematic, vco extracted |
+| loop_gear_peak | 0.8306 | 0.8285 | 0.9397 | <= 1.1 V | loop, gear | schematic, vco extracted |
+| loop_lock_n10 | 79.13 | 80.53 | 46.71 | <= 100 ppm | loop, settling, N = 10 | schematic, vco extracted |
+| loop_fb_fit | 0.004337 | 0.1044 | 0.1092 | <= 0.5 % | loop, locked | schematic, vco extracted |
+| search_decision_n10 | 0.4222 | 0.4622 | 0.3926 | -0.5 to 0.5 % | model | schematic, vco extracted |
+| search_decision_n20 | 0.2837 | 0.3249 | 0.2559 | -0.5 to 0.5 % | model | schematic, vco extracted |
+| vco_noise_bias | 3.072 | 3.039 | 2.91 | <= 3 ps | model | schematic, vco extracted |
+| vco_noise_ring | 6.389 | 9.551 | 5.297 | <= 8 ps | model | schematic, vco extracted |
 | ring_range_high | 1.314 | 1.156 | 1.479 | >= 1 GHz | ring | extracted |
 <!-- end of results table -->
 
@@ -213,14 +216,12 @@ vco-compare` writes the extracted ring against its schematic into
 `make test` is the CI's command. It runs signoff with a job a core and each model and
 loop bench with one ngspice process (the Makefile's `JOBS` and `PROCESSES`, with
 `ROBGEAR_PROCESSES` passed to the benches), so that jobs times processes is the
-cores. On a clean clone with 8 cores the whole `.ci/run` took 37.6 minutes of wall
-time and 155 CPU minutes, against 45 minutes and 200 CPU minutes, and would take
-about 99 minutes on 2 cores (`doc/ci_runtime.rst`). A second clean-clone run, of
-ba58660 (which changes only the layout script's comments and its end, with the same
-extracted netlist), took 27.9 minutes and 125 CPU minutes on a less loaded machine
-(`/usr/bin/time -v` around `.ci/run`): the same netlists and runs, so the difference
-is most likely the host's load (`doc/notes/ci-cpu-load.md`). Against the run before the
-ring was drawn, the benches that simulate it took longer (osc 27.9 CPU minutes
-against 12.6, model 22.7 against 9.1, loop 59.1 against 50.0; which part of the
-extracted netlist costs most was not measured), and the drawn ring's own DRC, LVS,
-extraction and ring bench took under two minutes (signoff's timings).
+cores. On a clean clone of 97aede2 with 8 cores the whole `.ci/run` took 31.9
+minutes of wall time and 152 CPU minutes, against 45 minutes and 200 CPU minutes, and
+would take about 91 minutes on 2 cores (`doc/ci_runtime.rst`, which also gives each
+bench's time). That commit added the divider's first-edge runs to the div and model
+benches (div 11.2 minutes of run time, model 32.9 CPU minutes) and the planted fault
+div_first_edge_early, which runs the div bench at every corner (11.4 minutes). The runs before it, of b94a393 and
+ba58660, took 37.6 and 27.9 minutes and 155 and 125 CPU minutes on the same machine
+under different loads (`doc/notes/ci-cpu-load.md`); the drawn ring's own DRC, LVS,
+extraction and ring bench take under two minutes (signoff's timings).
