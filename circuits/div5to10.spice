@@ -83,8 +83,9 @@ XMqp QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XMqn QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends div5to10_dff
 
-* the same flip-flop with a set in place of the clear
-.subckt div5to10_dffs VDD VSS D CKP CKN SET SETB Q QB
+* the same flip-flop with a set in place of the clear, its slave node S1 brought out
+* and the slave's pass gate width wt a parameter, for the FB flop
+.subckt div5to10_dffs VDD VSS D CKP CKN SET SETB Q QB S1 wt=0.6u
 * master, open while CKP is low
 XMt1n D CKN m1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMt1p D CKP m1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -97,37 +98,8 @@ XMmfp2 m1 CKN mf1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 XMmfn2 m1 CKP mf2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMmfn1 mf2 mb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * slave, open while CKP is high
-XMt2n mb CKP s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMt2p mb CKN s1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMspa Q s1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMspb Q SETB VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMsna Q s1 sx VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMsnb sx SETB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMsfp1 sf1 Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMsfp2 s1 CKP sf1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMsfn2 s1 CKN sf2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMsfn1 sf2 Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMqp QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMqn QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-.ends div5to10_dffs
-
-* The set flip-flop again, for FB, with its slave node S1 brought out so that FB is one
-* inverter from it, and the slave's pass gate doubled.
-.subckt div5to10_dffo VDD VSS D CKP CKN SET SETB Q QB S1
-* master, open while CKP is low
-XMt1n D CKN m1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMt1p D CKP m1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMmpa mx m1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMmpb mb SET mx VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMmna mb m1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMmnb mb SET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMmfp1 mf1 mb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMmfp2 m1 CKN mf1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMmfn2 m1 CKP mf2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMmfn1 mf2 mb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* slave, open while CKP is high
-XMt2n mb CKP S1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMt2p mb CKN S1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMt2n mb CKP S1 VSS sg13_lv_nmos w={wt} l=0.13u ng=1 as={wt*0.34u} ad={wt*0.34u} ps={2*(wt+0.34u)} pd={2*(wt+0.34u)}
+XMt2p mb CKN S1 VDD sg13_lv_pmos w={wt} l=0.13u ng=1 as={wt*0.34u} ad={wt*0.34u} ps={2*(wt+0.34u)} pd={2*(wt+0.34u)}
 XMspa Q S1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMspb Q SETB VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMsna Q S1 sx VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -138,7 +110,7 @@ XMsfn2 S1 CKN sf2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 XMsfn1 sf2 Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMqp QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMqn QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-.ends div5to10_dffo
+.ends div5to10_dffs
 
 .subckt div5to10 VDD VSS CK CKB M0 M1 M2 M3 RSTB FB
 
@@ -165,7 +137,7 @@ Xm3 VDD VSS M3 mb3 div5to10_inv
 * Reset holds the state just after an FB edge (count 1, tc and FB high), so FB next rises
 * M CK edges after the count starts, one whole FB period after RSTB. The band search's
 * 16 FB edges then end 16 whole periods, as its race against 16 REF cycles assumes.
-Xq0 VDD VSS d0 ckp ckn runb run q0 qb0 div5to10_dffs
+Xq0 VDD VSS d0 ckp ckn runb run q0 qb0 s1q0 div5to10_dffs
 Xq1 VDD VSS d1 ckp ckn run runb q1 qb1 div5to10_dff
 Xq2 VDD VSS d2 ckp ckn run runb q2 qb2 div5to10_dff
 Xq3 VDD VSS d3 ckp ckn run runb q3 qb3 div5to10_dff
@@ -189,7 +161,7 @@ Xd3 VDD VSS tc mb3 tcb eb3 d3 div5to10_aoi22
 Xa VDD VSS qb3 qb2 eqa div5to10_nand2
 Xb VDD VSS q1 qb0 eqb div5to10_nand2
 Xeq VDD VSS eqa eqb eq2 div5to10_nor2
-Xtc VDD VSS eq2 ckp ckn runb run tc tcb div5to10_dffs
+Xtc VDD VSS eq2 ckp ckn runb run tc tcb s1tc div5to10_dffs
 
 * output flop, high for counts 1 and M, and set in reset
 * It is clocked by CK and CKB straight from div2_tspc, ahead of ckp, and FB is taken one
@@ -198,7 +170,7 @@ Xtc VDD VSS eq2 ckp ckn runb run tc tcb div5to10_dffs
 * delay x f / 16N. fbd only changes after ckp, so there is no hold race.
 Xeqi VDD VSS eq2 eqn div5to10_inv
 Xfd VDD VSS eqn tcb fbd div5to10_nand2
-Xfb VDD VSS fbd CK CKB runb run fbq fbqb fbs div5to10_dffo
+Xfb VDD VSS fbd CK CKB runb run fbq fbqb fbs div5to10_dffs wt=1.2u
 * 1.5u/3u output straight from the slave node, for the PFD input and about 10 fF of wire
 XMop FB fbs VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMon FB fbs VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u

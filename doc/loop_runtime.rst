@@ -46,8 +46,9 @@ bench at one ngspice process).
      - 29 s
      - 28 s
    * - filter
-     - one AC point of the filter with every block on VCTRL, for its two
-       capacitances (the run recorded here measured the filter alone)
+     - one AC point of the filter alone, for its two capacitances; the loop bench
+       now takes both, with every block on VCTRL, and the ring's input capacitance
+       from the blocks' own filter measurement and runs no filter of its own
      -
      - under 1 s
      - under 1 s

@@ -9,17 +9,15 @@ import numpy as np
 from model import agreement, cosim, measure, noise, waves
 from model import figures as model_figures
 from model import params as model_params
-from model.block_decks import ring_input_deck
-from model.decks import (CORRECTOR_CYCLES, FILTER_BAND, FILTER_HZ, FILTER_VCTRL, GEAR_CYCLES, GEAR_NARROW_CYCLES,
-    GEAR_STEP_NS, LOCKED_CYCLES, LOCKED_OFFSETS_PS, PERIOD, REF_START_NS, RSTB_NS, SEARCH_CYCLES, SETTLE_CYCLES,
-    SETTLE_CYCLES_LEAST, STEP_NS, TARGETS, TUNE_CYCLES, TUNE_POINTS, TUNE_SKIP, corrector_deck, filter_deck,
-    settling_deck, tuning_deck, whole_deck)
+from model.decks import (CORRECTOR_CYCLES, GEAR_CYCLES, GEAR_NARROW_CYCLES, GEAR_STEP_NS, LOCKED_CYCLES,
+    LOCKED_OFFSETS_PS, PERIOD, REF_START_NS, RSTB_NS, SEARCH_CYCLES, SETTLE_CYCLES, SETTLE_CYCLES_LEAST,
+    STEP_NS, TARGETS, TUNE_CYCLES, TUNE_POINTS, TUNE_SKIP, corrector_deck, settling_deck, tuning_deck,
+    whole_deck)
 from model.plant import DIVIDERS, race_fast
 from model.sim import (BenchError, Simulator, Unreachable, capacitor_nodes, environment, instance_cells,
                        netlist_label, prepare, provenance)
 from model.waves import (CHAIN_NAMES, LOCK_LIMIT_PPM, SETTLE_NAMES, WHOLE_NAMES, chain_figures, edges,
-    filter_capacitances, final_values, gear_figures, lock_point, locked_figures, ring_frequency,
-    ring_input_capacitance, settle_figures)
+    final_values, gear_figures, lock_point, locked_figures, ring_frequency, settle_figures)
 
 
 
@@ -312,8 +310,6 @@ def loop_bench(settings, sim, pool):
     figures["vhold_v"] = vhold
     divider = pool.submit(measure.measure_divider, sim, settings, brief=True)
     blocks = pool.submit(measure.measure_blocks, sim, settings, noise=False, taps=taps, divider=divider)
-    filter_run = pool.submit(sim.run, "filter", filter_deck(settings))
-    ring_input_run = pool.submit(sim.run, "ring_input", ring_input_deck(settings))
     cases = {ndiv: pool.submit(prepare_case, sim, settings, ndiv, vhold, divider) for ndiv in TARGETS}
     main_case = lock_case(cases[20].result())
     for name in ["band", "vctrl"]:
@@ -342,11 +338,11 @@ def loop_bench(settings, sim, pool):
                                  reference, saves, presets))
         return name, waves.read_wrdata(run / f"{name}.txt", WHOLE_NAMES + [f"dcc_{node}" for node in nodes])
 
-    # the ring's own input capacitance, for the settling runs' behavioural ring
-    c_ring = ring_input_capacitance(ring_input_run.result())
+    # the filter with every load on VCTRL, and the ring's own input capacitance for the
+    # settling runs' behavioural ring, from the block measurements
+    filters = blocks.result()["filter"]
+    c_ring = filters["ring_input_f"]
     figures["ring_input_pf"] = c_ring * 1e12
-    provenance(settings, "ring_input", f"transistor bias and vco alone, band {FILTER_BAND}, AC at VCTRL "
-               f"{FILTER_VCTRL} V, {FILTER_HZ / 1e3:g} kHz; the settling runs' behavioural ring carries it on VCTRL")
 
     def settle(name, case, vctrl, late_ns, cycles, narrow_cycles=None):
         text = sim.run(name, settling_deck(settings, name, case, vctrl, late_ns, cycles, chain["delay"],
@@ -375,12 +371,9 @@ def loop_bench(settings, sim, pool):
                                  settle_cycles(low_case, main_case))
 
     # filter, then the locked runs
-    c_vctrl, c_n1 = filter_capacitances(filter_run.result())
+    c_vctrl, c_n1 = filters["c2_f"], filters["c1_f"]
     figures["filter_c2_pf"] = c_vctrl * 1e12
     figures["filter_c1_pf"] = c_n1 * 1e12
-    provenance(settings, "filter", f"transistor lf with every block on VCTRL (bias, cp_main and cp_wide off, "
-               f"vwin, vco on band {FILTER_BAND}), AC at VCTRL {FILTER_VCTRL} V, {FILTER_HZ / 1e3:g} kHz, "
-               "narrow gear")
     presets, corrector_drift = preset.result()
     figures["corrector_drift_mv"] = corrector_drift * 1e3
     provenance(settings, "corrector", f"transistor bias, vco_buf, div2_tspc, dcc, clkbuf and the "

@@ -137,25 +137,6 @@ def vctrl_loads(settings):
     return f"{logic_sources(settings, levels)}\n{VCTRL_LOADS}"
 
 
-def filter_deck(settings):
-    """The filter with every block on VCTRL, driven at VCTRL by a small signal near the
-    filter's zero."""
-    head = deck_head(settings, "loop bench: filter capacitances with the VCTRL loads")
-    return head + f"""
-{vctrl_loads(settings)}Vac vctrl 0 dc {FILTER_VCTRL} ac 1
-.control
-ac lin 1 {FILTER_HZ} {FILTER_HZ}
-let current = -i(vac)
-let ireal = real(current)
-let iimag = imag(current)
-let nreal = real(v(xlf.n1))
-let nimag = imag(v(xlf.n1))
-echo "filter $&ireal $&iimag $&nreal $&nimag"
-.endc
-.end
-"""
-
-
 # ---- tuning: the ring's own curve at this corner ------------------------------
 
 def tuning_deck(settings, name, band, points, target, cycles, temp=None):

@@ -11,9 +11,8 @@ import numpy as np
 
 from model import block_decks as decks
 from model import waves
+from model.waves import NUMBER, log_values
 from model.sim import ROOT, BenchError, provenance
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 # ---- files and log lines ------------------------------------------------------------
@@ -49,21 +48,6 @@ def pump_table(path, grid):
     return current
 
 
-def log_values(text, tag, count):
-    """The numbers of the one log line that starts with `tag`."""
-    pattern = re.compile(rf"^{re.escape(tag)}((?:[ \t]+\S+)*)[ \t]*$", re.MULTILINE)
-    found = pattern.findall(text)
-    if len(found) != 1:
-        raise BenchError(f"{len(found)} lines '{tag} ...' in the log, expected one")
-    words = found[0].split()
-    if len(words) != count or not all(re.fullmatch(NUMBER, word) for word in words):
-        raise BenchError(f"'{tag}' line holds {found[0].strip()!r}, expected {count} numbers")
-    values = [float(word) for word in words]
-    if not all(math.isfinite(value) for value in values):
-        raise BenchError(f"'{tag}' line holds a value that is not finite")
-    return values
-
-
 # ---- pumps ----------------------------------------------------------------------------
 
 def pump_grid(vdd):
@@ -76,13 +60,13 @@ def pump_grid(vdd):
 def magnitude(current, name):
     """A pump current in its own direction, floored at zero past compliance.
 
-    At the rails the off switch leaks the wrong way, about 30 nA of the wide pump at
-    tt and 125 C. More than 1 % of the pump's current the wrong way is a swapped meter or
-    switch, so it fails."""
+    More than a few nA the wrong way is a swapped meter or switch, not a pump out of
+    compliance, so it fails. At the rails the off switch leaks up to 4 nA (the wide
+    pump at slow)."""
     current = np.asarray(current, dtype=float)
     if current.size == 0 or not np.all(np.isfinite(current)):
         raise BenchError(f"{name}: no current or one that is not finite")
-    if not current.max() > 0 or current.min() < -0.01 * current.max():
+    if current.min() < -1e-8 or not current.max() > 0:
         raise BenchError(f"{name}: current runs the wrong way ({current.min():.3g} to {current.max():.3g} A)")
     return np.maximum(current, 0.0)
 
@@ -317,7 +301,8 @@ def measure_filter(sim, settings):
                f"off, vwin, vco on band {decks.FILTER_BAND}), AC at VCTRL {decks.FILTER_VCTRL} V at each gear's "
                f"zero; gear step with the same loads, the ring as its input capacitance "
                f"({ring_input * 1e12:.3f} pF from block_ring_input), the lsi's drivers forced wide to narrow")
-    return {"filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2, "r_wide_ohm": r_wide, "gear_step_v": step}}
+    return {"filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2, "r_wide_ohm": r_wide, "gear_step_v": step,
+                       "ring_input_f": ring_input}}
 
 
 # ---- ring noise ---------------------------------------------------------------------------------

@@ -298,34 +298,18 @@ CHARGE_FLOOR = 5e-15
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def log_numbers(text, tag, count, run):
+def log_values(text, tag, count, run="the log"):
     """The `count` numbers of the one log line that starts with `tag`."""
     found = re.findall(rf"^{re.escape(tag)}((?:[ \t]+\S+)*)[ \t]*$", text, re.MULTILINE)
     if len(found) != 1:
-        raise BenchError(f"{run}: {len(found)} result lines '{tag} ...', expected one")
+        raise BenchError(f"{run}: {len(found)} lines '{tag} ...', expected one")
     words = found[0].split()
     if len(words) != count or not all(re.fullmatch(NUMBER, word) for word in words):
-        raise BenchError(f"{run}: result line holds {found[0].strip()!r}, expected {count} numbers")
-    return [float(word) for word in words]
-
-
-def filter_capacitances(text, frequency=FILTER_HZ):
-    """Shunt capacitance at VCTRL and series capacitance at n1 from one AC point.
-
-    The source drives 1 V into VCTRL. All of its current reaches either the shunt
-    side (j w C_v, the filter's C2 and every other block on VCTRL) or, through the zero
-    resistor, the series side (j w C_n V(n1)), so the real and imaginary parts give the
-    two capacitances.
-    """
-    ireal, iimag, nreal, nimag = log_numbers(text, "filter", 4, "filter run")
-    omega = 2 * np.pi * frequency
-    if not nimag < 0:
-        raise BenchError(f"filter run: n1 does not lag VCTRL (imaginary part {nimag:.3g})")
-    c_n1 = -ireal / (omega * nimag)
-    c_vctrl = iimag / omega - c_n1 * nreal
-    if not (c_n1 > 0 and c_vctrl > 0):
-        raise BenchError(f"filter run: capacitances {c_vctrl:.3g} and {c_n1:.3g} F make no sense")
-    return c_vctrl, c_n1
+        raise BenchError(f"{run}: '{tag}' line holds {found[0].strip()!r}, expected {count} numbers")
+    values = [float(word) for word in words]
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError(f"{run}: '{tag}' line holds a value that is not finite")
+    return values
 
 
 def ring_input_capacitance(text, frequency=FILTER_HZ):
@@ -334,7 +318,7 @@ def ring_input_capacitance(text, frequency=FILTER_HZ):
     A conductance above a twentieth of the susceptance is a leak or a short, not the
     fine path's gate, so it fails.
     """
-    ireal, iimag = log_numbers(text, "ring_input", 2, "ring_input run")
+    ireal, iimag = log_values(text, "ring_input", 2, "ring_input run")
     if not (iimag > 0 and abs(ireal) <= 0.05 * iimag):
         raise BenchError(f"ring_input run: the ring's input reads {ireal:.3g} + j {iimag:.3g} S at "
                          f"{frequency:g} Hz, not a capacitance")

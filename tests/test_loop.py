@@ -259,31 +259,6 @@ def test_lock_point_refuses_a_band_that_misses_the_target():
         waves.lock_point([(0.40, 1.05e9), (0.60, 0.95e9)], 1.0e9)
 
 
-def test_filter_capacitances_from_one_ac_point():
-    omega = 2 * np.pi * decks.FILTER_HZ
-    resistance, c_n1, c_vctrl = 38e3, 28e-12, 0.95e-12
-    n1 = 1 / (1 + 1j * omega * resistance * c_n1)
-    current = 1j * omega * c_vctrl + 1j * omega * c_n1 * n1
-    text = f"filter {current.real:.9e} {current.imag:.9e} {n1.real:.9e} {n1.imag:.9e}\n"
-    assert waves.filter_capacitances(text) == pytest.approx((c_vctrl, c_n1), rel=1e-6)
-
-
-def test_filter_capacitances_put_a_load_on_vctrl_into_the_shunt():
-    omega = 2 * np.pi * decks.FILTER_HZ
-    n1 = 1 / (1 + 1j * omega * 38e3 * 28e-12)
-    current = 1j * omega * (0.95e-12 + 0.4e-12) + 1j * omega * 28e-12 * n1
-    text = f"filter {current.real:.9e} {current.imag:.9e} {n1.real:.9e} {n1.imag:.9e}\n"
-    assert waves.filter_capacitances(text) == pytest.approx((1.35e-12, 28e-12), rel=1e-6)
-
-
-@pytest.mark.parametrize("text", ["", "filter 1e-7 2e-5\n", "filter 1e-7 2e-5 0.5 0.3\n",
-                                  "filter 1e-7 2e-5 0.5 -0.3x\n", "filter 1e-7 2e-5 0.5 nan\n",
-                                  "filter 1e-7 2e-5 0.5 -0.3\nfilter 1e-7 2e-5 0.5 -0.3\n"])
-def test_filter_capacitances_refuse_a_bad_line(text):
-    with pytest.raises(sim.BenchError):
-        waves.filter_capacitances(text)
-
-
 def test_ring_input_capacitance_from_one_ac_point():
     omega = 2 * np.pi * decks.FILTER_HZ
     text = f"Circuit: * loop bench\nring_input 3.2e-10 {omega * 0.386e-12:.9e}\n"
@@ -316,12 +291,12 @@ def test_filter_decks_carry_every_block_on_vctrl():
     loads.discard("robgear_core")
     assert loads == {"cp_main", "cp_wide", "lf", "vwin", "vco"}
     settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "vdd": VDD}
-    for deck in (decks.filter_deck(settings), block_decks.filter_deck(settings)):
-        assert blocks_on_vctrl(deck) == loads
-        # pumps and hold off, the ring on band 16
-        for name, volts in {"up": 0, "upb": VDD, "dn": 0, "dnb": VDD, "hold": 0, "b4": VDD, "b0": 0}.items():
-            assert f"V{name} {name}_src 0 {float(volts)}" in deck.splitlines()
-        assert f"Vac vctrl 0 dc {decks.FILTER_VCTRL} ac 1" in deck.splitlines()
+    deck = block_decks.filter_deck(settings)
+    assert blocks_on_vctrl(deck) == loads
+    # pumps and hold off, the ring on band 16
+    for name, volts in {"up": 0, "upb": VDD, "dn": 0, "dnb": VDD, "hold": 0, "b4": VDD, "b0": 0}.items():
+        assert f"V{name} {name}_src 0 {float(volts)}" in deck.splitlines()
+    assert f"Vac vctrl 0 dc {decks.FILTER_VCTRL} ac 1" in deck.splitlines()
     ring = block_decks.ring_input_deck(settings)
     assert blocks_on_vctrl(ring) == {"vco"}
     assert "Vb4 b4_src 0 1.2" in ring.splitlines()

@@ -83,14 +83,14 @@ def test_magnitude_fails_on_a_swapped_sign():
 
 def test_magnitude_floors_a_trace_of_reverse_current():
     assert list(measure.magnitude([6e-6, 1e-6, -1e-10], "main_up")) == [6e-6, 1e-6, 0.0]
-    assert list(measure.magnitude([-3e-8, 9e-5, 5e-5], "wide_dn")) == [0.0, 9e-5, 5e-5]
-    assert list(measure.magnitude([9e-5, 5e-5, -3e-8], "wide_up")) == [9e-5, 5e-5, 0.0]
+    assert list(measure.magnitude([-3e-9, 9e-5, 5e-5], "wide_dn")) == [0.0, 9e-5, 5e-5]
+    assert list(measure.magnitude([9e-5, 5e-5, -3e-9], "wide_up")) == [9e-5, 5e-5, 0.0]
 
 
-@pytest.mark.parametrize("current", [[-7e-8, 6e-6, 3e-6], [6e-6, 3e-6, -7e-8], [6e-6, float("nan"), 0.0],
+@pytest.mark.parametrize("current", [[-2e-8, 6e-6, 3e-6], [6e-6, 3e-6, -2e-8], [6e-6, float("nan"), 0.0],
                                      [0.0, 0.0, 0.0], []])
-def test_magnitude_fails_on_reverse_current_over_a_percent_or_no_current(current):
-    """70 nA the wrong way is 1.2 % of a 6 uA pump, at either end of the sweep."""
+def test_magnitude_fails_on_reverse_current_over_10_na_or_no_current(current):
+    """20 nA the wrong way at either end of the sweep is more than an off switch leaks."""
     with pytest.raises(BenchError):
         measure.magnitude(current, "main_up")
 

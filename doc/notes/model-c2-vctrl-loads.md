@@ -9,10 +9,11 @@ With C2 at 1.47 pF the model's least phase margin at tt falls from 59.0 to 56.1 
 the narrow crossover at N = 20 from 0.582 to 0.568 MHz and the largest crossover from
 2.21 to 2.16 MHz (model bench at tt, the other parameters from the same run).
 
-Both filter runs, the model bench's block_filter and the loop bench's filter, now hold
-the bias block, both pumps with UP and DN low, vwin and the ring on band 16 on VCTRL
-at 0.6 V. The loop bench measures the ring's input alone at the same point (its
-ring_input run) and puts it on VCTRL inside the behavioural ring.
+The blocks' filter run (block_filter, in both the model and the loop bench) now holds
+the bias block, both pumps with UP and DN low, vwin and the ring on band 16 on VCTRL at
+0.6 V, and block_ring_input measures the ring's input alone at the same point. The loop
+bench takes C2, C1 and that input capacitance from those runs and puts the latter on
+VCTRL inside the behavioural ring; it no longer runs a filter of its own.
 
 ## The measuring point
 

@@ -20,8 +20,6 @@ after 2000 periods.
 | wide UP | 89.3 uA | 2.4 nA the wrong way |
 | wide DN | 0.93 nA the wrong way | 90.16 uA |
 
-At the rails the off switch leaks against the pump. The same deck with the tt models
-at 125 C gave 29 nA of it on the wide UP sweep and 17 nA on the wide DN sweep, over
-the 10 nA that the bench used to take as a swapped meter. The bench now fails a
-current only when more than 1 % of the pump's own current flows the wrong way, and
-floors the leakage at zero.
+At the rails the off switch leaks against the pump: at most 4.3 nA (the wide pump at
+slow, ss and 125 C) in the model-params runs of every corner, under the 10 nA that the
+bench takes as a swapped meter, so that check stands as it was.
