@@ -216,12 +216,14 @@ vco-compare` writes the extracted ring against its schematic into
 `make test` is the CI's command. It runs signoff with a job a core and each model and
 loop bench with one ngspice process (the Makefile's `JOBS` and `PROCESSES`, with
 `ROBGEAR_PROCESSES` passed to the benches), so that jobs times processes is the
-cores. On a clean clone of 97aede2 with 8 cores the whole `.ci/run` took 31.9
-minutes of wall time and 152 CPU minutes, against 45 minutes and 200 CPU minutes, and
-would take about 91 minutes on 2 cores (`doc/ci_runtime.rst`, which also gives each
-bench's time). That commit added the divider's first-edge runs to the div and model
-benches (div 11.2 minutes of run time, model 32.9 CPU minutes) and the planted fault
-div_first_edge_early, which runs the div bench at every corner (11.4 minutes). The runs before it, of b94a393 and
-ba58660, took 37.6 and 27.9 minutes and 155 and 125 CPU minutes on the same machine
-under different loads (`doc/notes/ci-cpu-load.md`); the drawn ring's own DRC, LVS,
-extraction and ring bench take under two minutes (signoff's timings).
+cores. On a clean clone of ce12c2c with 8 cores the whole `.ci/run` took 34.8
+minutes of wall time and 164 CPU minutes, against 45 minutes and 200 CPU minutes, and
+would take about 99 minutes on 2 cores (`doc/ci_runtime.rst`, which also gives each
+bench's time). 97aede2, the same benches with the loop bench's own filter runs, took
+31.9 minutes and 152 CPU minutes; the difference is the host's load
+(`doc/notes/ci-cpu-load.md`). 97aede2 added the divider's first-edge runs to the div
+and model benches (div 12.7 minutes of run time, model 35.3 CPU minutes in the later
+run) and the planted fault div_first_edge_early, which runs the div bench at every
+corner (12.0 minutes). The runs of b94a393 and ba58660 took 37.6 and 27.9 minutes and
+155 and 125 CPU minutes; the drawn ring's own DRC, LVS, extraction and ring bench take
+under two minutes (signoff's timings).

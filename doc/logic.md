@@ -214,8 +214,8 @@ figures. The run took 7 s of CPU (user and system).
 
 failures = 0, calfail_flagged = 1 and reset_unknowns = 0. The planted fault
 tests/faults/logic_search_first_fast.patch, applied to a copy by signoff's fault run
-in CI, must turn the logic bench's failures above zero, and did in the CI run of
-97aede2 (doc/ci_runtime.rst).
+in CI, must turn the logic bench's failures above zero, and did in the CI runs of
+97aede2 and ce12c2c (doc/ci_runtime.rst).
 
 `yosys -p "read_slang rtl/*.sv; synth -top robgear_logic"` maps the logic to 498
 generic cells, 86 of them flip-flops, with no latches.
