@@ -1,12 +1,13 @@
 * behavioural ring oscillator and feedback divider for the loop's settling runs
 * model/decks.py fills in the braces from what the same bench measured at this corner:
 * the transistor ring's tuning curve ({volts}, and {freqs} divided by N), its input
-* capacitance on VCTRL, the start phase and the divider delay of the whole transistor
-* deck.
+* capacitance and dc input current on VCTRL, the start phase and the divider delay of
+* the whole transistor deck.
 
 .subckt vco_div_behav VDD VSS VCTRL FB
-* the transistor ring's input capacitance
+* the transistor ring's input: capacitance and the fine path's gate leakage
 Cin VCTRL VSS {c_input}
+Iin VCTRL VSS {i_input}
 
 * the divided clock rises where its phase passes half a cycle
 Aosc VCTRL fb_phase vco_div_behav_osc

@@ -17,6 +17,7 @@ LOOP_RUNS = {
     "loop_lock_tt": "settling",
     "loop_lock": "settling",
     "static_phase_error": "settling",
+    "static_phase_drift": "settling, N = 20 and 10",
     "loop_lock_n10": "settling, N = 10",
     "loop_gear_returns": "gear",
     "loop_gear_shrinks": "gear",

@@ -10,8 +10,7 @@ from model import agreement, cosim, measure, noise, waves
 from model import figures as model_figures
 from model import params as model_params
 from model.decks import (CORRECTOR_CYCLES, GEAR_CYCLES, GEAR_NARROW_CYCLES, GEAR_STEP_NS, LOCKED_CYCLES,
-    LOCKED_OFFSETS_PS, PERIOD, REF_START_NS, RSTB_NS, SEARCH_CYCLES, SETTLE_CYCLES, SETTLE_CYCLES_LEAST,
-    STEP_NS, TARGETS, TUNE_CYCLES, TUNE_POINTS, TUNE_SKIP, corrector_deck, settling_deck, tuning_deck,
+    LOCKED_OFFSETS_PS, PERIOD, REF_START_NS, RSTB_NS, SEARCH_CYCLES, SETTLE_CYCLES, STEP_NS, TARGETS, TUNE_CYCLES, TUNE_POINTS, TUNE_SKIP, corrector_deck, settling_deck, tuning_deck,
     whole_deck)
 from model.plant import DIVIDERS, race_fast
 from model.sim import (BenchError, Simulator, Unreachable, capacitor_nodes, environment, instance_cells,
@@ -69,13 +68,6 @@ def loop_gain(case):
     if not slope > 0:
         raise BenchError(f"tuning curve does not rise at {case['vctrl']:.3f} V")
     return slope / case["ndiv"]
-
-
-def settle_cycles(case, reference_case):
-    """Cycles for a settling run: SETTLE_CYCLES at the reference case's loop gain, fewer
-    for a hotter loop, which settles sooner, but never under SETTLE_CYCLES_LEAST."""
-    share = loop_gain(reference_case) / loop_gain(case)
-    return int(np.clip(round(SETTLE_CYCLES * share), SETTLE_CYCLES_LEAST, SETTLE_CYCLES))
 
 
 def prepare_case(sim, settings, ndiv, vhold, divider):
@@ -187,12 +179,16 @@ def corner_params(settings, cases, points, blocks, delay, span=()):
     return params
 
 
-def print_figures(figures):
+def print_figures(figures, reasons=None):
+    """Every finite figure as "name = value"; the others are named with their reason,
+    so that a row that reads one fails as not measured."""
+    reasons = reasons or {}
     for name, value in figures.items():
         if np.isfinite(value):
             print(f"{name} = {value:.6g}")
         else:
-            print(f"{name} not printed: the run never stayed within {LOCK_LIMIT_PPM:g} ppm")
+            why = reasons.get(name, f"the run never stayed within {LOCK_LIMIT_PPM:g} ppm")
+            print(f"{name} not printed: {why}")
 
 
 def chain_run(sim, settings, case):
@@ -296,7 +292,7 @@ def model_bench(settings, sim, pool):
                "corner's parameters: the search's first trial band with the ring scaled to a share of the "
                "target, bisected to the share at which the race turns fast, with the earliest and latest first "
                "FB edge that the divider run measured over the RSTB phases")
-    return figures
+    return figures, {}
 
 
 # ---- the loop bench ---------------------------------------------------------------
@@ -318,8 +314,9 @@ def loop_bench(settings, sim, pool):
     figures["divider_delay_ns"] = chain["delay"] * 1e9
     figures["ring_duty_pct"] = chain["ring_duty"] * 100
 
-    # corrector alone, for the locked runs' preset
+    # corrector alone, for the locked runs' preset, and the blocks' supply meters there
     nodes = capacitor_nodes(Path(settings["SIGNOFF_NETLIST"]).read_text(), "dcc")
+    meters = settings["meters"]
 
     def corrector():
         sim.run("corrector", corrector_deck(settings, "corrector", chain["ring_hz"], chain["ring_duty"],
@@ -332,21 +329,24 @@ def loop_bench(settings, sim, pool):
         reference = chain["first_fb"] - offset * 1e-12 - chain["ref_lag"]
         stop_ns = (chain["first_fb"] + (LOCKED_CYCLES - 0.5) * PERIOD) * 1e9 + 1.0
         name = f"locked_{'p' if offset > 0 else 'm'}{abs(offset):.0f}"
-        saves = ["v(ref)", "v(fb)", "v(vctrl)", "v(xpll.xcore.xlf.n1)", "i(vdd)"]
+        saves = ["v(ref)", "v(fb)", "v(vctrl)", "v(xpll.xcore.xlf.n1)", "i(vdd)", "v(clk_ser)"]
+        saves += [f"i(v.xpll.{meter})" for meter in meters.values()]
         saves += [f"v(xpll.xdcc.{node})" for node in nodes]
         sim.run(name, whole_deck(settings, name, main_case["band"], main_case["vctrl"], stop_ns,
-                                 reference, saves, presets))
-        return name, waves.read_wrdata(run / f"{name}.txt", WHOLE_NAMES + [f"dcc_{node}" for node in nodes])
+                                 reference, saves, presets, top="top_metered.spice"))
+        names = WHOLE_NAMES + [f"idd_{cell}" for cell in meters] + [f"dcc_{node}" for node in nodes]
+        return name, waves.read_wrdata(run / f"{name}.txt", names)
 
     # the filter with every load on VCTRL, and the ring's own input capacitance for the
     # settling runs' behavioural ring, from the block measurements
     filters = blocks.result()["filter"]
-    c_ring = filters["ring_input_f"]
-    figures["ring_input_pf"] = c_ring * 1e12
+    ring_input = (filters["ring_input_f"], filters["ring_input_a"])
+    figures["ring_input_pf"] = ring_input[0] * 1e12
+    figures["ring_input_pa"] = ring_input[1] * 1e12
 
     def settle(name, case, vctrl, late_ns, cycles, narrow_cycles=None):
         text = sim.run(name, settling_deck(settings, name, case, vctrl, late_ns, cycles, chain["delay"],
-                                           c_ring, narrow_cycles))
+                                           ring_input, narrow_cycles))
         data = waves.read_wrdata(run / f"{name}.txt", SETTLE_NAMES)
         # ngspice reports a stop condition as an interrupted run, so a short run
         # must show the condition
@@ -367,8 +367,7 @@ def loop_bench(settings, sim, pool):
         figures["band_n10"] = low_case["band"]
         figures["vctrl_n10"] = low_case["vctrl"]
         figures["gain_ratio_n10"] = loop_gain(low_case) / loop_gain(main_case)
-        settle_low = pool.submit(settle, "settle_n10", low_case, low_case["vctrl"], STEP_NS,
-                                 settle_cycles(low_case, main_case))
+        settle_low = pool.submit(settle, "settle_n10", low_case, low_case["vctrl"], STEP_NS, SETTLE_CYCLES)
 
     # filter, then the locked runs
     c_vctrl, c_n1 = filters["c2_f"], filters["c1_f"]
@@ -380,8 +379,10 @@ def loop_bench(settings, sim, pool):
                f"serializer load, fed at {chain['ring_hz'] / 1e9:.4f} GHz and the ring's "
                f"{chain['ring_duty'] * 100:.1f} % duty; presets {', '.join(nodes)} for the locked runs")
     locked_data = [(offset, future.result()) for offset, future in zip(LOCKED_OFFSETS_PS, locked_runs)]
-    figures |= locked_figures([(offset, data) for offset, (_, data) in locked_data],
-                              main_case["curve"], 20, c_vctrl, c_n1, vdd)
+    measured, refused = locked_figures([(offset, data) for offset, (_, data) in locked_data],
+                                       main_case["curve"], 20, c_vctrl, c_n1, vdd)
+    figures |= measured
+    reasons = {"power_mw": "; ".join(refused)} if refused else {}
     for offset, (name, data) in locked_data:
         start, stop = waves.count_window(edges(data, vdd)[0], LOCKED_CYCLES, PERIOD)
         shift = max(waves.mean_shift(data["time"], data[f"dcc_{node}"], start, stop, PERIOD)
@@ -390,21 +391,28 @@ def loop_bench(settings, sim, pool):
         provenance(settings, name, f"whole transistor deck from robgear, every block on transistors, "
                    f"reference set {offset:+.0f} ps ahead of the first FB edge "
                    f"({figures[f'offset_{name[7:]}_ps']:+.0f} ps at the PFD), band {main_case['band']}, "
-                   f"N 20, VCTRL {main_case['vctrl']:.4f} V, corrector preset from the corrector run")
+                   f"N 20, VCTRL {main_case['vctrl']:.4f} V, corrector preset from the corrector run, "
+                   f"a 0 V meter in each block's supply (top_metered.spice)")
 
     def record_settle(name, case, result, lock, spe):
         measured = settle_figures(result, vdd)
+        tag = name[7:]
         figures[lock] = measured["lock_ppm"]
         figures[spe] = measured["spe_ps"]
-        figures[f"settled_{name[7:]}_us"] = measured["settled_us"]
+        figures[f"offset_{tag}_ps"] = measured["offset_ps"]
+        figures[f"drift_{tag}_ps"] = measured["drift_ps"]
+        figures[f"settled_{tag}_us"] = measured["settled_us"]
         behavioural_provenance(settings, name, case, chain["delay"],
                                f"{measured['step_ns']:.3f} ns phase step at the PFD from VCTRL "
-                               f"{case['vctrl']:.4f} V, narrow gear")
+                               f"{case['vctrl']:.4f} V, narrow gear, {SETTLE_CYCLES} cycles, read over "
+                               f"the last {waves.LOCK_CYCLES}")
+        return measured["drift_ps"]
 
     settle_data = settle_main.result()
-    record_settle("settle_n20", main_case, settle_data, "lock_error_ppm", "spe_ps")
+    drifts = [record_settle("settle_n20", main_case, settle_data, "lock_error_ppm", "spe_ps")]
     if low_case is not None:
-        record_settle("settle_n10", low_case, settle_low.result(), "lock_n10_ppm", "spe_n10_ps")
+        drifts.append(record_settle("settle_n10", low_case, settle_low.result(), "lock_n10_ppm", "spe_n10_ps"))
+    figures["spe_drift_ps"] = waves.worst(drifts, max)
 
     # the model on the same phase step
     cases = {ndiv: case for ndiv, case in ((20, main_case), (10, low_case)) if case is not None}
@@ -423,7 +431,7 @@ def loop_bench(settings, sim, pool):
                            "phase error in the narrow gear, "
                            f"stopped at {gear_data['time'][-1] * 1e6:.2f} us, {GEAR_NARROW_CYCLES} "
                            f"cycles after GEAR last returned narrow or at the {GEAR_CYCLES}-cycle cap")
-    return figures
+    return figures, reasons
 
 
 BENCHES = {"model": model_bench, "loop": loop_bench}
@@ -437,14 +445,14 @@ def main(argv):
     sim = Simulator(settings["dir"])
     with ThreadPoolExecutor(max_workers=8) as pool:
         try:
-            figures = BENCHES[argv[1]](settings, sim, pool)
+            figures, reasons = BENCHES[argv[1]](settings, sim, pool)
         except BaseException:
             sim.stop()
             raise
     for name, seconds in sorted(sim.cpu.items()):
         figures[f"{name}_cpu_s"] = seconds
     figures["cpu_s"] = sum(sim.cpu.values())
-    print_figures(figures)
+    print_figures(figures, reasons)
     return 0
 
 

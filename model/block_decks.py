@@ -249,14 +249,17 @@ destroy all""")
 
 
 def ring_input_deck(settings):
-    """The ring alone with its bias, driven at VCTRL by a small signal at the filter's
-    zero, on the band and VCTRL of the filter decks."""
+    """The ring alone with its bias, at the band and VCTRL of the filter decks: the dc
+    current that it draws from VCTRL, and its input at the filter's zero."""
     return deck_head(settings, "the ring's input capacitance") + f"""
 {logic_sources(settings, band_bits(FILTER_BAND))}
 {bias_block({"ib_vco"})}
 Vac vctrl 0 dc {FILTER_VCTRL} ac 1
 xvco vdd 0 vctrl b0 b1 b2 b3 b4 ib_vco p1 p2 p3 vco
 .control
+op
+let leak = -i(vac)
+echo "ring_leak $&leak"
 ac lin 1 {FILTER_HZ:g} {FILTER_HZ:g}
 let current = -i(vac)
 let ireal = real(current)

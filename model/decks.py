@@ -19,9 +19,10 @@ TUNE_CYCLES = 10
 SEARCH_CYCLES = 6
 
 # settling runs, in reference cycles
+# The zero's time constant is 1.1 to 1.3 us and the step's tail lasts about five of
+# them, so the 50 cycles that the lock and phase rows read end 6.4 us after the step.
 STEP_NS = 1.0
-SETTLE_CYCLES = 150
-SETTLE_CYCLES_LEAST = 100
+SETTLE_CYCLES = 320
 GEAR_STEP_NS = 8.0
 # the gear run stops this many cycles after GEAR last returns narrow, or at the cap
 GEAR_NARROW_CYCLES = 90
@@ -47,12 +48,12 @@ CORRECTOR_BALANCE = {"avg": 1 / 3}
 
 # ---- deck pieces ------------------------------------------------------------
 
-def deck_head(settings, title, klu=False):
+def deck_head(settings, title, klu=False, top="top.spice"):
     options = "method=trap klu" if klu else "method=trap"
     return f"""* {title}
 .include {settings['SIGNOFF_HEADER']}
 .include {settings['SIGNOFF_NETLIST']}
-.include top.spice
+.include {top}
 .option {options}
 Vdd vdd 0 {settings['vdd']}
 
@@ -179,11 +180,15 @@ Cw_vco_out vco_out 0 10f
 
 # ---- settling runs: behavioural ring and dividers ---------------------------
 
-def behavioural_ring(settings, curve, ndiv, vctrl, first_ns, delay, c_input):
-    """The stand-in for ring and dividers, its first divided edge at first_ns and the
-    transistor ring's input capacitance c_input on VCTRL."""
+def behavioural_ring(settings, curve, ndiv, vctrl, first_ns, delay, ring_input):
+    """The stand-in for ring and dividers, its first divided edge at first_ns, and the
+    transistor ring's input on VCTRL: ring_input holds its capacitance and the dc
+    current that it draws from VCTRL."""
+    c_input, i_input = ring_input
     if not (np.isfinite(c_input) and c_input > 0):
         raise BenchError(f"the ring's input capacitance {c_input!r} F is not a capacitance")
+    if not (np.isfinite(i_input) and abs(i_input) < 1e-6):
+        raise BenchError(f"the ring's input current {i_input!r} A is not a gate's leakage")
     volts, freqs = np.array(curve, dtype=float).T
     divided = freqs / ndiv
     # d_osc rises at half a cycle; its edge then passes the delay buffer and half the
@@ -197,7 +202,7 @@ def behavioural_ring(settings, curve, ndiv, vctrl, first_ns, delay, c_input):
     text = (ROOT / "benches/vco_div_behav.spice").read_text()
     fill = {"{volts}": " ".join(f"{v:.4f}" for v in volts), "{freqs}": " ".join(f"{f:.6e}" for f in divided),
             "{phase}": f"{(360 * (0.5 - lead)) % 360:.4f}", "{delay}": f"{buffer:.4e}", "{vdd}": str(settings["vdd"]),
-            "{c_input}": f"{c_input:.4e}"}
+            "{c_input}": f"{c_input:.4e}", "{i_input}": f"{i_input:.4e}"}
     for key, value in fill.items():
         if key not in text:
             raise BenchError(f"benches/vco_div_behav.spice has no {key} to fill")
@@ -205,7 +210,7 @@ def behavioural_ring(settings, curve, ndiv, vctrl, first_ns, delay, c_input):
     return text
 
 
-def settling_deck(settings, name, case, vctrl, late_ns, cycles, delay, c_input, narrow_cycles=None):
+def settling_deck(settings, name, case, vctrl, late_ns, cycles, delay, ring_input, narrow_cycles=None):
     """A settling run of `cycles` reference cycles, or one that stops narrow_cycles after
     GEAR last returns narrow."""
     vdd = settings["vdd"]
@@ -220,7 +225,8 @@ Cnarrow narrow_time 0 1n
 Rnarrow narrow_time 0 1e12
 """
         stop = f"stop when v(narrow_time) > {narrow_cycles * PERIOD * 1e6:.4f}\n"
-    behav = behavioural_ring(settings, case["curve"], case["ndiv"], vctrl, REF_START_NS + late_ns, delay, c_input)
+    behav = behavioural_ring(settings, case["curve"], case["ndiv"], vctrl, REF_START_NS + late_ns, delay,
+                             ring_input)
     return deck_head(settings, f"loop bench: {name} run, behavioural ring and dividers") + behav + f"""
 {logic_sources(settings, {"hold": 0, "frc": 0, "frcv": 0})}
 Vfix fix 0 {vdd}
@@ -246,8 +252,10 @@ wrdata {name}.txt v(ref) v(fb) v(vctrl) v(va) v(gear)
 """
 
 
-def whole_deck(settings, name, band, vctrl, stop_ns, reference, saves, presets=None, repeat=PERIOD):
-    """The whole PLL from robgear's top, its reference edges from `reference` on."""
+def whole_deck(settings, name, band, vctrl, stop_ns, reference, saves, presets=None, repeat=PERIOD,
+               top="top.spice"):
+    """The whole PLL from robgear's top (or its metered copy), its reference edges from
+    `reference` on."""
     vdd = settings["vdd"]
     levels = m_bits() | band_bits(band) | {"hold": 0, "frc": 0, "frcv": 0, "clr": 0}
     source = (f"Vref ref_src 0 pulse(0 {vdd} {reference * 1e9:.5f}n 100p 100p 9.9n {repeat * 1e9:.6g}n)\n"
@@ -262,7 +270,7 @@ def whole_deck(settings, name, band, vctrl, stop_ns, reference, saves, presets=N
     for node, volts in (presets or {}).items():
         initial += f" v(xpll.xdcc.{node})={volts:.5f}"
     step = f"{WHOLE_STEP_PS}p"
-    return deck_head(settings, f"loop bench: {name} run, whole transistor deck", klu=True) + f"""
+    return deck_head(settings, f"loop bench: {name} run, whole transistor deck", klu=True, top=top) + f"""
 {stdcells(settings)}
 {logic_sources(settings, levels)}
 Vfix fix 0 {vdd}

@@ -293,16 +293,19 @@ def measure_filter(sim, settings):
     r_wide, c1_wide, _ = filter_point(text, "wide")
     if abs(c1_wide / c1 - 1) > 0.05:
         raise BenchError(f"filter: C1 reads {c1:.4g} F narrow and {c1_wide:.4g} F wide")
-    ring_input = waves.ring_input_capacitance(sim.run("block_ring_input", decks.ring_input_deck(settings)))
+    text = sim.run("block_ring_input", decks.ring_input_deck(settings))
+    ring_input = waves.ring_input_capacitance(text)
+    ring_leak = waves.ring_input_current(text)
     sim.run("block_gear_step", decks.gear_step_deck(settings, ring_input))
     data = waves.read_wrdata(folder / "block_gear_step.txt", ["vctrl", "n1", "gear", "gearb"])
     step = gear_step(data["time"], data["vctrl"], data["gear"], settings["vdd"] / 2, GEAR_SETTLE_S)
     provenance(settings, "block_filter", f"transistor lf with every block on VCTRL (bias, cp_main and cp_wide "
                f"off, vwin, vco on band {decks.FILTER_BAND}), AC at VCTRL {decks.FILTER_VCTRL} V at each gear's "
                f"zero; gear step with the same loads, the ring as its input capacitance "
-               f"({ring_input * 1e12:.3f} pF from block_ring_input), the lsi's drivers forced wide to narrow")
+               f"({ring_input * 1e12:.3f} pF from block_ring_input, which also gives its dc input "
+               f"current, {ring_leak * 1e12:.3g} pA), the lsi's drivers forced wide to narrow")
     return {"filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2, "r_wide_ohm": r_wide, "gear_step_v": step,
-                       "ring_input_f": ring_input}}
+                       "ring_input_f": ring_input, "ring_input_a": ring_leak}}
 
 
 # ---- ring noise ---------------------------------------------------------------------------------

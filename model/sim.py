@@ -114,6 +114,57 @@ def prepare(settings):
     top = (ROOT / "circuits/robgear.spice").read_text().splitlines()
     settings["top"] = "\n".join(line for line in top if not LEAF_INCLUDE.match(line)) + "\n"
     (run / "top.spice").write_text(settings["top"])
+    metered, settings["meters"] = supply_meters(settings["top"])
+    (run / "top_metered.spice").write_text(metered)
+
+
+def supply_meters(text):
+    """The top level with a 0 V meter in the supply of every leaf block.
+
+    Each leaf instance in the top's subcircuits gets its own supply net behind a source
+    whose + node is the block's side, so that the meter reads a drawn current negative,
+    as the deck's supply source does. Nothing else changes, so the circuit is the same.
+    Returns the text and {cell: the meter's path below the outermost subcircuit}.
+    """
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    defined = {line.split()[1].lower() for line in lines if line.lower().startswith(".subckt ")}
+    out, meters, placed, subckt = [], {}, {}, None
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            subckt = words[1].lower()
+        elif words and words[0].lower() == ".ends":
+            subckt = None
+        elif subckt and words and words[0].lower().startswith("x"):
+            instance = words[0].lower()
+            nodes = [word for word in words[1:] if "=" not in word]
+            cell = nodes[-1].lower()
+            if cell in defined:
+                placed[cell] = (subckt, instance)
+            else:
+                if nodes[0].lower() != "vdd":
+                    raise BenchError(f"{subckt}: {words[0]} does not take VDD as its first port")
+                if cell in meters:
+                    raise BenchError(f"{cell} is placed twice in the top level, so its meter is not one block's")
+                out.append(f"Vmeter_{instance} vdd_{instance} VDD 0")
+                line = " ".join([words[0], f"vdd_{instance}"] + words[2:])
+                meters[cell] = (subckt, f"vmeter_{instance}")
+        out.append(line)
+    if not meters:
+        raise BenchError("the top level has no leaf block to meter")
+
+    def prefix(name):
+        if name not in placed:
+            return ""
+        parent, instance = placed[name]
+        return prefix(parent) + instance + "."
+
+    return "\n".join(out) + "\n", {cell: prefix(where) + name for cell, (where, name) in meters.items()}
 
 
 # ---- netlist reading --------------------------------------------------------

@@ -101,12 +101,42 @@ def frequency_error_ppm(divided, period, cycles=50):
     return (cycles * period / span - 1.0) * 1e6
 
 
-def static_phase_error(reference, divided, period, cycles=50):
-    """Mean |divided edge - reference edge| over the last `cycles` reference edges."""
-    _, errors = phase_errors(reference, divided, period)
-    if len(errors) < cycles:
-        raise WaveError(f"{len(errors)} paired edges, need {cycles}")
-    return float(np.mean(np.abs(errors[-cycles:])))
+def settled_window(reference, divided, period, cycles=50):
+    """The signed phase errors at the last `cycles` reference edges, each edge paired.
+
+    A window with an unpaired reference edge in it (a lost or extra divided edge)
+    fails, because the mean offset is only defined over consecutive cycles.
+    """
+    reference = np.asarray(reference, dtype=float)
+    if len(reference) < cycles:
+        raise WaveError(f"{len(reference)} reference edges, need {cycles}")
+    times, errors = phase_errors(reference, divided, period)
+    last = reference[-cycles:]
+    if len(times) < cycles or not np.array_equal(times[-cycles:], last):
+        raise WaveError(f"a reference edge of the last {cycles} has no divided edge beside it")
+    return last, errors[-cycles:]
+
+
+def offset_and_drift(times, errors):
+    """Mean of the signed errors, and their drift across the span: the slope of a
+    straight line fitted to them times the span."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if len(times) < 3 or len(times) != len(errors):
+        raise WaveError("an offset and its drift need three errors or more, one a time")
+    slope = np.polyfit(times - times[0], errors, 1)[0]
+    return float(np.mean(errors)), float(slope * (times[-1] - times[0]))
+
+
+def window_frequency_ppm(times, errors, period):
+    """Mean frequency error of the divided clock from the first to the last edge of a
+    window of paired edges, in ppm, positive when it runs fast."""
+    times = np.asarray(times, dtype=float)
+    divided = times + np.asarray(errors, dtype=float)
+    cycles = len(times) - 1
+    if cycles < 1:
+        raise WaveError("a frequency needs two edges")
+    return (cycles * period / (divided[-1] - divided[0]) - 1.0) * 1e6
 
 
 def count_window(reference, cycles, period):
@@ -325,6 +355,17 @@ def ring_input_capacitance(text, frequency=FILTER_HZ):
     return iimag / (2 * np.pi * frequency)
 
 
+def ring_input_current(text):
+    """The dc current that the ring draws from VCTRL, from the same run's operating point.
+
+    Its input is a gate, so a microampere or more is a short, not leakage, and fails.
+    """
+    current, = log_values(text, "ring_leak", 1, "ring_input run")
+    if abs(current) >= 1e-6:
+        raise BenchError(f"ring_input run: the ring draws {current:.3g} A from VCTRL, not a gate's leakage")
+    return current
+
+
 def ring_frequency(time, value, vdd, skip, cycles):
     """Mean frequency over `cycles` periods, after `skip` rising edges of start-up."""
     rising = crossings(time, value, vdd / 2)
@@ -354,13 +395,23 @@ def edges(data, vdd):
 
 
 def settle_figures(data, vdd):
-    """Frequency and phase error over the last LOCK_CYCLES, and when the loop settled."""
+    """The settled window's offset, its drift and frequency error, and when the loop settled.
+
+    The window is the run's last LOCK_CYCLES reference cycles. The offset is the signed
+    mean of FB's edge less REF's there (positive when FB is late), its drift the line
+    fitted through them across the window, and the frequency error FB's mean over the
+    same edges.
+    """
     reference, divided = edges(data, vdd)
     settled = settle_time(divided, PERIOD, LOCK_CYCLES, LOCK_LIMIT_PPM)
     _, errors = phase_errors(reference, divided, PERIOD)
+    times, window = settled_window(reference, divided, PERIOD, LOCK_CYCLES)
+    offset, drift = offset_and_drift(times, window)
     return {
-        "lock_ppm": abs(frequency_error_ppm(divided, PERIOD, LOCK_CYCLES)),
-        "spe_ps": static_phase_error(reference, divided, PERIOD, LOCK_CYCLES) * 1e12,
+        "lock_ppm": abs(window_frequency_ppm(times, window, PERIOD)),
+        "spe_ps": abs(offset) * 1e12,
+        "offset_ps": offset * 1e12,
+        "drift_ps": abs(drift) * 1e12,
         "settled_us": settled * 1e6 if settled is not None else float("nan"),
         "step_ns": errors[0] * 1e9,
     }
@@ -388,7 +439,7 @@ def gear_figures(data, vdd):
 
 # ---- whole transistor deck ----------------------------------------------------
 
-WHOLE_NAMES = ["ref", "fb", "vctrl", "n1", "idd"]
+WHOLE_NAMES = ["ref", "fb", "vctrl", "n1", "idd", "clk_ser"]
 CHAIN_NAMES = ["vco", "half", "fb", "ref"]
 
 
@@ -433,13 +484,61 @@ def final_values(data, names):
     return values, shift
 
 
+# supply power by block, in the groups of the datasheet
+POWER_GROUPS = {
+    "ring_bias": ("bias", "vco", "vco_buf"),
+    "pumps_filter": ("pfd", "cp_main", "cp_wide", "lf", "lsi", "vwin"),
+    "dividers": ("div2_tspc", "div5to10"),
+    "corrector_buffer": ("dcc", "clkbuf"),
+}
+# the blocks' powers must add up to the supply's
+POWER_SUM_TOLERANCE = 0.01
+
+
+def clock_figures(time, clock, vdd, start, stop):
+    """Rising edges of a clock in [start, stop), and its duty over the whole cycles there
+    (NaN under two edges)."""
+    rising = crossings(time, clock, vdd / 2)
+    falling = crossings(time, clock, vdd / 2, rising=False)
+    inside = rising[(rising >= start) & (rising < stop)]
+    share = duty(inside, falling) if len(inside) >= 2 else float("nan")
+    return len(inside), share
+
+
+def block_powers(data, vdd, start, stop, total):
+    """Each block's mean supply power from its own meter (`idd_CELL`), and the groups'.
+
+    Every block of POWER_GROUPS needs its meter, and together they must give the
+    supply's own power, so that a meter left out or on the wrong net fails.
+    """
+    powers = {}
+    for cells in POWER_GROUPS.values():
+        for cell in cells:
+            if f"idd_{cell}" not in data:
+                raise WaveError(f"no supply meter for {cell}")
+            powers[cell] = mean_power(data["time"], data[f"idd_{cell}"], vdd, start, stop)
+    extra = sorted(name[4:] for name in data if name.startswith("idd_") and name[4:] not in powers)
+    if extra:
+        raise WaveError(f"supply meters of blocks in no power group: {', '.join(extra)}")
+    if abs(sum(powers.values()) - total) > POWER_SUM_TOLERANCE * abs(total):
+        raise WaveError(f"the blocks draw {sum(powers.values()) * 1e3:.4f} mW, the supply "
+                        f"{total * 1e3:.4f} mW")
+    groups = {group: sum(powers[cell] for cell in cells) for group, cells in POWER_GROUPS.items()}
+    return powers, groups
+
+
 def locked_figures(runs, curve, ndiv, c_vctrl, c_n1, vdd):
-    """Count, correction sign, fit and power of the locked runs.
+    """Count, correction sign, fit, the serializer clock and power of the locked runs.
 
     runs holds (offset in ps, waveforms) for each run; the offset is positive when the
-    reference leads, so the divided clock is late.
+    reference leads, so the divided clock is late. Power counts only while CLK_SER
+    runs at the output frequency: in every run its rising edges in the window must be
+    ndiv a reference cycle, within one. Otherwise power_mw is NaN, and the second list
+    returned says why.
     """
-    figures, charges, counts, fits, powers = {}, [], [], [], []
+    figures, charges, counts, fits, powers, refused = {}, [], [], [], [], []
+    expected = ndiv * LOCKED_CYCLES
+    by_block = None
     for offset, data in runs:
         reference, divided = edges(data, vdd)
         start, stop = count_window(reference, LOCKED_CYCLES, PERIOD)
@@ -454,8 +553,19 @@ def locked_figures(runs, curve, ndiv, c_vctrl, c_n1, vdd):
         figures[f"net_charge_{tag}_fc"] = charge * 1e15
         figures[f"fb_fit_{tag}_pct"] = fits[-1]
         figures[f"power_{tag}_mw"] = powers[-1] * 1e3
+        clock_edges, share = clock_figures(data["time"], data["clk_ser"], vdd, start, stop)
+        figures[f"clk_ser_edges_{tag}"] = clock_edges
+        figures[f"clk_ser_duty_{tag}_pct"] = share * 100
+        if abs(clock_edges - expected) > 1:
+            refused.append(f"CLK_SER gave {clock_edges} rising edges in the {tag} run's window, not {expected}")
+        blocks, groups = block_powers(data, vdd, start, stop, powers[-1])
+        if powers[-1] >= max(powers):
+            by_block = blocks, groups
     figures["count_error"] = worst(counts, max)
     figures["correction_sign"] = correction_sign(charges, CHARGE_FLOOR)
     figures["fb_fit_pct"] = worst([abs(fit) for fit in fits], max)
-    figures["power_mw"] = worst(powers, max) * 1e3
-    return figures
+    blocks, groups = by_block
+    figures |= {f"power_{cell}_mw": power * 1e3 for cell, power in blocks.items()}
+    figures |= {f"power_group_{group}_mw": power * 1e3 for group, power in groups.items()}
+    figures["power_mw"] = float("nan") if refused else worst(powers, max) * 1e3
+    return figures, refused

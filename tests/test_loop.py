@@ -37,16 +37,27 @@ def settling_data(cycles, errors, ppm=0.0):
             "vctrl": np.full_like(time, 0.56), "va": np.zeros_like(time), "gear": np.zeros_like(time)}
 
 
-def test_settle_figures_known_error_and_phase():
+@pytest.mark.parametrize("offset", [40e-12, -40e-12])
+def test_settle_figures_known_offset_drift_and_error(offset):
     cycles = 120
-    data = settling_data(cycles, np.full(cycles + 1, 40e-12), ppm=60.0)
+    data = settling_data(cycles, np.full(cycles + 1, offset), ppm=5.0)
     figures = waves.settle_figures(data, VDD)
-    assert figures["lock_ppm"] == pytest.approx(60.0, abs=1.0)
-    # the mean phase error of the last 50 edges grows from the offset by the drift
-    drift = np.arange(cycles + 1) * PERIOD * (1 / (1 + 60e-6) - 1)
-    expected = np.mean(np.abs(40e-12 + drift[-50:])) * 1e12
-    assert figures["spe_ps"] == pytest.approx(expected, abs=0.5)
-    assert figures["settled_us"] == pytest.approx(0.0, abs=1e-3)
+    # a ring 5 ppm fast walks FB 0.1 ps a cycle earlier
+    walk = np.arange(cycles + 1) * PERIOD * (1 / (1 + 5e-6) - 1)
+    assert figures["offset_ps"] == pytest.approx((offset + np.mean(walk[-50:])) * 1e12, abs=0.2)
+    assert figures["spe_ps"] == pytest.approx(abs(figures["offset_ps"]), rel=1e-9)
+    assert figures["drift_ps"] == pytest.approx(49 * PERIOD * 5e-6 * 1e12, rel=0.02)
+    assert figures["lock_ppm"] == pytest.approx(5.0, abs=0.5)
+    # settled from the first divided edge, which an early FB puts one period in
+    assert figures["settled_us"] <= PERIOD * 1e6 + 1e-3
+
+
+def test_settle_figures_read_only_the_last_fifty_cycles():
+    cycles = 120
+    errors = np.where(np.arange(cycles + 1) < cycles - 50, -300e-12, 25e-12)
+    figures = waves.settle_figures(settling_data(cycles, errors), VDD)
+    assert figures["offset_ps"] == pytest.approx(25.0, abs=0.2)
+    assert figures["drift_ps"] == pytest.approx(0.0, abs=0.2)
 
 
 def test_settle_figures_see_a_late_settling():
@@ -117,23 +128,36 @@ def test_gear_needs_its_gear_signal():
 C_VCTRL, C_N1 = 0.95e-12, 28e-12
 
 
-def locked_data(offset_ps, charge, share=0.0, power=3e-3, ref0=13e-9):
-    """Ten locked cycles: FB late by offset_ps, a ring `share` slow, `charge` onto the filter."""
+# each block's share of the supply power in the synthetic runs
+BLOCK_SHARES = {cell: 1 / 13 for cells in waves.POWER_GROUPS.values() for cell in cells}
+
+
+def locked_data(offset_ps, charge, share=0.0, power=3e-3, ref0=13e-9, clock_period=1e-9, clock_high=0.5e-9):
+    """Ten locked cycles: FB late by offset_ps, a ring `share` slow, `charge` onto the
+    filter, CLK_SER at clock_period, and `power` shared evenly by the blocks' meters."""
     time = np.arange(0, ref0 + 9.5 * PERIOD + 1e-9, STEP)
     reference = ref0 + np.arange(10) * PERIOD
     divided = ref0 + offset_ps * 1e-12 + np.arange(12) * PERIOD * (1 + share)
     ramp = np.clip((time - (ref0 - PERIOD / 2)) / (10 * PERIOD), 0, 1)
     # the charge lands on C1 alone; VCTRL ends at the same voltage
-    return {"time": time, "ref": clock(time, reference), "fb": clock(time, divided),
+    data = {"time": time, "ref": clock(time, reference), "fb": clock(time, divided),
             "vctrl": np.full_like(time, 0.60), "n1": 0.60 + ramp * charge / C_N1,
-            "idd": np.full_like(time, -power / VDD)}
+            "idd": np.full_like(time, -power / VDD),
+            "clk_ser": np.zeros_like(time)}
+    if clock_period:
+        data["clk_ser"] = clock(time, np.arange(0.3e-9, time[-1], clock_period), high=clock_high, edge=40e-12)
+    for cell, part in BLOCK_SHARES.items():
+        data[f"idd_{cell}"] = np.full_like(time, -part * power / VDD)
+    return data
 
 
 CURVE = [(0.3, 0.90e9), (0.6, 1.00e9), (0.9, 1.10e9)]
 
 
 def locked(runs):
-    return waves.locked_figures(runs, CURVE, 20, C_VCTRL, C_N1, VDD)
+    figures, refused = waves.locked_figures(runs, CURVE, 20, C_VCTRL, C_N1, VDD)
+    assert np.isfinite(figures["power_mw"]) == (not refused)
+    return figures
 
 
 def test_locked_figures_known_charge_and_sign():
@@ -182,6 +206,45 @@ def test_locked_figures_fit_sees_a_ring_one_percent_slow():
                       (-300.0, locked_data(-300.0, -20e-15))])
     assert figures["fb_fit_pct"] == pytest.approx(100 * (1 - 1 / 1.01), rel=1e-3)
     assert figures["fb_fit_p300_pct"] < 0
+
+
+def test_locked_figures_serializer_clock_and_power_by_block():
+    figures = locked([(300.0, locked_data(300.0, 20e-15, clock_high=0.45e-9)),
+                      (-300.0, locked_data(-300.0, -20e-15))])
+    assert figures["clk_ser_edges_p300"] == 200 and figures["clk_ser_edges_m300"] == 200
+    assert figures["clk_ser_duty_p300_pct"] == pytest.approx(45.0, abs=0.1)
+    assert figures["clk_ser_duty_m300_pct"] == pytest.approx(50.0, abs=0.1)
+    assert figures["power_vco_mw"] == pytest.approx(3.0 / 13, rel=1e-3)
+    assert figures["power_group_dividers_mw"] == pytest.approx(2 * 3.0 / 13, rel=1e-3)
+    assert figures["power_group_pumps_filter_mw"] == pytest.approx(6 * 3.0 / 13, rel=1e-3)
+
+
+@pytest.mark.parametrize("period", [0, 2e-9, 0.98e-9])
+def test_locked_figures_refuse_power_without_the_output_clock(period):
+    runs = [(300.0, locked_data(300.0, 20e-15, clock_period=period)), (-300.0, locked_data(-300.0, -20e-15))]
+    figures, refused = waves.locked_figures(runs, CURVE, 20, C_VCTRL, C_N1, VDD)
+    assert np.isnan(figures["power_mw"])
+    assert len(refused) == 1 and "p300" in refused[0]
+    # the other run's clock still counts its edges
+    assert figures["clk_ser_edges_m300"] == 200
+
+
+def test_locked_figures_block_powers_must_add_up():
+    data = locked_data(300.0, 20e-15)
+    data["idd_vco"] = data["idd_vco"] * 1.5
+    with pytest.raises(waves.WaveError, match="the blocks draw"):
+        locked([(300.0, data), (-300.0, locked_data(-300.0, -20e-15))])
+
+
+@pytest.mark.parametrize("change", ["missing", "extra"])
+def test_locked_figures_need_every_block_meter_and_no_other(change):
+    data = locked_data(300.0, 20e-15)
+    if change == "missing":
+        del data["idd_dcc"]
+    else:
+        data["idd_pll"] = np.zeros_like(data["time"])
+    with pytest.raises(waves.WaveError, match="meter"):
+        locked([(300.0, data), (-300.0, locked_data(-300.0, -20e-15))])
 
 
 def test_locked_figures_refuse_a_short_run():
@@ -273,6 +336,18 @@ def test_ring_input_capacitance_refuses_a_bad_line_or_a_leak(text):
         waves.ring_input_capacitance(text)
 
 
+@pytest.mark.parametrize("current", [3.5e-12, -2e-13])
+def test_ring_input_current_from_the_operating_point(current):
+    assert waves.ring_input_current(f"ring_leak {current:.6e}\n") == pytest.approx(current, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["", "ring_leak\n", "ring_leak 1e-12 2e-12\n", "ring_leak 2e-6\n",
+                                  "ring_leak nan\n", "ring_leak 1e-12\nring_leak 1e-12\n"])
+def test_ring_input_current_refuses_a_bad_line_or_a_short(text):
+    with pytest.raises(sim.BenchError):
+        waves.ring_input_current(text)
+
+
 def blocks_on_vctrl(text):
     """Cells of the instances whose nodes include VCTRL."""
     cells = set()
@@ -313,20 +388,23 @@ def test_filter_decks_carry_every_block_on_vctrl():
 CURVE = [(0.4, 0.9e9), (0.6, 1.0e9), (0.8, 1.1e9)]
 
 
-def test_behavioural_ring_carries_the_input_capacitance():
-    text = decks.behavioural_ring({"vdd": VDD}, CURVE, 20, 0.6, 6.0, 0.5e-9, 0.386e-12)
+def test_behavioural_ring_carries_the_ring_input():
+    text = decks.behavioural_ring({"vdd": VDD}, CURVE, 20, 0.6, 6.0, 0.5e-9, (0.386e-12, 2.5e-12))
     assert "Cin VCTRL VSS 3.8600e-13" in text.splitlines()
+    assert "Iin VCTRL VSS 2.5000e-12" in text.splitlines()
     assert "{" not in text
     settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "vdd": VDD}
     case = {"curve": CURVE, "ndiv": 20}
-    deck = decks.settling_deck(settings, "settle_n20", case, 0.6, 1.0, 100, 0.5e-9, 0.386e-12)
+    deck = decks.settling_deck(settings, "settle_n20", case, 0.6, 1.0, 100, 0.5e-9, (0.386e-12, -1e-13))
     assert "Cin VCTRL VSS 3.8600e-13" in deck.splitlines()
+    assert "Iin VCTRL VSS -1.0000e-13" in deck.splitlines()
 
 
-@pytest.mark.parametrize("c_input", [0.0, -0.386e-12, float("nan")])
-def test_behavioural_ring_refuses_a_capacitance_that_is_not_one(c_input):
+@pytest.mark.parametrize("ring_input", [(0.0, 0.0), (-0.386e-12, 0.0), (float("nan"), 0.0),
+                                        (0.386e-12, 2e-6), (0.386e-12, float("nan"))])
+def test_behavioural_ring_refuses_an_input_that_is_not_a_gate(ring_input):
     with pytest.raises(sim.BenchError):
-        decks.behavioural_ring({"vdd": VDD}, CURVE, 20, 0.6, 6.0, 0.5e-9, c_input)
+        decks.behavioural_ring({"vdd": VDD}, CURVE, 20, 0.6, 6.0, 0.5e-9, ring_input)
 
 
 NETLIST = """* cells
@@ -359,6 +437,39 @@ def test_instance_cells_of_the_core():
     assert "pfd" in cells and "lf" in cells and "vco" not in cells
 
 
+TOP = """* top
+.subckt core VDD VSS A B
+xbias VDD VSS B bias
+xpump VDD VSS A B
++ pump w=2
+.ends core
+.subckt chip VDD VSS A
+xcore VDD VSS A b core
+xring VDD VSS A ring
+Rload A VSS 1k
+.ends chip
+"""
+
+
+def test_supply_meters_give_every_leaf_its_own_supply():
+    text, meters = sim.supply_meters(TOP)
+    assert meters == {"bias": "xcore.vmeter_xbias", "pump": "xcore.vmeter_xpump", "ring": "vmeter_xring"}
+    lines = text.splitlines()
+    assert "Vmeter_xpump vdd_xpump VDD 0" in lines
+    assert "xpump vdd_xpump VSS A B pump w=2" in lines
+    assert "xcore VDD VSS A b core" in lines and "Rload A VSS 1k" in lines
+    # the real top: every leaf of robgear metered once
+    top = (Path(__file__).resolve().parents[1] / "circuits/robgear.spice").read_text()
+    _, meters = sim.supply_meters(top)
+    assert set(meters) == {cell for cells in waves.POWER_GROUPS.values() for cell in cells}
+
+
+@pytest.mark.parametrize("change", ["xring VSS VDD A ring", "xring VDD VSS A bias"])
+def test_supply_meters_refuse_a_block_they_can_not_meter(change):
+    with pytest.raises(sim.BenchError):
+        sim.supply_meters(TOP.replace("xring VDD VSS A ring", change))
+
+
 def test_final_values_and_their_last_shift():
     time = np.linspace(0, 100e-9, 1001)
     # the early move is settling that is over; the last two tenths differ by 2 mV
@@ -389,16 +500,11 @@ def test_codes_are_binary_lsb_first():
     assert decks.m_bits() == {"m0": 0, "m1": 1, "m2": 0, "m3": 1}
 
 
-def test_loop_gain_and_settling_length():
+def test_loop_gain_from_the_curve_at_the_lock_point():
     slow = {"curve": [(0.4, 0.95e9), (0.6, 1.00e9), (0.8, 1.05e9)], "vctrl": 0.5, "ndiv": 20}
     hot = {"curve": [(0.4, 0.4625e9), (0.6, 0.50e9), (0.8, 0.5375e9)], "vctrl": 0.5, "ndiv": 10}
     assert bench.loop_gain(slow) == pytest.approx(250e6 / 20)
     assert bench.loop_gain(hot) == pytest.approx(187.5e6 / 10)
-    # 1.5 times the gain settles in two thirds of the cycles, a colder loop gets no more
-    assert bench.settle_cycles(hot, slow) == round(decks.SETTLE_CYCLES / 1.5)
-    assert bench.settle_cycles(slow, hot) == decks.SETTLE_CYCLES
-    hotter = dict(hot, ndiv=2)
-    assert bench.settle_cycles(hotter, slow) == decks.SETTLE_CYCLES_LEAST
 
 
 def test_loop_gain_refuses_a_flat_curve():

@@ -64,11 +64,44 @@ def test_phase_error_sign_follows_the_late_clock():
     assert np.allclose(swapped, -150e-12, atol=1e-13)
 
 
-def test_static_phase_error_is_the_mean_magnitude():
+@pytest.mark.parametrize("offset", [60e-12, -60e-12])
+def test_settled_window_keeps_the_sign_of_a_real_offset(offset):
     reference = np.arange(80) * PERIOD
-    divided = reference + np.where(np.arange(80) % 2, 100e-12, -300e-12)
-    assert waves.static_phase_error(reference, divided, PERIOD, 50) == pytest.approx(200e-12, rel=1e-6)
+    # a tail of the other sign before the window must not cancel the offset
+    divided = reference + offset + np.where(np.arange(80) < 30, -2 * offset, 0.0)
+    times, errors = waves.settled_window(reference, divided, PERIOD, 50)
+    assert np.array_equal(times, reference[-50:])
+    mean, drift = waves.offset_and_drift(times, errors)
+    assert mean == pytest.approx(offset, rel=1e-6)
+    assert drift == pytest.approx(0.0, abs=1e-18)
 
+
+@pytest.mark.parametrize("slope", [0.1e-12, -0.1e-12])
+def test_offset_and_drift_of_a_settling_tail(slope):
+    times = np.arange(50) * PERIOD
+    errors = 20e-12 + slope * np.arange(50)
+    mean, drift = waves.offset_and_drift(times, errors)
+    assert mean == pytest.approx(20e-12 + slope * 24.5, rel=1e-6)
+    assert drift == pytest.approx(slope * 49, rel=1e-6)
+
+
+def test_offset_and_drift_need_errors():
+    with pytest.raises(waves.WaveError):
+        waves.offset_and_drift([0.0, PERIOD], [1e-12, 2e-12])
+
+
+def test_settled_window_refuses_a_lost_edge():
+    reference = np.arange(80) * PERIOD
+    divided = np.delete(reference + 10e-12, 60)
+    with pytest.raises(waves.WaveError, match="no divided edge"):
+        waves.settled_window(reference, divided, PERIOD, 50)
+
+
+@pytest.mark.parametrize("ppm", [80.0, -80.0])
+def test_window_frequency_has_size_and_sign(ppm):
+    times = np.arange(50) * PERIOD
+    errors = times / (1 + ppm * 1e-6) - times
+    assert waves.window_frequency_ppm(times, errors, PERIOD) == pytest.approx(ppm, rel=1e-6)
 
 def test_phase_errors_skip_a_missing_edge_instead_of_shifting():
     reference = np.arange(20) * PERIOD

@@ -23,6 +23,7 @@ and logic inputs come from sources behind 1 kOhm and 20 fF, as in the loop bench
 | filter.r_ohm, c1_f, c2_f | block_filter | AC at VCTRL at 150 kHz, narrow gear, of lf with the bias block, cp_main and cp_wide (UP and DN low), vwin and the ring on band 16, all at 0.6 V |
 | filter.r_wide_ohm | block_filter | the same at 600 kHz, wide gear |
 | filter.ring_input_f | block_ring_input | AC at VCTRL of the ring alone with its bias, band 16, 0.6 V, 150 kHz; the gear step and the loop bench's behavioural ring carry it |
+| filter.ring_input_a | block_ring_input | the dc current that the same ring draws from VCTRL at its operating point (the fine path's gate leakage, 52.5 pA at tt); the loop bench's behavioural ring draws it |
 | filter.gear_step_v | block_ring_input, block_gear_step | lf on a free VCTRL at 0.6 V with both pumps off, vwin and the ring's input capacitance (AC of the ring alone at 150 kHz, block_ring_input) on it, while the indicator's drivers, forced, take GEAR from wide to narrow, read 1 ns after the GEAR edge |
 | divider.first_cycles | block_divider | div2_tspc and div5to10 fed at each N's target through an inverter, RSTB released at 16 evenly spread phases of the input cycle at N = 10 and 20 and 2 opposite ones at the other N, input cycles from RSTB to the first FB edge. The loop bench runs 2 phases at N = 10 and 20 only, for its search |
 | noise.* | vco_noise | the vco_noise deck on the judged netlist, its files read through the vco_noise bench's own functions |
