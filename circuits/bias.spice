@@ -28,13 +28,13 @@ XMO4 IB_DCC VPB VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u 
 XMO5 IB_WIN VPB VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * window and hold taps
-* 24 units of 12.6 kOhm (4 uA), cut 8.5 / 6.5 / 1 / 8 for 0.775, 0.45 and 0.40 V
-* at 1.2 V. The taps are ratios of VDD and move 5 % with the supply. VWHI sits
-* above the 0.75 V window top so that it never flags a loop that has locked one
-* band step above VHOLD (0.73 V at 1.14 V) and still lies under the pump's
-* compliance at every supply (0.81 V at 1.26 V).
-XRD1 VDD VWHI VSS rppd w=0.5u l=204u b=0
-XRD2 VWHI VREF VSS rppd w=0.5u l=156u b=0
+* 24 units of 12.6 kOhm (4 uA) in all, 199.5 / 160.5 / 24 / 192 um long, for
+* 0.784, 0.45 and 0.40 V at 1.2 V. The taps are ratios of VDD and move 5 % with
+* the supply. VWHI is 0.745 V at 1.14 V, so HI releases 14 mV above a loop locked
+* one band step over VHOLD (0.725 V) even at ff, 125 C, where the hysteresis is
+* widest, and 0.824 V at 1.26 V, still under the pump's compliance.
+XRD1 VDD VWHI VSS rppd w=0.5u l=199.5u b=0
+XRD2 VWHI VREF VSS rppd w=0.5u l=160.5u b=0
 XRD3 VREF VWLO VSS rppd w=0.5u l=24u b=0
 XRD4 VWLO VSS VSS rppd w=0.5u l=192u b=0
 

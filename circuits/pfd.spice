@@ -80,7 +80,9 @@ Xqb q qb vdd vss pfd_inv wn=0.3u wp=0.6u
 
 * wide NMOS in the first stage: narrow pulses must settle before they end
 Xsplit q x vdd vss pfd_inv wn=3u wp=4u
-Xtrue x t vdd vss pfd_inv wn=1.5u wp=3u
+* t falls while the pass gate's PMOS lifts c, which lags most at ss in the cold,
+* so the NMOS is 1.25u to meet it
+Xtrue x t vdd vss pfd_inv wn=1.25u wp=3u
 Xpass x c vdd vss pfd_pass wn=1.5u wp=3u
 
 * latch at a quarter of the drivers

@@ -37,8 +37,9 @@ XMHD HOUT1 HDIO VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XMHE HOUT2 HOUT1 VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMHF HOUT2 IB_WIN VSS VSS sg13_lv_nmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * hysteresis
-* While HI is high a weak extra source holds HOUT1 up, so VCTRL must drop
-* about 3 mV below VWHI before HI falls.
+* While HI is high a weak extra source holds HOUT1 up, so VCTRL must drop 2.4
+* to 4.7 mV before HI falls. At ff, 125 C HOUT2 sits 60 to 150 mV under VDD
+* before the decision, so XMHS already conducts and HI asserts about 2 mV early.
 XMHH HOUT1 HDIO HHYS VDD sg13_lv_pmos w=0.15u l=1.1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMHS HHYS HOUT2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMHN HI HOUT2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

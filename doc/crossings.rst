@@ -9,7 +9,7 @@ low supply, and passives against transistors. Each block's shortest bench was ru
 once at four crossings, outside CI, with ``signoff sim`` on a scratch copy of the
 tree whose limits file lists these corners in place of slow and fast (and the
 ``pfd_min_pulse_slow`` row moved to ``ss_cold``). All figures are from the
-schematics.
+schematics, except the ring's at ss_rc_bcs, which are from the extracted ring.
 
 .. list-table::
    :header-rows: 1
@@ -45,12 +45,40 @@ are the mended ones, and the tables give their figures. The ring still fails at
 ss with best-case passives, which is listed as open (see below).
 
 - The window comparators' taps were fixed voltages, so at ff_rc_wcs the upper trip
-  point left its row's band. The taps are now fractions of VDD (see
-  ``doc/notes/vwin-supply-taps.md``).
+  point left its row's band. The taps are now fractions of VDD (note "vwin: trip
+  points move with the supply").
 - The VHOLD follower settled the held filter in 0.242 us at ss_cold, against the
   0.2 us of ``hold_settle``: the constant-gm bias gives its least current there. Its
-  tail and mirror are 1.6 times wider, and the hold settles in 0.178 us (see
-  ``doc/notes/bias-vhold-slew.md``).
+  tail and mirror are 1.6 times wider, and the hold settles in 0.178 us (note
+  "VHOLD follower too slow at the slow corner").
+
+Two more figures met their rows with too little in hand, and were mended so that
+each keeps a tenth of its row's span at every corner and crossing:
+
+- HI released at 0.730 V at ff_hot_low, against the 0.725 V floor of
+  ``vwin_trip_high``. VWHI is now 0.654 of VDD instead of 0.646, and the lowest
+  release is 0.739 V (note "vwin: HI release close to its floor at ff, 125 C,
+  1.14 V").
+- The PFD's skew was 9.52 ps at ss_cold, against the 10 ps of ``pfd_skew``. The
+  aligner's true-path inverter has a narrower NMOS, and the skew is 2.2 ps at most
+  (note "pfd: aligner skew close to its row at ss, -40 C").
+
+The bias, window, hold, PFD and indicator figures below come from these circuits.
+The ss_cold and ff_hot_low runs were made in the project tree, and the passives'
+crossings in a scratch copy whose limits file adds the four crossings of the table
+above as corners, next to tt, slow and fast:
+
+.. code-block:: sh
+
+   signoff sim signoff/robgear.toml vwin bias hold pfd lsi --corner slow --at temp=-40 --out /tmp/crossb/crossings/ss_cold -j 2
+   signoff sim signoff/robgear.toml vwin bias hold pfd lsi --corner fast --at temp=125 --at vdd=1.14 --out /tmp/crossb/crossings/ff_hot_low -j 2
+   # scratch copy
+   signoff sim signoff/robgear.toml vwin bias hold pfd lsi --corner ff_rc_wcs --at temp=-40 --out /tmp/crossb/crossings/ff_rc_wcs -j 2
+   signoff sim signoff/robgear.toml vwin bias hold pfd lsi --corner ss_rc_bcs --at temp=125 --out /tmp/crossb/crossings/ss_rc_bcs -j 2
+
+``--corner`` judges every row at the corner it names, so ``pfd_min_pulse_slow``
+(150 ps, a row of the slow corner alone) reads as missed at ff_rc_wcs with 137.5 ps.
+That figure is held by ``pfd_min_pulse`` there.
 
 Bias, window comparators and hold
 ---------------------------------
@@ -89,10 +117,10 @@ Bias, window comparators and hold
      - 0.377, 0.380
      - ``vwin_trip_low`` 0.30 to 0.43
    * - upper trip points (V)
-     - 0.734, 0.737
-     - 0.730, 0.734
-     - 0.809, 0.814
-     - 0.732, 0.736
+     - 0.743, 0.746
+     - 0.739, 0.743
+     - 0.819, 0.824
+     - 0.741, 0.745
      - ``vwin_trip_high`` 0.725 to 0.85
    * - hold margin (mV)
      - 48.6
@@ -103,11 +131,11 @@ Bias, window comparators and hold
    * - hold settling (us)
      - 0.178
      - 0.055
-     - 0.078
+     - 0.079
      - 0.098
      - ``hold_settle`` <= 0.2
    * - VCTRL under HOLD (mV)
-     - 0.0009
+     - 0.0010
      - 0.0020
      - 0.0014
      - 0.0020
@@ -126,34 +154,34 @@ PFD, indicator and dividers
      - ss_rc_bcs
      - row
    * - least UP or DN pulse (ps)
-     - 251.0
-     - 169.7
-     - 136.4
-     - 258.9
+     - 253.3
+     - 171.0
+     - 137.5
+     - 261.2
      - ``pfd_min_pulse`` 120 to 300
    * - output skew (ps)
-     - 9.52
-     - 4.00
-     - 3.68
-     - 7.72
+     - 2.18
+     - 2.15
+     - 0.53
+     - 1.35
      - ``pfd_skew`` <= 10
    * - gain, worst of four offsets
-     - 1.149
-     - 1.162
-     - 1.104
+     - 1.148
      - 1.156
+     - 1.101
+     - 1.154
      - ``pfd_gain`` 0.8 to 1.25
    * - indicator threshold (%)
-     - 5.55
-     - 5.49
+     - 5.57
+     - 5.40
      - 5.18
      - 5.45
      - ``lsi_threshold`` 3 to 7.5
    * - attack / decay (us)
-     - 0.208 / 1.10
-     - 0.085 / 0.361
-     - 0.194 / 1.08
-     - 0.090 / 0.391
+     - 0.206 / 1.13
+     - 0.085 / 0.362
+     - 0.192 / 1.10
+     - 0.089 / 0.393
      - ``lsi_attack`` <= 0.3, ``lsi_decay`` <= 3
    * - force and clear checks
      - 1, 1
@@ -174,7 +202,11 @@ PFD, indicator and dividers
      - 740
      -
 
-The PFD's skew at ss_cold, 9.52 ps, is the closest of these to its row.
+The divider figures are from the first run, since div2_tspc and div5to10 have not
+changed. The indicator's figures differ from the first run by up to 0.09 points of
+threshold and 0.03 us of decay. The lsi bench at ff_hot_low on the circuits before
+the tap and aligner changes gives exactly the figures above, so the difference is
+older than these changes.
 
 Pumps and ring
 --------------
@@ -233,7 +265,8 @@ three ends.
      - -88.9
      - ``reference_spur`` <= -35
 
-The ring, worst over the four temperature and supply ends:
+The ring's schematic on its second pass, with VWHI still at 0.646 of VDD, worst
+over the four temperature and supply ends:
 
 .. list-table::
    :header-rows: 1
@@ -276,15 +309,82 @@ The ring, worst over the four temperature and supply ends:
      - ``osc_gain_ratio`` 0.8 to 1.2
 
 ss_cold with its ends is the slow corner at -40 C, so its gain ratio is the
-same miss that ``signoff/pending`` lists for the corner. The crossing of ss
-devices with best-case passives fails three more ring rows, and it is not
-mended. In the heat (125 C, 1.14 V) band 0 overlaps band 1 by only 9.6 % and
-band 1 reaches 0.99 steps above VHOLD. In the cold at 1.26 V band 0 already runs
-at 0.522 GHz at VWLO, so no band gives 0.5 GHz inside the window: there the osc
+same miss that ``signoff/pending`` lists for the corner. On the schematic the
+crossing of ss devices with best-case passives failed three more ring rows. In
+the heat (125 C, 1.14 V) band 0 overlapped band 1 by only 9.6 % and band 1
+reached 0.99 steps above VHOLD. In the cold at 1.26 V band 0 already ran at
+0.522 GHz at VWLO, so no band gave 0.5 GHz inside the window: there the osc
 bench's post-processing stops with "band 0 does not reach 0.5 GHz", and N = 10
 cannot lock. Lower resistors raise the constant-gm part of the unit current as
-1/R^2 but the fine current only as 1/R (``doc/vco.md``), so the bands spread.
-The crossing is listed in ``signoff/pending`` as ``crossing_ss_rc_bcs``.
+1/R^2 but the fine current only as 1/R ("vco: banded ring oscillator"), so the
+bands spread. The crossing is listed in ``signoff/pending`` as
+``crossing_ss_rc_bcs``.
+
+Ring at ss with best-case passives, extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The osc bench was run on the drawn ring's extraction (every bench's netlist of
+the ring), with the circuits of this page, in the scratch copy. The osc rows name
+both temperature and both supply ends, so the one command runs all four, each
+with ss devices and res, cap and hbt at bcs:
+
+.. code-block:: sh
+
+   signoff sim signoff/robgear.toml osc --corner ss_rc_bcs --samples 0 --out /tmp/crossb/crossings/osc_ss_rc_bcs -j 2
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - -40 C, 1.14 V
+     - -40 C, 1.26 V
+     - 125 C, 1.14 V
+     - 125 C, 1.26 V
+     - row
+   * - lowest band at VWLO (GHz)
+     - 0.420
+     - **0.511**
+     - 0.381
+     - 0.418
+     - ``osc_range_low`` <= 0.5
+   * - highest band at VWHI (GHz)
+     - 1.279
+     - 1.464
+     - **1.229**
+     - 1.410
+     - ``osc_range_high`` >= 1.0, ``osc_f_high_margin`` >= 1.25
+   * - least overlap (%)
+     - 31.5
+     - 32.1
+     - 11.5
+     - 18.7
+     - ``osc_overlap`` >= 10
+   * - least reach (steps)
+     - 1.49
+     - 1.31
+     - 1.16
+     - 1.12
+     - ``osc_reach`` >= 1.1
+   * - gain ratio
+     - 1.127
+     - not measured
+     - **1.525**
+     - 0.895
+     - ``osc_gain_ratio`` 0.8 to 1.2
+
+In the cold at 1.26 V band 0 still runs above 0.5 GHz at VWLO, so N = 10 cannot
+lock there. That end's post-processing stops with "band 0 does not reach 0.5 GHz
+from 0.42 to 1.10 V" before the gain ratio, and signoff reports every osc row of
+the crossing as not measured. The column's other figures are the lines that it
+printed before it stopped. In the heat at 1.14 V the gain ratio is 1.525, beyond
+the slow corner's 1.464 that ``osc_gain_ratio`` lists as open, and the top band
+gives 1.229 GHz, under the project's 1.25 GHz margin (open at slow as well) but
+over the specification's 1.0 GHz.
+
+Overlap and reach are met at all four ends on the extracted ring. Both are read
+against the window ends, so the higher VWHI helps them. The same run at 125 C,
+1.14 V with the earlier tap (VWHI 0.7365 V) gave an overlap of 9.7 % and a reach
+of 1.13 steps. The ring is not mended here.
 
 Duty-cycle corrector
 --------------------
