@@ -60,20 +60,22 @@ XMBN   PF     TMB    PR  VSS sg13_lv_nmos w=8u    l=0.13u ng=4 as=2.72p ad=2.72p
 * of the band current at every code. Every leg has its own rppd in the
 * source, 2 kOhm for 11 fingers, about 0.1 V at tt, against the legs'
 * flicker on NSUM.
-* The weights in band fingers are 40 (floor), 10, 21, 43, 90 and 190. The
-* floor was 53 until the ring was drawn: extracted, band 0 at the window
-* bottom ran at 0.53 to 0.54 GHz at -40 C, 1.26 V (the drawing's junctions are
-* smaller than the schematic's), and 13 fingers less take it back under 0.5
-* GHz at the cost of 1 % at the top band. The two
-* upper bits carry more than binary (88 and 176), which speeds the top band
-* at ss and 1.14 V, where the ring is slowest, and costs only overlap that
-* the middle bands have to spare. The floor has 7.5 fine units, which
-* widens the low bands, whose ring gain is lowest. The switches are 8 um for
-* 11 band fingers.
+* The weights in band fingers are 34 (floor), 10, 21, 43, 90 and 190. The
+* floor was 53 on the schematic. Extracted, band 0 at the window bottom ran at
+* 0.53 GHz at -40 C, 1.26 V (the drawing's junctions are smaller than the
+* schematic's), so it went to 40, and at ss with bcs passives still at 0.511
+* GHz there, so it is now 34 (0.486 GHz). Each cut raises the low bands' Kvco
+* against their frequency. The two upper bits carry more than binary (88 and
+* 176), which speeds the top band at ss and 1.14 V, where the ring is slowest,
+* and costs only overlap that the middle bands have to spare. The fine floor
+* (7.5 units, 30 fingers) widens the low bands, whose ring gain is lowest. It
+* was not cut with the band floor, because band 0 overlaps band 1 by only
+* 11.5 % at ss, bcs, 125 C, 1.14 V (4.9 % with 28 fingers). The switches are
+* 8 um for 11 band fingers.
 * Headroom at ss, -40 C, 1.14 V, band 31, VCTRL at the window top: legs VSD
 * 0.31 V against a VDSAT of 0.21 V, switch drop 0.21 V, NSUM 0.52 V.
-XRB0   VDD    SB0    VSS     rppd         w=3.636u  l=7.4u b=0
-XML0   NL0    PF     SB0 VDD sg13_lv_pmos w=60u    l=1u    ng=40  as=20.4p  ad=20.4p  ps=120.7u pd=120.7u
+XRB0   VDD    SB0    VSS     rppd         w=3.091u  l=7.4u b=0
+XML0   NL0    PF     SB0 VDD sg13_lv_pmos w=51u    l=1u    ng=34  as=17.34p ad=17.34p ps=102.7u pd=102.7u
 XRL0   VDD    SL0    VSS     rppd         w=3.75u   l=13.6u b=0
 XFL0   NL0    NF     SL0 VDD sg13_lv_pmos w=45u    l=1u    ng=30  as=15.3p  ad=15.3p  ps=90.68u pd=90.68u
 XMS0   NSUM   VSS    NL0 VDD sg13_lv_pmos w=40u    l=0.13u ng=10  as=13.6p  ad=13.6p  ps=80.68u pd=80.68u

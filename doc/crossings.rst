@@ -8,8 +8,9 @@ though every corner passes: slow devices in the cold, fast devices in the heat a
 low supply, and passives against transistors. Each block's shortest bench was run
 once at four crossings, outside CI, with ``signoff sim`` on a scratch copy of the
 tree whose limits file lists these corners in place of slow and fast (and the
-``pfd_min_pulse_slow`` row moved to ``ss_cold``). All figures are from the
-schematics, except the ring's at ss_rc_bcs, which are from the extracted ring.
+``pfd_min_pulse_slow`` row moved to ``ss_cold``). The figures of the blocks other
+than the ring are from the schematics. The ring's come from the schematic in its
+first table and from the extracted ring in the two after it.
 
 .. list-table::
    :header-rows: 1
@@ -41,8 +42,9 @@ schematics, except the ring's at ss_rc_bcs, which are from the extracted ring.
      - bcs
 
 Two crossings failed when first run and were mended; the circuits in the tree
-are the mended ones, and the tables give their figures. The ring still fails at
-ss with best-case passives, which is listed as open (see below).
+are the mended ones, and the tables give their figures. The ring's band 0 ran above
+0.5 GHz at ss with best-case passives, on the schematic and again on the extracted
+ring, and its band floor was lowered (see below).
 
 - The window comparators' taps were fixed voltages, so at ff_rc_wcs the upper trip
   point left its row's band. The taps are now fractions of VDD (note "vwin: trip
@@ -317,8 +319,8 @@ reached 0.99 steps above VHOLD. In the cold at 1.26 V band 0 already ran at
 bench's post-processing stops with "band 0 does not reach 0.5 GHz", and N = 10
 cannot lock. Lower resistors raise the constant-gm part of the unit current as
 1/R^2 but the fine current only as 1/R ("vco: banded ring oscillator"), so the
-bands spread. The crossing is listed in ``signoff/pending`` as
-``crossing_ss_rc_bcs``.
+bands spread. The extracted ring below still missed in the cold, and was mended
+there.
 
 Ring at ss with best-case passives, extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -330,7 +332,14 @@ with ss devices and res, cap and hbt at bcs:
 
 .. code-block:: sh
 
-   signoff sim signoff/robgear.toml osc --corner ss_rc_bcs --samples 0 --out /tmp/crossb/crossings/osc_ss_rc_bcs -j 2
+   signoff sim signoff/robgear.toml osc --corner ss_rc_bcs --samples 0 --out /tmp/floor/runs/a2_ss_rc_bcs -j 2
+
+With the band floor at 40 fingers, band 0 ran at 0.511 GHz at VWLO in the cold at
+1.26 V, so N = 10 could not lock there, and that end's post-processing stopped
+with "band 0 does not reach 0.5 GHz from 0.42 to 1.10 V" before the gain ratio.
+The floor is now 34 fingers (note "vco: band 0 above 0.5 GHz at ss with
+best-case passives"). Each cell gives the 34-finger ring's figure, then the
+40-finger ring's in parentheses:
 
 .. list-table::
    :header-rows: 1
@@ -342,49 +351,95 @@ with ss devices and res, cap and hbt at bcs:
      - 125 C, 1.26 V
      - row
    * - lowest band at VWLO (GHz)
-     - 0.420
-     - **0.511**
-     - 0.381
-     - 0.418
+     - 0.402 (0.420)
+     - 0.486 (**0.511**)
+     - 0.358 (0.381)
+     - 0.394 (0.418)
      - ``osc_range_low`` <= 0.5
    * - highest band at VWHI (GHz)
-     - 1.279
-     - 1.464
-     - **1.229**
-     - 1.410
+     - 1.272 (1.279)
+     - 1.456 (1.464)
+     - **1.225** (**1.229**)
+     - 1.405 (1.410)
      - ``osc_range_high`` >= 1.0, ``osc_f_high_margin`` >= 1.25
    * - least overlap (%)
-     - 31.5
-     - 32.1
-     - 11.5
-     - 18.7
+     - 31.6 (31.5)
+     - 27.6 (32.1)
+     - 11.5 (11.5)
+     - 18.6 (18.7)
      - ``osc_overlap`` >= 10
    * - least reach (steps)
-     - 1.49
-     - 1.31
-     - 1.16
-     - 1.12
+     - 1.50 (1.49)
+     - 1.25 (1.31)
+     - 1.17 (1.16)
+     - 1.28 (1.12)
      - ``osc_reach`` >= 1.1
    * - gain ratio
-     - 1.127
-     - not measured
-     - **1.525**
-     - 0.895
+     - **1.250** (1.127)
+     - 1.130 (not measured)
+     - **1.610** (**1.525**)
+     - 1.085 (0.895)
      - ``osc_gain_ratio`` 0.8 to 1.2
 
-In the cold at 1.26 V band 0 still runs above 0.5 GHz at VWLO, so N = 10 cannot
-lock there. That end's post-processing stops with "band 0 does not reach 0.5 GHz
-from 0.42 to 1.10 V" before the gain ratio, and signoff reports every osc row of
-the crossing as not measured. The column's other figures are the lines that it
-printed before it stopped. In the heat at 1.14 V the gain ratio is 1.525, beyond
-the slow corner's 1.464 that ``osc_gain_ratio`` lists as open, and the top band
-gives 1.229 GHz, under the project's 1.25 GHz margin (open at slow as well) but
-over the specification's 1.0 GHz.
+The specification's osc rows are met at all four ends. Two project rows are not,
+and both are open at the slow corner as well. The top band gives 1.225 GHz in the
+heat at 1.14 V, under the project's 1.25 GHz margin but over the specification's
+1.0 GHz. The gain ratio is 1.61 there and 1.25 in the cold at 1.14 V, because the
+lower floor leaves the fine current as it was and raises Kvco against the
+frequency at the bands kept for 0.5 GHz. Band 0 overlaps band 1 by 11.5 % in the
+heat at 1.14 V, unchanged, since that overlap depends on the fine floor and B0,
+not on the band floor. Reach in the heat at 1.26 V rose because band 2 now runs
+under 0.5 GHz at VHOLD, so band 1 is no longer kept for any lock point.
 
-Overlap and reach are met at all four ends on the extracted ring. Both are read
-against the window ends, so the higher VWHI helps them. The same run at 125 C,
-1.14 V with the earlier tap (VWHI 0.7365 V) gave an overlap of 9.7 % and a reach
-of 1.13 steps. The ring is not mended here.
+The osc bench at the other crossings, on the extracted ring, worst over the ends
+that each crossing's osc rows run. ss_cold and ff_hot_low are the slow and fast
+corners' devices and passives, so their figures are the -40 C ends of the slow
+corner and the 125 C ends of the fast corner, both supplies, from the corner run.
+ff_rc_wcs ran all four ends. Both runs were made in the scratch copy, whose
+extracted ring is the same file as the project's. The figures in parentheses
+are again the 40-finger ring's:
+
+.. code-block:: sh
+
+   signoff sim signoff/robgear.toml osc --corner tt,slow,fast --out /tmp/floor/runs/a2_corners -j 2
+   signoff sim signoff/robgear.toml osc --corner ff_rc_wcs --samples 0 --out /tmp/floor/runs/a2_ff_rc_wcs -j 2
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+     - ff_hot_low
+     - ff_rc_wcs
+     - row
+   * - lowest band at VWLO (GHz)
+     - 0.445 (0.474)
+     - 0.399 (0.420)
+     - 0.424 (0.446)
+     - ``osc_range_low`` <= 0.5
+   * - highest band at VWHI (GHz)
+     - **1.158** (**1.165**)
+     - 1.476 (1.483)
+     - 1.328 (1.336)
+     - ``osc_range_high`` >= 1.0, ``osc_f_high_margin`` >= 1.25
+   * - least overlap (%)
+     - 31.7 (30.0)
+     - 23.0 (23.0)
+     - 28.7 (29.0)
+     - ``osc_overlap`` >= 10
+   * - least reach (steps)
+     - 1.30 (1.29)
+     - 1.32 (1.28)
+     - 1.45 (1.45)
+     - ``osc_reach`` >= 1.1
+   * - gain ratio
+     - 1.07 to 1.08 (1.03 to 1.12)
+     - 0.98 to 1.01 (**0.79** to 0.97)
+     - 0.83 to 0.99 (0.82 to 0.97)
+     - ``osc_gain_ratio`` 0.8 to 1.2
+
+At ss_cold the top band stays under the 1.25 GHz margin (1.158 GHz), as at the
+slow corner, where ``osc_f_high_margin`` is open.
 
 Duty-cycle corrector
 --------------------

@@ -176,7 +176,9 @@ def tie(cell, kind, x0, x1):
         box(cell, "pSD", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
     n = int((x1 - x0 - 0.3) / 0.5)
     for i in range(n + 1):
-        xc = x0 + 0.15 + 0.08 + i * (x1 - x0 - 0.46) / max(1, n)
+        # centred on the grid: box() snaps each edge alone, and a centre off the grid
+        # can give a contact 0.165 um wide, which the DRC deck reads as a short bar
+        xc = snap(x0 + 0.15 + 0.08 + i * (x1 - x0 - 0.46) / max(1, n))
         box(cell, "Cont", xc - 0.08, y0 + 0.1, xc + 0.08, y0 + 0.26)
     box(cell, "Metal1", x0, y0 + 0.03, x1, y1 - 0.03)
 
@@ -423,7 +425,7 @@ def stage():
 PORTS = ["VDD", "VSS", "VCTRL", "B0", "B1", "B2", "B3", "B4", "IB_VCO", "P1", "P2", "P3"]
 
 # band legs: (band fingers, leg resistor w, fine fingers, fine resistor w, switch fingers)
-LEGS = [(40, 3.636, 30, 3.75, 10), (10, 0.9091, 4, 0.5, 2), (21, 1.909, 8, 1.0, 4),
+LEGS = [(34, 3.091, 30, 3.75, 10), (10, 0.9091, 4, 0.5, 2), (21, 1.909, 8, 1.0, 4),
         (43, 3.909, 16, 2.0, 8), (90, 8.182, 34, 4.25, 16), (190, 17.27, 71, 8.875, 32)]
 
 

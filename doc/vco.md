@@ -23,7 +23,7 @@ binary weight, and from a unit current that leans more to the constant-gm part.
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V |
-| VCTRL | in | loop filter voltage, gate of the fine-path NMOS; window from VWLO to VWHI of the bias block (0.40 to 0.775 V at 1.2 V) |
+| VCTRL | in | loop filter voltage, gate of the fine-path NMOS; window from VWLO to VWHI of the bias block (0.40 to 0.785 V at 1.2 V) |
 | B0..B4 | in | band code, B4 the MSB, higher code is faster |
 | IB_VCO | in | 10 uA from the bias block's constant-gm mirror, into an NMOS diode |
 | P1, P2, P3 | out | ring nodes 120 degrees apart; vco_buf takes P3 |
@@ -54,12 +54,11 @@ path is an NMOS (80 um / 1 um) over 880 Ohm of rppd, driven by VCTRL, into a
 
     I_NSUM = w_b I_unit + (w_f + 7.5) I_fine(VCTRL)
 
-where w_b counts the band units switched on (3.6 for the floor, 4.8 before the
-drawing) and w_f the fine
-units, nearly in proportion. Kvco / f_out is then the ring's d ln f / d ln I
-times the fine share's slope, nearly the same at every band. The 7.5 fine units
-of the floor, against 3.6 band units, widen the low bands, where the ring's own
-gain is lowest.
+where w_b counts the band units switched on (3.1 for the floor, 4.8 on the
+schematic) and w_f the fine units, nearly in proportion. Kvco / f_out is then the
+ring's d ln f / d ln I times the fine share's slope, nearly the same at every
+band. The 7.5 fine units of the floor, against 3.1 band units, widen the low
+bands, where the ring's own gain is lowest.
 
 The sum diode is three 732 um / 1 um devices in series, which have the W/L of
 one tail and nine times its gate area. The stack's body effect raises the tails'
@@ -75,15 +74,27 @@ falls. The mix leans to the constant-gm part so that band 31 at ss and 125 C
 runs as fast as at -40 C, and band 0 at ff runs no faster hot than cold.
 
 The band legs are built from fingers of 1.5 um / 1 um. The weights in fingers
-are 40 for the floor (53 until the ring was drawn: on the extracted ring band 0
-crossed 0.5 GHz at -40 C, 1.26 V, doc/notes/vco-band-floor-extracted.md) and 10,
-21, 43, 90 and 190 for B0 to B4, against 11, 22,
+are 34 for the floor and 10, 21, 43, 90 and 190 for B0 to B4, against 11, 22,
 44, 88 and 176 for binary. B0 is one finger short so that band 0 overlaps band 1
 at ss with low resistors. B3 and B4 carry extra current, which gives band 31
 about 6 % more band current than the first pass and costs overlap only at the
 steps to bands 8 and 16 (33 and 31 % at slow, 125 C, 1.14 V, where the other
 middle bands overlap by 45 to 80 %). The fine legs follow the same weights in
 fingers of their own.
+
+The floor had 53 fingers on the schematic. The extracted ring ran faster at its
+bottom, so band 0 crossed 0.5 GHz at the window bottom at -40 C, 1.26 V and the
+floor went to 40 (note "vco: band 0 above 0.5 GHz on the extracted ring"). At
+ss with best-case passives band 0 still ran at 0.511 GHz there, because the low
+resistors raise the unit current, and the floor is now 34 fingers, which puts it
+at 0.486 GHz (note "vco: band 0 above 0.5 GHz at ss with best-case passives").
+The price is the gain ratio. A lower band floor leaves the fine current as it
+was, so the band kept for 0.5 GHz carries a larger fine share and its Kvco rises
+against its frequency. On the extracted ring (osc bench) the worst ratio went
+from 1.46 to 1.47 at slow and from 1.53 to 1.61 at ss with bcs, 125 C, 1.14 V,
+and the top band lost 0.3 to 0.6 %. The fine floor could not follow in
+proportion, because band 0's span is the fine floor's, and band 0 overlaps band 1
+by only 11.5 % at ss with bcs, 125 C, 1.14 V (4.9 % with 28 fine fingers).
 
 Headroom is tightest at ss, -40 C, 1.14 V, band 31 at the window top: NSUM is
 0.52 V, the switches drop 0.21 V and the legs keep 0.31 V against a VDSAT of
@@ -136,10 +147,10 @@ needs at ss and 1.14 V.
 ## Results
 
 This section is the schematic's second pass, before the ring was drawn, with
-the band floor at 53 fingers. The drawn ring (`doc/vco_layout.md`) changed the
-floor to 40 fingers, and since then every bench simulates the extracted ring:
-its figures are in README's results table (CI run) and its extracted against
-schematic frequencies in `doc/vco_layout.md`.
+the band floor at 53 fingers. Every bench now simulates the extracted ring with
+the floor at 34 fingers. Its figures are in README's results table (CI run), at
+the range crossings in "Range crossings", and against the schematic in "vco
+layout: the drawn ring".
 
 From `signoff sim signoff/robgear.toml osc --corner tt,slow,fast` and, for the
 plain tt point, `signoff sim signoff/robgear.toml osc --corner tt --samples 0
@@ -187,7 +198,9 @@ the gain ratio 1.32. Lower resistors raise the constant-gm part of the unit
 current as 1/R^2 but the fine current only as 1/R, so the band steps grow
 against the fine span. Making B0 one finger lighter gave band 0 7 points more
 overlap at slow. At ss with bcs the fourth attempt read 11.0 %, and doubling the
-degeneration in the fifth took 1.4 points of that back.
+degeneration in the fifth took 1.4 points of that back. On the extracted ring
+with the 34-finger floor and VWHI at 0.654 of VDD, this crossing meets the
+range, overlap and reach rows at all four ends ("Range crossings").
 
 One osc row is not met on this schematic: `osc_gain_ratio`, from 0.72 at slow,
 -40 C, 1.26 V (0.79 at tt, 125 C, 1.26 V) to 1.27 at slow, 125 C, 1.14 V. At
@@ -233,4 +246,4 @@ samples took 1633 s of CPU, 60 s a run, and the plain tt point alone 54 s.
 | power_mw | vco supply power at the 1.0 GHz lock point |
 
 Since the window ends follow the supply, "the window top" of the f_high rows is
-VWHI: 0.736 V at 1.14 V and 0.814 V at 1.26 V.
+VWHI: 0.745 V at 1.14 V and 0.824 V at 1.26 V.

@@ -8,9 +8,12 @@ schematic writes 0.34 um, and at band 0 the extracted ring ran 5 % faster than t
 schematic (0.530 against 0.506 GHz at the window bottom, tt, -40 C, 1.26 V, ring
 bench, first drawing), so band 0 crossed 0.5 GHz there. Which of the two wins at
 which band was not separated further. The circuit was mended, not the drawing: the
-band floor went from 53 to 40 fingers, which puts band 0 back at 0.484 GHz at worst
+band floor went from 53 to 40 fingers, which put band 0 back at 0.484 GHz at worst
 (fast, -40 C, 1.26 V, osc bench in make signoff) and cost the top band 1 % (1.175
-against 1.165 GHz at slow, 125 C, 1.14 V, osc bench on the first drawing).
+against 1.165 GHz at slow, 125 C, 1.14 V, osc bench on the first drawing). At ss
+with best-case passives band 0 still ran at 0.511 GHz, so the floor is now 34
+fingers. Band 0 then runs at 0.486 GHz at worst at that crossing and 0.459 GHz at
+worst over the corners (osc bench on the extracted ring, "Range crossings").
 Every bench of signoff/robgear.toml now simulates the extracted ring.
 
 `layout/vco.py` draws the block from the kit's device cells (SG13_dev: nmos, pmos,
@@ -82,7 +85,7 @@ degeneration resistor: estimates by hand, not runs.
   and P2, P2 between P1 and P3, P3 between P2 and NSUM. Extracted, the three nodes
   carry the same wiring within 1 fF (table below).
 - The band legs are drawn common-centroid: each leg in four pieces (the floor's
-  40 fingers as 10, 10, 10 and 10; the top leg's 190 as 48, 48, 47 and 47), two in
+  34 fingers as 9, 9, 8 and 8; the top leg's 190 as 48, 48, 47 and 47), two in
   each of two rows, placed mirror-wise about the rows' centre and in the opposite
   order in the second row, so that every leg's centre is the centre of both rows
   and a gradient along or across the rows moves every leg alike. Two legs have an
@@ -100,11 +103,15 @@ The kit's DRC deck (KLayout, without density and antenna rules, as signoff runs
 it) found off-grid placements, lone vias' pads under the least area, a gate
 contact outside its poly at 0.13 um, and the capacitor strap too close to the
 plates' TopMetal1; all were mended in the script and the next run was clean
-(doc/notes/vco-layout-first-drc.md). LVS matched at the first run. The schematic
-changed in two places for the drawing: the two 140 um capacitors became eight of
-70 um (the kit's cell stops at 8 pF and a MIM plate at 5625 um2), and the band
-floor went from 53 to 40 fingers (above); the odd resistor widths are drawn on a
-10 nm grid (1.909 um as 1.91 um), inside LVS's 1 %.
+(note "vco: the first drawing's DRC"). The 34-finger floor later shortened a
+band-leg row so that one well-tie contact came out 0.165 um wide, which the deck
+reads as a contact bar. The tie's contacts are now centred on the grid (note
+"vco: a well-tie contact drawn 0.165 um wide"). LVS matched at the first run.
+The schematic changed in two places for the drawing: the two 140 um capacitors
+became eight of 70 um (the kit's cell stops at 8 pF and a MIM plate at 5625
+um2), and the band floor went from 53 to 40 and then 34 fingers (above). The odd
+resistor widths are drawn on a 10 nm grid (1.909 um as 1.91 um), inside LVS's
+1 %.
 
 ## The extracted netlist
 
@@ -114,7 +121,8 @@ layout/fingers.py joins each transistor's fingers into one finger repeated by m,
 which the kit's model simulates exactly as the separate fingers (220.8 fF of gate
 capacitance either way on a 96 um / 0.26 um NMOS at tt). Written with the total
 width and ng, as the schematic writes it, the model divides its fringe capacitance
-by ng and the ring ran 22 % fast (doc/notes/vco-extracted-fingers.md). signoff's
+by ng and the ring ran 22 % fast (note "vco: the extracted ring's fingers joined
+by ng ran 22 % fast"). signoff's
 pex check requires the joined netlist to match the schematic and to hold at least
 half of Magic's capacitance; it holds all of it.
 
@@ -122,20 +130,20 @@ half of Magic's capacitance; it holds all of it.
 
 <!-- figures: written by doc/vco_layout.py; edit the generator -->
 
-Made by make vco-compare on 2026-12-21. Written by doc/vco_layout.py.
+Made by make vco-compare on 2026-12-22. Written by doc/vco_layout.py.
 
-Ring frequency in GHz at tt, 27 C, 1.2 V, osc bench: the extracted ring (every bench's netlist) against the schematic, at the window bottom, VHOLD and the window top (0.400, 0.450 and 0.775 V); the schematic has no wire loads. A dash is a point the bench leaves out (VHOLD on a band that, or whose neighbour below, runs above 1.0 GHz at the window bottom already).
+Ring frequency in GHz at tt, 27 C, 1.2 V, osc bench: the extracted ring (every bench's netlist) against the schematic, at the window bottom, VHOLD and the window top (0.400, 0.450 and 0.785 V); the schematic has no wire loads. A dash is a point the bench leaves out (VHOLD on a band that, or whose neighbour below, runs above 1.0 GHz at the window bottom already).
 
 | band | VWLO extracted | VWLO schematic | VHOLD extracted | VHOLD schematic | VWHI extracted | VWHI schematic | extracted / schematic at VWHI |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.403 | 0.400 | 0.410 | 0.408 | 0.457 | 0.456 | 1.002 |
-| 4 | 0.530 | 0.538 | 0.537 | 0.547 | 0.592 | 0.612 | 0.968 |
-| 8 | 0.657 | 0.685 | 0.668 | 0.697 | 0.746 | 0.785 | 0.951 |
-| 16 | 0.916 | 0.973 | 0.931 | 0.990 | 1.033 | 1.103 | 0.936 |
-| 24 | 1.114 | 1.194 | - | - | 1.244 | 1.340 | 0.928 |
-| 31 | 1.254 | 1.352 | - | - | 1.388 | 1.504 | 0.923 |
+| 0 | 0.380 | 0.377 | 0.388 | 0.385 | 0.441 | 0.439 | 1.004 |
+| 4 | 0.516 | 0.522 | 0.523 | 0.531 | 0.579 | 0.596 | 0.971 |
+| 8 | 0.641 | 0.668 | 0.653 | 0.680 | 0.734 | 0.771 | 0.952 |
+| 16 | 0.903 | 0.959 | 0.918 | 0.975 | 1.024 | 1.093 | 0.937 |
+| 24 | 1.103 | 1.182 | - | - | 1.237 | 1.332 | 0.928 |
+| 31 | 1.244 | 1.341 | - | - | 1.383 | 1.498 | 0.923 |
 
-Wiring capacitance of the extracted ring (Magic, capacitance only) by node, to every other net, from the netlist that every bench simulates. signoff's vco.wiring_fF, the whole cell's, is 8833 fF; the cell's area is 216231 um2 (0.216 mm2).
+Wiring capacitance of the extracted ring (Magic, capacitance only) by node, to every other net, from the netlist that every bench simulates. signoff's vco.wiring_fF, the whole cell's, is 8830 fF; the cell's area is 216231 um2 (0.216 mm2).
 
 | node | what it is | wiring fF |
 |---|---|---|
@@ -147,7 +155,7 @@ Wiring capacitance of the extracted ring (Magic, capacitance only) by node, to e
 | xst3_s | stage 3 tail drain | 101.1 |
 | nsum | tail gates, sum diode | 1364.3 |
 | nf | fine legs' gates | 475.9 |
-| pf | band legs' gates, filter | 766.5 |
+| pf | band legs' gates, filter | 762.4 |
 | VCTRL | control input | 104.3 |
 
 Ports on the drawn cell (369.2 um x 585.8 um), each a Metal3 line ending at the top edge with its label and pin there, from build/gds/vco.gds:
@@ -171,9 +179,9 @@ Ports on the drawn cell (369.2 um x 585.8 um), each a Metal3 line ending at the 
 
 ## Design failures met on the way
 
-- doc/notes/vco-layout-first-drc.md: the first drawing's DRC.
-- doc/notes/vco-layout-ring-tracks.md: the ring nodes at the routing pitch
-  carried 100 fF each.
-- doc/notes/vco-extracted-fingers.md: the joined fingers ran 22 % fast.
-- doc/notes/vco-band-floor-extracted.md: band 0 above 0.5 GHz on the extracted
-  ring.
+- "vco: the first drawing's DRC".
+- "vco: the ring nodes' tracks at the routing pitch loaded each node with 100 fF".
+- "vco: the extracted ring's fingers joined by ng ran 22 % fast".
+- "vco: band 0 above 0.5 GHz on the extracted ring".
+- "vco: band 0 above 0.5 GHz at ss with best-case passives".
+- "vco: a well-tie contact drawn 0.165 um wide".
