@@ -379,10 +379,9 @@ def loop_bench(settings, sim, pool):
                f"serializer load, fed at {chain['ring_hz'] / 1e9:.4f} GHz and the ring's "
                f"{chain['ring_duty'] * 100:.1f} % duty; presets {', '.join(nodes)} for the locked runs")
     locked_data = [(offset, future.result()) for offset, future in zip(LOCKED_OFFSETS_PS, locked_runs)]
-    measured, refused = locked_figures([(offset, data) for offset, (_, data) in locked_data],
+    measured, reasons = locked_figures([(offset, data) for offset, (_, data) in locked_data],
                                        main_case["curve"], 20, c_vctrl, c_n1, vdd)
     figures |= measured
-    reasons = {"power_mw": "; ".join(refused)} if refused else {}
     for offset, (name, data) in locked_data:
         start, stop = waves.count_window(edges(data, vdd)[0], LOCKED_CYCLES, PERIOD)
         shift = max(waves.mean_shift(data["time"], data[f"dcc_{node}"], start, stop, PERIOD)

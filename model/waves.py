@@ -533,10 +533,10 @@ def locked_figures(runs, curve, ndiv, c_vctrl, c_n1, vdd):
     runs holds (offset in ps, waveforms) for each run; the offset is positive when the
     reference leads, so the divided clock is late. Power counts only while CLK_SER
     runs at the output frequency: in every run its rising edges in the window must be
-    ndiv a reference cycle, within one. Otherwise power_mw is NaN, and the second list
-    returned says why.
+    ndiv a reference cycle, within one. Otherwise power_mw is NaN. The second value
+    returned maps each NaN figure to the reason it has no value.
     """
-    figures, charges, counts, fits, powers, refused = {}, [], [], [], [], []
+    figures, charges, counts, fits, powers, refused, reasons = {}, [], [], [], [], [], {}
     expected = ndiv * LOCKED_CYCLES
     by_block = None
     for offset, data in runs:
@@ -556,6 +556,8 @@ def locked_figures(runs, curve, ndiv, c_vctrl, c_n1, vdd):
         clock_edges, share = clock_figures(data["time"], data["clk_ser"], vdd, start, stop)
         figures[f"clk_ser_edges_{tag}"] = clock_edges
         figures[f"clk_ser_duty_{tag}_pct"] = share * 100
+        if not math.isfinite(share):
+            reasons[f"clk_ser_duty_{tag}_pct"] = f"CLK_SER gave {clock_edges} rising edges in the window"
         if abs(clock_edges - expected) > 1:
             refused.append(f"CLK_SER gave {clock_edges} rising edges in the {tag} run's window, not {expected}")
         blocks, groups = block_powers(data, vdd, start, stop, powers[-1])
@@ -568,4 +570,6 @@ def locked_figures(runs, curve, ndiv, c_vctrl, c_n1, vdd):
     figures |= {f"power_{cell}_mw": power * 1e3 for cell, power in blocks.items()}
     figures |= {f"power_group_{group}_mw": power * 1e3 for group, power in groups.items()}
     figures["power_mw"] = float("nan") if refused else worst(powers, max) * 1e3
-    return figures, refused
+    if refused:
+        reasons["power_mw"] = "; ".join(refused)
+    return figures, reasons

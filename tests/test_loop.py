@@ -155,8 +155,8 @@ CURVE = [(0.3, 0.90e9), (0.6, 1.00e9), (0.9, 1.10e9)]
 
 
 def locked(runs):
-    figures, refused = waves.locked_figures(runs, CURVE, 20, C_VCTRL, C_N1, VDD)
-    assert np.isfinite(figures["power_mw"]) == (not refused)
+    figures, reasons = waves.locked_figures(runs, CURVE, 20, C_VCTRL, C_N1, VDD)
+    assert np.isfinite(figures["power_mw"]) == ("power_mw" not in reasons)
     return figures
 
 
@@ -222,9 +222,10 @@ def test_locked_figures_serializer_clock_and_power_by_block():
 @pytest.mark.parametrize("period", [0, 2e-9, 0.98e-9])
 def test_locked_figures_refuse_power_without_the_output_clock(period):
     runs = [(300.0, locked_data(300.0, 20e-15, clock_period=period)), (-300.0, locked_data(-300.0, -20e-15))]
-    figures, refused = waves.locked_figures(runs, CURVE, 20, C_VCTRL, C_N1, VDD)
+    figures, reasons = waves.locked_figures(runs, CURVE, 20, C_VCTRL, C_N1, VDD)
     assert np.isnan(figures["power_mw"])
-    assert len(refused) == 1 and "p300" in refused[0]
+    assert "p300" in reasons["power_mw"] and "m300" not in reasons["power_mw"]
+    assert ("clk_ser_duty_p300_pct" in reasons) == (period == 0)
     # the other run's clock still counts its edges
     assert figures["clk_ser_edges_m300"] == 200
 

@@ -30,7 +30,7 @@ and spreads from 0.99 to 1.46 over the slow corner's (osc bench on the extracted
 ring, row `osc_gain_ratio`, open in `signoff/pending`). The wide gear
 adds the second pump and shunts the zero resistor to a quarter, which moves every
 loop frequency up by four. VHOLD and the window taps are fractions of VDD (0.45,
-0.40 and 0.775 V at 1.2 V). The circuits are in `circuits/`, one block a file,
+0.40 and 0.784 V at 1.2 V). The circuits are in `circuits/`, one block a file,
 with `circuits/robgear.spice` as the top level.
 
 ## Results

@@ -22,7 +22,7 @@ multiplexer of flip-flops, so nothing is unknown after reset.
 | fb | in | divided ring clock; clocks the search's edge counter (up to 220 MHz) |
 | acq | in | indicator's own decision (ahead of the force multiplexer) |
 | gear | in | gear after the force multiplexer, 1 = wide |
-| lo, hi | in | VCTRL below 0.40 V, above 0.75 V |
+| lo, hi | in | VCTRL below VWLO (0.40 V at 1.2 V), above VWHI (0.784 V at 1.2 V) |
 | reg_addr[3:0], reg_wdata[7:0], reg_we | in | register write port, sampled on clk_ref |
 | reg_rdata[7:0] | out | register selected by reg_addr (combinational read) |
 | hold | out | PFD reset, VCTRL and C1 tied to VHOLD |
