@@ -10,6 +10,7 @@ from pathlib import Path
 SWEEP = "pump_sweep.txt"
 RIPPLE = "pump_ripple.txt"
 KVCO = "pump_kvco.txt"
+BALANCE = "pump_balance.txt"
 
 CENTRE = 0.60
 WINDOW = (0.40, 0.75)
@@ -17,7 +18,11 @@ CURRENT_SPREAD = 0.10
 MATCH_LIMIT = 0.05
 COMPLIANCE_SHARE = 0.90
 FREF = 50e6
-RIPPLE_SPAN = (100e-9, 180e-9)
+RIPPLE_CYCLES = 2
+BALANCE_TOLERANCE = 1e-6
+GEAR_HIGH = 0.5
+DRIFT_SHARE = 0.5
+DRIFT_FLOOR = 30e-6
 GRID_TOLERANCE = 1e-4
 
 
@@ -150,50 +155,111 @@ def sweep_figures(rows):
     return figures
 
 
-def harmonics(rows, span=RIPPLE_SPAN, fref=FREF, count=3):
-    """Amplitudes (V) of VCTRL's first harmonics of fref over span, drift removed."""
-    times = [row[0] for row in rows]
+def ripple_window(ripple_rows, balance_rows, fref=FREF, cycles=RIPPLE_CYCLES):
+    """The free-running stretch of the ripple run: whole reference cycles from the
+    moment the deck let VCTRL go, as (time, VCTRL, C1 node, GEAR) rows with the
+    ends interpolated onto the cycle edges."""
+    if len(balance_rows) != 1:
+        raise TableError(f"the balance table has {len(balance_rows)} rows, expected 1")
+    start = balance_rows[0][0]
+    stop = start + cycles / fref
+    times = [row[0] for row in ripple_rows]
     if any(b <= a for a, b in zip(times, times[1:])):
         raise TableError("the ripple table's time is not rising")
-    if times[0] > span[0] or times[-1] < span[1]:
-        raise TableError(f"the ripple table does not cover {span[0]:g} to {span[1]:g} s")
-    cycles = (span[1] - span[0]) * fref
-    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
-        raise TableError(f"the ripple span is {cycles:.3f} reference cycles, not a whole number")
-
-    # the span's ends interpolated, so that it holds whole cycles exactly
-    inside = [(t, v) for t, v in rows if span[0] < t < span[1]]
-    if len(inside) < 20:
+    if times[0] > start or times[-1] < stop:
+        raise TableError(f"the ripple table does not cover {start:g} to {stop:g} s")
+    inside = [row for row in ripple_rows if start < row[0] < stop]
+    if len(inside) < 20 * cycles:
         raise TableError("the ripple table has too few points in its span")
-    ends = [(edge, _interpolate(rows, edge)) for edge in span]
-    points = [ends[0], *inside, ends[1]]
-    times = [t for t, _ in points]
-    volts = [v for _, v in points]
+    return [_interpolate(ripple_rows, start), *inside, _interpolate(ripple_rows, stop)]
 
-    # The span holds whole cycles, so the line through its two ends is the drift
-    # alone, which a locked loop would cancel.
-    slope = (volts[-1] - volts[0]) / (times[-1] - times[0])
-    residue = [v - volts[0] - slope * (t - times[0]) for t, v in zip(times, volts)]
+
+def _interpolate(rows, time):
+    for before, after in zip(rows, rows[1:]):
+        if before[0] <= time <= after[0]:
+            share = (time - before[0]) / (after[0] - before[0])
+            return [time] + [a + (b - a) * share for a, b in zip(before[1:], after[1:])]
+    raise TableError(f"no ripple point around {time:g} s")
+
+
+def _weights(times):
+    """Trapezoid weights, so that unequal time steps count by their length."""
     weights = [0.0] * len(times)
     for k in range(len(times) - 1):
         step = times[k + 1] - times[k]
         weights[k] += step / 2
         weights[k + 1] += step / 2
-    total = times[-1] - times[0]
+    return weights
 
+
+def harmonics(times, volts, fref=FREF, count=3):
+    """Amplitudes (V) of the first harmonics of fref over whole cycles, nothing removed.
+
+    The waveform is taken as straight lines between the simulator's points, and each
+    line's product with the harmonic is integrated exactly. A sum of samples would
+    leak the 0.5 V level into the harmonics by a few uV wherever the steps are
+    uneven, which is as large as a balanced ripple."""
+    total = times[-1] - times[0]
+    cycles = total * fref
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > 1e-6:
+        raise TableError(f"the ripple span is {cycles:.4f} reference cycles, not a whole number")
     amplitudes = []
     for harmonic in range(1, count + 1):
-        omega = 2 * math.pi * fref * harmonic
-        coefficient = sum(w * r * cmath.exp(-1j * omega * t) for w, r, t in zip(weights, residue, times))
+        rate = -2j * math.pi * fref * harmonic
+        turns = [cmath.exp(rate * t) for t in times]
+        coefficient = (turns[-1] * volts[-1] - turns[0] * volts[0]) / rate
+        for k in range(len(times) - 1):
+            slope = (volts[k + 1] - volts[k]) / (times[k + 1] - times[k])
+            coefficient += slope * (turns[k] - turns[k + 1]) / rate ** 2
         amplitudes.append(2 * abs(coefficient) / total)
     return amplitudes
 
 
-def _interpolate(rows, time):
-    for (t0, v0), (t1, v1) in zip(rows, rows[1:]):
-        if t0 <= time <= t1:
-            return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-    raise TableError(f"no ripple point around {time:g} s")
+def cycle_means(times, volts, fref=FREF):
+    """Mean of each whole reference cycle in the span, by the trapezoid rule."""
+    period = 1 / fref
+    count = round((times[-1] - times[0]) * fref)
+    rows = [[t, v] for t, v in zip(times, volts)]
+    means = []
+    for k in range(count):
+        start, stop = times[0] + k * period, times[0] + (k + 1) * period
+        part = [_interpolate(rows, start)] + [r for r in rows if start < r[0] < stop] + [_interpolate(rows, stop)]
+        part_times = [r[0] for r in part]
+        means.append(sum(w * r[1] for w, r in zip(_weights(part_times), part)) / period)
+    return means
+
+
+def drift_per_cycle(times, volts, fref=FREF):
+    """How far a node moves from one cycle to the next, from the cycles' means, so
+    that the ring's own ripple at 1 GHz does not count."""
+    means = cycle_means(times, volts, fref)
+    if len(means) < 2:
+        raise TableError("the ripple span needs two cycles to show its drift")
+    return (means[-1] - means[0]) / (len(means) - 1)
+
+
+def balance_figures(balance_rows, window):
+    """The balance that the deck reached, with the checks that it held."""
+    _, offset, wanted = balance_rows[0]
+    if abs(wanted - offset) > BALANCE_TOLERANCE * max(abs(wanted), 1e-12):
+        raise TableError(f"the balance needs FB {wanted * 1e9:+.3f} ns from REF, beyond the "
+                         f"{abs(offset) * 1e9:.1f} ns that the bench retimes: the pumps cannot balance VCTRL")
+    times = [row[0] for row in window]
+    if max(row[3] for row in window) > GEAR_HIGH:
+        raise TableError("GEAR went wide during the ripple, so the narrow gear's spur was not measured")
+    drifts = [drift_per_cycle(times, [row[column] for row in window]) for column in (1, 2)]
+    return offset, drifts
+
+
+def check_settled(ripple_h1, drifts):
+    """A residual drift adds up to drift / pi to the first harmonic, so that share
+    may be half the ripple's. At tt a run at one fixed FB offset gave event charges
+    of -9, -10, +64, +6 and +64 aC at 30 ps steps, which moves VCTRL by up to 45 uV a
+    cycle, so a drift whose share is under DRIFT_FLOOR passes whatever the ripple."""
+    worst = max(abs(drift) for drift in drifts)
+    if worst / math.pi > max(DRIFT_SHARE * ripple_h1, DRIFT_FLOOR):
+        raise TableError(f"VCTRL or C1 still moves {worst * 1e6:.3g} uV a cycle against a first harmonic of "
+                         f"{ripple_h1 * 1e6:.3g} uV: the ripple run did not balance")
 
 
 def kvco_hz_per_v(rows):
@@ -218,10 +284,15 @@ def spur_dbc(kvco, amplitude, harmonic=1, fref=FREF):
     return 20 * math.log10(kvco * amplitude / (2 * harmonic * fref))
 
 
-def spur_figures(ripple_rows, kvco_rows):
+def spur_figures(ripple_rows, kvco_rows, balance_rows):
     kvco = kvco_hz_per_v(kvco_rows)
-    amplitudes = harmonics(ripple_rows)
-    figures = [("kvco_mhz_per_v", kvco / 1e6), ("ring_lock_ghz", (kvco_rows[0][1] + kvco_rows[1][1]) / 2e9)]
+    window = ripple_window(ripple_rows, balance_rows)
+    offset, drifts = balance_figures(balance_rows, window)
+    amplitudes = harmonics([row[0] for row in window], [row[1] for row in window])
+    check_settled(amplitudes[0], drifts)
+    figures = [("kvco_mhz_per_v", kvco / 1e6), ("ring_lock_ghz", (kvco_rows[0][1] + kvco_rows[1][1]) / 2e9),
+               ("fb_offset_ps", offset * 1e12), ("ripple_drift_uv", drifts[0] * 1e6),
+               ("c1_drift_uv", drifts[1] * 1e6)]
     for harmonic, amplitude in enumerate(amplitudes, 1):
         figures.append((f"ripple_h{harmonic}_uv", amplitude * 1e6))
     figures.append(("spur_dbc", spur_dbc(kvco, amplitudes[0])))
@@ -233,7 +304,8 @@ def spur_figures(ripple_rows, kvco_rows):
 def main(folder):
     folder = Path(folder)
     figures = sweep_figures(read_table(folder / SWEEP, 7))
-    figures += spur_figures(read_table(folder / RIPPLE, 2), read_table(folder / KVCO, 2))
+    figures += spur_figures(read_table(folder / RIPPLE, 4), read_table(folder / KVCO, 2),
+                            read_table(folder / BALANCE, 3))
     for name, value in figures:
         print(f"{name} = {value:.6g}")
 

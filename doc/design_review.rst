@@ -398,9 +398,22 @@ every one but T10 is closed below. T10 is still open.
        the amount its charge gives, and the old 150-cycle run misses the drift
        row (``doc/row_checks.rst``).
    * - T4
-     - reference_spur could not fail on leakage.
-     - T4_FIX
-     - T4_COVER
+     - reference_spur could not fail on leakage. pump_figures.py took out the
+       line through the ripple's ends, which is the sawtooth that a leak makes,
+       and the ripple ran at 0.6 V with fixed 200 ps pulses and none of the
+       ring, vwin or the hold switches on VCTRL.
+     - The pump bench runs robgear_core with the ring and its buffer on VCTRL,
+       at the lock point of the band that the search keeps at the core's own
+       VHOLD, with REF and FB through receivers into the transistor PFD. FB is
+       retimed by a secant on each PFD event's net charge until it is zero, and
+       the ripple of two free-running cycles after that is read with nothing
+       removed (note on the spur blind to a leak). The bench prints the offset
+       that balanced the pumps and the drift left, and fails when it cannot
+       balance.
+     - row ``reference_spur`` at every corner. A 1.5 uA leak on VCTRL misses it
+       at tt and fast, and 1 uA meets it by 0.3 dB at fast, as the leak's own
+       first harmonic on C2 with every load gives by hand
+       (``doc/row_checks.rst``).
    * - T6
      - power was a maximum, and nothing looked at CLK_SER, so a dead corrector or
        buffer passed with less power.

@@ -77,13 +77,13 @@ bench at one ngspice process).
    * - settle_n20
      - behavioural ring at 1.0 GHz, 1 ns phase step in the narrow gear; the model's
        plant is run on the same step for model_agreement
-     - 150 cycles (3.0 us)
+     - 320 cycles (6.4 us); 150 cycles in the run recorded here
      - 115 s
      - 115 s
      - 108 s
    * - settle_n10
      - the same at 0.5 GHz in the band the search keeps for it
-     - 150 cycles (3.0 us)
+     - 320 cycles (6.4 us); 150 cycles in the run recorded here
      - 139 s
      - 119 s
      - 142 s
@@ -108,21 +108,22 @@ one a core. With two processes the bench took 10 to 12 minutes of wall time at t
 How long each run is
 --------------------
 
-A settling run stops once its last 50 reference cycles, which the lock and phase
-rows read, lie in the settled loop. After the 1 ns step the narrow loop overshoots
-by about 200 ps and then returns with the time constant of the filter's zero, so
-the 50-cycle frequency error stays above 100 ppm for a while: at most 1.42 us for
-the 1.0 GHz run and 1.62 us for the 0.5 GHz run over the three corners. Each run
-prints that time (``settled_n20_us``, ``settled_n10_us``), and 150 cycles leave at
-least 0.38 us of settled loop before the last 50 cycles begin. The 0.5 GHz run
-gets the same 150 cycles scaled down by its loop gain (Kvco / N, from the two
-tuning curves) against the 1.0 GHz run's, but never fewer than 100, because a
-hotter loop settles sooner; at slow it gets 119.
-
-The runs were 180 cycles long until the CI run had to fit its CPU budget. The
-shorter runs read the lock error earlier on the loop's tail: at tt the 1.0 GHz
-lock error went from 18 to 52 ppm and the 0.5 GHz one from 26 to 70 ppm, and at
-slow the static phase error from 68 to 101 ps, against rows of 100 ppm and 200 ps.
+A settling run must end in a settled loop, because its last 50 reference cycles
+are the window that the lock and phase rows read. After the 1 ns step the narrow
+loop overshoots by about 200 ps and then returns along the time constant of the
+filter's zero (1.1 to 1.3 us), and that tail lasts about five time constants. The
+runs were 150 cycles long, and their window still lay on the tail: at tt the offset
+drifted by 47 ps across it at N = 20 and by 77 ps at N = 10 (note on the static
+phase error and the step's tail). Both settling runs now last 320 cycles (6.4 us),
+which the model's own step response at each corner put past the tail with room, and
+the row ``static_phase_drift`` holds the offset's drift across the window under
+5 ps. With the loop bench at two processes the drifts were 0.03 to 0.04 ps at tt,
+0.03 to 0.06 ps at slow and 0.02 to 0.08 ps at fast
+(``signoff sim signoff/robgear.toml loop --corner tt``, and so on). Each run still
+prints when its 50-cycle frequency error last left 100 ppm (``settled_n20_us``,
+``settled_n10_us``, 0.5 to 1.8 us). The two runs cost 181 to 186 CPU seconds each
+at tt and slow in those runs, about 0.57 s a cycle, where the 150-cycle runs had
+cost about 90 s at the same rate.
 
 The gear run has no fixed length, because the time spent in the wide gear depends
 on the corner. Two behavioural monitors in the bench watch GEAR, and ngspice's stop
@@ -200,8 +201,8 @@ settling decks the same time points in about 10 % less CPU time, but the gear ru
 fast then stopped on a time step too small, so the settling decks keep the default
 solver (see the note on KLU in the settling runs).
 
-The settling runs are as short as their last 50 cycles allow, and the locked runs
-are fixed by the specification's ten cycles.
+The settling runs are as short as a settled window of 50 cycles allows, and the
+locked runs are fixed by the specification's ten cycles.
 
 Before and after
 ----------------
