@@ -8,33 +8,40 @@ XMn_pbias  PBIAS  IB_DCC VSS    VSS sg13_lv_nmos w=2u  l=1u   ng=1 as=0.68p  ad=
 XMp_pbias  PBIAS  PBIAS  VDD    VDD sg13_lv_pmos w=4u  l=1u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
 * sense dividers
-* All six legs are the same 15 kOhm unit, so the two ratios track. AVG sits at 2/3 of
-* the SENSE average and REF at VDD/3, so AVG = REF at exactly 50 % duty.
-XRs_top    SENSE  AVG    VSS rppd w=0.5u l=29u b=0
-XRs_bot1   AVG    SBOT   VSS rppd w=0.5u l=29u b=0
-XRs_bot2   SBOT   VSS    VSS rppd w=0.5u l=29u b=0
-XRr_top1   VDD    RTOP   VSS rppd w=0.5u l=29u b=0
-XRr_top2   RTOP   REF    VSS rppd w=0.5u l=29u b=0
-XRr_bot    REF    VSS    VSS rppd w=0.5u l=29u b=0
-* about 3 ns with the pair's gate; 0.14 V of ripple is left on AVG at 0.5 GHz
-XCavg      AVG    VSS    cap_cmim w=13u l=13u
+* Six legs of the same 15 kOhm unit, so the two ratios track: AVG sits at about 2/3 of
+* the SENSE average and REF at VDD/3. The units are 1.5 um wide because at 0.5 um their
+* mismatch set most of the duty error (0.23 of 0.36 % sigma at ff, 125 C).
+* XRs_top is 1.8 % short, so AVG = REF with the mean of SENSE at 49.7 % of VDD. That
+* takes out the crossing duty's usual excess over the mean at the flip-flops.
+XRs_top    SENSE  AVG    VSS rppd w=1.5u l=85.4u b=0
+XRs_bot1   AVG    SBOT   VSS rppd w=1.5u l=87u b=0
+XRs_bot2   SBOT   VSS    VSS rppd w=1.5u l=87u b=0
+XRr_top1   VDD    RTOP   VSS rppd w=1.5u l=87u b=0
+XRr_top2   RTOP   REF    VSS rppd w=1.5u l=87u b=0
+XRr_bot    REF    VSS    VSS rppd w=1.5u l=87u b=0
+* about 3 ns with the pair's gate; 0.13 V of ripple is left on AVG at 0.5 GHz
+XCavg      AVG    VSS    cap_cmim w=11u l=11u
 XCref      REF    VSS    cap_cmim w=26u l=26u
 
 * integrator
-* The pair is not degenerated. At 125 C and 0.5 GHz VD travels 0.27 V between the 40 %
-* and 60 % inputs, and the outputs' own conductance then needs an input error that only
-* the pair's full gm/I keeps small.
+* The pair is wide and not degenerated. At 125 C and 0.5 GHz VD travels 0.25 V between
+* the 40 % and 60 % inputs, and the outputs' own conductance then needs an input error
+* that only a high gm/I keeps small. At 32 um the DC gain from SENSE to VD is 39 at ff,
+* 125 C against 26 at 8 um, and the threshold mismatch is half as large. Wider still
+* gained little more and slowed the start-up slew, which sets the bench's run time.
+* Keep one finger. As four 8 um fingers the pair's threshold is lower, OTAIL falls by
+* 0.11 V at ff, 125 C and VD loses the top of its range.
 XMp_otail  OTAIL  PBIAS  VDD    VDD sg13_lv_pmos w=2u  l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMp_oref   ODIODE REF    OTAIL  OTAIL sg13_lv_pmos w=8u l=1u ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
-XMp_oavg   VD     AVG    OTAIL  OTAIL sg13_lv_pmos w=8u l=1u ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
-* 30 kOhm of degeneration scales the mirror's threshold mismatch by about a third at the
+XMp_oref   ODIODE REF    OTAIL  OTAIL sg13_lv_pmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XMp_oavg   VD     AVG    OTAIL  OTAIL sg13_lv_pmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+* 30 kOhm of degeneration scales the mirror's threshold mismatch by about a fifth at the
 * input. The mirror is small because its pole sits close to the loop's crossover.
 XMn_oload1 ODIODE ODIODE OSLOAD1 VSS sg13_lv_nmos w=2u l=2u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XMn_oload2 VD     ODIODE OSLOAD2 VSS sg13_lv_nmos w=2u l=2u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XRo_load1  OSLOAD1 VSS   VSS rppd w=0.5u l=58u b=0
 XRo_load2  OSLOAD2 VSS   VSS rppd w=0.5u l=58u b=0
-* loop bandwidth; at 1 GHz the fast corner overshoots by about 20 %
-XCint      VD     VSS    cap_cmim w=28u l=28u
+* loop bandwidth, scaled with the pair's gm; the fast corner overshoots 30 % at 1 GHz
+XCint      VD     VSS    cap_cmim w=31u l=31u
 
 * edge-strength steering
 * Wide devices keep the pair in weak inversion at 10 uA a side for the most duty per volt

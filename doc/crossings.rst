@@ -444,6 +444,50 @@ slow corner, where ``osc_f_high_margin`` is open.
 Duty-cycle corrector
 --------------------
 
-The dcc bench at the four crossings, both frequencies and both input duties,
-gave a corrected duty of 50.15 to 51.21 % (row ``dcc_duty``, 48 to 52 %), the
-worst at ss_rc_bcs with 0.5 GHz.
+The dcc bench at the four crossings, both frequencies and both input duties, on
+the schematic. Under mismatch the corrector read 51.86 % at ff_hot_low (sample 6,
+0.5 GHz, 60 % input), less than a tenth of the row's span inside its 52 %. Its sense
+dividers now use wider resistor units with a short top unit, and its integrator's
+input pair is four times wider (note "dcc: thin duty margin under mismatch at the
+hot crossing"). The ss_cold and ff_hot_low runs were made in the project tree, the
+passives' crossings in the scratch copy:
+
+.. code-block:: sh
+
+   signoff sim signoff/robgear.toml dcc --corner slow --at temp=-40 --samples 10 -j 2
+   signoff sim signoff/robgear.toml dcc --corner fast --at temp=125 --at vdd=1.14 --samples 10 -j 2
+   signoff sim signoff/robgear.toml dcc --corner ff_rc_wcs,ss_rc_bcs --samples 0 -j 2
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - duty before (%)
+     - 10 samples before (%)
+     - duty after (%)
+     - 10 samples after (%)
+     - row
+   * - ss_cold
+     - 50.32 to 50.50
+     - 49.92 to 51.43
+     - 50.04 to 50.16
+     - 49.84 to 50.51
+     - ``dcc_duty``, ``dcc_duty_mismatch`` 48 to 52
+   * - ff_hot_low
+     - 49.78 to 51.09
+     - 49.36 to **51.86**
+     - 49.69 to 50.59
+     - 49.49 to 51.14
+     -
+   * - ff_rc_wcs
+     - 49.99 to 50.18
+     -
+     - 49.78 to 49.91
+     -
+     -
+   * - ss_rc_bcs
+     - 50.30 to 51.20
+     -
+     - 50.02 to 50.66
+     -
+     -

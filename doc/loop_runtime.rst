@@ -103,7 +103,10 @@ bench at one ngspice process).
 The bench keeps as many ngspice processes running as ``ROBGEAR_PROCESSES`` says,
 one when unset. ``make test`` sets one, beside signoff's job a core, and ``make loop``
 one a core. With two processes the bench took 10 to 12 minutes of wall time at tt on
-8 cores (the runs of the before-and-after table below).
+8 cores (the runs of the before-and-after table below). With the 320-cycle settling
+runs and the band floor of 40 fingers it took 8.1 to 8.9 minutes from its first file
+to its last at each corner, with two processes on 8 cores shared with other benches,
+and 889, 920 and 979 CPU seconds at slow, tt and fast.
 
 How long each run is
 --------------------
@@ -418,7 +421,7 @@ The locked runs start from the DC operating point, where the duty-cycle correcto
 integrator sits far from its working point. Rather than run the whole deck until it
 settles, the bench runs the corrector alone first, with its own load, fed at the
 ring's rate and the duty that the chain run measured, and started with its averaging
-node at VDD/3 (its value at 50 % duty) so that the integrator starts near balance.
+node at VDD/3 (its value in balance) so that the integrator starts near balance.
 That run lasts 150 ns, and the means of its capacitor nodes move by about 1 mV over
 its last 15 ns (``corrector_drift_mv``). The locked runs preset those nodes to the
 means that run ends with, and the bench prints how far they move over the ten

@@ -42,7 +42,8 @@ RSTB_NS = 10.0
 # against 20 ps) is the same in the fit and in the locked runs.
 WHOLE_STEP_PS = 30
 CORRECTOR_CYCLES = 150
-# the corrector's averaging node sits at a third of VDD when the duty is 50 %
+# the corrector's averaging node sits at a third of VDD in balance, with CLK_SER's
+# mean at 49.7 % of VDD
 CORRECTOR_BALANCE = {"avg": 1 / 3}
 
 

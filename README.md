@@ -198,8 +198,9 @@ that every check that failed is on the pending list.
     make test          # unit tests, then signoff run on every configuration in signoff/
 
 `make loop` runs the loop bench at tt with an ngspice process a core. With two
-processes it took 10 to 12 minutes of wall time on an 8-core machine and 19 to 21
-CPU minutes (`doc/loop_runtime.rst`). It runs to its end, copies the lock transient
+processes and the 320-cycle settling runs it took about 9 minutes of wall time a
+corner on an 8-core machine shared with other work, and 15 to 16 CPU minutes
+(`doc/loop_runtime.rst`). It runs to its end, copies the lock transient
 to `doc/`, prints every figure of the loop bench, and names the rows that have no
 figure yet. `make osc` runs the oscillator bench at the typical corner and writes its
 tuning curves to `doc/`, and `make loop-corners` runs the loop at the slow and fast
