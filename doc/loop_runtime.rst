@@ -453,3 +453,7 @@ With the drawn ring, whose extraction every bench now simulates, the loop bench
 took 59.1 of the 155.3 CPU minutes of the ``.ci/run`` of commit b94a393
 (``doc/ci_runtime.rst``), and the loop at fast, 21.8 minutes, is still the
 longest run; the whole CI took 37.6 minutes of wall time.
+
+With the 320-cycle settling runs the loop bench took 46.7 of the 165.6 CPU minutes
+of the ``.ci/run`` of commit f0484e1, and the loop at fast, 16.6 minutes, was again
+the longest run; the whole CI took 33.9 minutes of wall time.

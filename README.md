@@ -57,72 +57,73 @@ the RTL in Icarus around the model. `signoff/pending` lists everything that is o
 <!-- results table: written by doc/results.py from a CI run; edit the generator -->
 | row | tt | slow | fast | limit | bench, run | netlist |
 |---|---|---|---|---|---|---|
-| osc_range_low | 0.4731 | 0.4736 | 0.4836 | <= 0.5 GHz | osc | schematic, vco extracted |
-| osc_range_high | 1.316 | 1.157 | 1.481 | >= 1 GHz | osc | schematic, vco extracted |
-| osc_overlap | 19.2 | 16.87 | 21.6 | >= 10 % | osc | schematic, vco extracted |
-| osc_overlap_mismatch | 30.42 |  |  | >= 10 % | osc, 5 mismatch samples | schematic, vco extracted |
-| phase_margin | 55.64 | 56.47 | 52.27 | >= 50 deg | model | schematic, vco extracted |
-| bandwidth_max | 2.442 | 1.935 | 2.418 | <= 5 MHz | model | schematic, vco extracted |
-| bandwidth_narrow | 0.5681 |  |  | 0.5 to 0.7 MHz | model | schematic, vco extracted |
-| bandwidth_wide | 2.26 |  |  | 2 to 2.8 MHz | model | schematic, vco extracted |
-| lock_time | 4.86 | 5.58 | 4.22 | <= 15 us | model | schematic, vco extracted |
+| osc_range_low | 0.4483 | 0.4449 | 0.459 | <= 0.5 GHz | osc | schematic, vco extracted |
+| osc_range_high | 1.311 | 1.153 | 1.476 | >= 1 GHz | osc | schematic, vco extracted |
+| osc_overlap | 20.68 | 18.41 | 23 | >= 10 % | osc | schematic, vco extracted |
+| osc_overlap_mismatch | 30.67 |  |  | >= 10 % | osc, 5 mismatch samples | schematic, vco extracted |
+| phase_margin | 55.6 | 56.64 | 52.46 | >= 50 deg | model | schematic, vco extracted |
+| bandwidth_max | 2.458 | 2.083 | 2.571 | <= 5 MHz | model | schematic, vco extracted |
+| bandwidth_narrow | 0.5545 |  |  | 0.5 to 0.7 MHz | model | schematic, vco extracted |
+| bandwidth_wide | 2.206 |  |  | 2 to 2.8 MHz | model | schematic, vco extracted |
+| lock_time | 5.22 | 5.38 | 4.46 | <= 15 us | model | schematic, vco extracted |
 | gear_steady | 2 | 2 | 2 | <= 2 | model | schematic, vco extracted |
-| jitter | 7.467 | 10.28 | 6.393 | <= 12 ps | model | schematic, vco extracted |
-| reference_spur | -80.84 | -86.1 | -75.11 | <= -35 dBc | pump | schematic, vco extracted |
-| dcc_duty | 50.36 to 50.43 | 50.55 to 50.75 | 50.22 to 50.29 | 48 to 52 % | dcc | schematic |
-| dcc_duty_mismatch | 49.7 to 51.34 |  |  | 48 to 52 % | dcc, 10 mismatch samples | schematic |
-| loop_lock_tt | 49.23 |  |  | <= 100 ppm | loop, settling | schematic, vco extracted |
-| loop_lock | 49.23 | 89.73 | 40.62 | <= 100 ppm | loop, settling | schematic, vco extracted |
+| jitter | 7.58 | 9.974 | 6.338 | <= 12 ps | model | schematic, vco extracted |
+| reference_spur | -81.62 | -96.38 | -82.02 | <= -35 dBc | pump | schematic, vco extracted |
+| dcc_duty | 50.05 to 50.14 | 50.23 to 50.24 | 49.82 to 49.88 | 48 to 52 % | dcc | schematic |
+| dcc_duty_mismatch | 49.69 to 50.44 |  |  | 48 to 52 % | dcc, 10 mismatch samples | schematic |
+| loop_lock_tt | 0.2231 |  |  | <= 100 ppm | loop, settling | schematic, vco extracted |
+| loop_lock | 0.2231 | 0.04382 | 0.002959 | <= 100 ppm | loop, settling | schematic, vco extracted |
 | loop_count | 0 | 0 | 0 | <= 0 | loop, locked | schematic, vco extracted |
 | loop_correction | 1 | 1 | 1 | >= 1 | loop, locked | schematic, vco extracted |
-| static_phase_error | 48.73 | 120.6 | 37.41 | <= 200 ps | loop, settling | schematic, vco extracted |
-| power | 5.835 |  |  | <= 18 mW | loop, locked | schematic, vco extracted |
-| model_agreement | 3.919 | 5.405 | 5.107 | <= 20 % | loop, settling against the model | schematic, vco extracted |
+| static_phase_error | 23.9 | 46.36 | 26.75 | <= 200 ps | loop, settling | schematic, vco extracted |
+| power | 5.816 |  |  | <= 18 mW | loop, locked | schematic, vco extracted |
+| model_agreement | 3.849 | 8.675 | 5.591 | <= 20 % | loop, settling against the model | schematic, vco extracted |
 | logic_bench | 0 |  |  | <= 0 | logic | configured |
 | logic_calfail | 1 |  |  | >= 1 | logic | configured |
 | logic_reset | 0 |  |  | <= 0 | logic | configured |
-| osc_reach | 1.268 | 1.246 | 1.25 | >= 1.1 steps | osc | schematic, vco extracted |
-| osc_f_high_margin | 1.316 | 1.157 | 1.481 | >= 1.25 GHz | osc | schematic, vco extracted |
-| osc_gain_ratio | 0.8955 to 1.106 | 0.9943 to 1.464 | 0.785 to 1.02 | 0.8 to 1.2 | osc | schematic, vco extracted |
-| model_gain_ratio | 0.8169 | 1.498 | 1.04 | 0.8 to 1.2 | model | schematic, vco extracted |
+| osc_reach | 1.299 | 1.276 | 1.319 | >= 1.1 steps | osc | schematic, vco extracted |
+| osc_f_high_margin | 1.311 | 1.153 | 1.476 | >= 1.25 GHz | osc | schematic, vco extracted |
+| osc_gain_ratio | 0.9479 to 1.144 | 0.9593 to 1.474 | 0.901 to 1.057 | 0.8 to 1.2 | osc | schematic, vco extracted |
+| model_gain_ratio | 0.8831 | 1.435 | 1.074 | 0.8 to 1.2 | model | schematic, vco extracted |
 | pump_window_low | 0.21 | 0.21 | 0.21 | <= 0.4 V | pump | schematic, vco extracted |
 | pump_window_high | 0.9 | 0.86 | 0.94 | >= 0.75 V | pump | schematic, vco extracted |
-| wide_pump_leakage | 0.4969 | 0.424 | 0.5933 | <= 1 nA | pump | schematic, vco extracted |
+| wide_pump_leakage | 0.4969 | 0.4239 | 0.5934 | <= 1 nA | pump | schematic, vco extracted |
 | pump_current | 5.898 to 6.235 | 5.508 to 5.667 | 6.382 to 6.955 | 4.5 to 8 uA | pump | schematic, vco extracted |
 | pump_match | 2.162 | 1.579 | 2.821 | <= 5 % | pump | schematic, vco extracted |
 | pump_wide_ratio | 15 to 15.03 | 14.98 to 15.04 | 14.98 to 15.02 | 14.25 to 15.75 | pump | schematic, vco extracted |
-| hold_vctrl | 0.001995 | 0.001909 | 0.002238 | <= 5 mV | hold | schematic |
-| hold_settle | 0.09349 | 0.1779 | 0.05323 | <= 0.2 us | hold | schematic |
-| hold_pulses | 7.31e-06 | 3.535e-06 | 2.239e-05 | <= 0.1 V | hold | schematic |
-| hold_indicator | 6.61e-07 | 5.734e-07 | 1.034e-06 | <= 0.05 V | hold | schematic |
+| hold_vctrl | 0.001992 | 0.001882 | 0.002259 | <= 5 mV | hold | schematic |
+| hold_settle | 0.09361 | 0.1782 | 0.05335 | <= 0.2 us | hold | schematic |
+| hold_pulses | 7.379e-06 | 3.574e-06 | 2.243e-05 | <= 0.1 V | hold | schematic |
+| hold_indicator | 6.611e-07 | 5.734e-07 | 1.034e-06 | <= 0.05 V | hold | schematic |
 | lsi_threshold | 5.281 | 5.445 | 5.139 | 3 to 7.5 % | lsi | schematic |
 | lsi_attack | 0.1333 | 0.1321 | 0.126 | <= 0.3 us | lsi | schematic |
 | lsi_decay | 0.7536 | 0.618 | 0.7238 | <= 3 us | lsi | schematic |
 | lsi_force | 1 | 1 | 1 | >= 1 | lsi | schematic |
 | lsi_clear | 1 | 1 | 1 | >= 1 | lsi | schematic |
-| pfd_min_pulse | 187.2 to 187.7 | 258.9 to 259.7 | 136.4 to 136.8 | 120 to 300 ps | pfd | schematic |
-| pfd_min_pulse_slow |  | 258.9 |  | >= 150 ps | pfd | schematic |
-| pfd_skew | 5.8 | 7.72 | 3.68 | <= 10 ps | pfd | schematic |
-| pfd_gain | 1.018 to 1.167 | 1.02 to 1.155 | 1.009 to 1.104 | 0.8 to 1.25 | pfd | schematic |
+| pfd_min_pulse | 188.9 to 189.3 | 261.2 to 261.9 | 137.5 to 137.9 | 120 to 300 ps | pfd | schematic |
+| pfd_min_pulse_slow |  | 261.2 |  | >= 150 ps | pfd | schematic |
+| pfd_skew | 0.95 | 1.35 | 0.53 | <= 10 ps | pfd | schematic |
+| pfd_gain | 1.017 to 1.165 | 1.019 to 1.153 | 1.009 to 1.101 | 0.8 to 1.25 | pfd | schematic |
 | div_ratio | 0 | 0 | 0 | <= 0 | div | schematic |
 | div_fmax | 3.562 | 2.5 | 4.938 | >= 2.2 GHz | div | schematic |
 | div_first_edge | 0.4215 | 0.4614 | 0.3923 | -0.5 to 0.5 % | div | schematic |
 | bias_startup | 0.301 | 0.375 | 0.249 | <= 1 us | bias | schematic |
 | vwin_trip_low | 0.3969 to 0.4005 | 0.3774 to 0.3806 | 0.4159 to 0.4203 | 0.3 to 0.43 V | vwin | schematic |
-| vwin_hold_margin | 49.53 | 49.91 | 49.54 | >= 20 mV | vwin | schematic |
-| vwin_trip_high | 0.7714 to 0.775 | 0.7325 to 0.7358 | 0.8093 to 0.8139 | 0.725 to 0.85 V | vwin | schematic |
+| vwin_hold_margin | 49.53 | 49.91 | 49.55 | >= 20 mV | vwin | schematic |
+| vwin_trip_high | 0.7808 to 0.7843 | 0.7414 to 0.7447 | 0.8191 to 0.8237 | 0.725 to 0.85 V | vwin | schematic |
 | loop_gear_returns | 1 | 1 | 1 | >= 1 | loop, gear | schematic, vco extracted |
-| loop_gear_shrinks | 0.0003086 | 0.002225 | 0.0001605 | <= 0.5 | loop, gear | schematic, vco extracted |
-| loop_gear_lock | 26.96 | 65.17 | 19.93 | <= 100 ppm | loop, gear | schematic, vco extracted |
+| loop_gear_shrinks | 0.001052 | 0.001732 | 0.0007119 | <= 0.5 | loop, gear | schematic, vco extracted |
+| loop_gear_lock | 19.09 | 25.57 | 30.69 | <= 100 ppm | loop, gear | schematic, vco extracted |
 | loop_gear_changes | 2 | 2 | 2 | <= 2 | loop, gear | schematic, vco extracted |
-| loop_gear_peak | 0.8306 | 0.8285 | 0.9397 | <= 1.1 V | loop, gear | schematic, vco extracted |
-| loop_lock_n10 | 79.13 | 80.53 | 46.71 | <= 100 ppm | loop, settling, N = 10 | schematic, vco extracted |
-| loop_fb_fit | 0.004337 | 0.1044 | 0.1092 | <= 0.5 % | loop, locked | schematic, vco extracted |
+| loop_gear_peak | 0.7845 | 0.7585 | 1.004 | <= 1.1 V | loop, gear | schematic, vco extracted |
+| loop_lock_n10 | 0.01903 | 0.5864 | 0.005612 | <= 100 ppm | loop, settling, N = 10 | schematic, vco extracted |
+| static_phase_drift | 0.1028 | 0.5018 | 0.0124 | <= 5 ps | loop, settling, N = 20 and 10 | schematic, vco extracted |
+| loop_fb_fit | 0.0199 | 0.1095 | 0.1078 | <= 0.5 % | loop, locked | schematic, vco extracted |
 | search_decision_n10 | 0.4222 | 0.4622 | 0.3926 | -0.5 to 0.5 % | model | schematic, vco extracted |
 | search_decision_n20 | 0.2837 | 0.3249 | 0.2559 | -0.5 to 0.5 % | model | schematic, vco extracted |
-| vco_noise_bias | 3.072 | 3.039 | 2.91 | <= 3 ps | model | schematic, vco extracted |
-| vco_noise_ring | 6.389 | 9.551 | 5.297 | <= 8 ps | model | schematic, vco extracted |
-| ring_range_high | 1.314 | 1.156 | 1.479 | >= 1 GHz | ring | extracted |
+| vco_noise_bias | 3.126 | 2.966 | 2.876 | <= 3 ps | model | schematic, vco extracted |
+| vco_noise_ring | 6.503 | 9.234 | 5.242 | <= 8 ps | model | schematic, vco extracted |
+| ring_range_high | 1.31 | 1.153 | 1.474 | >= 1 GHz | ring | extracted |
 <!-- end of results table -->
 
 ![lock transient](doc/lock_transient_tt.png)
@@ -135,6 +136,15 @@ and the loop returns to the narrow gear and stays locked. The tuning curves
 (`doc/tuning_curves_tt.png`, made by `make osc`) show every band over the
 control window, and `doc/phase_noise_slow.png` the output's phase noise by source
 in the narrow loop at the slow corner, the worst for jitter, from the model bench.
+
+The settling runs last 320 reference cycles, and static_phase_error and the lock
+rows read their last 50, after the step's tail has died out (static_phase_drift
+holds the offset's drift there). The power row counts only while CLK_SER runs at
+the output frequency in the locked runs, which also meter each block's supply: at
+tt the ring, its buffer and the bias draw 4.87 mW, the PFD, pumps, filter,
+indicator and window comparators 0.15 mW, the dividers 0.17 mW and the corrector
+and clock buffer 0.63 mW, 5.82 mW in all (CI run of f0484e1, locked runs of the
+whole transistor deck, the ring extracted and the other blocks schematics).
 
 The loop bench uses the specification's two-run form, because a whole
 transistor run to settling would take several hours a corner (see
@@ -217,10 +227,14 @@ vco-compare` writes the extracted ring against its schematic into
 `make test` is the CI's command. It runs signoff with a job a core and each model and
 loop bench with one ngspice process (the Makefile's `JOBS` and `PROCESSES`, with
 `ROBGEAR_PROCESSES` passed to the benches), so that jobs times processes is the
-cores. On a clean clone of ce12c2c with 8 cores the whole `.ci/run` took 34.8
-minutes of wall time and 164 CPU minutes, against 45 minutes and 200 CPU minutes, and
+cores. On a clean clone of f0484e1 with 8 cores the whole `.ci/run` took 33.9
+minutes of wall time and 166 CPU minutes, against 45 minutes and 200 CPU minutes, and
 would take about 99 minutes on 2 cores (`doc/ci_runtime.rst`, which also gives each
-bench's time). 97aede2, the same benches with the loop bench's own filter runs, took
+bench's time). Against ce12c2c (34.8 minutes, 164 CPU minutes) the pump bench, which
+now runs the loop core and the ring for the spur, went from 5.2 to 15.2 minutes of run
+time, and the loop bench, whose settling runs are now 320 cycles, took 46.7 CPU
+minutes against 46.4 on a less loaded host. 97aede2, the same benches with the loop
+bench's own filter runs, took
 31.9 minutes and 152 CPU minutes; the difference is the host's load
 (`doc/notes/ci-cpu-load.md`). 97aede2 added the divider's first-edge runs to the div
 and model benches (div 12.7 minutes of run time, model 35.3 CPU minutes in the later
