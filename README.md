@@ -166,7 +166,10 @@ its ISF) and computes phase margin and bandwidth over both gears, every N and bo
 ends of the band in use, the jitter by source under the corner's own loop, the lock
 time over N steps up and down with the RTL doing the band search, and the ring
 frequency at which the RTL's search race turns fast. The loop bench compares the model with
-its settling run on the same phase step (`model_agreement`):
+its settling run on the same phase step (`model_agreement`). The plot below is the tt
+settling run of the CI run of f0484e1 (transistor PFD, pumps and filter around the
+behavioural ring fitted to the extracted ring). The run settles 24 ps early, the
+static phase error that the model leaves out:
 
 ![model agreement](doc/model_agreement_tt.png)
 
