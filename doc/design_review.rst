@@ -394,9 +394,9 @@ every one but T10 is closed below. T10 is still open.
        capacitance.
      - rows ``static_phase_error``, ``loop_lock``, ``loop_lock_n10`` and the new
        ``static_phase_drift`` (the offset's drift across the window under 5 ps at
-       N = 20 and 10) at every corner. A 25 nA leak on VCTRL moved the offset by
-       the amount its charge gives, and the old 150-cycle run misses the drift
-       row (``doc/row_checks.rst``).
+       N = 20 and 10) at every corner. Leaks of 25 and 101 nA on VCTRL moved the
+       offset by the amount their charge gives, the larger one past the row, and
+       the old 150-cycle run misses the drift row (``doc/row_checks.rst``).
    * - T4
      - reference_spur could not fail on leakage. pump_figures.py took out the
        line through the ripple's ends, which is the sawtooth that a leak makes,

@@ -235,6 +235,13 @@ loop bench is CI's longest and a fault reruns its row at every corner.
        5.94 uA, or 73.7 to 76.9 ps of offset with the PFD's gain of 1.12 to 1.17
        at small offsets (pfd bench at tt). The row (200 ps) still passes at this
        size of leak, as it should
+   * - ``static_phase_error``
+     - tests/faults/vctrl_leak_100na.patch: the same leak at 4.7 MOhm, 101 nA at
+       the 0.475 V lock point of the 34-finger band floor
+     - 302.5 ps against 200 ps: missed. The offset moved from -23.9 ps (the CI
+       run of f0484e1) by 326.4 ps, where the leak's charge gives 340 ps of UP
+       pulse at 5.94 uA, or 333 to 334 ps of offset with the PFD's gain of 1.02
+       at offsets of 300 ps. ``static_phase_drift`` stayed met (0.33 ps)
    * - ``static_phase_drift``
      - the settling runs cut back to 150 cycles, their length before the rows
        read a settled window

@@ -24,4 +24,9 @@ leak needs I_leak x T_ref of charge a cycle from the main pump's UP current (5.9
 at 0.511 V), which is 86.0 ps of pulse width, or 73.7 to 76.9 ps of offset with the
 PFD's gain of 1.12 to 1.17 at small offsets (pfd bench at tt).
 
-The longer runs cost about 2 x 190 CPU seconds more a corner.
+The same leak at 4.7 MOhm (101 nA, tests/faults/vctrl_leak_100na.patch) on the
+34-finger band floor took the offset from -23.9 to +302.5 ps, 326.4 ps against 333
+to 334 ps by hand with the PFD's gain at 300 ps, and static_phase_error failed.
+
+The two longer runs cost about 190 CPU seconds more a corner than the 150-cycle
+runs (181 to 186 s each at tt and slow).
