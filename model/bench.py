@@ -10,8 +10,8 @@ from model import agreement, cosim, measure, noise, waves
 from model import figures as model_figures
 from model import params as model_params
 from model.decks import (CORRECTOR_CYCLES, GEAR_CYCLES, GEAR_NARROW_CYCLES, GEAR_STEP_NS, LOCKED_CYCLES,
-    LOCKED_OFFSETS_PS, PERIOD, REF_START_NS, RSTB_NS, SEARCH_CYCLES, SETTLE_CYCLES, STEP_NS, TARGETS, TUNE_CYCLES, TUNE_POINTS, TUNE_SKIP, corrector_deck, settling_deck, tuning_deck,
-    whole_deck)
+    LOCKED_OFFSETS_PS, PERIOD, REF_START_NS, RSTB_NS, SEARCH_CYCLES, SETTLE_CYCLES, STEP_NS, TARGETS,
+    TUNE_CYCLES, TUNE_POINTS, TUNE_SKIP, corrector_deck, settling_deck, tuning_deck, whole_deck)
 from model.plant import DIVIDERS, race_fast
 from model.sim import (BenchError, Simulator, Unreachable, capacitor_nodes, environment, instance_cells,
                        netlist_label, prepare, provenance)
@@ -314,8 +314,9 @@ def loop_bench(settings, sim, pool):
     figures["divider_delay_ns"] = chain["delay"] * 1e9
     figures["ring_duty_pct"] = chain["ring_duty"] * 100
 
-    # corrector alone, for the locked runs' preset, and the blocks' supply meters there
+    # corrector alone, for the locked runs' preset
     nodes = capacitor_nodes(Path(settings["SIGNOFF_NETLIST"]).read_text(), "dcc")
+    # each block's supply meter in the locked runs' top level
     meters = settings["meters"]
 
     def corrector():
