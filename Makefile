@@ -62,25 +62,28 @@ vco-compare: layout
 	  --netlist build/extracted/vco_joined.spice --report build/signoff/robgear_vco/report.json \
 	  --run "make vco-compare on $$(date -u +%Y-%m-%d)"
 
+# Every target that simulates the ring builds the drawn ring first, because the
+# benches read its extraction.
+
 # main job: the loop at the typical corner, with its lock transient
-loop:
+loop: layout
 	@mkdir -p build; $(call loop_run,tt,build/loop_tt.log,doc/lock_transient_tt.png); exit $$status
 
 # tuning curves at the typical corner (benches/osc_figures.py draws them)
-osc:
+osc: layout
 	$(SIGNOFF) sim signoff/robgear.toml osc --corner tt --samples 0 --at temp=27 --at vdd=1.2
 	cp $(SIM).osc/spec/osc/tt_temp_27.0_vdd_1.2/tuning_curves.png doc/tuning_curves_tt.png
 
 # the model's parameters at every corner, for the logic bench (generated files,
 # committed with this target as their generator). signoff sim exits 1 when a row
 # misses at a corner that the row does not name, so only the collection judges.
-model-params:
+model-params: layout
 	-$(SIGNOFF) sim signoff/robgear.toml model --corner tt,slow,fast -j $(JOBS) --out $(SIM).model_params
 	$(PYTHON) -m model.params collect $(SIM).model_params model/params \
 	  "make model-params (signoff sim signoff/robgear.toml model --corner tt,slow,fast)"
 
 # the loop at the slow and fast corners; logs and plots are kept in doc/runs/
-loop-corners:
+loop-corners: layout
 	@mkdir -p doc/runs; worst=0; \
 	for corner in slow fast; do \
 	  $(call loop_run,$$corner,doc/runs/loop_$$corner.txt,doc/runs/lock_transient_$$corner.png); \

@@ -444,3 +444,20 @@ every one but T10 is closed below. T10 is still open.
      - ``doc/ci_runtime.rst`` from the CI run of a clean clone, against 45
        minutes of wall time on 8 cores and 200 CPU minutes, and
        ``ci_cpu_budget`` in ``signoff/pending`` while either is missed.
+   * - U1
+     - Jitter was judged at the lock point only and misses at the slow corner's
+       window top, where the kept band's Kvco falls to 153 MHz/V and the narrow
+       loop to 0.297 MHz.
+     - The model judges jitter, the ring line and the bias line at the worst of
+       the lock point and both window ends, prints all three, and the new row
+       bandwidth_narrow_window holds the narrow crossover there to 0.48 MHz. The
+       cause at the top is the fine path's input NMOS leaving saturation (note on
+       the fine path at the slow window top). The circuit fix is not made yet.
+     - rows ``jitter``, ``vco_noise_ring``, ``vco_noise_bias`` and
+       ``bandwidth_narrow_window``, each in ``signoff/pending`` with its figure
+       while missed.
+   * - U8
+     - ``make loop`` stopped on a fresh clone, because the loop target did not
+       build the drawn ring that every bench simulates.
+     - loop, osc, loop-corners and model-params depend on ``layout``.
+     - not yet tried on a fresh clone with an empty HOME.

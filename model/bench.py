@@ -223,16 +223,20 @@ TOP_DEVICES = 4
 
 
 def ring_noise_lines(params, ring):
-    """The ring's budget lines under the corner's narrow loop at N = 20 and under the
-    nominal loop, and the vco's devices under the corner's loop, largest first.
+    """The ring's budget lines under the corner's narrow loop at N = 20, each at the worst
+    of the lock point and both window ends, and under the nominal loop, and the vco's
+    devices under the corner's loop where the ring line is worst, largest first.
 
     ring is the vco_noise arithmetic's result on this run's deck. Returns the figures,
     the device rows and the loop."""
     noise_bench = measure.noise_bench()
-    budget = noise.budget(params)
-    loop = budget["loop"]
-    figures = {name: 1e12 * float(np.sqrt(sum(budget["jitter_s"][source] ** 2 for source in sources)))
-               for name, sources in NOISE_LINES.items()}
+    budgets = noise.window_budgets(params)
+    figures = {}
+    for name, sources in NOISE_LINES.items():
+        point, worst = noise.worst_point(budgets, sources)
+        figures[name] = 1e12 * worst
+        figures[name.replace("_ps", "_vctrl_v")] = budgets[point]["vctrl"]
+    loop = budgets[noise.worst_point(budgets, NOISE_LINES["ring_jitter_ps"])[0]]["loop"]
     try:
         nominal = noise_bench.loop_figures(ring)
         rows = noise_bench.device_rows(ring, loop)
@@ -262,6 +266,7 @@ def model_bench(settings, sim, pool):
 
     figures = model_figures.model_figures(params)
     model_figures.print_cases(model_figures.loop_cases(params))
+    model_figures.print_window(params)
 
     # the ring's budget lines and the devices that carry them
     noise_bench = measure.noise_bench()
@@ -279,7 +284,8 @@ def model_bench(settings, sim, pool):
             print(f"  {line:18s} {device:32s} {nets:28s} {group:5s} {jitter:7.3f} ps")
     model_figures.plot_phase_noise(params, run / "phase_noise.png",
                                    f"robgear phase noise by source, {settings['corner']} corner, 1.0 GHz, "
-                                   f"narrow gear\nmodel, from .noise and the ISF ({netlist_label(settings)})")
+                                   f"narrow gear, VCTRL {figures['jitter_worst_vctrl_v']:.3f} V (worst in the "
+                                   f"window)\nmodel, from .noise and the ISF ({netlist_label(settings)})")
     lock = pool.submit(cosim.lock_time, params, run / "cosim")
     decision = pool.submit(cosim.search_decision, params, run / "decision")
     figures |= lock.result()

@@ -63,6 +63,19 @@ def print_cases(cases, file=sys.stdout):
               file=file)
 
 
+def print_window(params, file=sys.stdout):
+    """The narrow loop and its jitter at N = 20 at the lock point and both window ends."""
+    budgets = noise.window_budgets(params)
+    print(f"{'point':5s} {'VCTRL V':>8s} {'Kvco MHz/V':>10s} {'Icp uA':>7s} {'fc MHz':>7s} {'PM deg':>7s} "
+          f"{'ring ps':>8s} {'jitter ps':>9s}", file=file)
+    for point, result in budgets.items():
+        loop = result["loop"]
+        ring = math.sqrt(sum(result["jitter_s"][name] ** 2 for name in ("ring_white", "ring_flicker")))
+        print(f"{point:5s} {result['vctrl']:8.3f} {loop['kvco'] / 1e6:10.1f} {loop['icp'] * 1e6:7.2f} "
+              f"{equations.crossover_hz(**loop) / 1e6:7.3f} {equations.phase_margin_deg(**loop):7.2f} "
+              f"{ring * 1e12:8.2f} {result['total_s'] * 1e12:9.2f}", file=file)
+
+
 def gain_ratio(params):
     """Icp Kvco / N at the N = 10 lock point over the same at the N = 20 lock point, narrow gear."""
     gains = []
@@ -210,9 +223,11 @@ def phase_noise_title(params):
 
 
 def plot_phase_noise(result, path, title):
-    """The closed-loop phase noise by source, from noise.budget's result or from params."""
+    """The closed-loop phase noise by source, from noise.budget's result or from params
+    (then at the window point where the jitter is worst)."""
     if "spectra" not in result:
-        result = noise.budget(result)
+        budgets = noise.window_budgets(result)
+        result = budgets[noise.worst_point(budgets)[0]]
     noise.plot_phase_noise(result, path, title)
 
 
@@ -231,11 +246,19 @@ def model_figures(params):
         figures[f"pm_{gear}_deg"] = equations.phase_margin_deg(**loop)
     figures["gain_ratio"] = gain_ratio(params)
 
-    budget = noise.budget(params)
+    # jitter where the loop can sit: the lock point and both window ends
+    budgets = noise.window_budgets(params)
+    worst_at, _ = noise.worst_point(budgets)
+    budget = budgets[worst_at]
     figures["jitter_ps"] = budget["total_s"] * 1e12
+    figures["jitter_worst_vctrl_v"] = budget["vctrl"]
     for name in noise.SOURCES:
         figures[f"jitter_{name}_ps"] = budget["jitter_s"][name] * 1e12
         figures[f"share_{name}_pct"] = budget["share_pct"][name]
+    for point, result in budgets.items():
+        figures[f"jitter_{point}_ps"] = result["total_s"] * 1e12
+        figures[f"bw_narrow_{point}_mhz"] = equations.crossover_hz(**result["loop"]) / 1e6
+    figures["bw_narrow_window_mhz"] = min(figures[f"bw_narrow_{point}_mhz"] for point in budgets)
 
     for ndiv in DIVIDERS:
         figures[f"release_error_n{ndiv}_ns"] = release_error_s(params, ndiv) * 1e9

@@ -75,6 +75,40 @@ def pump_density(params, freq):
     return duty * white + duty ** 2 * flicker / np.asarray(freq, dtype=float)
 
 
+def window_loops(params, n=N_BUDGET):
+    """The narrow loop at N's lock point and just inside both window ends.
+
+    After calibration the band never steps in lock, so drift may leave VCTRL anywhere
+    in the window. Kvco is the kept band's slope just inside an end, as the loop cases
+    take it. The ring's free-running spectra stay those measured at the lock point,
+    because at a window end the ring still runs at N times the reference.
+    Returns {"low": loop, "lock": loop, "high": loop}, each with its VCTRL."""
+    low, high = params["window_v"]
+    loops = {}
+    for point, vctrl, side in (("low", low, +1), ("lock", None, 0), ("high", high, -1)):
+        loop, where = equations.loop_at(params, n, wide=False, vctrl=vctrl, side=side)
+        loops[point] = (loop, where["vctrl"])
+    return loops
+
+
+def window_budgets(params, points=GRID_POINTS):
+    """noise.budget at each of window_loops' points, with "vctrl" added to each."""
+    budgets = {}
+    for point, (loop, vctrl) in window_loops(params).items():
+        budgets[point] = budget(params, loop, points) | {"vctrl": vctrl}
+    return budgets
+
+
+def worst_point(budgets, sources=SOURCES):
+    """(point, rss jitter in s) of the largest rss of these sources over the points."""
+    if not budgets:
+        raise ParamsError("no window points to judge")
+    rss = {point: math.sqrt(sum(result["jitter_s"][name] ** 2 for name in sources))
+           for point, result in budgets.items()}
+    point = max(rss, key=rss.get)
+    return point, rss[point]
+
+
 def budget(params, loop=None, points=GRID_POINTS):
     """Each source's closed-loop S_phi, jitter and share, and their rss total.
 

@@ -170,12 +170,14 @@ def ring_result(params):
 
 
 def test_ring_lines_and_devices_under_the_corner_s_loop(params):
-    """The rows' lines come from the budget under the narrow loop at N = 20 (Kvco 267 MHz/V
-    in the handmade params), and the device table is worked under that same loop; the
-    nominal loop (330 MHz/V, no divider delay) is printed apart."""
+    """The rows' lines come from the budget under the narrow loop at N = 20 at the window
+    point where the ring line is worst, and the device table is worked under that same
+    loop; the nominal loop (330 MHz/V, no divider delay) is printed apart."""
     figures, rows, loop = bench.ring_noise_lines(params, ring_result(params))
-    assert loop == equations.loop_at(params, 20, wide=False)[0]
-    jitter = {name: value * 1e12 for name, value in noise.budget(params)["jitter_s"].items()}
+    budgets = noise.window_budgets(params)
+    point, _ = noise.worst_point(budgets, ("ring_white", "ring_flicker"))
+    assert loop == budgets[point]["loop"]
+    jitter = {name: value * 1e12 for name, value in budgets[point]["jitter_s"].items()}
     assert figures["ring_jitter_ps"] == pytest.approx(math.hypot(jitter["ring_white"], jitter["ring_flicker"]),
                                                       rel=1e-12)
     assert figures["bias_jitter_ps"] == pytest.approx(math.hypot(jitter["bias_path"], jitter["fine_path"]), rel=1e-12)
@@ -201,3 +203,16 @@ def test_plot_is_written(params, tmp_path):
     path = tmp_path / "phase_noise.png"
     noise.plot_phase_noise(noise.budget(params), path, "tt corner (model, from .noise and the ISF)")
     assert path.stat().st_size > 10_000
+
+
+def test_worst_point_takes_the_largest_in_both_orders():
+    budgets = {"low": {"jitter_s": {"ring_white": 3e-12, "ring_flicker": 4e-12}},
+               "high": {"jitter_s": {"ring_white": 1e-12, "ring_flicker": 2e-12}}}
+    for order in (budgets, dict(reversed(list(budgets.items())))):
+        point, value = noise.worst_point(order, ("ring_white", "ring_flicker"))
+        assert point == "low" and abs(value - 5e-12) < 1e-18
+
+
+def test_worst_point_without_points_fails():
+    with pytest.raises(ParamsError):
+        noise.worst_point({})
