@@ -59,8 +59,13 @@ at 0.45 V. At 0.70 V it takes band 23's shape, 1.06875 times that, which gives 9
 
 ## Noise budget
 
-The budget is set at 1.0 GHz in the narrow gear (N = 20, the kept band at its lock
-point, sampling lag and divider delay included), as in the plan's "Jitter budget".
+The budget is set at 1.0 GHz in the narrow gear (N = 20, sampling lag and divider
+delay included), as in the plan's "Jitter budget", and worked at three places of the
+kept band: its lock point and just inside both window ends, where Kvco is taken as
+the loop cases take it. After calibration the band never steps in lock, so drift may
+leave VCTRL anywhere in the window, and jitter_ps is the worst of the three. The
+ring's free-running spectra are those measured at the lock point at every place,
+since the ring still runs at 1.0 GHz when drift has moved VCTRL. Only the loop moves.
 Each source reaches the output phase through its own closed-loop transfer.
 
 | source | density | to the output |
@@ -86,12 +91,12 @@ source.
 
 The rows vco_noise_ring and vco_noise_bias read ring_jitter_ps (ring_white and
 ring_flicker together) and bias_jitter_ps (bias_path and fine_path together) from this
-budget, so they are judged under the corner's own narrow loop at N = 20, the loop of
-jitter_ps. bias_block_jitter_ps goes with them and is in no row. The model bench also
+budget, so they are judged under the corner's own narrow loop at N = 20, each at the
+worst of the three places (ring_jitter_vctrl_v and bias_jitter_vctrl_v say where). bias_block_jitter_ps goes with them and is in no row. The model bench also
 prints the three under the vco_noise bench's nominal loop (6 uA, 330 MHz/V, no divider
 delay) as nominal_ring_jitter_ps, nominal_bias_jitter_ps and
 nominal_bias_block_jitter_ps, for comparison. It writes each vco device's jitter under
-the corner's loop to vco_noise_devices.txt in its run folder, largest first, with the
+the corner's loop at the ring line's worst place to vco_noise_devices.txt in its run folder, largest first, with the
 device's nets and with the loop in the first line. Its log lists the four largest
 devices of each row.
 
@@ -206,7 +211,8 @@ of the transistor run's first FB periods.
 | pm_min_deg, bw_max_mhz | least phase margin and largest crossover over both gears, every N (10 to 20 in steps of 2) and both window ends. Kvco is each N's kept band's slope just inside the window end, Icp the pumps' mean there |
 | bw_narrow_mhz, bw_wide_mhz | crossover at N = 20 and the 1.0 GHz lock point (pm_narrow_deg and pm_wide_deg go with them) |
 | gain_ratio | Icp Kvco / N at the N = 10 lock point over the same at the N = 20 lock point, narrow gear |
-| jitter_ps | rss of the sources, with jitter_SOURCE_ps and share_SOURCE_pct |
+| jitter_ps | rss of the sources at the worst of the N = 20 lock point and both window ends (jitter_worst_vctrl_v), with jitter_SOURCE_ps and share_SOURCE_pct there; jitter_low_ps, jitter_lock_ps and jitter_high_ps give each place |
+| bw_narrow_window_mhz | least narrow crossover at N = 20 over the same three places (bw_narrow_low_mhz, bw_narrow_lock_mhz, bw_narrow_high_mhz) |
 | gear_step_ps | plant locked at 1.0 GHz in the forced wide gear for 3 us, then FRCV low: the largest change of phase error over the next 5 us |
 | temp_span_low_c, temp_span_high_c | temperatures to which a 27 C calibration holds, that is, the N = 20 kept band's lock VCTRL (from ring.f_temp, straight between the measured temperatures) stays in the window. Not printed when f_temp is empty |
 | lock_us | the worst of the N steps of the lock-time run (lock_worst_from, lock_worst_to): from the M write to the start of the last stretch within 100 ppm of the new target (per-period mean f_vco). The stretch must reach the end of the step, last at least 10 us and end with the lock flag set. Each step's own figure is lock_A_to_B_us |
@@ -224,8 +230,8 @@ cases behind pm_min_deg and bw_max_mhz.
 ## Results at the corners
 
 The model bench's figures at each corner, from `make model-params` (`signoff sim
-signoff/robgear.toml model --corner tt,slow,fast`) on the work tree of this issue's
-commit, with the drawn ring extracted and every other block on its schematic. Every
+signoff/robgear.toml model --corner tt,slow,fast`) on the work tree of an earlier
+commit, when the jitter rows were read at the lock point alone, with the drawn ring extracted and every other block on its schematic. Every
 figure is the model's, its parameters measured at that corner, and the jitter is an
 estimate from .noise and the ring's ISF. The parameters are the files in
 model/params.
