@@ -67,7 +67,7 @@ the RTL in Icarus around the model. `signoff/pending` lists everything that is o
 | bandwidth_wide | 2.206 |  |  | 2 to 2.8 MHz | model | schematic, vco extracted |
 | lock_time | 5.22 | 5.38 | 4.46 | <= 15 us | model | schematic, vco extracted |
 | gear_steady | 2 | 2 | 2 | <= 2 | model | schematic, vco extracted |
-| jitter | 7.58 | 9.974 | 6.338 | <= 12 ps | model | schematic, vco extracted |
+| jitter | 7.638 | 12.77 | 6.945 | <= 12 ps | model | schematic, vco extracted |
 | reference_spur | -81.62 | -96.38 | -82.02 | <= -35 dBc | pump | schematic, vco extracted |
 | dcc_duty | 50.05 to 50.14 | 50.23 to 50.24 | 49.82 to 49.88 | 48 to 52 % | dcc | schematic |
 | dcc_duty_mismatch | 49.69 to 50.44 |  |  | 48 to 52 % | dcc, 10 mismatch samples | schematic |
@@ -121,8 +121,9 @@ the RTL in Icarus around the model. `signoff/pending` lists everything that is o
 | loop_fb_fit | 0.0199 | 0.1095 | 0.1078 | <= 0.5 % | loop, locked | schematic, vco extracted |
 | search_decision_n10 | 0.4222 | 0.4622 | 0.3926 | -0.5 to 0.5 % | model | schematic, vco extracted |
 | search_decision_n20 | 0.2837 | 0.3249 | 0.2559 | -0.5 to 0.5 % | model | schematic, vco extracted |
-| vco_noise_bias | 3.126 | 2.966 | 2.876 | <= 3 ps | model | schematic, vco extracted |
-| vco_noise_ring | 6.503 | 9.234 | 5.242 | <= 8 ps | model | schematic, vco extracted |
+| vco_noise_bias | 3.15 | 3.724 | 3.172 | <= 3 ps | model | schematic, vco extracted |
+| vco_noise_ring | 6.563 | 12.03 | 5.864 | <= 8 ps | model | schematic, vco extracted |
+| bandwidth_narrow_window | 0.5477 | 0.2967 | 0.5348 | >= 0.48 MHz | model | schematic, vco extracted |
 | ring_range_high | 1.31 | 1.153 | 1.474 | >= 1 GHz | ring | extracted |
 <!-- end of results table -->
 
@@ -230,10 +231,12 @@ vco-compare` writes the extracted ring against its schematic into
 `make test` is the CI's command. It runs signoff with a job a core and each model and
 loop bench with one ngspice process (the Makefile's `JOBS` and `PROCESSES`, with
 `ROBGEAR_PROCESSES` passed to the benches), so that jobs times processes is the
-cores. On a clean clone of f0484e1 with 8 cores the whole `.ci/run` took 33.9
-minutes of wall time and 166 CPU minutes, against 45 minutes and 200 CPU minutes, and
-would take about 99 minutes on 2 cores (`doc/ci_runtime.rst`, which also gives each
-bench's time). Against ce12c2c (34.8 minutes, 164 CPU minutes) the pump bench, which
+cores. On a clean clone of c835cf8 with 8 cores the whole `.ci/run` took 35.5
+minutes of wall time and 171 CPU minutes, against 45 minutes and 200 CPU minutes, and
+would take about 102 minutes on 2 cores (`doc/ci_runtime.rst`, which also gives each
+bench's time). The model bench there works its noise budget at three places of the
+window, which adds no ngspice run; f0484e1 took 33.9 minutes and 166 CPU minutes on
+the same benches. Against ce12c2c (34.8 minutes, 164 CPU minutes) the pump bench, which
 now runs the loop core and the ring for the spur, went from 5.2 to 15.2 minutes of run
 time, and the loop bench, whose settling runs are now 320 cycles, took 46.7 CPU
 minutes against 46.4 on a less loaded host. 97aede2, the same benches with the loop
