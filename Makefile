@@ -16,7 +16,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: test unit signoff layout layout-png vco-compare loop osc loop-corners model-params clean
+.PHONY: test unit signoff layout layout-png vco-compare loop osc loop-corners model-params phase-noise clean
 
 # the project's test command: unit tests, then sign-off of every configuration
 test: unit signoff
@@ -71,7 +71,8 @@ loop: layout
 
 # tuning curves at the typical corner (benches/osc_figures.py draws them)
 osc: layout
-	$(SIGNOFF) sim signoff/robgear.toml osc --corner tt --samples 0 --at temp=27 --at vdd=1.2
+	ROBGEAR_RUN="make osc of $$(date -u +%Y-%m-%d)" \
+	  $(SIGNOFF) sim signoff/robgear.toml osc --corner tt --samples 0 --at temp=27 --at vdd=1.2
 	cp $(SIM).osc/spec/osc/tt_temp_27.0_vdd_1.2/tuning_curves.png doc/tuning_curves_tt.png
 
 # the model's parameters at every corner, for the logic bench (generated files,
@@ -80,7 +81,13 @@ osc: layout
 model-params: layout
 	-$(SIGNOFF) sim signoff/robgear.toml model --corner tt,slow,fast -j $(JOBS) --out $(SIM).model_params
 	$(PYTHON) -m model.params collect $(SIM).model_params model/params \
-	  "make model-params (signoff sim signoff/robgear.toml model --corner tt,slow,fast)"
+	  "make model-params of $$(date -u +%Y-%m-%d) (signoff sim signoff/robgear.toml model --corner tt,slow,fast)"
+	$(MAKE) phase-noise
+
+# the phase noise by source at the slow corner's worst window point, from the
+# committed parameters, its title naming the run that wrote them
+phase-noise:
+	$(PYTHON) -m model.figures phase-noise model/params/slow.json doc/phase_noise_slow.png
 
 # the loop at the slow and fast corners; logs and plots are kept in doc/runs/
 loop-corners: layout
@@ -95,7 +102,8 @@ loop-corners: layout
 # transient is copied, and the rows that have no figure yet are named. signoff sim
 # exits 1 while any row has no figure, so its status is kept until the end.
 define loop_run
-{ ROBGEAR_PROCESSES=$(CORES) $(SIGNOFF) sim signoff/robgear.toml loop --corner $(1) --out $(SIM).loop_$(1); \
+{ ROBGEAR_PROCESSES=$(CORES) ROBGEAR_RUN="make $@ of $$(date -u +%Y-%m-%d)" \
+  $(SIGNOFF) sim signoff/robgear.toml loop --corner $(1) --out $(SIM).loop_$(1); \
   echo $$? > $(2).status; } 2>&1 | tee $(2); \
 status=$$(cat $(2).status); rm -f $(2).status; \
 bench=$(SIM).loop_$(1)/spec/loop/$(1); \

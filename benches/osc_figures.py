@@ -245,6 +245,15 @@ def figures(curves, window, draw=False):
     return values, problems
 
 
+def ring_source(folder):
+    """Which ring the run simulated, from the cells file that signoff writes beside it."""
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        return "ring source not recorded"
+    head = cells.read_text(errors="replace").splitlines()[:3]
+    return "extracted ring" if any("vco, extracted" in line for line in head) else "schematic ring"
+
+
 def plot(curves, window, path):
     import matplotlib
 
@@ -266,7 +275,9 @@ def plot(curves, window, path):
     for target in TARGETS:
         axes.axhline(target / 1e9, color="0.4", linestyle=":", linewidth=1)
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    axes.set_title(f"vco tuning curves, bands 0 to {BANDS - 1} {corner}".strip())
+    axes.set_title(f"vco tuning curves, bands 0 to {BANDS - 1} {corner}".strip() +
+                   f"\n{ring_source(Path(path).parent)}; {os.environ.get('ROBGEAR_RUN', 'osc bench')}",
+                   fontsize=10)
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("frequency (GHz)")
     axes.set_xlim(0.35, 1.15)

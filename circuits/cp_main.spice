@@ -1,4 +1,4 @@
-* robgear main charge pump, 6 uA cascoded, current steering
+* robgear main charge pump, 6.5 uA cascoded, current steering
 .subckt cp_main VDD VSS UP UPB DN DNB IB_CP VCTRL
 
 * IB_CP diode
@@ -7,13 +7,16 @@ XMnref IB_CP IB_CP VSS VSS sg13_lv_nmos w=40u l=4u ng=40 as=13.6p ad=13.6p ps=80
 
 * master current, part IB_CP and part VGS/R
 * The constant-gm IB_CP doubles from -40 to 125 C. The second part is the
-* gate voltage of a weak-inversion NMOS across 90 kOhm, which falls with
-* temperature, so the sum stays within 5.5 to 7.0 uA over every corner and end.
-XMnib VBP IB_CP VSS VSS sg13_lv_nmos w=12u l=4u ng=12 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* gate voltage of a weak-inversion NMOS across 85 kOhm, which falls with
+* temperature, so the sum stays within 6.0 to 7.4 uA over every corner and end.
+* Both parts are 13/12 of the first sizing (12 fingers, 90 kOhm), for the
+* narrow loop's crossover at the slow corner; the fast corner at 125 C, the
+* strongest, keeps 0.6 uA under the 8 uA limit.
+XMnib VBP IB_CP VSS VSS sg13_lv_nmos w=13u l=4u ng=13 as=4.42p ad=4.42p ps=26.68u pd=26.68u
 XMpfd D1 VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMnvt D1 G1 VSS VSS sg13_lv_nmos w=16u l=2u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMnfol VBP D1 G1 VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRvt G1 VSS VSS rppd w=0.5u l=178u b=0
+XRvt G1 VSS VSS rppd w=0.5u l=164u b=0
 XCd1 D1 VSS cap_cmim w=5u l=5u
 
 * master PMOS, low-voltage cascode

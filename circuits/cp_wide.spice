@@ -5,11 +5,11 @@
 * Only the IB_CP gate is shared, so we rebuild cp_main's master current here
 * from the same devices. The legs then mirror 15 units of it at the drain
 * voltages that the cascodes give cp_main's legs.
-XMnib VBP IB_CP VSS VSS sg13_lv_nmos w=12u l=4u ng=12 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMnib VBP IB_CP VSS VSS sg13_lv_nmos w=13u l=4u ng=13 as=4.42p ad=4.42p ps=26.68u pd=26.68u
 XMpfd D1 VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMnvt D1 G1 VSS VSS sg13_lv_nmos w=16u l=2u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMnfol VBP D1 G1 VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRvt G1 VSS VSS rppd w=0.5u l=178u b=0
+XRvt G1 VSS VSS rppd w=0.5u l=164u b=0
 XCd1 D1 VSS cap_cmim w=5u l=5u
 
 * PMOS master behind an always-on copy of one enable-switch unit
@@ -37,7 +37,7 @@ XMnbn NB NB VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 
 * enable switches, 15 units each
 * The leg gates stay biased while GEAR is low, because recharging about 4 pF of
-* PMOS leg gate from a 6 uA master would take about half a microsecond.
+* PMOS leg gate from a 6.5 uA master would take about half a microsecond.
 XMpen STOP GEARB VDD VDD sg13_lv_pmos w=30u l=0.13u ng=15 as=10.2p ad=10.2p ps=60.68u pd=60.68u
 XMnen SBOT GEAR VSS VSS sg13_lv_nmos w=15u l=0.13u ng=15 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 

@@ -55,7 +55,7 @@ XMBN   PF     TMB    PR  VSS sg13_lv_nmos w=8u    l=0.13u ng=4 as=2.72p ad=2.72p
 
 * band legs and fine legs
 * Each band bit switches a band leg (PF, 11 fingers of 1.5 um/1 um a unit,
-* 55 uA at tt) and a fine leg (NF, 4 fingers a unit, 4 to 15 uA over the
+* 55 uA at tt) and a fine leg (NF, 8 fingers a unit, 4 to 15 uA over the
 * window at tt) through one switch, so the fine current stays a fixed share
 * of the band current at every code. Every leg has its own rppd in the
 * source, 2 kOhm for 11 fingers, about 0.1 V at tt, against the legs'
@@ -68,42 +68,42 @@ XMBN   PF     TMB    PR  VSS sg13_lv_nmos w=8u    l=0.13u ng=4 as=2.72p ad=2.72p
 * against their frequency. The two upper bits carry more than binary (88 and
 * 176), which speeds the top band at ss and 1.14 V, where the ring is slowest,
 * and costs only overlap that the middle bands have to spare. The fine floor
-* (7.5 units, 30 fingers) widens the low bands, whose ring gain is lowest. It
+* (7.5 units, 60 fingers) widens the low bands, whose ring gain is lowest. It
 * was not cut with the band floor, because band 0 overlaps band 1 by only
-* 11.5 % at ss, bcs, 125 C, 1.14 V (4.9 % with 28 fingers). The switches are
+* 11.5 % at ss, bcs, 125 C, 1.14 V (4.9 % with 7 units). The switches are
 * 8 um for 11 band fingers.
 * Headroom at ss, -40 C, 1.14 V, band 31, VCTRL at the window top: legs VSD
 * 0.31 V against a VDSAT of 0.21 V, switch drop 0.21 V, NSUM 0.52 V.
 XRB0   VDD    SB0    VSS     rppd         w=3.091u  l=7.4u b=0
 XML0   NL0    PF     SB0 VDD sg13_lv_pmos w=51u    l=1u    ng=34  as=17.34p ad=17.34p ps=102.7u pd=102.7u
-XRL0   VDD    SL0    VSS     rppd         w=3.75u   l=13.6u b=0
-XFL0   NL0    NF     SL0 VDD sg13_lv_pmos w=45u    l=1u    ng=30  as=15.3p  ad=15.3p  ps=90.68u pd=90.68u
+XRL0   VDD    SL0    VSS     rppd         w=7.5u    l=13.6u b=0
+XFL0   NL0    NF     SL0 VDD sg13_lv_pmos w=90u    l=1u    ng=60  as=30.6p  ad=30.6p  ps=180.7u pd=180.7u
 XMS0   NSUM   VSS    NL0 VDD sg13_lv_pmos w=40u    l=0.13u ng=10  as=13.6p  ad=13.6p  ps=80.68u pd=80.68u
 * one finger short of a unit, for the overlap of band 0 at ss with low resistors
 XRB1   VDD    SB1    VSS     rppd         w=0.9091u l=7.4u b=0
 XML1   NL1    PF     SB1 VDD sg13_lv_pmos w=15u    l=1u    ng=10  as=5.1p   ad=5.1p   ps=30.68u pd=30.68u
-XRL1   VDD    SL1    VSS     rppd         w=0.5u    l=13.6u b=0
-XFL1   NL1    NF     SL1 VDD sg13_lv_pmos w=6u     l=1u    ng=4   as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
+XRL1   VDD    SL1    VSS     rppd         w=1u      l=13.6u b=0
+XFL1   NL1    NF     SL1 VDD sg13_lv_pmos w=12u    l=1u    ng=8   as=4.08p  ad=4.08p  ps=24.68u pd=24.68u
 XMS1   NSUM   BB0    NL1 VDD sg13_lv_pmos w=8u     l=0.13u ng=2   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 XRB2   VDD    SB2    VSS     rppd         w=1.909u  l=7.4u b=0
 XML2   NL2    PF     SB2 VDD sg13_lv_pmos w=31.5u  l=1u    ng=21  as=10.71p ad=10.71p ps=63.68u pd=63.68u
-XRL2   VDD    SL2    VSS     rppd         w=1u      l=13.6u b=0
-XFL2   NL2    NF     SL2 VDD sg13_lv_pmos w=12u    l=1u    ng=8   as=4.08p  ad=4.08p  ps=24.68u pd=24.68u
+XRL2   VDD    SL2    VSS     rppd         w=2u      l=13.6u b=0
+XFL2   NL2    NF     SL2 VDD sg13_lv_pmos w=24u    l=1u    ng=16  as=8.16p  ad=8.16p  ps=48.68u pd=48.68u
 XMS2   NSUM   BB1    NL2 VDD sg13_lv_pmos w=16u    l=0.13u ng=4   as=5.44p  ad=5.44p  ps=32.68u pd=32.68u
 XRB3   VDD    SB3    VSS     rppd         w=3.909u  l=7.4u b=0
 XML3   NL3    PF     SB3 VDD sg13_lv_pmos w=64.5u  l=1u    ng=43  as=21.93p ad=21.93p ps=129.7u pd=129.7u
-XRL3   VDD    SL3    VSS     rppd         w=2u      l=13.6u b=0
-XFL3   NL3    NF     SL3 VDD sg13_lv_pmos w=24u    l=1u    ng=16  as=8.16p  ad=8.16p  ps=48.68u pd=48.68u
+XRL3   VDD    SL3    VSS     rppd         w=4u      l=13.6u b=0
+XFL3   NL3    NF     SL3 VDD sg13_lv_pmos w=48u    l=1u    ng=32  as=16.32p ad=16.32p ps=96.68u pd=96.68u
 XMS3   NSUM   BB2    NL3 VDD sg13_lv_pmos w=32u    l=0.13u ng=8   as=10.88p ad=10.88p ps=64.68u pd=64.68u
 XRB4   VDD    SB4    VSS     rppd         w=8.182u  l=7.4u b=0
 XML4   NL4    PF     SB4 VDD sg13_lv_pmos w=135u   l=1u    ng=90  as=45.9p  ad=45.9p  ps=270.7u pd=270.7u
-XRL4   VDD    SL4    VSS     rppd         w=4.25u   l=13.6u b=0
-XFL4   NL4    NF     SL4 VDD sg13_lv_pmos w=51u    l=1u    ng=34  as=17.34p ad=17.34p ps=102.7u pd=102.7u
+XRL4   VDD    SL4    VSS     rppd         w=8.5u    l=13.6u b=0
+XFL4   NL4    NF     SL4 VDD sg13_lv_pmos w=102u   l=1u    ng=68  as=34.68p ad=34.68p ps=204.7u pd=204.7u
 XMS4   NSUM   BB3    NL4 VDD sg13_lv_pmos w=64u    l=0.13u ng=16  as=21.76p ad=21.76p ps=128.7u pd=128.7u
 XRB5   VDD    SB5    VSS     rppd         w=17.27u  l=7.4u b=0
 XML5   NL5    PF     SB5 VDD sg13_lv_pmos w=285u   l=1u    ng=190 as=96.9p  ad=96.9p  ps=570.7u pd=570.7u
-XRL5   VDD    SL5    VSS     rppd         w=8.875u  l=13.6u b=0
-XFL5   NL5    NF     SL5 VDD sg13_lv_pmos w=106.5u l=1u    ng=71  as=36.21p ad=36.21p ps=213.7u pd=213.7u
+XRL5   VDD    SL5    VSS     rppd         w=17.75u  l=13.6u b=0
+XFL5   NL5    NF     SL5 VDD sg13_lv_pmos w=213u   l=1u    ng=142 as=72.42p ad=72.42p ps=426.7u pd=426.7u
 XMS5   NSUM   BB4    NL5 VDD sg13_lv_pmos w=128u   l=0.13u ng=32  as=43.52p ad=43.52p ps=256.7u pd=256.7u
 
 * band code inverters
@@ -114,14 +114,22 @@ XIB3 VDD VSS B3 BB3 vco_inv
 XIB4 VDD VSS B4 BB4 vco_inv
 
 * fine path
-* Wide NMOS over 880 Ohm, about 0.7 mA/V at tt, into a 24-unit diode: the
+* Wide NMOS over 880 Ohm, about 0.7 mA/V at tt, into a 48-unit diode: the
 * legs take 1.7 times its current at band 31 and 0.3 times at band 0. The
 * large diode at this low mirror gain, degenerated by XFR2 as the legs are,
 * keeps its flicker in the legs small.
-XFM1   NF     VCTRL  SF  VSS sg13_lv_nmos w=80u   l=1u ng=20 as=27.2p  ad=27.2p  ps=161.4u pd=161.4u
+* XFM1 stays in saturation only while NF is above VCTRL less its threshold.
+* With a 24-unit diode NF fell to 0.45 V at the slow window top (ss, 125 C,
+* 1.14 V), XFM1 left saturation from 0.7 V and the kept band's Kvco fell by a
+* third there. Twice the diode and fine-leg fingers at half the current a
+* finger, and half the source resistance, hold NF at 0.58 V there and Kvco
+* within 10 % of mid-window to the top (schematic, band 23).
+* L = 0.5 um lowers XFM1's threshold, which lifts its gain at the window bottom
+* at slow by 7 %, and halves its gate load on VCTRL.
+XFM1   NF     VCTRL  SF  VSS sg13_lv_nmos w=80u   l=0.5u ng=20 as=27.2p ad=27.2p ps=161.4u pd=161.4u
 XFR1   SF     VSS    VSS     rppd         w=1u    l=3.385u b=0
-XFR2   VDD    SD     VSS     rppd         w=12u   l=13.6u b=0
-XFM2   NF     NF     SD  VDD sg13_lv_pmos w=144u  l=1u ng=96 as=48.96p ad=48.96p ps=289.4u pd=289.4u
+XFR2   VDD    SD     VSS     rppd         w=24u   l=13.6u b=0
+XFM2   NF     NF     SD  VDD sg13_lv_pmos w=288u  l=1u ng=192 as=97.92p ad=97.92p ps=576.7u pd=576.7u
 
 * current sum
 * Three 732 um/1 um devices in series have the W/L of one stage tail

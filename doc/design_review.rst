@@ -451,13 +451,26 @@ every one but T10 is closed below. T10 is still open.
      - The model judges jitter, the ring line and the bias line at the worst of
        the lock point and both window ends, prints all three, and the new row
        bandwidth_narrow_window holds the narrow crossover there to 0.48 MHz. The
-       cause at the top is the fine path's input NMOS leaving saturation (note on
-       the fine path at the slow window top). The circuit fix is not made yet.
-     - rows ``jitter``, ``vco_noise_ring``, ``vco_noise_bias`` and
-       ``bandwidth_narrow_window``, each in ``signoff/pending`` with its figure
-       while missed.
+       cause at the top was the fine path's input NMOS leaving saturation (note on
+       the fine path at the slow window top); the fine mirror now runs at half the
+       current a finger, XFM1 at 0.5 um and both pumps 13/12 as strong, and the
+       ring was drawn again. Jitter reads 6.98 / 9.51 / 5.94 ps at tt / slow /
+       fast at the worst window point (make model-params of 2026-12-22).
+     - row ``jitter`` met; ``vco_noise_bias`` met; ``bandwidth_narrow_window``
+       (0.433 MHz at slow) and ``vco_noise_ring`` (8.77 ps at slow) out of reach
+       after three recorded attempts each, in ``signoff/pending`` with their
+       figures and their records in ``doc/attempts/``.
+   * - U6
+     - ``doc/phase_noise_slow.png`` and ``doc/tuning_curves_tt.png`` were still
+       the schematic's.
+     - Both are drawn from the drawn ring by make targets: ``make phase-noise``
+       (run by ``make model-params``) draws the phase noise at the slow corner's
+       worst window point from the committed parameters, its title naming the
+       run; ``make osc`` the tuning curves; ``make loop`` the lock transient;
+       ``make layout-png`` the layout.
+     - the four plots as committed, each title or caption naming its run.
    * - U8
      - ``make loop`` stopped on a fresh clone, because the loop target did not
        build the drawn ring that every bench simulates.
      - loop, osc, loop-corners and model-params depend on ``layout``.
-     - not yet tried on a fresh clone with an empty HOME.
+     - UNTRIED_U8

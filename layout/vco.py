@@ -425,8 +425,8 @@ def stage():
 PORTS = ["VDD", "VSS", "VCTRL", "B0", "B1", "B2", "B3", "B4", "IB_VCO", "P1", "P2", "P3"]
 
 # band legs: (band fingers, leg resistor w, fine fingers, fine resistor w, switch fingers)
-LEGS = [(34, 3.091, 30, 3.75, 10), (10, 0.9091, 4, 0.5, 2), (21, 1.909, 8, 1.0, 4),
-        (43, 3.909, 16, 2.0, 8), (90, 8.182, 34, 4.25, 16), (190, 17.27, 71, 8.875, 32)]
+LEGS = [(34, 3.091, 60, 7.5, 10), (10, 0.9091, 8, 1.0, 2), (21, 1.909, 16, 2.0, 4),
+        (43, 3.909, 32, 4.0, 8), (90, 8.182, 68, 8.5, 16), (190, 17.27, 142, 17.75, 32)]
 
 
 def vco():
@@ -436,7 +436,7 @@ def vco():
            Res("XRT1", 0.5, 408.0, "VDD", "ST", segments=9),
            Res("XRG3", 0.5, 40.7, "VDD", "SG"), Res("XRG", 0.5, 11.0, "GA", "VSS"),
            Res("XRR", 1.909, 7.4, "VDD", "SR"), Res("XFR1", 1.0, 3.385, "SF", "VSS"),
-           Res("XFR2", 12.0, 13.6, "VDD", "SD")]
+           Res("XFR2", 24.0, 13.6, "VDD", "SD")]
     for k, (_, rb, _, rl, _) in enumerate(LEGS):
         res.append(Res("XRB%d" % k, rb, 7.4, "VDD", "SB%d" % k))
         res.append(Res("XRL%d" % k, rl, 13.6, "VDD", "SL%d" % k))
@@ -448,7 +448,7 @@ def vco():
             Mos("XMI0", "n", 10.0, 4.0, 5, "IB_VCO", "IB_VCO", "VSS"),
             Mos("XMG1", "n", 20.0, 2.0, 10, "GB", "GA", "VSS"),
             Mos("XMG2", "n", 40.0, 1.0, 10, "PR", "GB", "GA"),
-            Mos("XFM1", "n", 80.0, 1.0, 20, "NF", "VCTRL", "SF"),
+            Mos("XFM1", "n", 80.0, 0.5, 20, "NF", "VCTRL", "SF"),
             Mos("XMT2", "n", 20.0, 10.0, 2, "VSS", "TM", "VSS"),
             Mos("XMT4", "n", 0.5, 0.13, 1, "TMB", "TM", "VSS"),
             Mos("XMBN", "n", 8.0, 0.13, 4, "PF", "TMB", "PR")]
@@ -477,12 +477,20 @@ def vco():
             [band(k, "b", quarters[k][1]) for k in order], order=band_nets, gap=1.0)
     top.row([band(k, "c", quarters[k][2]) for k in order] +
             [band(k, "d", quarters[k][3]) for k in reversed(order)], order=band_nets, gap=1.0)
-    # fine legs, mirrored in one row
-    top.row([fine(k, "a", LEGS[k][2] // 2) for k in reversed(order)] +
-            [fine(k, "b", LEGS[k][2] - LEGS[k][2] // 2) for k in order],
-            order=["VDD", "NF"] + ["NL%d" % k for k in order] + ["SL%d" % k for k in order],
-            gap=1.0)
-    prow = [Mos("XFM2", "p", 144.0, 1.0, 96, "NF", "NF", "SD")]
+    # fine legs, common centroid in two rows as the band legs
+    fquarters = []
+    for k, (_, _, n, _, _) in enumerate(LEGS):
+        a = -(-n // 4)
+        b = (n - 2 * a) // 2
+        fquarters.append((a, a, b, n - 2 * a - b))
+    fine_nets = ["VDD", "NF"] + ["NL%d" % k for k in order] + ["SL%d" % k for k in order]
+    top.row([fine(k, "a", fquarters[k][0]) for k in reversed(order)] +
+            [fine(k, "b", fquarters[k][1]) for k in order], order=fine_nets, gap=1.0)
+    top.row([fine(k, "c", fquarters[k][2]) for k in order] +
+            [fine(k, "d", fquarters[k][3]) for k in reversed(order)], order=fine_nets, gap=1.0)
+    # the fine diode, as long as a leg row, in a row of its own
+    top.row([Mos("XFM2", "p", 288.0, 1.0, 192, "NF", "NF", "SD")], order=["VDD", "SD", "NF"])
+    prow = []
     for k in range(6):
         prow.append(Mos("XMS%d" % k, "p", 4.0 * LEGS[k][4], 0.13, LEGS[k][4], "NSUM",
                         "VSS" if k == 0 else "BB%d" % (k - 1), "NL%d" % k))

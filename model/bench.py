@@ -1,5 +1,6 @@
 """The model and loop benches: blocks measured at the corner, the model, and the loop runs."""
 
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -102,8 +103,8 @@ def plot_gear(data, vdd, corner, window, path):
     axes[3].set_ylabel("GEAR (V)")
     axes[3].set_xlabel("time (us)")
     axes[0].set_title(f"robgear lock transient, {corner} corner, 1.0 GHz, gear run\n"
-                      "transistor PFD, pumps, filter, indicator; behavioural ring and dividers",
-                      fontsize=8)
+                      "transistor PFD, pumps, filter, indicator; behavioural ring and dividers; "
+                      f"{os.environ.get('ROBGEAR_RUN', 'loop bench')}", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
@@ -283,9 +284,7 @@ def model_bench(settings, sim, pool):
         for jitter, device, group, _, _, nets in [row for row in rows if row[2] in groups][:TOP_DEVICES]:
             print(f"  {line:18s} {device:32s} {nets:28s} {group:5s} {jitter:7.3f} ps")
     model_figures.plot_phase_noise(params, run / "phase_noise.png",
-                                   f"robgear phase noise by source, {settings['corner']} corner, 1.0 GHz, "
-                                   f"narrow gear, VCTRL {figures['jitter_worst_vctrl_v']:.3f} V (worst in the "
-                                   f"window)\nmodel, from .noise and the ISF ({netlist_label(settings)})")
+                                   model_figures.phase_noise_title(params, "signoff's model bench"))
     lock = pool.submit(cosim.lock_time, params, run / "cosim")
     decision = pool.submit(cosim.search_decision, params, run / "decision")
     figures |= lock.result()

@@ -217,9 +217,13 @@ def temperature_span(params):
 
 # ---- all figures --------------------------------------------------------------------------
 
-def phase_noise_title(params):
+def phase_noise_title(params, run="model bench"):
+    """The plot's title: corner, the worst window point's VCTRL, the source and the run."""
+    budgets = noise.window_budgets(params)
+    vctrl = budgets[noise.worst_point(budgets)[0]]["vctrl"]
     return (f"robgear phase noise by source, {params['corner']} corner, 1.0 GHz, narrow gear\n"
-            f"model, from .noise and the ISF ({params.get('netlist', 'schematic')} params)")
+            f"VCTRL {vctrl:.3f} V (worst in the window); model, from .noise and the ISF\n"
+            f"{params.get('netlist', 'schematic')}; {run}")
 
 
 def plot_phase_noise(result, path, title):
@@ -229,6 +233,24 @@ def plot_phase_noise(result, path, title):
         budgets = noise.window_budgets(result)
         result = budgets[noise.worst_point(budgets)[0]]
     noise.plot_phase_noise(result, path, title)
+
+
+def main(argv):
+    """python3 -m model.figures phase-noise PARAMS PNG: the phase-noise plot from a
+    committed parameter file, its title naming the run that wrote the file."""
+    from model.params import load
+    if len(argv) != 3 or argv[0] != "phase-noise":
+        print("usage: python3 -m model.figures phase-noise PARAMS PNG", file=sys.stderr)
+        return 2
+    try:
+        params = load(argv[1])
+    except ParamsError as error:
+        print(f"model figures: {error}", file=sys.stderr)
+        return 1
+    run = params.get("generated_by", "run not recorded").split(";")[0].split(" (")[0]
+    plot_phase_noise(params, argv[2], phase_noise_title(params, run))
+    print(f"model figures: phase noise at the worst window point in {argv[2]} ({run})")
+    return 0
 
 
 def model_figures(params):
@@ -323,3 +345,7 @@ def lock_trace_figures(trace, target_hz, write_time):
     gears = [bool(row["gear"]) for row in trace[max(first - 1, 0):]]
     changes = sum(1 for earlier, later in zip(gears, gears[1:]) if earlier != later)
     return {"lock_us": (trace[start]["time"] - write_time) * 1e6, "gear_changes": changes}
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from model import equations, figures, plant
+from model import equations, figures, noise, plant
 from model.params import ParamsError
 
 HANDMADE = Path(__file__).parent / "cases" / "params_handmade.json"
@@ -223,6 +223,36 @@ def test_phase_noise_plot_from_params(params, tmp_path):
     path = tmp_path / "phase_noise.png"
     figures.plot_phase_noise(params, path, figures.phase_noise_title(params))
     assert path.stat().st_size > 10_000
+
+
+def test_phase_noise_title_names_the_worst_point_and_the_run(params):
+    title = figures.phase_noise_title(params, "make model-params of 2026-01-01")
+    budgets = noise.window_budgets(params)
+    vctrl = budgets[noise.worst_point(budgets)[0]]["vctrl"]
+    assert f"VCTRL {vctrl:.3f} V" in title
+    assert title.endswith("make model-params of 2026-01-01")
+
+
+def test_phase_noise_command_draws_from_a_params_file(params, tmp_path):
+    source = tmp_path / "slow.json"
+    source.write_text(json.dumps({"generated_by": "make model-params of 2026-01-01 (x); y"} | params))
+    path = tmp_path / "phase_noise.png"
+    assert figures.main(["phase-noise", str(source), str(path)]) == 0
+    assert path.stat().st_size > 10_000
+
+
+@pytest.mark.parametrize("content", [None, "{not json", "{}"])
+def test_phase_noise_command_refuses_a_missing_or_garbled_file(tmp_path, content):
+    source = tmp_path / "slow.json"
+    if content is not None:
+        source.write_text(content)
+    path = tmp_path / "phase_noise.png"
+    assert figures.main(["phase-noise", str(source), str(path)]) == 1
+    assert not path.exists()
+
+
+def test_phase_noise_command_usage():
+    assert figures.main(["phase", "a"]) == 2
 
 
 # ---- every N, the search's race and the release from HOLD ------------------------------

@@ -346,3 +346,11 @@ def test_draw_must_agree_with_the_seed(tmp_path, monkeypatch, capsys, draw, seed
     printed = capsys.readouterr().out
     assert ("overlap_min_pct = " in printed) == passes
     assert ("gain_ratio = " in printed) == (passes and not draw)
+
+
+def test_ring_source_reads_the_cells_file(tmp_path):
+    assert osc_figures.ring_source(tmp_path) == "ring source not recorded"
+    (tmp_path / "cells.spice").write_text("* The cells of bench osc\n* vco, extracted by the project\n* vco\n")
+    assert osc_figures.ring_source(tmp_path) == "extracted ring"
+    (tmp_path / "cells.spice").write_text("* The cells of bench osc\n* vco\n")
+    assert osc_figures.ring_source(tmp_path) == "schematic ring"

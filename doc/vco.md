@@ -49,8 +49,8 @@ so the tails stay at 244 um.
 
 Every band bit switches two PMOS legs through one switch: a band leg on the
 filtered gate PF and a fine leg on NF, the gate of the fine-path diode. The fine
-path is an NMOS (80 um / 1 um) over 880 Ohm of rppd, driven by VCTRL, into a
-24-unit diode. So the sum current is
+path is an NMOS (80 um / 0.5 um) over 880 Ohm of rppd, driven by VCTRL, into a
+48-unit diode. So the sum current is
 
     I_NSUM = w_b I_unit + (w_f + 7.5) I_fine(VCTRL)
 
@@ -64,6 +64,37 @@ The sum diode is three 732 um / 1 um devices in series, which have the W/L of
 one tail and nine times its gate area. The stack's body effect raises the tails'
 current by under 1 %, and its gate capacitance slows NSUM's settling after a
 disturbance to about a factor of two a cycle.
+
+### The window top: fine-path headroom against loop gain
+
+After calibration the band never steps in lock, so drift may leave VCTRL anywhere
+in the window, and the loop must keep its gain there. The first drawing did not:
+at slow (ss, 125 C, 1.14 V) the fine path's input NMOS left saturation from 0.7
+V, because NF fell with the diode's rising current, and the kept band's Kvco fell
+from 220 to 153 MHz/V at the window top (note on the fine path at the slow window
+top). The fix halves the fine mirror's current a finger: twice the diode and
+fine-leg fingers and half their source resistance, which keeps the mirror ratio
+and the legs' flicker and raises NF by 0.13 V at the top. XFM1 went to 0.5 um for
+gain at the window bottom, and both pumps' master current rose by 13/12.
+
+| figure (model on the extracted ring) | before (CI run of c835cf8) | after (make model-params of 2026-12-22) |
+|---|---|---|
+| narrow crossover, least of the window: tt / slow / fast (MHz) | 0.548 / 0.297 / 0.535 | 0.629 / 0.433 / 0.675 |
+| narrow bandwidth at band centre, tt (MHz) | 0.555 | 0.647 |
+| wide bandwidth, tt (MHz) | 2.21 | 2.57 |
+| least phase margin: tt / slow / fast (deg) | 55.6 / 56.6 / 52.5 | 55.1 / 54.4 / 54.4 |
+| jitter, worst of the window: tt / slow / fast (ps) | 7.64 / 12.77 / 6.95 | 6.98 / 9.51 / 5.94 |
+| vco_noise_ring: tt / slow / fast (ps) | 6.56 / 12.03 / 5.86 | 5.90 / 8.77 / 4.82 |
+| vco_noise_bias: tt / slow / fast (ps) | 3.15 / 3.72 / 3.17 | 2.96 / 2.94 / 2.84 |
+| ring input capacitance on VCTRL, slow (pF) | 0.40 | 0.25 |
+
+The trade-off is the loop's spread over corners, not the headroom: the narrow
+loop at slow still reads 0.66 of tt's at its least, while the row on the window
+(0.48 MHz) and the 0.7 MHz ceiling at tt together need 0.686. A common factor on
+pump or fine gain moves tt as much as slow, and the pump is at 7.55 of its 8 uA
+at fast, 125 C. The ring's flicker carries the rest of vco_noise_ring at slow
+(the three pull-ups, 4.7 to 4.8 ps each); a larger pull-up slows the top band by
+10 % for 11 % less noise. Both rows stay open with their records in doc/attempts/.
 
 ### Band plan
 
