@@ -473,4 +473,6 @@ every one but T10 is closed below. T10 is still open.
      - ``make loop`` stopped on a fresh clone, because the loop target did not
        build the drawn ring that every bench simulates.
      - loop, osc, loop-corners and model-params depend on ``layout``.
-     - UNTRIED_U8
+     - ``make loop`` on a fresh clone of bdd3d24 with an empty HOME (8 cores):
+       it drew the ring, ran the loop bench at tt to its end and exited 0 in 8.1
+       minutes of wall time and 27 CPU minutes, every loop row met.

@@ -21,7 +21,7 @@ resistors and MIM capacitors.
    bias: constant-gm with start-up, VHOLD follower, window taps; vwin flags VCTRL outside the window
 ```
 
-The loop runs at N x 50 MHz with N = 2M. Both pumps are fixed (6 uA main, fifteen
+The loop runs at N x 50 MHz with N = 2M. Both pumps are fixed (6.5 uA main, fifteen
 of its units in the wide gear), and the ring's Kvco follows its output frequency,
 because each band bit switches a fine leg with its band leg. The loop gain
 Icp x Kvco / N at N = 10 is therefore within 20 % of that at N = 20 over tt's
@@ -129,14 +129,16 @@ the RTL in Icarus around the model. `signoff/pending` lists everything that is o
 
 ![lock transient](doc/lock_transient_tt.png)
 
-The lock transient above (drawn by the loop bench in the CI run; `make loop`
-draws it again) is the gear run at tt: the loop is
+The lock transient above (drawn by `make loop` on a fresh clone of bdd3d24; the
+loop bench draws it in every CI run too) is the gear run at tt: the loop is
 released from VHOLD with an 8 ns phase error in the narrow gear, the indicator's
 VA crosses the upper trip point and GEAR goes wide, the error collapses, VA decays
 and the loop returns to the narrow gear and stays locked. The tuning curves
 (`doc/tuning_curves_tt.png`, made by `make osc`) show every band over the
-control window, and `doc/phase_noise_slow.png` the output's phase noise by source
-in the narrow loop at the slow corner, the worst for jitter, from the model bench.
+control window on the extracted ring, and `doc/phase_noise_slow.png` (made by `make
+phase-noise`) the output's phase noise by source in the narrow loop at the slow
+corner, the worst for jitter, at the window point where it is worst (the window
+top), from the model's parameters of the make model-params run that its title names.
 
 The settling runs last 320 reference cycles, and static_phase_error and the lock
 rows read their last 50, after the step's tail has died out (static_phase_drift
@@ -211,14 +213,16 @@ that every check that failed is on the pending list.
     make model-params  # the model bench at every corner, its parameters into model/params/
     make test          # unit tests, then signoff run on every configuration in signoff/
 
-`make loop` runs the loop bench at tt with an ngspice process a core. With two
-processes and the 320-cycle settling runs it took about 9 minutes of wall time a
-corner on an 8-core machine shared with other work, and 15 to 16 CPU minutes
-(`doc/loop_runtime.rst`). It runs to its end, copies the lock transient
+`make loop` runs the loop bench at tt with an ngspice process a core. On a fresh
+clone of bdd3d24 with an empty HOME and 8 cores it drew the ring first and took 8.1
+minutes of wall time and 27 CPU minutes (`doc/loop_runtime.rst` gives each run's
+CPU time). It runs to its end, copies the lock transient
 to `doc/`, prints every figure of the loop bench, and names the rows that have no
 figure yet. `make osc` runs the oscillator bench at the typical corner and writes its
-tuning curves to `doc/`, and `make loop-corners` runs the loop at the slow and fast
-corners, with its logs and plots in `doc/runs/`.
+tuning curves to `doc/`, `make phase-noise` draws the phase noise by source at the
+slow corner's worst window point from `model/params/` (`make model-params` runs it
+too), and `make loop-corners` runs the loop at the slow and fast corners, with its
+logs and plots in `doc/runs/`.
 
 `make layout` draws the ring (`layout/vco.py`), has signoff extract it and joins
 each transistor's fingers (`layout/fingers.py`); `make test` and every signoff run
