@@ -60,6 +60,8 @@ def main():
     parser.add_argument("--also", action="append", default=[],
                         help="build/signoff/NAME/spec of another configuration in the same run")
     parser.add_argument("--out", default="doc/ci_runtime.rst")
+    parser.add_argument("--shared", default=None,
+                        help="what else ran on the machine during the CI run, if anything")
     args = parser.parse_args()
 
     rows = []
@@ -97,6 +99,10 @@ def main():
         f"minutes (user and system time of every process) and {wall / 60:.1f} minutes of "
         "wall time. CI must stay within 45 minutes of wall time on 8 cores and within 200 "
         "CPU minutes, and it is cut at 120 minutes.",
+        *([f"The machine was not idle during this run: {args.shared} Every core was busy "
+           "beyond signoff's own jobs, so each run waited for a core and ran slower on a "
+           "shared one, and both the wall time and the CPU minutes above are higher than "
+           "the same run takes alone."] if args.shared else []),
         f"On a 2-core machine the same run would take about {two_cores:.0f} minutes: its CPU "
         f"minutes over two, plus the longest run ({longest[0]} at {longest[1]}, "
         f"{longest[2] / 60:.1f} minutes), which may be left running alone at the end.",

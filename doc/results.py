@@ -64,8 +64,10 @@ def read_values(path):
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise SystemExit(f"results: {path} is not a signoff values table")
-        for line in reader:
-            if line["value"] in ("", None):
+        for number, line in enumerate(reader, start=2):
+            if None in line.values() or None in line or not (line["row"] and line["where"]):
+                raise SystemExit(f"results: {path}: line {number} is not a row of the values table")
+            if line["value"] == "":
                 continue
             try:
                 value = float(line["value"])
@@ -115,11 +117,35 @@ def netlist(measured, drawn):
     return name
 
 
-def table(config, values):
+def pending_keys(path):
+    """The item keys of a pending list, one a line before its reason."""
+    keys = set()
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def status(row, measured, name, pending):
+    """met, or why not: out of reach, open on the pending list, or missed."""
+    numbers = [v for corner in CORNERS for v in measured.get(corner, [])]
+    if not numbers:
+        return "not measured"
+    if all(row.get("min", -float("inf")) <= v <= row.get("max", float("inf")) for v in numbers):
+        return "met"
+    if row.get("out_of_reach"):
+        return "out of reach"
+    if f"{name}:spec:{row['name']}" in pending:
+        return "open"
+    return "missed"
+
+
+def table(config, values, pending=frozenset()):
     drawn = drawn_cells(config)
+    name = tomllib.loads(Path(config).read_text()).get("name", Path(config).stem)
     lines = [
-        "| row | tt | slow | fast | limit | bench, run | netlist |",
-        "|---|---|---|---|---|---|---|",
+        "| row | tt | slow | fast | limit | status | bench, run | netlist |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for row in entries(config, "spec"):
         if row.get("stretch") or row["name"] not in values:
@@ -131,7 +157,8 @@ def table(config, values):
         if row.get("samples"):
             where += f", {row['samples']} mismatch samples"
         cells = [cell(row, measured.get(corner, [])) for corner in CORNERS]
-        lines.append(f"| {row['name']} | {' | '.join(cells)} | {limit(row)} | {where} | "
+        lines.append(f"| {row['name']} | {' | '.join(cells)} | {limit(row)} | "
+                     f"{status(row, measured, name, pending)} | {where} | "
                      f"{netlist(measured, drawn.get(bench, []))} |")
     return lines
 
@@ -143,13 +170,15 @@ def main():
     parser.add_argument("--also", nargs=2, action="append", default=[], metavar=("CONFIG", "VALUES"),
                         help="another configuration and its spec/values.csv from the same run")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--pending", default="signoff/pending")
     args = parser.parse_args()
 
+    pending = pending_keys(args.pending)
     values = read_values(args.values)
-    lines = table(args.config, values)
+    lines = table(args.config, values, pending)
     for config, path in args.also:
         more = read_values(path)
-        lines += table(config, more)[2:]
+        lines += table(config, more, pending)[2:]
         values.update(more)
     text = Path(args.readme).read_text()
     if BEGIN not in text or END not in text:

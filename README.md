@@ -12,13 +12,16 @@ resistors and MIM capacitors.
 
 ```
  REF 50M -> pfd + aligner --UP/DN--> cp_main -----+--> VCTRL --> vco (3-stage ring,
-              ^   |HOLD              cp_wide x15 -+    lf        5-bit band legs;
-              |   |                                              drawn, extracted)
-              |   +--UP,DN--> lsi --GEAR--> cp_wide, lf (R/4)        |
-              |                  \--ACQ, VA                       vco_buf
-              |                                                      |
-              +---- FB ---- div5to10 <---- div2_tspc <---------------+--> dcc --> clkbuf --> CLK_SER
-   bias: constant-gm with start-up, VHOLD follower, window taps; vwin flags VCTRL outside the window
+              ^   |HOLD              cp_wide x15 -+    lf   |    5-bit band legs;
+              |   |                                         |    drawn, extracted)
+              |   +--UP,DN--> lsi --GEAR--> cp_wide, lf (R/4)|        |
+              |                  \--ACQ, VA                 vwin      vco_buf
+              |                                    LO, HI <-+         |
+              +---- FB ---- div5to10 <---- div2_tspc <----------------+--> dcc --> clkbuf --> CLK_SER
+              |              ^ M, RSTB
+              +--> logic (rtl/: registers, sequencer, band search, lock detector)
+                   reads FB, ACQ, GEAR, LO, HI; sets B0..B4, M, RSTB, HOLD, CLR, FRC
+   bias: constant-gm with start-up, VHOLD follower, window taps
 ```
 
 The loop runs at N x 50 MHz with N = 2M. Both pumps are fixed (6.5 uA main, fifteen
@@ -52,79 +55,82 @@ transistors around a behavioural ring and divider fitted at that corner), gear (
 same, released from VHOLD with an 8 ns error), or locked (the whole transistor deck,
 ten reference cycles). The model bench's figures come from the Python model with
 its parameters measured at that corner on the schematics and the extracted ring, and the logic bench's from
-the RTL in Icarus around the model. `signoff/pending` lists everything that is open.
+the RTL in Icarus around the model. `signoff/pending` lists everything that is open. The
+status column reads the run's figures against the limit: met, open (on
+`signoff/pending` with its figure), or out of reach (open after three recorded
+attempts, whose records are in `doc/attempts/`).
 
 <!-- results table: written by doc/results.py from a CI run; edit the generator -->
-| row | tt | slow | fast | limit | bench, run | netlist |
-|---|---|---|---|---|---|---|
-| osc_range_low | 0.4483 | 0.4449 | 0.459 | <= 0.5 GHz | osc | schematic, vco extracted |
-| osc_range_high | 1.311 | 1.153 | 1.476 | >= 1 GHz | osc | schematic, vco extracted |
-| osc_overlap | 20.68 | 18.41 | 23 | >= 10 % | osc | schematic, vco extracted |
-| osc_overlap_mismatch | 30.67 |  |  | >= 10 % | osc, 5 mismatch samples | schematic, vco extracted |
-| phase_margin | 55.6 | 56.64 | 52.46 | >= 50 deg | model | schematic, vco extracted |
-| bandwidth_max | 2.458 | 2.083 | 2.571 | <= 5 MHz | model | schematic, vco extracted |
-| bandwidth_narrow | 0.5545 |  |  | 0.5 to 0.7 MHz | model | schematic, vco extracted |
-| bandwidth_wide | 2.206 |  |  | 2 to 2.8 MHz | model | schematic, vco extracted |
-| lock_time | 5.22 | 5.38 | 4.46 | <= 15 us | model | schematic, vco extracted |
-| gear_steady | 2 | 2 | 2 | <= 2 | model | schematic, vco extracted |
-| jitter | 7.638 | 12.77 | 6.945 | <= 12 ps | model | schematic, vco extracted |
-| reference_spur | -81.62 | -96.38 | -82.02 | <= -35 dBc | pump | schematic, vco extracted |
-| dcc_duty | 50.05 to 50.14 | 50.23 to 50.24 | 49.82 to 49.88 | 48 to 52 % | dcc | schematic |
-| dcc_duty_mismatch | 49.69 to 50.44 |  |  | 48 to 52 % | dcc, 10 mismatch samples | schematic |
-| loop_lock_tt | 0.2231 |  |  | <= 100 ppm | loop, settling | schematic, vco extracted |
-| loop_lock | 0.2231 | 0.04382 | 0.002959 | <= 100 ppm | loop, settling | schematic, vco extracted |
-| loop_count | 0 | 0 | 0 | <= 0 | loop, locked | schematic, vco extracted |
-| loop_correction | 1 | 1 | 1 | >= 1 | loop, locked | schematic, vco extracted |
-| static_phase_error | 23.9 | 46.36 | 26.75 | <= 200 ps | loop, settling | schematic, vco extracted |
-| power | 5.816 |  |  | <= 18 mW | loop, locked | schematic, vco extracted |
-| model_agreement | 3.849 | 8.675 | 5.591 | <= 20 % | loop, settling against the model | schematic, vco extracted |
-| logic_bench | 0 |  |  | <= 0 | logic | configured |
-| logic_calfail | 1 |  |  | >= 1 | logic | configured |
-| logic_reset | 0 |  |  | <= 0 | logic | configured |
-| osc_reach | 1.299 | 1.276 | 1.319 | >= 1.1 steps | osc | schematic, vco extracted |
-| osc_f_high_margin | 1.311 | 1.153 | 1.476 | >= 1.25 GHz | osc | schematic, vco extracted |
-| osc_gain_ratio | 0.9479 to 1.144 | 0.9593 to 1.474 | 0.901 to 1.057 | 0.8 to 1.2 | osc | schematic, vco extracted |
-| model_gain_ratio | 0.8831 | 1.435 | 1.074 | 0.8 to 1.2 | model | schematic, vco extracted |
-| pump_window_low | 0.21 | 0.21 | 0.21 | <= 0.4 V | pump | schematic, vco extracted |
-| pump_window_high | 0.9 | 0.86 | 0.94 | >= 0.75 V | pump | schematic, vco extracted |
-| wide_pump_leakage | 0.4969 | 0.4239 | 0.5934 | <= 1 nA | pump | schematic, vco extracted |
-| pump_current | 5.898 to 6.235 | 5.508 to 5.667 | 6.382 to 6.955 | 4.5 to 8 uA | pump | schematic, vco extracted |
-| pump_match | 2.162 | 1.579 | 2.821 | <= 5 % | pump | schematic, vco extracted |
-| pump_wide_ratio | 15 to 15.03 | 14.98 to 15.04 | 14.98 to 15.02 | 14.25 to 15.75 | pump | schematic, vco extracted |
-| hold_vctrl | 0.001992 | 0.001882 | 0.002259 | <= 5 mV | hold | schematic |
-| hold_settle | 0.09361 | 0.1782 | 0.05335 | <= 0.2 us | hold | schematic |
-| hold_pulses | 7.379e-06 | 3.574e-06 | 2.243e-05 | <= 0.1 V | hold | schematic |
-| hold_indicator | 6.611e-07 | 5.734e-07 | 1.034e-06 | <= 0.05 V | hold | schematic |
-| lsi_threshold | 5.281 | 5.445 | 5.139 | 3 to 7.5 % | lsi | schematic |
-| lsi_attack | 0.1333 | 0.1321 | 0.126 | <= 0.3 us | lsi | schematic |
-| lsi_decay | 0.7536 | 0.618 | 0.7238 | <= 3 us | lsi | schematic |
-| lsi_force | 1 | 1 | 1 | >= 1 | lsi | schematic |
-| lsi_clear | 1 | 1 | 1 | >= 1 | lsi | schematic |
-| pfd_min_pulse | 188.9 to 189.3 | 261.2 to 261.9 | 137.5 to 137.9 | 120 to 300 ps | pfd | schematic |
-| pfd_min_pulse_slow |  | 261.2 |  | >= 150 ps | pfd | schematic |
-| pfd_skew | 0.95 | 1.35 | 0.53 | <= 10 ps | pfd | schematic |
-| pfd_gain | 1.017 to 1.165 | 1.019 to 1.153 | 1.009 to 1.101 | 0.8 to 1.25 | pfd | schematic |
-| div_ratio | 0 | 0 | 0 | <= 0 | div | schematic |
-| div_fmax | 3.562 | 2.5 | 4.938 | >= 2.2 GHz | div | schematic |
-| div_first_edge | 0.4215 | 0.4614 | 0.3923 | -0.5 to 0.5 % | div | schematic |
-| bias_startup | 0.301 | 0.375 | 0.249 | <= 1 us | bias | schematic |
-| vwin_trip_low | 0.3969 to 0.4005 | 0.3774 to 0.3806 | 0.4159 to 0.4203 | 0.3 to 0.43 V | vwin | schematic |
-| vwin_hold_margin | 49.53 | 49.91 | 49.55 | >= 20 mV | vwin | schematic |
-| vwin_trip_high | 0.7808 to 0.7843 | 0.7414 to 0.7447 | 0.8191 to 0.8237 | 0.725 to 0.85 V | vwin | schematic |
-| loop_gear_returns | 1 | 1 | 1 | >= 1 | loop, gear | schematic, vco extracted |
-| loop_gear_shrinks | 0.001052 | 0.001732 | 0.0007119 | <= 0.5 | loop, gear | schematic, vco extracted |
-| loop_gear_lock | 19.09 | 25.57 | 30.69 | <= 100 ppm | loop, gear | schematic, vco extracted |
-| loop_gear_changes | 2 | 2 | 2 | <= 2 | loop, gear | schematic, vco extracted |
-| loop_gear_peak | 0.7845 | 0.7585 | 1.004 | <= 1.1 V | loop, gear | schematic, vco extracted |
-| loop_lock_n10 | 0.01903 | 0.5864 | 0.005612 | <= 100 ppm | loop, settling, N = 10 | schematic, vco extracted |
-| static_phase_drift | 0.1028 | 0.5018 | 0.0124 | <= 5 ps | loop, settling, N = 20 and 10 | schematic, vco extracted |
-| loop_fb_fit | 0.0199 | 0.1095 | 0.1078 | <= 0.5 % | loop, locked | schematic, vco extracted |
-| search_decision_n10 | 0.4222 | 0.4622 | 0.3926 | -0.5 to 0.5 % | model | schematic, vco extracted |
-| search_decision_n20 | 0.2837 | 0.3249 | 0.2559 | -0.5 to 0.5 % | model | schematic, vco extracted |
-| vco_noise_bias | 3.15 | 3.724 | 3.172 | <= 3 ps | model | schematic, vco extracted |
-| vco_noise_ring | 6.563 | 12.03 | 5.864 | <= 8 ps | model | schematic, vco extracted |
-| bandwidth_narrow_window | 0.5477 | 0.2967 | 0.5348 | >= 0.48 MHz | model | schematic, vco extracted |
-| ring_range_high | 1.31 | 1.153 | 1.474 | >= 1 GHz | ring | extracted |
+| row | tt | slow | fast | limit | status | bench, run | netlist |
+|---|---|---|---|---|---|---|---|
+| osc_range_low | 0.4482 | 0.4433 | 0.4605 | <= 0.5 GHz | met | osc | schematic, vco extracted |
+| osc_range_high | 1.323 | 1.16 | 1.497 | >= 1 GHz | met | osc | schematic, vco extracted |
+| osc_overlap | 28.34 | 25.73 | 30.8 | >= 10 % | met | osc | schematic, vco extracted |
+| osc_overlap_mismatch | 35.79 |  |  | >= 10 % | met | osc, 5 mismatch samples | schematic, vco extracted |
+| phase_margin | 55.11 | 54.41 | 54.38 | >= 50 deg | met | model | schematic, vco extracted |
+| bandwidth_max | 2.911 | 2.951 | 2.955 | <= 5 MHz | met | model | schematic, vco extracted |
+| bandwidth_narrow | 0.6468 |  |  | 0.5 to 0.7 MHz | met | model | schematic, vco extracted |
+| bandwidth_wide | 2.572 |  |  | 2 to 2.8 MHz | met | model | schematic, vco extracted |
+| lock_time | 4.58 | 4.06 | 3.76 | <= 15 us | met | model | schematic, vco extracted |
+| gear_steady | 2 | 2 | 2 | <= 2 | met | model | schematic, vco extracted |
+| jitter | 6.979 | 9.508 | 5.945 | <= 12 ps | met | model | schematic, vco extracted |
+| reference_spur | -94.44 | -86.21 | -80.48 | <= -35 dBc | met | pump | schematic, vco extracted |
+| dcc_duty | 50.05 to 50.14 | 50.23 to 50.24 | 49.82 to 49.88 | 48 to 52 % | met | dcc | schematic |
+| dcc_duty_mismatch | 49.69 to 50.44 |  |  | 48 to 52 % | met | dcc, 10 mismatch samples | schematic |
+| loop_lock_tt | 0.08547 |  |  | <= 100 ppm | met | loop, settling | schematic, vco extracted |
+| loop_lock | 0.08547 | 1.396 | 0.003547 | <= 100 ppm | met | loop, settling | schematic, vco extracted |
+| loop_count | 0 | 0 | 0 | <= 0 | met | loop, locked | schematic, vco extracted |
+| loop_correction | 1 | 1 | 1 | >= 1 | met | loop, locked | schematic, vco extracted |
+| static_phase_error | 22.35 | 43.84 | 25.89 | <= 200 ps | met | loop, settling | schematic, vco extracted |
+| power | 5.821 |  |  | <= 18 mW | met | loop, locked | schematic, vco extracted |
+| model_agreement | 4.313 | 5.342 | 5.521 | <= 20 % | met | loop, settling against the model | schematic, vco extracted |
+| logic_bench | 0 |  |  | <= 0 | met | logic | configured |
+| logic_calfail | 1 |  |  | >= 1 | met | logic | configured |
+| logic_reset | 0 |  |  | <= 0 | met | logic | configured |
+| osc_reach | 1.437 | 1.35 | 1.468 | >= 1.1 steps | met | osc | schematic, vco extracted |
+| osc_f_high_margin | 1.323 | 1.16 | 1.497 | >= 1.25 GHz | open | osc | schematic, vco extracted |
+| osc_gain_ratio | 0.9459 to 1.138 | 1.018 to 1.507 | 0.8988 to 1.058 | 0.8 to 1.2 | out of reach | osc | schematic, vco extracted |
+| model_gain_ratio | 0.8463 | 1.544 | 1.049 | 0.8 to 1.2 | open | model | schematic, vco extracted |
+| pump_window_low | 0.21 | 0.21 | 0.21 | <= 0.4 V | met | pump | schematic, vco extracted |
+| pump_window_high | 0.9 | 0.85 | 0.94 | >= 0.75 V | met | pump | schematic, vco extracted |
+| wide_pump_leakage | 0.4969 | 0.4239 | 0.5934 | <= 1 nA | met | pump | schematic, vco extracted |
+| pump_current | 6.418 to 6.775 | 5.99 to 6.162 | 6.947 to 7.555 | 4.5 to 8 uA | met | pump | schematic, vco extracted |
+| pump_match | 1.84 | 1.43 | 2.398 | <= 5 % | met | pump | schematic, vco extracted |
+| pump_wide_ratio | 15 to 15.03 | 14.97 to 15.04 | 14.98 to 15.02 | 14.25 to 15.75 | met | pump | schematic, vco extracted |
+| hold_vctrl | 0.001991 | 0.001881 | 0.002258 | <= 5 mV | met | hold | schematic |
+| hold_settle | 0.09361 | 0.1782 | 0.05335 | <= 0.2 us | met | hold | schematic |
+| hold_pulses | 7.379e-06 | 3.574e-06 | 2.243e-05 | <= 0.1 V | met | hold | schematic |
+| hold_indicator | 6.611e-07 | 5.734e-07 | 1.034e-06 | <= 0.05 V | met | hold | schematic |
+| lsi_threshold | 5.281 | 5.445 | 5.139 | 3 to 7.5 % | met | lsi | schematic |
+| lsi_attack | 0.1333 | 0.1321 | 0.126 | <= 0.3 us | met | lsi | schematic |
+| lsi_decay | 0.7536 | 0.618 | 0.7238 | <= 3 us | met | lsi | schematic |
+| lsi_force | 1 | 1 | 1 | >= 1 | met | lsi | schematic |
+| lsi_clear | 1 | 1 | 1 | >= 1 | met | lsi | schematic |
+| pfd_min_pulse | 188.9 to 189.3 | 261.2 to 261.9 | 137.5 to 137.9 | 120 to 300 ps | met | pfd | schematic |
+| pfd_min_pulse_slow |  | 261.2 |  | >= 150 ps | met | pfd | schematic |
+| pfd_skew | 0.95 | 1.35 | 0.53 | <= 10 ps | met | pfd | schematic |
+| pfd_gain | 1.017 to 1.165 | 1.019 to 1.153 | 1.009 to 1.101 | 0.8 to 1.25 | met | pfd | schematic |
+| div_ratio | 0 | 0 | 0 | <= 0 | met | div | schematic |
+| div_fmax | 3.562 | 2.5 | 4.938 | >= 2.2 GHz | met | div | schematic |
+| div_first_edge | 0.4215 | 0.4614 | 0.3923 | -0.5 to 0.5 % | met | div | schematic |
+| bias_startup | 0.301 | 0.375 | 0.249 | <= 1 us | met | bias | schematic |
+| vwin_trip_low | 0.3969 to 0.4005 | 0.3774 to 0.3806 | 0.4159 to 0.4203 | 0.3 to 0.43 V | met | vwin | schematic |
+| vwin_hold_margin | 49.53 | 49.91 | 49.55 | >= 20 mV | met | vwin | schematic |
+| vwin_trip_high | 0.7808 to 0.7843 | 0.7414 to 0.7447 | 0.8191 to 0.8237 | 0.725 to 0.85 V | met | vwin | schematic |
+| loop_gear_returns | 1 | 1 | 1 | >= 1 | met | loop, gear | schematic, vco extracted |
+| loop_gear_shrinks | 0.001096 | 0.003909 | 0.000797 | <= 0.5 | met | loop, gear | schematic, vco extracted |
+| loop_gear_lock | 16.81 | 90.25 | 23.11 | <= 100 ppm | met | loop, gear | schematic, vco extracted |
+| loop_gear_changes | 2 | 2 | 2 | <= 2 | met | loop, gear | schematic, vco extracted |
+| loop_gear_peak | 0.7678 | 0.8419 | 0.9855 | <= 1.1 V | met | loop, gear | schematic, vco extracted |
+| loop_lock_n10 | 0.0416 | 0.2272 | 0.01653 | <= 100 ppm | met | loop, settling, N = 10 | schematic, vco extracted |
+| static_phase_drift | 0.1024 | 1.79 | 0.0791 | <= 5 ps | met | loop, settling, N = 20 and 10 | schematic, vco extracted |
+| loop_fb_fit | 0.02447 | 0.09849 | 0.105 | <= 0.5 % | met | loop, locked | schematic, vco extracted |
+| search_decision_n10 | 0.4222 | 0.4622 | 0.3926 | -0.5 to 0.5 % | met | model | schematic, vco extracted |
+| search_decision_n20 | 0.2837 | 0.3249 | 0.2559 | -0.5 to 0.5 % | met | model | schematic, vco extracted |
+| vco_noise_bias | 2.962 | 2.941 | 2.837 | <= 3 ps | met | model | schematic, vco extracted |
+| vco_noise_ring | 5.896 | 8.77 | 4.821 | <= 8 ps | out of reach | model | schematic, vco extracted |
+| bandwidth_narrow_window | 0.6291 | 0.4329 | 0.6749 | >= 0.48 MHz | out of reach | model | schematic, vco extracted |
+| ring_range_high | 1.322 | 1.16 | 1.495 | >= 1 GHz | met | ring | extracted |
 <!-- end of results table -->
 
 ![lock transient](doc/lock_transient_tt.png)
@@ -235,11 +241,16 @@ vco-compare` writes the extracted ring against its schematic into
 `make test` is the CI's command. It runs signoff with a job a core and each model and
 loop bench with one ngspice process (the Makefile's `JOBS` and `PROCESSES`, with
 `ROBGEAR_PROCESSES` passed to the benches), so that jobs times processes is the
-cores. On a clean clone of c835cf8 with 8 cores the whole `.ci/run` took 35.5
-minutes of wall time and 171 CPU minutes, against 45 minutes and 200 CPU minutes, and
-would take about 102 minutes on 2 cores (`doc/ci_runtime.rst`, which also gives each
-bench's time). The model bench there works its noise budget at three places of the
-window, which adds no ngspice run; f0484e1 took 33.9 minutes and 166 CPU minutes on
+cores. The last CI run, of f56f69e on a clean clone with 8 cores, took 58.4 minutes
+of wall time and 247 CPU minutes, over the 45 minutes and 200 CPU minutes that CI
+must keep, but the machine was running a whole-loop ngspice run, the logic's flow and
+a scratch osc run beside it, and every bench's runs took about twice their usual wall
+time (`doc/ci_runtime.rst`, which also gives each bench's time); `signoff/pending`
+keeps `ci_cpu_budget` open until a run on an idle machine is recorded. On a clean
+clone of c835cf8 on an idle machine the whole `.ci/run` took 35.5 minutes of wall
+time and 171 CPU minutes, and would take about 102 minutes on 2 cores. The model
+bench there works its noise budget at three places of the window, which adds no
+ngspice run; f0484e1 took 33.9 minutes and 166 CPU minutes on
 the same benches. Against ce12c2c (34.8 minutes, 164 CPU minutes) the pump bench, which
 now runs the loop core and the ring for the spur, went from 5.2 to 15.2 minutes of run
 time, and the loop bench, whose settling runs are now 320 cycles, took 46.7 CPU
