@@ -16,7 +16,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: test unit signoff layout layout-png vco-compare loop osc loop-corners model-params phase-noise clean
+.PHONY: test unit signoff layout layout-png vco-compare loop osc loop-corners model-params phase-noise crossings mismatch flow clean
 
 # the project's test command: unit tests, then sign-off of every configuration
 test: unit signoff
@@ -67,7 +67,10 @@ vco-compare: layout
 
 # main job: the loop at the typical corner, with its lock transient
 loop: layout
-	@mkdir -p build; $(call loop_run,tt,build/loop_tt.log,doc/lock_transient_tt.png); exit $$status
+	@mkdir -p build; $(call loop_run,tt,build/loop_tt.log,doc/lock_transient_tt.png); \
+	agreement=$(SIM).loop_tt/spec/loop/tt/model_agreement.png; \
+	if [ -f $$agreement ]; then cp $$agreement doc/model_agreement_tt.png; echo "loop tt: model against settling run in doc/model_agreement_tt.png"; \
+	else echo "loop tt: no model agreement plot was drawn"; status=1; fi; exit $$status
 
 # tuning curves at the typical corner (benches/osc_figures.py draws them)
 osc: layout
@@ -89,10 +92,10 @@ model-params: layout
 phase-noise:
 	$(PYTHON) -m model.figures phase-noise model/params/slow.json doc/phase_noise_slow.png
 
-# the loop at the slow and fast corners; logs and plots are kept in doc/runs/
+# the loop at every corner; logs and plots are kept in doc/runs/
 loop-corners: layout
 	@mkdir -p doc/runs; worst=0; \
-	for corner in slow fast; do \
+	for corner in tt slow fast; do \
 	  $(call loop_run,$$corner,doc/runs/loop_$$corner.txt,doc/runs/lock_transient_$$corner.png); \
 	  [ $$status -eq 0 ] || worst=$$status; \
 	done; exit $$worst
@@ -102,7 +105,9 @@ loop-corners: layout
 # transient is copied, and the rows that have no figure yet are named. signoff sim
 # exits 1 while any row has no figure, so its status is kept until the end.
 define loop_run
-{ ROBGEAR_PROCESSES=$(CORES) ROBGEAR_RUN="make $@ of $$(date -u +%Y-%m-%d)" \
+{ echo "command: make $@ (signoff sim signoff/robgear.toml loop --corner $(1)), $$(git rev-parse --short HEAD 2>/dev/null)"; \
+  echo "date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+  ROBGEAR_PROCESSES=$(CORES) ROBGEAR_RUN="make $@ of $$(date -u +%Y-%m-%d)" \
   $(SIGNOFF) sim signoff/robgear.toml loop --corner $(1) --out $(SIM).loop_$(1); \
   echo $$? > $(2).status; } 2>&1 | tee $(2); \
 status=$$(cat $(2).status); rm -f $(2).status; \
@@ -114,6 +119,24 @@ rows=$$(sed -n 's/^row \([a-z0-9_]*\), not measured.*/\1/p' $(2) | tr '\n' ' ');
 if [ -n "$$rows" ]; then echo "loop $(1): not measured yet, so failed: $$rows"; fi; \
 echo "loop $(1): signoff sim exit $$status" | tee -a $(2)
 endef
+
+# the logic through the stock ORFS flow into build/flow/ (flow/run.sh), its
+# figures, and the routed layout drawn from the final GDS into doc/. The target
+# must stay phony, because flow/ is a folder and make would find it up to date.
+FLOW_GDS = build/flow/results/ihp-sg13g2/robgear_logic/base/6_final.gds
+flow:
+	bash flow/run.sh
+	$(PYTHON) flow/figures.py
+	$(KLAYOUT) -zz -rd gds=$(FLOW_GDS) -rd png=doc/logic_layout.png -r flow/layout_png.py
+
+# Longer sweeps, outside CI: the short benches at three crossings of the corners, and
+# the oscillator and corrector over 30 mismatch samples. Each writes its record to
+# doc/runs/, failures too, and exits 1 while any row misses.
+crossings: layout
+	$(PYTHON) benches/sweep.py crossings --jobs $(JOBS) --record doc/runs/crossings.txt --target "make crossings"
+
+mismatch: layout
+	$(PYTHON) benches/sweep.py mismatch --jobs $(JOBS) --record doc/runs/mismatch.txt --target "make mismatch"
 
 clean:
 	rm -rf build

@@ -90,7 +90,8 @@ def plot(times, errors, model_errors, corner, path):
     axis.plot(times * 1e6, model_errors * 1e12, "-", linewidth=1, label="model")
     axis.set_xlabel("time after the step (us)")
     axis.set_ylabel("phase error at the PFD (ps)")
-    axis.set_title(f"robgear phase-step response, {corner} corner, 1.0 GHz, narrow gear", fontsize=9)
+    axis.set_title(f"robgear phase-step response, {corner} corner, 1.0 GHz, narrow gear\n"
+                   f"model against the settling run; {os.environ.get('ROBGEAR_RUN', 'loop bench')}", fontsize=9)
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)

@@ -148,7 +148,8 @@ def release_error_s(params, n):
 # ---- temperature span ------------------------------------------------------------------------
 
 def lock_vctrl_by_temperature(params):
-    """{temperature: lock VCTRL} of the N = 20 kept band from ring.f_temp.
+    """{temperature: lock VCTRL} of the N = 20 kept band from ring.f_temp, and at the
+    corner's own temperature from the kept band's tuning curve where f_temp has no point.
 
     A temperature with points at two voltages or more uses them (straight past the
     ends); one with a single point takes the kept band's shape through it.
@@ -178,7 +179,14 @@ def lock_vctrl_by_temperature(params):
         if vctrl is None:
             raise ModelError(f"band {band} has no lock point at {temp:g} C")
         locks[temp] = vctrl
-    return locks
+    # the lock VCTRL is not straight in temperature, so the corner's own point counts
+    own = float(params["temp"])
+    if locks and own not in locks:
+        vctrl = ring.lock_point(band, target)
+        if vctrl is None:
+            raise ModelError(f"band {band} has no lock point at {own:g} C")
+        locks[own] = vctrl
+    return dict(sorted(locks.items()))
 
 
 def temperature_span(params):

@@ -331,3 +331,12 @@ def test_release_error_is_the_first_edge_against_the_next_ref_edge(params):
     first = (plant.first_cycles(params, 20) - model.delay * 20 * params["fref_hz"]) / frequency + model.delay
     # UP is on from the REF edge to the FB edge and speeds the ring a little
     assert figures.release_error_s(params, 20) == pytest.approx(first - model.period, abs=2e-12)
+
+
+def test_corner_temperature_without_f_temp_point_takes_the_tuning_curve(params):
+    """tt's f_temp holds only -40 and 125 C; the 27 C lock point then comes from the kept
+    band's own tuning at the corner, not from a straight line between the ends."""
+    params["ring"]["f_temp"] = [point for point in params["ring"]["f_temp"] if point[0] != 27.0]
+    locks = figures.lock_vctrl_by_temperature(params)
+    assert list(locks) == [-40.0, 27.0, 125.0]
+    assert locks[27.0] == pytest.approx(lock_volts(1.0), abs=1e-6)
