@@ -203,7 +203,9 @@ failure, with its cause and fix).
 
 ## Tools
 
-The project needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (it
+The project needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, the OpenROAD
+flow scripts under `$FLOW_HOME` with OpenROAD and Yosys on the path (the logic's
+physical flow, `doc/flow.md`), KLayout (it
 draws the ring from the kit's device cells, SG13_dev, found through
 `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`, which the Makefile sets),
 Python 3 with NumPy, Matplotlib, pytest and cocotb, Icarus Verilog (iverilog and
@@ -212,12 +214,36 @@ netgen for the ring's LVS and extraction. `signoff` is the project's
 sign-off: only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that every check that failed is on the pending list.
 
+## Plots
+
+Every committed plot is drawn by a make target, and its title or caption names the
+run that drew it.
+
+| plot | what it shows | drawn by |
+|---|---|---|
+| `doc/lock_transient_tt.png` | the gear run at tt: phase error, VCTRL, the indicator's VA and GEAR | `make loop` |
+| `doc/model_agreement_tt.png` | the model against the settling run on the same phase step | `make loop` |
+| `doc/tuning_curves_tt.png` | every band over the control window, extracted ring, tt | `make osc` |
+| `doc/phase_noise_slow.png` | phase noise by source at the slow corner's worst window point | `make phase-noise` (also run by `make model-params`) |
+| `doc/vco_layout.png` | the drawn ring | `make layout-png` |
+| `doc/logic_layout.png` | the logic after the OpenROAD flow | `make flow` |
+| `doc/runs/lock_transient_*.png` | the loop at each corner | `make loop-corners` |
+| `doc/runs/full_loop_tt.png` | the whole transistor loop at tt to settling | `make full-loop` |
+
 ## Use
 
     make loop          # the loop at the typical corner, with its lock transient in doc/
     make layout        # the drawn ring's GDS and extracted netlist in build/ (never committed)
     make model-params  # the model bench at every corner, its parameters into model/params/
     make test          # unit tests, then signoff run on every configuration in signoff/
+
+Longer runs, outside CI, each writing its record to `doc/runs/` (failures too):
+
+    make loop-corners  # the loop bench at tt, slow and fast
+    make full-loop     # the whole transistor loop at tt, from a phase step to settling
+    make crossings     # the short benches at three crossings of the corners
+    make mismatch      # the oscillator and corrector over 30 mismatch samples
+    make flow          # the logic through the OpenROAD flow, with its layout picture
 
 `make loop` runs the loop bench at tt with an ngspice process a core. On a fresh
 clone of bdd3d24 with an empty HOME and 8 cores it drew the ring first and took 8.1
