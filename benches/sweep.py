@@ -41,7 +41,7 @@ SWEEPS = {
 }
 
 # what the scratch tree needs of the project, the drawn ring's extraction included
-TREE = ["benches", "circuits", "layout", "model", "rtl", "signoff", "tests", "build/extracted"]
+TREE = ["benches", "circuits", "layout", "model", "rtl", "signoff", "tests", "build/extracted", "build/gds"]
 
 
 class SweepError(RuntimeError):
@@ -84,20 +84,41 @@ def run_one(tree, benches, options, out, jobs):
 
 
 def record(sweep, target, runs, stamp, commit):
-    """The record's text: what was run, when, on which commit, and each run's rows."""
+    """The record's text: what was run, when, on which commit, and each run's rows. A run
+    given as a finished section of an earlier record (its text) is kept as it was."""
     lines = [f"robgear sweep {sweep}, written by benches/sweep.py",
              f"command: {target}",
              f"date: {stamp}",
              f"commit: {commit}",
              ""]
     for name, command, status, rows in runs:
+        if command is None:
+            lines.extend(rows)
+            continue
         lines.append(f"== {name}: exit {status}")
+        lines.append(f"run on {stamp}, {commit}")
         lines.append(f"$ {command}")
         lines.extend(rows)
         lines.append("")
     failed = [name for name, _, status, _ in runs if status != 0]
     lines.append(f"runs with a missed row or an error: {', '.join(failed) if failed else 'none'}")
     return "\n".join(lines) + "\n"
+
+
+def earlier_sections(path):
+    """{run name: (exit status, the section's lines)} of an earlier record."""
+    sections, name = {}, None
+    if not Path(path).is_file():
+        return sections
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("== ") and ": exit " in line:
+            name, status = line[3:].rsplit(": exit ", 1)
+            sections[name] = (int(status), [line])
+        elif line.startswith("runs with a missed row"):
+            name = None
+        elif name is not None:
+            sections[name][1].append(line)
+    return sections
 
 
 def commit_of(tree):
@@ -115,11 +136,22 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--record", required=True)
     parser.add_argument("--target", default=None, help="the make target named in the record")
+    parser.add_argument("--only", action="append", default=[],
+                        help="run only this one again, keeping the others' sections of the record")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
 
     benches, plan = SWEEPS[args.sweep]
+    unknown = [name for name in args.only if name not in [run for run, _, _ in plan]]
+    if unknown:
+        parser.error(f"no run {', '.join(unknown)} in sweep {args.sweep}")
+    earlier = earlier_sections(args.record) if args.only else {}
+    missing = [name for name, _, _ in plan if name not in args.only and args.only and name not in earlier]
+    if missing:
+        print(f"sweep: {args.record} holds no section for {', '.join(missing)}; run the whole sweep",
+              file=sys.stderr)
+        return 2
     work = ROOT / "build/sweeps" / args.sweep
     runs = []
     try:
@@ -128,6 +160,10 @@ def main(argv):
         print(f"sweep: {error}", file=sys.stderr)
         return 2
     for name, options, scratch in plan:
+        if args.only and name not in args.only:
+            status, section = earlier[name]
+            runs.append((name, None, status, section))
+            continue
         where = tree if scratch else ROOT
         print(f"sweep {args.sweep}: {name}", flush=True)
         command, status, rows = run_one(where, benches, options, work / name, args.jobs)

@@ -310,7 +310,7 @@ Review of the model, the logic and the corners
 
 The third review read the netlists beside the benches, the model's equations and
 noise budget, and the plots, and ran the whole CI on a clean clone. Of its findings,
-every one but T10 is closed below. T10 is still open.
+every one is closed below; T10 was closed last, with the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -444,6 +444,19 @@ every one but T10 is closed below. T10 is still open.
      - ``doc/ci_runtime.rst`` from the CI run of a clean clone, against 45
        minutes of wall time on 8 cores and 200 CPU minutes, and
        ``ci_cpu_budget`` in ``signoff/pending`` while either is missed.
+   * - T10
+     - README and plots a newcomer stumbles on: no pass/fail column, no logic in
+       the diagram, run times that disagreed with doc/, committed plots without a
+       make target, a lock transient without the indicator's trip levels.
+     - README's results table has a status column (met, open, out of reach)
+       written by doc/results.py from the CI run, the block diagram shows the
+       logic, a table names every committed plot and the make target that draws
+       it, each plot's title names its run, and the lock transient draws the
+       indicator's upper and lower trip levels on VA. The run times in README
+       are those of doc/ci_runtime.rst.
+     - ``doc/results.py`` and ``doc/datasheet.py`` with their tests; the make
+       targets loop, osc, phase-noise, layout-png, flow, loop-corners and
+       full-loop.
    * - U1
      - Jitter was judged at the lock point only and misses at the slow corner's
        window top, where the kept band's Kvco falls to 153 MHz/V and the narrow

@@ -8,7 +8,10 @@ and what the run gave. Each run was one ``signoff sim`` of the row's bench at th
 corner named, on the schematic. A slip that the row did not catch is listed as such;
 the row stays, and the slip is left to the rows that did catch it. Each run was
 made on the circuits of its time: the osc and noise slips on the ring's first
-pass, the loop slips on the loop as it stood before the ring's second pass.
+pass, the loop slips on the loop as it stood before the ring's second pass. The slips dated
+2026-12-22 were made by hand on the circuits of that day. Where a bench also
+reads the drawn ring, its extraction was used unless the slip was in the
+ring itself, and then the run was on the ring's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -146,6 +149,100 @@ pass, the loop slips on the loop as it stood before the ring's second pass.
      - the output stopped toggling about 22 ns into the run at tt, 1.0 GHz;
        the bench's edge measures found nothing after that, so ``dcc_duty`` was
        reported as not measured, which fails
+   * - ``hold_pulses``, ``hold_vctrl``
+     - the PFD's HOLD input tied to VSS in the loop core, so both pumps keep
+       running under HOLD (hold bench, tt and slow, 2026-12-22)
+     - at tt, 1.26 V of UP or DN against 0.1 V: ``hold_pulses`` missed, while
+       ``hold_vctrl`` read 4.40 mV against 5 mV, met, because the hold switches
+       keep VCTRL within a few millivolts of the follower. At slow, -40 C
+       ``hold_vctrl`` read 5.93 mV: missed, with ``hold_pulses`` (1.22 V) and
+       ``hold_settle`` (0.99 us against 0.2 us) missed too
+   * - ``hold_indicator``
+     - the indicator's clear device on VA removed (hold bench, tt, 2026-12-22)
+     - 0.484 V at -40 C and 0.257 V at 125 C against 0.05 V: missed; the other
+       hold rows met
+   * - ``lsi_attack``
+     - the indicator's capacitor drawn 36.6 um square in place of 18.3 um, four
+       times its area (lsi bench, slow, 2026-12-22)
+     - 0.493 us against 0.3 us: missed. ``lsi_decay`` read 2.23 us against
+       3 us, met, so the slip does not reach the decay row
+   * - (none)
+     - the indicator's leak device 12 um long in place of 4 um (lsi bench,
+       slow, 2026-12-22)
+     - decay 2.01 us against 3 us: not caught by ``lsi_decay``;
+       ``lsi_threshold`` read 2.35 % against 3 to 7.5 %, missed
+   * - (none)
+     - the Schmitt trigger's lower-threshold PMOS 20 um wide in place of 2 um
+       (lsi bench, slow, 2026-12-22)
+     - every lsi row met (decay 0.831 us): not caught
+   * - ``lsi_decay`` and the other lsi rows
+     - the indicator's capacitor drawn 54.9 um square, nine times its area
+       (lsi bench, slow, 2026-12-22)
+     - GEAR never went wide within the attack run, the bench's edge measures
+       found nothing, and every lsi row was reported as not measured, which
+       fails. The decay itself was not measured
+   * - ``pfd_min_pulse_slow`` and the other pfd rows
+     - the flip-flop output stage's pull-up pair 0.8 um wide in place of 8 um
+       (pfd bench, slow, 2026-12-22)
+     - the bench's edge measures found nothing at slow, so every pfd row was
+       reported as not measured, which fails
+   * - (none)
+     - the same pull-up pair 2 um and 1.2 um wide (pfd bench, slow, two runs,
+       2026-12-22)
+     - least pulse 214.5 ps and 205.6 ps against 150 ps: not caught by
+       ``pfd_min_pulse_slow``; ``pfd_gain`` read 1.34 and 1.43 against 0.8 to
+       1.25, missed
+   * - (none)
+     - div2_tspc's clocked NMOS in the second stage 0.5 um long in place of
+       0.13 um (div bench, slow, 2026-12-22)
+     - fmax 2.5 GHz against 2.2 GHz: not caught by ``div_fmax``;
+       ``div_first_edge`` read 0.524 % against -0.5 to 0.5 %, missed
+   * - (none)
+     - the master pass gate of every div5to10 flip-flop 0.5 um long in place
+       of 0.13 um (div bench, slow, 2026-12-22)
+     - fmax 2.375 GHz against 2.2 GHz: not caught, every div row met
+   * - ``wide_pump_leakage``
+     - cp_wide's UP output switch 30 um wide in 15 fingers in place of 6 um in
+       3 (pump bench, fast, the ring extracted, 2026-12-22)
+     - 2.97 nA at 125 C against 1 nA: missed (0.027 nA at -40 C); every other
+       pump row met
+   * - (none)
+     - cp_main's PMOS cascode bias resistor 300 um long in place of 150 um
+       (pump bench, slow, the ring extracted, 2026-12-22)
+     - window top 0.85 V at 125 C against 0.75 V: not caught by
+       ``pump_window_high``; every pump row met
+   * - ``osc_range_high``, ``osc_f_high_margin`` and the other osc rows
+     - the top band leg with 19 fingers in place of 190 (osc bench, slow,
+       1.14 V, on the schematic, 2026-12-22)
+     - bands 15 and 16 came out of order at VHOLD, so the bench's figures
+       script refused the table and every osc row at -40 C and 125 C was
+       reported as not measured, which fails. The run's tuning table gave
+       band 31 1.166 GHz at 1.1 V and -40 C. The five mismatch samples gave an
+       overlap of 24.1 % against 10 %, met
+   * - (none)
+     - the band leg of bit 1 with 12 fingers in place of 21 (osc bench, tt,
+       1.14 V, two mismatch samples, on the schematic, 2026-12-22)
+     - least overlap 14.2 % at 125 C against 10 % and 22.2 % in the samples:
+       not caught by ``osc_overlap`` or ``osc_overlap_mismatch``;
+       ``osc_reach`` read 1.004 steps against 1.1, missed
+   * - ``osc_f_high_margin``
+     - the ring's unit reference mirror with 14 fingers in place of 28 (osc
+       bench, slow, 1.14 V, on the schematic, 2026-12-22)
+     - 1.140 GHz at 125 C against 1.25 GHz: missed, and ``osc_gain_ratio``
+       (1.221) too. ``osc_range_high`` read the same 1.140 GHz against
+       1.0 GHz, met, so it is not caught by this slip
+   * - ``osc_overlap``, ``osc_overlap_mismatch``
+     - the top band leg with 290 fingers in place of 190 (osc bench, tt,
+       1.14 V, two mismatch samples, on the schematic, 2026-12-22)
+     - -53.0 % at 125 C and -36.4 % in the samples against 10 %: both
+       missed, and ``osc_reach`` (0.573 steps) too
+   * - (none)
+     - the ring's unit reference mirror with 56 fingers in place of 28 (osc
+       bench, fast, 1.26 V, on the schematic, 2026-12-22)
+     - at 125 C the lowest band reached down to 0.477 GHz against 0.5 GHz, so
+       ``osc_range_low`` was met. At -40 C the figures script refused the
+       table because band 0 did not reach 0.5 GHz between 0.42 and 1.10 V,
+       and every osc row was reported as not measured there, which fails
 
 Model and logic rows
 --------------------
@@ -217,7 +314,8 @@ Loop and spur rows
 The loop rows were tried with ``signoff sim signoff/robgear.toml loop --corner tt``
 on a scratch copy of the tree with one slip each, on the extracted ring, and the
 spur with the pump bench at tt and fast, each at its corner's own temperature. The
-patches are in ``tests/faults/``. They are not planted faults of CI, because the
+patches are in ``tests/faults/``, except for the slip of 2026-12-22, which was
+made by hand in its copy. They are not planted faults of CI, because the
 loop bench is CI's longest and a fault reruns its row at every corner.
 
 .. list-table::
@@ -263,16 +361,53 @@ loop bench is CI's longest and a fault reruns its row at every corner.
        was not printed and the row failed as not measured. The supply power
        read 5.32 mW against 5.83 mW intact, which the 18 mW maximum alone would
        have passed
+   * - ``loop_lock_tt``, ``loop_lock``, ``loop_correction``,
+       ``loop_gear_lock``
+     - cp_main's DN output switch removed (2026-12-22, the ring extracted)
+     - 385 ppm against 100 ppm in both lock rows, a correction sign of -1
+       against 1 and 1663 ppm at the end of the gear run: all missed, and
+       ``loop_lock_n10`` (434 ppm), ``static_phase_drift`` (381 ps) and
+       ``model_agreement`` (308 %) missed too. ``loop_count`` (0),
+       ``loop_gear_returns`` (1) and ``loop_gear_shrinks`` (0.0015) met, so
+       the slip does not reach them: the locked runs' ten cycles are too few
+       for the one-sided charge to move an edge, and in the wide gear cp_wide's
+       own DN switch still pulls the error down. The figures are from the
+       copy's second run. Its first stopped after every simulation, in the
+       model comparison's plot, on a name that model/agreement.py uses without
+       importing it (``os``), so the second ran with that import added; the
+       committed file now imports it (note on the model comparison plot's import)
 
 Not tried yet
 -------------
 
-These rows have not been run on a broken copy that they catch, and
-``signoff/pending`` lists them under ``row_checks``: ``osc_range_low``,
-``osc_range_high``, ``osc_overlap``, ``osc_overlap_mismatch``,
-``osc_f_high_margin``, ``pump_window_low``, ``pump_window_high``,
-``wide_pump_leakage``, ``hold_vctrl``, ``hold_pulses``,
-``hold_indicator``, ``lsi_attack``, ``lsi_decay``, ``pfd_min_pulse_slow``,
-``div_fmax``, ``dcc_duty_mismatch``, and the loop rows ``loop_lock_tt``,
-``loop_lock``, ``loop_count``, ``loop_correction``, ``loop_gear_returns``,
-``loop_gear_shrinks`` and ``loop_gear_lock``.
+These rows have not yet missed their own limit with a figure on a broken copy,
+and ``signoff/pending`` lists them under ``row_checks``. The table gives what
+was run for each of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - row
+     - why it is still open
+   * - ``loop_count``, ``loop_gear_returns``, ``loop_gear_shrinks``
+     - met with cp_main's DN switch removed. A slip of their own (the
+       indicator's GEAR output stuck, or the divider's M code off by one) needs
+       another loop run of about 18 minutes with two processes, which has not
+       been made
+   * - ``osc_range_low``, ``osc_range_high``
+     - each failed only as not measured, when a slip put the bands out of
+       order or band 0 out of reach and the figures script refused the table;
+       no slip has yet moved either figure past its limit
+   * - ``lsi_decay``, ``pfd_min_pulse_slow``
+     - failed only as not measured. The slips that kept their benches
+       measuring left both rows met (decay at most 2.23 us, least pulse at
+       least 205.6 ps at slow)
+   * - ``div_fmax``
+     - four slips in the two dividers, none of which took fmax under 2.2 GHz
+       at slow (at least 2.25 GHz)
+   * - ``pump_window_high``
+     - one slip, not caught (0.85 V at slow)
+   * - ``pump_window_low``, ``dcc_duty_mismatch``
+     - not run. The mismatch row takes ten samples at two clock frequencies,
+       about twenty dcc runs of a minute or more each

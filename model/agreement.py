@@ -1,5 +1,7 @@
 """The model against the loop bench's settling run, on the same phase step."""
 
+import os
+
 import numpy as np
 
 from model import waves

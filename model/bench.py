@@ -12,7 +12,7 @@ from model import figures as model_figures
 from model import params as model_params
 from model.decks import (CORRECTOR_CYCLES, GEAR_CYCLES, GEAR_NARROW_CYCLES, GEAR_STEP_NS, LOCKED_CYCLES,
     LOCKED_OFFSETS_PS, PERIOD, REF_START_NS, RSTB_NS, SEARCH_CYCLES, SETTLE_CYCLES, STEP_NS, TARGETS,
-    TUNE_CYCLES, TUNE_POINTS, TUNE_SKIP, corrector_deck, settling_deck, tuning_deck, whole_deck)
+    TUNE_CYCLES, TUNE_POINTS, TUNE_SKIP, corrector_deck, settling_deck, tuning_deck, whole_deck, whole_timing)
 from model.plant import DIVIDERS, race_fast
 from model.sim import (BenchError, Simulator, Unreachable, capacitor_nodes, environment, instance_cells,
                        netlist_label, prepare, provenance)
@@ -83,7 +83,9 @@ def prepare_case(sim, settings, ndiv, vhold, divider):
     return case
 
 
-def plot_gear(data, vdd, corner, window, path):
+def plot_transient(data, vdd, title, path, window=None, panels=(), marks=None):
+    """Phase error and VCTRL over time, then each (signal, label) of panels, with the
+    (volts, label) levels of marks[signal] drawn across its panel."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -91,23 +93,35 @@ def plot_gear(data, vdd, corner, window, path):
     reference, divided = edges(data, vdd)
     times, errors = waves.phase_errors(reference, divided, PERIOD)
     time_us = data["time"] * 1e6
-    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(7, 7))
+    rows = 2 + len(panels)
+    figure, axes = plt.subplots(rows, 1, sharex=True, figsize=(7, 1.75 * rows))
     axes[0].plot(times * 1e6, errors * 1e9, ".", markersize=2)
     axes[0].set_ylabel("phase error (ns)")
     axes[1].plot(time_us, data["vctrl"])
-    axes[1].axhspan(*window, color="0.9")
+    if window is not None:
+        axes[1].axhspan(*window, color="0.9")
     axes[1].set_ylabel("VCTRL (V)")
-    axes[2].plot(time_us, data["va"])
-    axes[2].set_ylabel("VA (V)")
-    axes[3].plot(time_us, data["gear"])
-    axes[3].set_ylabel("GEAR (V)")
-    axes[3].set_xlabel("time (us)")
-    axes[0].set_title(f"robgear lock transient, {corner} corner, 1.0 GHz, gear run\n"
-                      "transistor PFD, pumps, filter, indicator; behavioural ring and dividers; "
-                      f"{os.environ.get('ROBGEAR_RUN', 'loop bench')}", fontsize=8)
+    for axis, (signal, label) in zip(axes[2:], panels):
+        axis.plot(time_us, data[signal])
+        axis.set_ylabel(label)
+        for volts, name in (marks or {}).get(signal, []):
+            axis.axhline(volts, color="0.4", linestyle="--", linewidth=1)
+            axis.annotate(f"{name} {volts:.3f} V", (time_us[-1], volts), xytext=(-4, 3),
+                          textcoords="offset points", ha="right", fontsize=7)
+    axes[-1].set_xlabel("time (us)")
+    axes[0].set_title(title, fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
+
+
+def plot_gear(data, vdd, corner, window, path, trips=None):
+    """The gear run, with the indicator's trip levels (upper, lower) on VA."""
+    marks = {"va": [(trips[0], "wide above"), (trips[1], "narrow below")]} if trips else None
+    plot_transient(data, vdd, f"robgear lock transient, {corner} corner, 1.0 GHz, gear run\n"
+                   "transistor PFD, pumps, filter, indicator; behavioural ring and dividers; "
+                   f"{os.environ.get('ROBGEAR_RUN', 'loop bench')}", path, window,
+                   [("va", "VA (V)"), ("gear", "GEAR (V)")], marks)
 
 
 def behavioural_provenance(settings, run, case, delay, start):
@@ -208,6 +222,16 @@ def chain_run(sim, settings, case):
     return chain
 
 
+def settle_names(measured, tag, lock, spe):
+    """A settling run's figures, as settle_figures gives them, under the names that the
+    rows read (lock, spe) and under the run's own tag."""
+    missing = [key for key in ("lock_ppm", "spe_ps", "offset_ps", "drift_ps", "settled_us") if key not in measured]
+    if missing:
+        raise BenchError(f"settling figures without {', '.join(missing)}")
+    return {lock: measured["lock_ppm"], spe: measured["spe_ps"], f"offset_{tag}_ps": measured["offset_ps"],
+            f"drift_{tag}_ps": measured["drift_ps"], f"settled_{tag}_us": measured["settled_us"]}
+
+
 def lock_case(case):
     if "unreachable" in case:
         raise BenchError(f"N = {case['ndiv']}: {case['unreachable']}")
@@ -302,16 +326,55 @@ def model_bench(settings, sim, pool):
 
 # ---- the loop bench ---------------------------------------------------------------
 
+# "full" puts the whole transistor settling run in place of the two-run form
+LOOP_RUNS = "ROBGEAR_LOOP_RUNS"
+
+
+def full_loop(environ=None):
+    text = (os.environ if environ is None else environ).get(LOOP_RUNS, "")
+    if text not in ("", "full"):
+        raise BenchError(f"{LOOP_RUNS} is {text!r}, not full (or unset for the two-run form)")
+    return text == "full"
+
+
+def full_run(settings, sim, case, chain, presets):
+    """The whole transistor deck, started as the locked runs are but with the settling
+    runs' phase step, for as many cycles as they last, and read as they are."""
+    name = "full_n20"
+    vdd = settings["vdd"]
+    reference, stop_ns = whole_timing(chain["first_fb"], chain["ref_lag"], STEP_NS * 1e3, SETTLE_CYCLES)
+    sim.run(name, whole_deck(settings, name, case["band"], case["vctrl"], stop_ns, reference,
+                             ["v(ref)", "v(fb)", "v(vctrl)", "v(va)", "v(gear)"], presets,
+                             top="top_metered.spice", only_saves=True))
+    data = waves.read_wrdata(settings["dir"] / f"{name}.txt", SETTLE_NAMES)
+    if data["time"][-1] < stop_ns * 1e-9 * (1 - 1e-6):
+        raise BenchError(f"{name}: ended at {data['time'][-1] * 1e6:.3f} us, not at {stop_ns / 1e3:.3f} us")
+    measured = settle_figures(data, vdd)
+    label = netlist_label(settings)
+    plot_transient(data, vdd, f"robgear settling, {settings['corner']} corner, 1.0 GHz, {STEP_NS:g} ns phase "
+                   f"step, {SETTLE_CYCLES} reference cycles\nwhole transistor deck ({label}); "
+                   f"{os.environ.get('ROBGEAR_RUN', 'loop bench')}", settings["dir"] / "full_loop.png")
+    provenance(settings, name, f"whole transistor deck from robgear ({label}), every block on transistors, "
+               f"reference set {STEP_NS * 1e3:.0f} ps ahead of the first FB edge ({measured['step_ns']:.3f} ns "
+               f"at the PFD), band {case['band']}, N 20, VCTRL {case['vctrl']:.4f} V, corrector preset from "
+               f"the corrector run, RSTB released at {RSTB_NS} ns, {SETTLE_CYCLES} cycles, read over the last "
+               f"{waves.LOCK_CYCLES}")
+    return settle_names(measured, "full", "lock_error_ppm", "spe_ps")
+
+
 def loop_bench(settings, sim, pool):
     run = settings["dir"]
     vdd = settings["vdd"]
+    full = full_loop()
     figures = {}
     taps = measure.measure_taps(sim, settings)
     vhold = taps["vhold_v"]
     figures["vhold_v"] = vhold
     divider = pool.submit(measure.measure_divider, sim, settings, brief=True)
-    blocks = pool.submit(measure.measure_blocks, sim, settings, noise=False, taps=taps, divider=divider)
-    cases = {ndiv: pool.submit(prepare_case, sim, settings, ndiv, vhold, divider) for ndiv in TARGETS}
+    blocks = None if full else pool.submit(measure.measure_blocks, sim, settings, noise=False, taps=taps,
+                                            divider=divider)
+    cases = {ndiv: pool.submit(prepare_case, sim, settings, ndiv, vhold, divider)
+             for ndiv in ((20,) if full else TARGETS)}
     main_case = lock_case(cases[20].result())
     for name in ["band", "vctrl"]:
         figures[f"{name}_n20"] = main_case[name]
@@ -332,8 +395,7 @@ def loop_bench(settings, sim, pool):
 
     def locked(offset):
         presets, _ = preset.result()
-        reference = chain["first_fb"] - offset * 1e-12 - chain["ref_lag"]
-        stop_ns = (chain["first_fb"] + (LOCKED_CYCLES - 0.5) * PERIOD) * 1e9 + 1.0
+        reference, stop_ns = whole_timing(chain["first_fb"], chain["ref_lag"], offset, LOCKED_CYCLES)
         name = f"locked_{'p' if offset > 0 else 'm'}{abs(offset):.0f}"
         saves = ["v(ref)", "v(fb)", "v(vctrl)", "v(xpll.xcore.xlf.n1)", "i(vdd)", "v(clk_ser)"]
         saves += [f"i(v.xpll.{meter})" for meter in meters.values()]
@@ -342,6 +404,17 @@ def loop_bench(settings, sim, pool):
                                  reference, saves, presets, top="top_metered.spice"))
         names = WHOLE_NAMES + [f"idd_{cell}" for cell in meters] + [f"dcc_{node}" for node in nodes]
         return name, waves.read_wrdata(run / f"{name}.txt", names)
+
+    def corrector_provenance(runs):
+        provenance(settings, "corrector", f"transistor bias, vco_buf, div2_tspc, dcc, clkbuf and the "
+                   f"serializer load, fed at {chain['ring_hz'] / 1e9:.4f} GHz and the ring's "
+                   f"{chain['ring_duty'] * 100:.1f} % duty; presets {', '.join(nodes)} for {runs}")
+
+    if full:
+        presets, corrector_drift = corrector()
+        figures["corrector_drift_mv"] = corrector_drift * 1e3
+        corrector_provenance("the full run")
+        return figures | full_run(settings, sim, main_case, chain, presets), {}
 
     # the filter with every load on VCTRL, and the ring's own input capacitance for the
     # settling runs' behavioural ring, from the block measurements
@@ -381,9 +454,7 @@ def loop_bench(settings, sim, pool):
     figures["filter_c1_pf"] = c_n1 * 1e12
     presets, corrector_drift = preset.result()
     figures["corrector_drift_mv"] = corrector_drift * 1e3
-    provenance(settings, "corrector", f"transistor bias, vco_buf, div2_tspc, dcc, clkbuf and the "
-               f"serializer load, fed at {chain['ring_hz'] / 1e9:.4f} GHz and the ring's "
-               f"{chain['ring_duty'] * 100:.1f} % duty; presets {', '.join(nodes)} for the locked runs")
+    corrector_provenance("the locked runs")
     locked_data = [(offset, future.result()) for offset, future in zip(LOCKED_OFFSETS_PS, locked_runs)]
     measured, reasons = locked_figures([(offset, data) for offset, (_, data) in locked_data],
                                        main_case["curve"], 20, c_vctrl, c_n1, vdd)
@@ -401,12 +472,7 @@ def loop_bench(settings, sim, pool):
 
     def record_settle(name, case, result, lock, spe):
         measured = settle_figures(result, vdd)
-        tag = name[7:]
-        figures[lock] = measured["lock_ppm"]
-        figures[spe] = measured["spe_ps"]
-        figures[f"offset_{tag}_ps"] = measured["offset_ps"]
-        figures[f"drift_{tag}_ps"] = measured["drift_ps"]
-        figures[f"settled_{tag}_us"] = measured["settled_us"]
+        figures.update(settle_names(measured, name[7:], lock, spe))
         behavioural_provenance(settings, name, case, chain["delay"],
                                f"{measured['step_ns']:.3f} ns phase step at the PFD from VCTRL "
                                f"{case['vctrl']:.4f} V, narrow gear, {SETTLE_CYCLES} cycles, read over "
@@ -430,7 +496,8 @@ def loop_bench(settings, sim, pool):
 
     gear_data = gear.result()
     figures |= gear_figures(gear_data, vdd)
-    plot_gear(gear_data, vdd, settings["corner"], params["window_v"], run / "lock_transient.png")
+    plot_gear(gear_data, vdd, settings["corner"], params["window_v"], run / "lock_transient.png",
+              (params["lsi"]["v_high"], params["lsi"]["v_low"]))
     behavioural_provenance(settings, "gear", main_case, chain["delay"],
                            f"released at VHOLD ({vhold:.4f} V, the bias block's) with an {GEAR_STEP_NS} ns "
                            "phase error in the narrow gear, "

@@ -253,10 +253,26 @@ wrdata {name}.txt v(ref) v(fb) v(vctrl) v(va) v(gear)
 """
 
 
+def whole_timing(first_fb, ref_lag, offset_ps, cycles):
+    """The reference source's first edge and the stop (ns) of a whole-deck run that starts
+    with FB offset_ps late at the PFD and lasts `cycles` reference cycles from there."""
+    if not abs(offset_ps) * 1e-12 < PERIOD / 2:
+        raise BenchError(f"a phase offset of {offset_ps:g} ps is not within half a reference period")
+    if not (isinstance(cycles, int) and cycles >= 1):
+        raise BenchError(f"{cycles!r} reference cycles is not a run length")
+    reference = first_fb - offset_ps * 1e-12 - ref_lag
+    if not reference > RSTB_NS * 1e-9:
+        raise BenchError(f"the first reference edge at {reference * 1e9:.3f} ns comes before RSTB's release")
+    return reference, (first_fb + (cycles - 0.5) * PERIOD) * 1e9 + 1.0
+
+
 def whole_deck(settings, name, band, vctrl, stop_ns, reference, saves, presets=None, repeat=PERIOD,
-               top="top.spice"):
+               top="top.spice", only_saves=False):
     """The whole PLL from robgear's top (or its metered copy), its reference edges from
-    `reference` on."""
+    `reference` on.
+
+    With only_saves ngspice keeps just the saved vectors, which a run of some
+    microseconds needs, because every node of the deck would take gigabytes."""
     vdd = settings["vdd"]
     levels = m_bits() | band_bits(band) | {"hold": 0, "frc": 0, "frcv": 0, "clr": 0}
     source = (f"Vref ref_src 0 pulse(0 {vdd} {reference * 1e9:.5f}n 100p 100p 9.9n {repeat * 1e9:.6g}n)\n"
@@ -271,6 +287,7 @@ def whole_deck(settings, name, band, vctrl, stop_ns, reference, saves, presets=N
     for node, volts in (presets or {}).items():
         initial += f" v(xpll.xdcc.{node})={volts:.5f}"
     step = f"{WHOLE_STEP_PS}p"
+    keep = f"save {' '.join(saves)}\n" if only_saves else ""
     return deck_head(settings, f"loop bench: {name} run, whole transistor deck", klu=True, top=top) + f"""
 {stdcells(settings)}
 {logic_sources(settings, levels)}
@@ -283,7 +300,7 @@ xpll vdd 0 ref b0 b1 b2 b3 b4 m0 m1 m2 m3 hold clr frc frcv rstb
 + fb vctrl gear acq va lo hi clk_ser robgear
 {SERIALIZER_LOAD}.ic {initial}
 .control
-tran 2p {stop_ns:.4f}n 0 {step}
+{keep}tran 2p {stop_ns:.4f}n 0 {step}
 wrdata {name}.txt {' '.join(saves)}
 .endc
 .end

@@ -79,3 +79,11 @@ def test_a_start_out_of_reach_fails(params):
     data = run_from_plant(params, lock + 0.3)
     with pytest.raises(BenchError, match="bracket"):
         agreement.compare(params, data, VDD, {"band": 23, "ndiv": 20, "vctrl": lock})
+
+
+def test_the_comparison_plot_is_drawn(params, tmp_path, monkeypatch):
+    monkeypatch.setenv("ROBGEAR_RUN", "make loop of 2026-01-01")
+    lock = Plant(params, n=20, band=23).vctrl
+    data = run_from_plant(params, lock + 2e-3)
+    agreement.compare(params, data, VDD, {"band": 23, "ndiv": 20, "vctrl": lock}, tmp_path / "agreement.png")
+    assert (tmp_path / "agreement.png").stat().st_size > 10_000

@@ -527,3 +527,72 @@ def test_processes_refuse_a_bad_count(monkeypatch, text):
     monkeypatch.setenv(sim.PROCESSES, text)
     with pytest.raises(sim.BenchError, match=sim.PROCESSES):
         sim.Simulator(Path("."))
+
+
+# ---- whole-deck runs and the full run -------------------------------------------
+
+def test_whole_timing_locked_and_full_runs():
+    # FB 1 ns late at the PFD, 320 cycles: the last reference edge 319 periods on
+    reference, stop_ns = decks.whole_timing(31e-9, 0.12e-9, 1000.0, 320)
+    assert reference == pytest.approx(29.88e-9, abs=1e-15)
+    assert stop_ns == pytest.approx(31 + 319.5 * 20 + 1, abs=1e-6)
+    early, stop_ns = decks.whole_timing(31e-9, 0.12e-9, -300.0, 10)
+    assert early == pytest.approx(31.18e-9, abs=1e-15)
+    assert stop_ns == pytest.approx(31 + 9.5 * 20 + 1, abs=1e-6)
+
+
+@pytest.mark.parametrize("first_fb, offset, cycles", [(31e-9, 10000.0, 320), (31e-9, -12000.0, 10),
+                                                      (31e-9, 1000.0, 0), (31e-9, 1000.0, 2.5),
+                                                      (10.5e-9, 1000.0, 320), (31e-9, float("nan"), 10)])
+def test_whole_timing_refuses_a_bad_start_or_length(first_fb, offset, cycles):
+    with pytest.raises(BenchError):
+        decks.whole_timing(first_fb, 0.12e-9, offset, cycles)
+
+
+def test_whole_deck_keeps_only_its_saves_when_asked():
+    settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "PDK_ROOT": "/pdk", "vdd": VDD}
+    saves = ["v(ref)", "v(fb)", "v(vctrl)"]
+    lines = decks.whole_deck(settings, "full_n20", 19, 0.46, 6422.0, 29.88e-9, saves, only_saves=True).splitlines()
+    assert lines[lines.index("save v(ref) v(fb) v(vctrl)") + 1].startswith("tran 2p 6422.0000n")
+    plain = decks.whole_deck(settings, "locked_p300", 19, 0.46, 222.0, 30.58e-9, saves)
+    assert not any(line.startswith("save ") for line in plain.splitlines())
+
+
+def test_full_loop_only_when_asked():
+    assert bench.full_loop({}) is False
+    assert bench.full_loop({bench.LOOP_RUNS: "full"}) is True
+
+
+@pytest.mark.parametrize("text", ["FULL", "yes", "1", " full"])
+def test_full_loop_refuses_another_value(text):
+    with pytest.raises(BenchError, match=bench.LOOP_RUNS):
+        bench.full_loop({bench.LOOP_RUNS: text})
+
+
+def test_settle_names_under_the_rows_and_the_tag():
+    measured = {"lock_ppm": 3.5, "spe_ps": 42.0, "offset_ps": -42.0, "drift_ps": 0.4, "settled_us": 1.4,
+                "step_ns": 0.99}
+    assert bench.settle_names(measured, "full", "lock_error_ppm", "spe_ps") == {
+        "lock_error_ppm": 3.5, "spe_ps": 42.0, "offset_full_ps": -42.0, "drift_full_ps": 0.4,
+        "settled_full_us": 1.4}
+
+
+def test_settle_names_need_every_figure():
+    with pytest.raises(BenchError, match="drift_ps"):
+        bench.settle_names({"lock_ppm": 3.5, "spe_ps": 42.0, "offset_ps": -42.0, "settled_us": 1.4},
+                           "full", "lock_error_ppm", "spe_ps")
+
+
+def test_lock_transient_draws_the_trip_levels(tmp_path):
+    """Square REF and FB at 50 MHz, FB 1 ns late, with VA and GEAR: the plot is written
+    with both trip levels, and one without them too."""
+    import numpy as np
+    from model import bench
+    time = np.arange(0, 2e-6, 0.1e-9)
+    square = lambda delay: 1.2 * (((time - delay) % 20e-9) < 10e-9)
+    data = {"time": time, "ref": square(0), "fb": square(1e-9), "vctrl": 0.5 + 0 * time,
+            "va": 0.8 * np.exp(-time / 1e-6), "gear": 1.2 * (time < 0.5e-6)}
+    bench.plot_gear(data, 1.2, "tt", (0.4, 0.78), tmp_path / "with.png", (0.7, 0.3))
+    bench.plot_gear(data, 1.2, "tt", (0.4, 0.78), tmp_path / "without.png")
+    assert (tmp_path / "with.png").stat().st_size > 10_000
+    assert (tmp_path / "without.png").stat().st_size > 10_000

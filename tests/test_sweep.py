@@ -57,3 +57,16 @@ def test_scratch_tree_adds_the_passive_corner(tmp_path, monkeypatch):
     assert limits.startswith('kind = "models"') and 'name = "ss_rc_bcs"' in limits
     assert 'res = "bcs"' in limits and 'process = "ss"' in limits
     assert (project / sweep.LIMITS).read_text() == 'kind = "models"\n'
+
+
+def test_earlier_sections_are_kept_as_they_were(tmp_path):
+    runs = [("ss_cold", "signoff sim a", 0, ["row a, met"]), ("ff_hot_low", "signoff sim b", 1, ["row b, missed"])]
+    path = tmp_path / "crossings.txt"
+    path.write_text(sweep.record("crossings", "make crossings", runs, "2026-01-01 00:00 UTC", "abc1234"))
+    sections = sweep.earlier_sections(path)
+    assert list(sections) == ["ss_cold", "ff_hot_low"] and sections["ff_hot_low"][0] == 1
+    kept = [("ss_cold", None, 0, sections["ss_cold"][1]), ("ff_hot_low", "signoff sim b", 0, ["row b, met"])]
+    text = sweep.record("crossings", "make crossings", kept, "2026-01-02 00:00 UTC", "def5678")
+    assert "run on 2026-01-01 00:00 UTC, abc1234" in text and "run on 2026-01-02 00:00 UTC, def5678" in text
+    assert text.rstrip().endswith("runs with a missed row or an error: none")
+    assert sweep.earlier_sections(tmp_path / "none.txt") == {}

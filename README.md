@@ -227,7 +227,7 @@ run that drew it.
 | `doc/phase_noise_slow.png` | phase noise by source at the slow corner's worst window point | `make phase-noise` (also run by `make model-params`) |
 | `doc/vco_layout.png` | the drawn ring | `make layout-png` |
 | `doc/logic_layout.png` | the logic after the OpenROAD flow | `make flow` |
-| `doc/runs/lock_transient_*.png` | the loop at each corner | `make loop-corners` |
+| `doc/runs/lock_transient_*.png` | the loop at the slow and fast corners | `make loop-corners` |
 | `doc/runs/full_loop_tt.png` | the whole transistor loop at tt to settling | `make full-loop` |
 
 ## Use
@@ -239,13 +239,14 @@ run that drew it.
 
 Longer runs, outside CI, each writing its record to `doc/runs/` (failures too):
 
-    make loop-corners  # the loop bench at tt, slow and fast
+    make loop-corners  # the loop bench at slow and fast (make loop runs tt), records in doc/runs/
     make full-loop     # the whole transistor loop at tt, from a phase step to settling
     make crossings     # the short benches at three crossings of the corners
     make mismatch      # the oscillator and corrector over 30 mismatch samples
     make flow          # the logic through the OpenROAD flow, with its layout picture
 
-`make loop` runs the loop bench at tt with an ngspice process a core. On a fresh
+`make loop` runs the loop bench at tt with an ngspice process a core and keeps its
+log in `doc/runs/loop_tt.txt`. On a fresh
 clone of bdd3d24 with an empty HOME and 8 cores it drew the ring first and took 8.1
 minutes of wall time and 27 CPU minutes (`doc/loop_runtime.rst` gives each run's
 CPU time). It runs to its end, copies the lock transient

@@ -136,29 +136,29 @@ Ring frequency in GHz at tt, 27 C, 1.2 V, osc bench: the extracted ring (every b
 
 | band | VWLO extracted | VWLO schematic | VHOLD extracted | VHOLD schematic | VWHI extracted | VWHI schematic | extracted / schematic at VWHI |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.380 | 0.377 | 0.388 | 0.385 | 0.441 | 0.439 | 1.004 |
-| 4 | 0.516 | 0.522 | 0.523 | 0.531 | 0.579 | 0.596 | 0.971 |
-| 8 | 0.641 | 0.668 | 0.653 | 0.680 | 0.734 | 0.771 | 0.952 |
-| 16 | 0.903 | 0.959 | 0.918 | 0.975 | 1.024 | 1.093 | 0.937 |
-| 24 | 1.103 | 1.182 | - | - | 1.237 | 1.332 | 0.928 |
-| 31 | 1.244 | 1.341 | - | - | 1.383 | 1.498 | 0.923 |
+| 0 | 0.382 | 0.378 | 0.390 | 0.387 | 0.446 | 0.444 | 1.003 |
+| 4 | 0.517 | 0.524 | 0.525 | 0.533 | 0.585 | 0.603 | 0.970 |
+| 8 | 0.643 | 0.670 | 0.655 | 0.683 | 0.742 | 0.780 | 0.951 |
+| 16 | 0.906 | 0.962 | 0.922 | 0.979 | 1.035 | 1.105 | 0.936 |
+| 24 | 1.106 | 1.185 | - | - | 1.248 | 1.345 | 0.928 |
+| 31 | 1.248 | 1.344 | - | - | 1.395 | 1.511 | 0.923 |
 
-Wiring capacitance of the extracted ring (Magic, capacitance only) by node, to every other net, from the netlist that every bench simulates. signoff's vco.wiring_fF, the whole cell's, is 8830 fF; the cell's area is 216231 um2 (0.216 mm2).
+Wiring capacitance of the extracted ring (Magic, capacitance only) by node, to every other net, from the netlist that every bench simulates. signoff's vco.wiring_fF, the whole cell's, is 10513 fF; the cell's area is 230909 um2 (0.231 mm2).
 
 | node | what it is | wiring fF |
 |---|---|---|
 | P1 | ring node | 74.9 |
 | P2 | ring node | 75.4 |
 | P3 | ring node | 74.6 |
-| xst1_s | stage 1 tail drain | 101.1 |
-| xst2_s | stage 2 tail drain | 101.1 |
+| xst1_s | stage 1 tail drain | 101.2 |
+| xst2_s | stage 2 tail drain | 101.2 |
 | xst3_s | stage 3 tail drain | 101.1 |
-| nsum | tail gates, sum diode | 1364.3 |
-| nf | fine legs' gates | 475.9 |
-| pf | band legs' gates, filter | 762.4 |
-| VCTRL | control input | 104.3 |
+| nsum | tail gates, sum diode | 1403.4 |
+| nf | fine legs' gates | 789.6 |
+| pf | band legs' gates, filter | 806.1 |
+| VCTRL | control input | 105.3 |
 
-Ports on the drawn cell (369.2 um x 585.8 um), each a Metal3 line ending at the top edge with its label and pin there, from build/gds/vco.gds:
+Ports on the drawn cell (369.2 um x 625.5 um), each a Metal3 line ending at the top edge with its label and pin there, from build/gds/vco.gds:
 
 | port | x at the top edge (um) | width (um) |
 |---|---|---|
