@@ -700,7 +700,7 @@ def span_section(logs, conditions, run):
                 points.setdefault(temp, own)
             by_temp = ", ".join(f"{points[t]:.3f} V at {t:g} C" for t in sorted(points))
             ends = sorted(locks)
-            if own is not None and len(ends) > 1 and ends[0] < temp < ends[-1]:
+            if own is not None and temp not in locks and len(ends) > 1 and ends[0] < temp < ends[-1]:
                 fraction = (temp - ends[0]) / (ends[-1] - ends[0])
                 line = locks[ends[0]] + fraction * (locks[ends[-1]] - locks[ends[0]])
                 if abs(line - own) > LINE_TOLERANCE_V:

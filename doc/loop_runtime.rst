@@ -1,8 +1,8 @@
 Loop run time
 =============
 
-A whole transistor run of the loop to settling would take hours a corner, so the
-loop bench (``model/bench.py``) uses the specification's two-run form at every
+A whole transistor run of the loop to settling takes nearly two CPU hours at tt (the
+full run below), so the loop bench (``model/bench.py``) uses the specification's two-run form at every
 corner. Its settling runs put the PFD, both pumps, the filter, the indicator, the
 window comparators and the bias on transistors, around a behavioural ring and
 divider (``benches/vco_div_behav.spice``) fitted to the transistor ring's tuning
@@ -432,11 +432,87 @@ the two agree within 0.2 %.
 The full run
 ------------
 
-The whole deck costs about 1.6 CPU seconds a nanosecond. A settling run of 3.6 us on
-it would take about 1.6 hours a corner, far over the 30 minutes that the
-specification allows before the two-run form serves in its place. This is an
-extrapolation from the locked runs, not a measured full run; the full run stays a
-recorded make target still to be made (``full_loop_run`` in ``signoff/pending``).
+``make full-loop`` runs the loop to settling on the whole transistor deck at tt, with
+one ngspice process, and is no part of CI. It sets ``ROBGEAR_LOOP_RUNS=full``, so the
+loop bench makes only the runs that the whole deck needs (VHOLD, the divider's first
+edge, the band search and tuning at N = 20, the chain and the corrector) and then one
+run, ``full_n20``, in place of the two-run form. That run is the locked runs' deck,
+with the same top, loads, corrector preset and RSTB release, but the reference is set
+1 ns ahead of the first FB edge, the settling runs' step, and the run lasts their 320
+reference cycles. It is read as the settling runs are. ``lock_error_ppm`` and
+``spe_ps`` keep their names, so the rows loop_lock_tt, loop_lock and
+static_phase_error judge the whole transistor loop, and the run's own figures are
+``offset_full_ps``, ``drift_full_ps`` and ``settled_full_us``. The rows that only the
+two-run form measures get no figure, so signoff sim exits 1 on this target whatever
+the loop does.
+
+The run outlasts the loop bench's 90-minute time-out, so the target judges it under a
+configuration written to ``build/signoff/full_loop.toml`` that only includes the
+project's own and sets signoff's patience to 4. ngspice keeps only the five saved
+vectors in memory, and the run stayed under 100 MB.
+The record, failures too, is ``doc/runs/full_loop_tt.txt``, and
+``doc/runs/full_loop_tt.png`` shows the phase error and VCTRL over the run.
+
+The run of ``make full-loop`` of 2026-12-22 at tt, every block a schematic but the
+extracted ring, on 8 cores shared with other benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - phase step at the PFD
+     - 0.992 ns
+   * - ``settled_full_us`` (50-cycle frequency error last above 100 ppm)
+     - 0.510 us
+   * - ``lock_error_ppm``
+     - 0.0647 ppm
+   * - ``offset_full_ps`` (FB early)
+     - -26.7 ps
+   * - ``drift_full_ps``
+     - 0.023 ps
+   * - ``full_n20_cpu_s``
+     - 6332 s (1.76 h)
+   * - ``cpu_s``, the whole bench
+     - 6465 s (1.80 h)
+   * - wall time
+     - 1 h 48 min
+
+The rows loop_lock_tt, loop_lock and static_phase_error were met. The whole deck
+took 241,514 time points over 6.42 us, about 750 a reference cycle, and 0.99 CPU
+seconds a nanosecond with the current ring. Slow and fast have not been run.
+
+The two-run form's settling run on the same netlists (``signoff sim
+signoff/robgear.toml loop --corner tt`` of 2026-12-22, one process, band 19 and
+VCTRL 0.4619 V in both) gives nearly the same settled window:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ``settle_n20``, behavioural ring
+     - ``full_n20``, whole deck
+   * - phase step at the PFD
+     - 0.928 ns
+     - 0.992 ns
+   * - settled (50-cycle error last above 100 ppm)
+     - 1.165 us
+     - 0.510 us
+   * - frequency error
+     - 0.0855 ppm
+     - 0.0647 ppm
+   * - offset (FB early)
+     - -22.4 ps
+     - -26.7 ps
+   * - drift across the window
+     - 0.102 ps
+     - 0.023 ps
+   * - CPU time of the run
+     - 230 s
+     - 6332 s
+
+The offsets agree within 4.4 ps. The whole bench took 1054 CPU seconds in that run
+and 6465 in the full one.
 
 In CI
 -----

@@ -87,10 +87,13 @@ attempts, whose records are in `doc/attempts/`).
 | logic_bench | 0 |  |  | <= 0 | met | logic | configured |
 | logic_calfail | 1 |  |  | >= 1 | met | logic | configured |
 | logic_reset | 0 |  |  | <= 0 | met | logic | configured |
+| flow_setup | 2.239 |  |  | >= 0 ns | met | flow | configured |
+| flow_hold | 0.114 |  |  | >= 0 ns | met | flow | configured |
+| flow_violations | 0 |  |  | <= 0 | met | flow | configured |
 | osc_reach | 1.437 | 1.35 | 1.468 | >= 1.1 steps | met | osc | schematic, vco extracted |
-| osc_f_high_margin | 1.323 | 1.16 | 1.497 | >= 1.25 GHz | open | osc | schematic, vco extracted |
+| osc_f_high_margin | 1.323 | 1.16 | 1.497 | >= 1.25 GHz | out of reach | osc | schematic, vco extracted |
 | osc_gain_ratio | 0.9459 to 1.138 | 1.018 to 1.507 | 0.8988 to 1.058 | 0.8 to 1.2 | out of reach | osc | schematic, vco extracted |
-| model_gain_ratio | 0.8463 | 1.544 | 1.049 | 0.8 to 1.2 | open | model | schematic, vco extracted |
+| model_gain_ratio | 0.8463 | 1.544 | 1.049 | 0.8 to 1.2 | out of reach | model | schematic, vco extracted |
 | pump_window_low | 0.21 | 0.21 | 0.21 | <= 0.4 V | met | pump | schematic, vco extracted |
 | pump_window_high | 0.9 | 0.85 | 0.94 | >= 0.75 V | met | pump | schematic, vco extracted |
 | wide_pump_leakage | 0.4969 | 0.4239 | 0.5934 | <= 1 nA | met | pump | schematic, vco extracted |
@@ -156,7 +159,9 @@ and clock buffer 0.63 mW, 5.82 mW in all (CI run of f0484e1, locked runs of the
 whole transistor deck, the ring extracted and the other blocks schematics).
 
 The loop bench uses the specification's two-run form, because a whole
-transistor run to settling would take several hours a corner (see
+transistor run to settling takes about 1.8 CPU hours at tt (`make full-loop`,
+recorded in `doc/runs/full_loop_tt.txt`: it settled in 0.51 us to 0.065 ppm with a
+static phase error of 26.7 ps, against 22.4 ps in the two-run form; see
 `doc/loop_runtime.rst`). The behavioural ring is fitted to the tuning curve that
 the same bench measures on the transistor ring at that corner just before, up to
 1.1 V, and the behavioural dividers carry the delay measured on the transistor
@@ -192,9 +197,14 @@ target (calibration failure), band 0 fast at VHOLD, forced gears, loss of lock
 and recovery, and an Icarus reset test. `doc/model.md`,
 `doc/model_measurements.md` and `doc/logic.md` describe them.
 
+The datasheet, `doc/datasheet.md`, is written by `doc/datasheet.py` from the folders
+of the CI run that its first line names (`python3 doc/datasheet.py --help` lists the
+inputs).
+
 Further pages: `doc/vco.md` and `doc/vco_noise.md` (the ring and its noise),
 `doc/vco_layout.md` (the drawn ring),
-`doc/dcc.md` (the corrector), `doc/lsi.md` (the indicator),
+`doc/dcc.md` (the corrector), `doc/lsi.md` (the indicator), `doc/flow.md` (the
+logic's physical flow),
 `doc/crossings.rst` (the blocks at the range crossings),
 `doc/design_review.rst` (review findings and what covers each),
 `doc/row_checks.rst` (rows tried on broken copies), `doc/ci_runtime.rst` and
@@ -268,16 +278,13 @@ vco-compare` writes the extracted ring against its schematic into
 `make test` is the CI's command. It runs signoff with a job a core and each model and
 loop bench with one ngspice process (the Makefile's `JOBS` and `PROCESSES`, with
 `ROBGEAR_PROCESSES` passed to the benches), so that jobs times processes is the
-cores. The last CI run, of f56f69e on a clean clone with 8 cores, took 58.4 minutes
-of wall time and 247 CPU minutes, over the 45 minutes and 200 CPU minutes that CI
-must keep, but the machine was running a whole-loop ngspice run, the logic's flow and
-a scratch osc run beside it, and every bench's runs took about twice their usual wall
-time (`doc/ci_runtime.rst`, which also gives each bench's time); `signoff/pending`
-keeps `ci_cpu_budget` open until a run on an idle machine is recorded. On a clean
-clone of c835cf8 on an idle machine the whole `.ci/run` took 35.5 minutes of wall
-time and 171 CPU minutes, and would take about 102 minutes on 2 cores. The model
-bench there works its noise budget at three places of the window, which adds no
-ngspice run; f0484e1 took 33.9 minutes and 166 CPU minutes on
+cores. On a clean clone of 3f67f64 with 8 cores the whole `.ci/run` took 37.9
+minutes of wall time and 185 CPU minutes, against 45 minutes and 200 CPU minutes, and
+would take about 112 minutes on 2 cores (`doc/ci_runtime.rst`, which also gives each
+bench's time). That run added the logic's OpenROAD flow (2.2 minutes). The run of
+f56f69e took 58.4 minutes and 247 CPU minutes on a machine busy with other runs, and
+c835cf8 35.5 minutes and 171 CPU minutes. The model bench works its noise budget at
+three places of the window, which adds no ngspice run; f0484e1 took 33.9 minutes and 166 CPU minutes on
 the same benches. Against ce12c2c (34.8 minutes, 164 CPU minutes) the pump bench, which
 now runs the loop core and the ring for the spur, went from 5.2 to 15.2 minutes of run
 time, and the loop bench, whose settling runs are now 320 cycles, took 46.7 CPU

@@ -1,4 +1,4 @@
-<!-- Written by doc/datasheet.py from signoff sim of the model bench, 2026-12-22 and signoff run of signoff/robgear_vco.toml on the work tree, 2026-12-22. Do not edit by hand; run the generator again. -->
+<!-- Written by doc/datasheet.py from CI run of 3f67f64. Do not edit by hand; run the generator again. -->
 
 # robgear
 
@@ -92,32 +92,32 @@ From the M write to the last stretch within 100 ppm of the new target, an N step
 
 ## Results
 
-The figures come from signoff sim of the model bench, 2026-12-22 (`signoff/robgear.toml`) and signoff run of signoff/robgear_vco.toml on the work tree, 2026-12-22 (`signoff/robgear_vco.toml`, the drawn ring alone). Each cell is the worst value at that corner over the temperature and supply ends that the row names, or the range where the limit has two sides. A blank cell is a corner that the row does not judge. The source says whether a figure comes from the model, from schematics or from the extracted layout. The model's parameters are measured at the corner on the same netlists.
+The figures come from CI run of 3f67f64 (`signoff/robgear.toml`) and CI run of 3f67f64 (`signoff/robgear_vco.toml`, the drawn ring alone). Each cell is the worst value at that corner over the temperature and supply ends that the row names, or the range where the limit has two sides. A blank cell is a corner that the row does not judge. The source says whether a figure comes from the model, from schematics or from the extracted layout. The model's parameters are measured at the corner on the same netlists. signoff's verdict on `signoff/robgear.toml` in this run was OPEN, and `signoff/pending` lists what is open.
 
 | parameter | row | tt | slow | fast | limit | bench, run | source |
 |---|---|---|---|---|---|---|---|
-| Output, lowest band at the window bottom | `osc_range_low` | not in this run | not in this run | not in this run | <= 0.5 GHz | osc | not in this run |
-| Output, highest band at the window top | `osc_range_high` | not in this run | not in this run | not in this run | >= 1 GHz | osc | not in this run |
+| Output, lowest band at the window bottom | `osc_range_low` | 0.4482 | 0.4433 | 0.4605 | <= 0.5 GHz | osc | schematic, vco extracted |
+| Output, highest band at the window top | `osc_range_high` | 1.323 | 1.16 | 1.497 | >= 1 GHz | osc | schematic, vco extracted |
 | Output, highest band, drawn ring alone | `ring_range_high` | 1.322 | 1.16 | 1.495 | >= 1 GHz | ring | extracted |
-| Overlap of adjacent bands | `osc_overlap` | not in this run | not in this run | not in this run | >= 10 % | osc | not in this run |
-| Overlap of adjacent bands, mismatch | `osc_overlap_mismatch` | not in this run |  |  | >= 10 % | osc, 5 mismatch samples | not in this run |
+| Overlap of adjacent bands | `osc_overlap` | 28.34 | 25.73 | 30.8 | >= 10 % | osc | schematic, vco extracted |
+| Overlap of adjacent bands, mismatch | `osc_overlap_mismatch` | 35.79 |  |  | >= 10 % | osc, 5 mismatch samples | schematic, vco extracted |
 | Bandwidth, narrow gear | `bandwidth_narrow` | 0.6468 |  |  | 0.5 to 0.7 MHz at tt | model | model (schematic, vco extracted) |
 | Bandwidth, wide gear | `bandwidth_wide` | 2.572 |  |  | 2 to 2.8 MHz at tt | model | model (schematic, vco extracted) |
 | Bandwidth, largest | `bandwidth_max` | 2.911 | 2.951 | 2.955 | <= 5 MHz | model | model (schematic, vco extracted) |
 | Phase margin, least | `phase_margin` | 55.11 | 54.41 | 54.38 | >= 50 deg | model | model (schematic, vco extracted) |
 | Lock time after an N step | `lock_time` | 4.58 | 4.06 | 3.76 | <= 15 us | model | model (schematic, vco extracted) |
 | Gear changes in an acquisition | `gear_steady` | 2 | 2 | 2 | <= 2 | model | model (schematic, vco extracted) |
-| Indicator threshold, UP-or-DN duty | `lsi_threshold` | not in this run | not in this run | not in this run | 3 to 7.5 % | lsi | not in this run |
-| Indicator, narrow to wide | `lsi_attack` | not in this run | not in this run | not in this run | <= 0.3 us | lsi | not in this run |
-| Indicator, wide to narrow | `lsi_decay` | not in this run | not in this run | not in this run | <= 3 us | lsi | not in this run |
+| Indicator threshold, UP-or-DN duty | `lsi_threshold` | 5.281 | 5.445 | 5.139 | 3 to 7.5 % | lsi | schematic |
+| Indicator, narrow to wide | `lsi_attack` | 0.1333 | 0.1321 | 0.126 | <= 0.3 us | lsi | schematic |
+| Indicator, wide to narrow | `lsi_decay` | 0.7536 | 0.618 | 0.7238 | <= 3 us | lsi | schematic |
 | Phase step when the gear returns narrow | `gear_disturbance` | 29.89 | 22.03 | 32.65 | <= 50 ps (stretch) | model | model (schematic, vco extracted) |
 | Integrated jitter, narrow gear | `jitter` | 6.979 | 9.508 | 5.945 | <= 12 ps | model | model (schematic, vco extracted) |
-| Reference spur, narrow gear | `reference_spur` | not in this run | not in this run | not in this run | <= -35 dBc | pump | not in this run |
-| Static phase error | `static_phase_error` | not in this run | not in this run | not in this run | <= 200 ps | loop, settling | not in this run |
-| Frequency error in lock | `loop_lock` | not in this run | not in this run | not in this run | <= 100 ppm | loop, settling | not in this run |
-| CLK_SER duty cycle | `dcc_duty` | not in this run | not in this run | not in this run | 48 to 52 % | dcc | not in this run |
-| CLK_SER duty cycle, mismatch | `dcc_duty_mismatch` | not in this run |  |  | 48 to 52 % | dcc, 10 mismatch samples | not in this run |
-| Supply power | `power` | not in this run |  |  | <= 18 mW at tt | loop, locked | not in this run |
+| Reference spur, narrow gear | `reference_spur` | -94.44 | -86.21 | -80.48 | <= -35 dBc | pump | schematic, vco extracted |
+| Static phase error | `static_phase_error` | 22.35 | 43.84 | 25.89 | <= 200 ps | loop, settling | schematic, vco extracted |
+| Frequency error in lock | `loop_lock` | 0.08547 | 1.396 | 0.003547 | <= 100 ppm | loop, settling | schematic, vco extracted |
+| CLK_SER duty cycle | `dcc_duty` | 50.05 to 50.14 | 50.23 to 50.24 | 49.82 to 49.88 | 48 to 52 % | dcc | schematic |
+| CLK_SER duty cycle, mismatch | `dcc_duty_mismatch` | 49.69 to 50.44 |  |  | 48 to 52 % | dcc, 10 mismatch samples | schematic |
+| Supply power | `power` | 5.821 |  |  | <= 18 mW at tt | loop, locked | schematic, vco extracted |
 
 The loop bench has three runs. The settling run has the PFD, pumps, filter, indicator, window comparators and bias on transistors around a behavioural ring and dividers fitted to the transistor ring at that corner. The gear run is the same deck released from VHOLD with a phase error in the narrow gear. The locked runs are 10 reference cycles of the whole transistor deck started in lock.
 
@@ -127,7 +127,7 @@ The jitter figure integrates the output's phase noise from 10 kHz to 25 MHz at 1
 
 It counts the ring's own devices (white and flicker), the ring's bias and fine path, the bias block, the main pump (on for the PFD's least pulse each period) and the filter's zero resistor. It leaves out the output path (ring buffer, corrector and clock buffer), the PFD and the dividers, which `doc/model.md` estimates once outside the benches and finds small against the total. The reference's own phase noise is the user's. The loop passes it to the output within its bandwidth, 26 dB up at N = 20, and the jitter figure assumes a clean reference.
 
-Each source's jitter in ps rms and its share of the total squared, at the worst place in the window (model bench, signoff sim of the model bench, 2026-12-22):
+Each source's jitter in ps rms and its share of the total squared, at the worst place in the window (model bench, CI run of 3f67f64):
 
 | source | tt | slow | fast |
 |---|---|---|---|
@@ -145,28 +145,34 @@ Each source's jitter in ps rms and its share of the total squared, at the worst 
 
 The band is chosen at calibration and does not change while the loop stays locked. As the temperature moves, the ring's frequency on that band moves, and the loop follows with VCTRL. The model bench measures the N = 20 band at both ends of the temperature range at the corner's process and supply, takes the lock VCTRL as a straight line between them, and gives the temperatures to which a calibration at 27 C keeps VCTRL inside the window. Past them the window comparators flag VCTRL, the logic drops lock and runs a new hold and search, and CLK_SER is off frequency until the loop locks again. Calibrating again (an M write of the same M) at a time that suits the link avoids that.
 
-By corner (model bench, signoff sim of the model bench, 2026-12-22):
+By corner (model bench, CI run of 3f67f64):
 
 | corner | window | lock VCTRL | calibration at 27 C holds |
 |---|---|---|---|
-| tt | 0.397 to 0.784 V | 0.429 V at -40 C, 0.462 V at 27 C, 0.375 V at 125 C | -40 to 56 C |
+| tt | 0.397 to 0.784 V | 0.429 V at -40 C, 0.462 V at 27 C, 0.375 V at 125 C | -40 to 100 C |
 | slow | 0.378 to 0.744 V | 0.677 V at -40 C, 0.507 V at 125 C | -40 to 125 C |
 | fast | 0.416 to 0.823 V | 0.614 V at -40 C, 0.631 V at 125 C | -40 to 125 C |
 
 A span that ends at -40 or 125 C holds to that end of the temperature range, the last temperature measured.
 
-At tt the straight line puts the lock VCTRL at 0.407 V at 27 C, against 0.462 V on the corner's own tuning curve there, so tt's span is an estimate from the two ends alone.
-
 ## Power and area
 
-Power by block is not in this run (no loop bench log).
+The loop bench meters each block's supply in its locked runs at tt (the whole deck on transistors with the vco extracted, N = 20, 10 reference cycles while CLK_SER runs at the output frequency), from CI run of 3f67f64. The table gives the run that draws more.
+
+| block | power (mW) | by cell (mW) |
+|---|---|---|
+| ring, its buffer and the bias | 4.87 | bias 0.429, vco 4.310, vco_buf 0.125 |
+| PFD, pumps, filter, indicator and window comparators | 0.16 | pfd 0.035, cp_main 0.055, cp_wide 0.028, lf -0.000, lsi 0.026, vwin 0.013 |
+| dividers | 0.17 | div2_tspc 0.070, div5to10 0.103 |
+| corrector and clock buffer | 0.63 | dcc 0.131, clkbuf 0.495 |
+| total | 5.82 |  |
 
 Area by block:
 
 | block | area | source |
 |---|---|---|
-| ring (vco) | 230909 um2 (0.231 mm2) | layout, signoff run of signoff/robgear_vco.toml on the work tree, 2026-12-22 |
-| logic | not measured in this run |  |
+| ring (vco) | 230909 um2 (0.231 mm2) | layout, CI run of 3f67f64 |
+| logic | 9105 um2 (0.009 mm2) | OpenROAD flow, CI run of 3f67f64 |
 | bias, pfd, cp_main, cp_wide, lf, lsi, vwin, vco_buf, div2_tspc, div5to10, dcc, clkbuf | not measured in this run | schematics, not drawn |
 
 ## Plots
@@ -188,3 +194,7 @@ Closed-loop phase noise by source at the slow corner, from the committed paramet
 The drawn ring (`make layout-png`):
 
 ![vco_layout](vco_layout.png)
+
+The logic through the OpenROAD flow (`make flow`):
+
+![logic_layout](logic_layout.png)
