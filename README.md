@@ -138,10 +138,10 @@ attempts, whose records are in `doc/attempts/`).
 
 ![lock transient](doc/lock_transient_tt.png)
 
-The lock transient above (drawn by `make loop` on a fresh clone of bdd3d24; the
-loop bench draws it in every CI run too) is the gear run at tt: the loop is
-released from VHOLD with an 8 ns phase error in the narrow gear, the indicator's
-VA crosses the upper trip point and GEAR goes wide, the error collapses, VA decays
+The lock transient above (drawn by `make loop` of 2026-12-22 at 3f67f64, log in
+`doc/runs/loop_tt.txt`; the loop bench draws it in every CI run too) is the gear run
+at tt: the loop is released from VHOLD with an 8 ns phase error in the narrow gear,
+the indicator's VA crosses its upper trip point (dashed) and GEAR goes wide, the error collapses, VA decays
 and the loop returns to the narrow gear and stays locked. The tuning curves
 (`doc/tuning_curves_tt.png`, made by `make osc`) show every band over the
 control window on the extracted ring, and `doc/phase_noise_slow.png` (made by `make
@@ -181,9 +181,9 @@ ends of the band in use, the jitter by source under the corner's own loop, the l
 time over N steps up and down with the RTL doing the band search, and the ring
 frequency at which the RTL's search race turns fast. The loop bench compares the model with
 its settling run on the same phase step (`model_agreement`). The plot below is the tt
-settling run of the CI run of f0484e1 (transistor PFD, pumps and filter around the
-behavioural ring fitted to the extracted ring). The run settles 24 ps early, the
-static phase error that the model leaves out:
+settling run of the same `make loop` (transistor PFD, pumps and filter around the
+behavioural ring fitted to the extracted ring). The run settles 22 ps early, the
+static phase error that the model leaves out, and the model's error is 4.3 %:
 
 ![model agreement](doc/model_agreement_tt.png)
 
