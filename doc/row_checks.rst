@@ -211,6 +211,13 @@ ring itself, and then the run was on the ring's schematic.
        (pump bench, slow, the ring extracted, 2026-12-22)
      - window top 0.85 V at 125 C against 0.75 V: not caught by
        ``pump_window_high``; every pump row met
+   * - ``pump_window_low``, ``pump_window_high``
+     - cp_main's NMOS cascode bias resistor 300 um long in place of 93 um, which
+       lifts the sink's cascode gate (pump bench, tt at 125 C, the ring
+       extracted, 2026-12-22)
+     - the window collapses to 0.6 V at both ends: low 0.6 V against at most 0.4
+       V and high 0.6 V against at least 0.75 V, both missed; pump_match 6.06 %
+       against 5 % missed too
    * - ``osc_range_high``, ``osc_f_high_margin`` and the other osc rows
      - the top band leg with 19 fingers in place of 190 (osc bench, slow,
        1.14 V, on the schematic, 2026-12-22)
@@ -406,8 +413,6 @@ was run for each of them.
    * - ``div_fmax``
      - four slips in the two dividers, none of which took fmax under 2.2 GHz
        at slow (at least 2.25 GHz)
-   * - ``pump_window_high``
-     - one slip, not caught (0.85 V at slow)
-   * - ``pump_window_low``, ``dcc_duty_mismatch``
+   * - ``dcc_duty_mismatch``
      - not run. The mismatch row takes ten samples at two clock frequencies,
        about twenty dcc runs of a minute or more each
