@@ -27,10 +27,10 @@ resistors and MIM capacitors.
 The loop runs at N x 50 MHz with N = 2M. Both pumps are fixed (6.5 uA main, fifteen
 of its units in the wide gear), and the ring's Kvco follows its output frequency,
 because each band bit switches a fine leg with its band leg. The loop gain
-Icp x Kvco / N at N = 10 is therefore within 20 % of that at N = 20 over tt's
-temperature and supply ends, but it falls to 0.79 at one of the fast corner's ends
-and spreads from 0.99 to 1.46 over the slow corner's (osc bench on the extracted
-ring, row `osc_gain_ratio`, open in `signoff/pending`). The wide gear
+Icp x Kvco / N at N = 10 is therefore within 20 % of that at N = 20 over the tt and
+fast corners' temperature and supply ends (0.90 to 1.14), but it reaches 1.51 at the
+slow corner's hot, low-supply end (osc bench on the extracted ring in the CI run of
+3f67f64, row `osc_gain_ratio`, out of reach in `signoff/pending`). The wide gear
 adds the second pump and shunts the zero resistor to a quarter, which moves every
 loop frequency up by four. VHOLD and the window taps are fractions of VDD (0.45,
 0.40 and 0.784 V at 1.2 V). The circuits are in `circuits/`, one block a file,
