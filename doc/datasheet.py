@@ -672,7 +672,10 @@ def span_section(logs, conditions, run):
              f"gives the temperatures to which a calibration at {CALIBRATION_C:g} C keeps VCTRL inside the "
              "window. Past them the window comparators flag VCTRL, the logic drops lock and runs a new hold "
              "and search, and CLK_SER is off frequency until the loop locks again. Calibrating again (an M "
-             "write of the same M) at a time that suits the link avoids that.", ""]
+             "write of the same M) at a time that suits the link avoids that.", "",
+             "The spans hold at the supply of the calibration. The lock VCTRL moves with the supply as well, "
+             "and a supply move within the operating range can take it out of the window, with the same loss "
+             "of lock and new search, so calibrate once the supply has settled.", ""]
     rows, notes = [], []
     for corner in CORNERS:
         log = logs.get(corner)

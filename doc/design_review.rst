@@ -489,3 +489,9 @@ every one is closed below; T10 was closed last, with the datasheet.
      - ``make loop`` on a fresh clone of bdd3d24 with an empty HOME (8 cores):
        it drew the ring, ran the loop bench at tt to its end and exited 0 in 8.1
        minutes of wall time and 27 CPU minutes, every loop row met.
+   * - D1
+     - The datasheet's temperature span said nothing of the supply, which moves
+       the lock VCTRL as temperature does.
+     - The span section says the spans hold at the calibration's supply;
+       calibrate once the supply has settled.
+     - ``doc/datasheet.py`` and its test.

@@ -116,6 +116,9 @@ def test_jitter_and_span_come_from_the_model_logs(tmp_path):
     assert table_line(text, "tt", span)[3] == "-40 to 56 C"
     assert table_line(text, "slow", span)[3] == "-40 to 125 C"
     assert table_line(text, "fast", span)[3] == datasheet.NOT_MEASURED
+    section = text.split(f"## {span}\n", 1)[1].split("\n## ", 1)[0]
+    assert "The spans hold at the supply of the calibration." in section
+    assert "so calibrate once the supply has settled." in section
 
 
 def test_the_sequence_is_timed_from_the_rtl(tmp_path):

@@ -145,6 +145,8 @@ Each source's jitter in ps rms and its share of the total squared, at the worst 
 
 The band is chosen at calibration and does not change while the loop stays locked. As the temperature moves, the ring's frequency on that band moves, and the loop follows with VCTRL. The model bench measures the N = 20 band at both ends of the temperature range at the corner's process and supply, takes the lock VCTRL as a straight line between them, and gives the temperatures to which a calibration at 27 C keeps VCTRL inside the window. Past them the window comparators flag VCTRL, the logic drops lock and runs a new hold and search, and CLK_SER is off frequency until the loop locks again. Calibrating again (an M write of the same M) at a time that suits the link avoids that.
 
+The spans hold at the supply of the calibration. The lock VCTRL moves with the supply as well, and a supply move within the operating range can take it out of the window, with the same loss of lock and new search, so calibrate once the supply has settled.
+
 By corner (model bench, CI run of 3f67f64):
 
 | corner | window | lock VCTRL | calibration at 27 C holds |
