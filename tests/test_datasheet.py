@@ -46,9 +46,13 @@ def row_cells(text, name):
     raise AssertionError(f"no results line for {name}")
 
 
+def section_text(text, section):
+    return text.split(f"## {section}\n", 1)[1].split("\n## ", 1)[0]
+
+
 def table_line(text, first, section=None):
     if section:
-        text = text.split(f"## {section}\n", 1)[1].split("\n## ", 1)[0]
+        text = section_text(text, section)
     for line in text.splitlines():
         if line.startswith(f"| {first} |"):
             return [cell.strip() for cell in line.strip().strip("|").split("|")]
@@ -116,7 +120,7 @@ def test_jitter_and_span_come_from_the_model_logs(tmp_path):
     assert table_line(text, "tt", span)[3] == "-40 to 56 C"
     assert table_line(text, "slow", span)[3] == "-40 to 125 C"
     assert table_line(text, "fast", span)[3] == datasheet.NOT_MEASURED
-    section = text.split(f"## {span}\n", 1)[1].split("\n## ", 1)[0]
+    section = section_text(text, span)
     assert "The spans hold at the supply of the calibration." in section
     assert "so calibrate once the supply has settled." in section
 
