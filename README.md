@@ -278,10 +278,11 @@ vco-compare` writes the extracted ring against its schematic into
 `make test` is the CI's command. It runs signoff with a job a core and each model and
 loop bench with one ngspice process (the Makefile's `JOBS` and `PROCESSES`, with
 `ROBGEAR_PROCESSES` passed to the benches), so that jobs times processes is the
-cores. On a clean clone of 3f67f64 with 8 cores the whole `.ci/run` took 37.9
-minutes of wall time and 185 CPU minutes, against 45 minutes and 200 CPU minutes, and
-would take about 112 minutes on 2 cores (`doc/ci_runtime.rst`, which also gives each
-bench's time). That run added the logic's OpenROAD flow (2.2 minutes). The run of
+cores. On a clean clone of 0b8fa1a with 8 cores the whole `.ci/run` took 40.3
+minutes of wall time and 190.9 CPU minutes, against 45 minutes and 200 CPU minutes, and
+would take about 116 minutes on 2 cores (`doc/ci_runtime.rst`, which also gives each
+bench's time). The run of 3f67f64, the same benches, took 37.9 minutes and 185 CPU
+minutes; it added the logic's OpenROAD flow (2.2 minutes). The run of
 f56f69e took 58.4 minutes and 247 CPU minutes on a machine busy with other runs, and
 c835cf8 35.5 minutes and 171 CPU minutes. The model bench works its noise budget at
 three places of the window, which adds no ngspice run; f0484e1 took 33.9 minutes and 166 CPU minutes on

@@ -1,4 +1,4 @@
-<!-- Written by doc/datasheet.py from CI run of 3f67f64. Do not edit by hand; run the generator again. -->
+<!-- Written by doc/datasheet.py from CI run of 0b8fa1a. Do not edit by hand; run the generator again. -->
 
 # robgear
 
@@ -92,7 +92,7 @@ From the M write to the last stretch within 100 ppm of the new target, an N step
 
 ## Results
 
-The figures come from CI run of 3f67f64 (`signoff/robgear.toml`) and CI run of 3f67f64 (`signoff/robgear_vco.toml`, the drawn ring alone). Each cell is the worst value at that corner over the temperature and supply ends that the row names, or the range where the limit has two sides. A blank cell is a corner that the row does not judge. The source says whether a figure comes from the model, from schematics or from the extracted layout. The model's parameters are measured at the corner on the same netlists. signoff's verdict on `signoff/robgear.toml` in this run was OPEN, and `signoff/pending` lists what is open.
+The figures come from CI run of 0b8fa1a (`signoff/robgear.toml`) and CI run of 0b8fa1a (`signoff/robgear_vco.toml`, the drawn ring alone). Each cell is the worst value at that corner over the temperature and supply ends that the row names, or the range where the limit has two sides. A blank cell is a corner that the row does not judge. The source says whether a figure comes from the model, from schematics or from the extracted layout. The model's parameters are measured at the corner on the same netlists. signoff's verdict on `signoff/robgear.toml` in this run was OPEN, and `signoff/pending` lists what is open.
 
 | parameter | row | tt | slow | fast | limit | bench, run | source |
 |---|---|---|---|---|---|---|---|
@@ -127,7 +127,7 @@ The jitter figure integrates the output's phase noise from 10 kHz to 25 MHz at 1
 
 It counts the ring's own devices (white and flicker), the ring's bias and fine path, the bias block, the main pump (on for the PFD's least pulse each period) and the filter's zero resistor. It leaves out the output path (ring buffer, corrector and clock buffer), the PFD and the dividers, which `doc/model.md` estimates once outside the benches and finds small against the total. The reference's own phase noise is the user's. The loop passes it to the output within its bandwidth, 26 dB up at N = 20, and the jitter figure assumes a clean reference.
 
-Each source's jitter in ps rms and its share of the total squared, at the worst place in the window (model bench, CI run of 3f67f64):
+Each source's jitter in ps rms and its share of the total squared, at the worst place in the window (model bench, CI run of 0b8fa1a):
 
 | source | tt | slow | fast |
 |---|---|---|---|
@@ -147,7 +147,7 @@ The band is chosen at calibration and does not change while the loop stays locke
 
 The spans hold at the supply of the calibration. The lock VCTRL moves with the supply as well, and a supply move within the operating range can take it out of the window, with the same loss of lock and new search, so calibrate once the supply has settled.
 
-By corner (model bench, CI run of 3f67f64):
+By corner (model bench, CI run of 0b8fa1a):
 
 | corner | window | lock VCTRL | calibration at 27 C holds |
 |---|---|---|---|
@@ -159,7 +159,7 @@ A span that ends at -40 or 125 C holds to that end of the temperature range, the
 
 ## Power and area
 
-The loop bench meters each block's supply in its locked runs at tt (the whole deck on transistors with the vco extracted, N = 20, 10 reference cycles while CLK_SER runs at the output frequency), from CI run of 3f67f64. The table gives the run that draws more.
+The loop bench meters each block's supply in its locked runs at tt (the whole deck on transistors with the vco extracted, N = 20, 10 reference cycles while CLK_SER runs at the output frequency), from CI run of 0b8fa1a. The table gives the run that draws more.
 
 | block | power (mW) | by cell (mW) |
 |---|---|---|
@@ -173,8 +173,8 @@ Area by block:
 
 | block | area | source |
 |---|---|---|
-| ring (vco) | 230909 um2 (0.231 mm2) | layout, CI run of 3f67f64 |
-| logic | 9105 um2 (0.009 mm2) | OpenROAD flow, CI run of 3f67f64 |
+| ring (vco) | 230909 um2 (0.231 mm2) | layout, CI run of 0b8fa1a |
+| logic | 9105 um2 (0.009 mm2) | OpenROAD flow, CI run of 0b8fa1a |
 | bias, pfd, cp_main, cp_wide, lf, lsi, vwin, vco_buf, div2_tspc, div5to10, dcc, clkbuf | not measured in this run | schematics, not drawn |
 
 ## Plots
